@@ -1,0 +1,4 @@
+# xschem set-up for the project's schematics
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
+set top_is_subckt 1

@@ -1,0 +1,50 @@
+# furlong-tune
+
+furlong-tune is a sizing tool for nanowatt current-starved ring VCOs on SKY130, together with the blocks that
+prove it. The first block is a 0.6 V five-stage current-starved ring VCO with DTMOS starving nfets. A first-order
+VCO-quantised delta-sigma modulator built around it follows in the next release.
+
+The Python package `furlong` holds the tool. Today it emits the xschem schematics, symbols and layout parameters
+from a sizing file. The device fit, the sizer and the predictor come in later steps.
+
+## Commands
+
+You need two commands.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every netlist and layout from source, into `build/` |
+| `make test` | runs the project's tests with pytest |
+
+`make signoff` runs `signoff run signoff/vco.toml` after `make`. `make emit` rewrites the generated schematics,
+symbols and `layout/vco_params.tcl` from `design/vco/sizing.toml`. Commit what it writes.
+
+## What you need
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and every row of the specification over corners and mismatch |
+| xschem | netlists of the schematics |
+| ngspice | the benches |
+| Magic | the layout generator |
+| netgen, KLayout | used by `signoff` |
+| Python 3.11 with pytest | the tool and its tests (`pip install -e ".[test]"`) |
+| SKY130A under `$PDK_ROOT` | device models, xschem symbols and the Magic technology |
+
+A block counts as signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`, and such a block is not signed off. `.ci/run` installs the
+Python packages, runs `make`, `make test` and `signoff run signoff/vco.toml`, and prints `signoff/pending`.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `furlong/` | the sizing tool and the bench post-processing |
+| `design/vco/` | the sizing of the VCO |
+| `xschem/` | schematics and symbols, written by `furlong emit` |
+| `layout/` | the Magic layout generator and its parameters |
+| `benches/` | the ngspice benches that `signoff` runs |
+| `signoff/` | `vco.toml`, the locked `vco.limits.toml` and the open list `pending` |
+| `doc/` | the first-cut sizing note and the design review table |
+| `tests/` | pytest, with `cases/` written here and `fixtures/` taken from elsewhere |
+| `build/` | everything built, ignored by git |
