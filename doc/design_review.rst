@@ -1,0 +1,105 @@
+Design review of the VCO plan
+=============================
+
+This table carries the findings of the plan's design review and of its second review, in the project's words.
+Each row gives the failing case, its severity, the fix the project follows, and the test or run that covers it.
+Where the covering test belongs to a later step of the tool, the row says "not yet". Use it to see which risk
+of the plan is already guarded, and by what.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - With the kit wrapper's default junction areas of zero, a DTMOS nfet at 0.4 V and -40 C loses 97.6 nA to its
+       body. With the layout's areas it loses 1.1 pA, and the worst case moves to ff at 85 C.
+     - high
+     - Every sweep, netlist and bench carries the layout's junction areas. DTMOS stays on the low-gate devices M1
+       and M14, and the summed body current on vbn is held under 10 % of the mirror current.
+     - ``tests/test_emit.py`` checks that every emitted device carries nonzero areas. The tuning bench runs at ff
+       and 85 C in sign-off. The fit's refusal of a deck without areas and the fitted body-current point are not yet
+       built. The first cut does not meet the 10 % sum (see the first-cut sizing note).
+   * - DR-2
+     - M10 and M11 run with their gates at 0.6 V, where a pure subthreshold fit over-predicts the current 1.6 to
+       2.6 times.
+     - high
+     - The device model holds through moderate inversion, with a residual under 10 % up to 0.6 V.
+     - not yet (the fit)
+   * - DR-3
+     - A short pfet changes its current 2.6 times between 0.08 and 0.58 V of drain voltage, so a flat model puts the
+       pull-up current up to 2.5 times too high.
+     - high
+     - A fitted DIBL term, with each mirror device taken at its own drain voltage.
+     - not yet (the fit)
+   * - DR-4
+     - Equation 4 of the DTMOS paper already counts the output and the next gate in strong inversion. Adding the
+       junction terms counts them twice, and the prediction lands at 0.5 to 0.7 of the extracted frequency.
+     - high
+     - C_tot is built from fitted terms only, and equation 4 stays for the hand calculation.
+     - The first-cut sizing note compares equation 4 with a schematic run. The model test is not yet built.
+   * - DR-5
+     - Halving the starving pfet takes the frequency to 2/3. A clean prediction more than 16.7 % low hides that
+       fault inside the 25 % prediction row.
+     - high
+     - The clean prediction error is held within 10 % by a project goal, so the faulted error is at least 35 %.
+     - not yet (the prediction and the planted fault)
+   * - DR-6
+     - A clean checkout has no ``build/``, so a step that reads the last extraction writes other files than the
+       committed ones.
+     - high
+     - Every step reads committed files only, and CI compares a committed slice of the fit.
+     - ``tests/test_emit.py`` regenerates the emitted schematics, symbols and layout parameters and compares them
+       with the committed copies. The fit slice and the wiring file are not yet built.
+   * - DR-7
+     - The period spreads about 70 times over the corners, so a run sized for one corner ends before five cycles at
+       ss and -40 C, or wastes points at ff and 85 C.
+     - high
+     - Each bench measures a few periods first and sets its step and stop time from them, with a cap by cycle count.
+     - The tuning and start-up benches in sign-off, at ss and -40 C and at ff and 85 C, with their run times in the
+       CI log.
+   * - DR-8
+     - ``nfet_01v8`` at W = 0.42 um, L = 20 um and ss fails its parameter check, and ``ng_nomodcheck`` hides the
+       message.
+     - medium
+     - Every size is checked once without ``ng_nomodcheck``, and a size with a fatal message is refused.
+     - The first-cut sizes were run once without ``ng_nomodcheck`` at ss, tt and ff (first-cut sizing note). The
+       tool's own check is not yet built.
+   * - DR-9
+     - ``pfet_01v8`` at W = L = 1 um, ss and -40 C carries about 0.5 pA, under the gmin floor, and a fit of the
+       flat floor passes a 10 % residual.
+     - medium
+     - Separate sources on source, drain and body, and a fitting window from 100 times above the floor over 1.5
+       decades.
+     - not yet (the fit)
+   * - DR-10
+     - The mean of v times i is negative for a delivering source, so a power figure meets its maximum by its sign.
+       A start-up count from the end of the ramp can be negative.
+     - medium
+     - Power is minus the summed mean of v times i of every source. Start-up counts from t = 0.
+     - ``tests/test_measure.py`` holds the power formula against a resistor across 0.6 V and the start-up count
+       against recorded cases.
+   * - DR-11
+     - About 90 bench runs at a minute each overrun the sign-off budget of 40 minutes on two cores.
+     - medium
+     - Benches set by cycle count, control points in one session, and a first extraction timed at ss and -40 C.
+     - The sign-off run time in the CI log, given in the closing note of the first cut.
+   * - R2-1
+     - The control leg M11 is an nfet in moderate inversion, so the frequency rises almost exponentially over the
+       last 0.2 V of VCTRL. The tuning-ratio row compares only the ends, and the modulator that feeds its input to
+       VCTRL would see a small, distorted tuning gain below 0.4 V.
+     - high for the modulator
+     - The modulator's input range and goals for tuning gain and linearity over it are set before the modulator is
+       built. The control leg is then redesigned as a voltage-to-current converter that meets them.
+     - not yet (the modulator). The tuning bench prints the frequency at each control point.
+   * - R2-2
+     - Each DTMOS nfet in the deep n-well is the emitter, base and collector of a vertical NPN, whose collector
+       current comes from VDD and is not extracted.
+     - medium
+     - The collector current is estimated with the kit's ``npn_05v5`` model and added to the sizer's power budget
+       and the datasheet.
+     - The estimate is in the first-cut sizing note. The sizer's power term is not yet built.

@@ -1,0 +1,109 @@
+"""Emitter and sizing reader tests"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from furlong import emit, sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZING = ROOT / "design/vco/sizing.toml"
+CASES = ROOT / "tests/cases"
+
+
+def edited(tmp_path, device, key, value):
+    text = SIZING.read_text()
+    block = re.search(rf"\[device\.{device}\]\n(.*?)(?=\n\[|\Z)", text, re.S)
+    body = re.sub(rf"(?m)^{key} = .*$", f"{key} = {value}", block[1])
+    path = tmp_path / "sizing.toml"
+    path.write_text(text[:block.start(1)] + body + text[block.end(1):])
+    return path
+
+
+def test_emitted_files_match_the_committed_ones(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    files = emit.views(sizing.read("design/vco/sizing.toml"))
+    print(f"comparing {len(files)} emitted files")
+    for path, text in files.items():
+        assert (ROOT / path).read_text() == text, f"{path} differs from furlong emit; run make emit"
+
+
+def test_every_device_carries_junction_areas(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    files = emit.views(sizing.read("design/vco/sizing.toml"))
+    devices = 0
+    for path, text in files.items():
+        for line in re.findall(r"(?m)^C \{sky130_fd_pr/\w+\.sym\}.*$", text):
+            devices += 1
+            for key in ("ad", "as", "pd", "ps"):
+                value = float(re.search(rf"\b{key}=(\S+)", line)[1])
+                assert value > 0, f"{path}: {key} is not positive in {line}"
+    print(f"{devices} device instances carry junction areas")
+    assert devices >= 4 + 5 + 4
+
+
+def test_junction_areas_follow_the_kit_symbol_for_odd_and_even_fingers():
+    odd = sizing.Device("M", "pfet_01v8", 3, 0.25, 3, "conventional", 1, "stage").junctions()
+    even = sizing.Device("M", "pfet_01v8", 4, 0.25, 4, "conventional", 1, "stage").junctions()
+    assert odd == pytest.approx({"ad": 2 * 0.29, "as": 2 * 0.29, "pd": 4 * 1.29, "ps": 4 * 1.29})
+    assert even == pytest.approx({"ad": 2 * 0.29, "as": 3 * 0.29, "pd": 4 * 1.29, "ps": 6 * 1.29})
+
+
+def test_dtmos_body_is_wired_to_the_gate(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    files = emit.views(sizing.read("design/vco/sizing.toml"))
+    stage = files["xschem/vco_stage.sch"]
+    labels = re.findall(r"C \{lab_pin\.sym\} (\S+) (\S+) .*lab=(\w+)\}", stage)
+    m1 = re.search(r"C \{sky130_fd_pr/nfet_01v8\.sym\} (\S+) (\S+) .*name=M1 ", stage)
+    x, y = float(m1[1]), float(m1[2])
+    nets = {(float(lx) - x, float(ly) - y): net for lx, ly, net in labels}
+    assert nets[(-20, 0)] == "vbn" and nets[(20, 0)] == "vbn"
+
+
+def test_stack_repeats_instances_without_multiplier(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    bias = emit.views(sizing.read("design/vco/sizing.toml"))["xschem/vco_bias.sch"]
+    names = re.findall(r"name=(M1[01]_\d+) ", bias)
+    design = sizing.read("design/vco/sizing.toml")
+    assert len(names) == design.device("M10").stack + design.device("M11").stack
+    assert "mult=1" in bias and not re.search(r"\bmult=(?!1\b)", bias)
+
+
+def test_length_just_inside_and_just_past_the_model_range(tmp_path):
+    print("L = 20 um is accepted, L = 20.01 um is refused")
+    assert sizing.read(edited(tmp_path, "M10", "l", 20)).device("M10").l == 20
+    with pytest.raises(sizing.SizingError, match="outside"):
+        sizing.read(edited(tmp_path, "M10", "l", 20.01))
+    with pytest.raises(sizing.SizingError, match="outside"):
+        sizing.read(edited(tmp_path, "M2", "l", 0.14))
+
+
+def test_finger_just_past_the_minimum_width(tmp_path):
+    print("a 0.42 um finger is accepted, a 0.41 um finger is refused")
+    assert sizing.read(edited(tmp_path, "MN1", "w", 0.42)).device("MN1").w == 0.42
+    with pytest.raises(sizing.SizingError, match="finger"):
+        sizing.read(edited(tmp_path, "MN1", "w", 0.41))
+
+
+def test_unknown_device_is_refused(tmp_path):
+    with pytest.raises(sizing.SizingError, match="unknown device 'nfet_05v0_nvt'"):
+        sizing.read(edited(tmp_path, "M2", "model", '"nfet_05v0_nvt"'))
+
+
+def test_garbled_and_missing_sizing_files_fail():
+    with pytest.raises(sizing.SizingError, match="not a TOML file"):
+        sizing.read(CASES / "sizing_garbled.toml")
+    with pytest.raises(sizing.SizingError, match="no such sizing file"):
+        sizing.read(CASES / "absent.toml")
+
+
+def test_command_line_fails_cleanly_and_writes_nothing(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "furlong", "emit", "--sizing", str(CASES / "sizing_garbled.toml"),
+                           "--root", str(tmp_path)], capture_output=True, text=True, cwd=ROOT)
+    print(done.stderr.strip())
+    assert done.returncode != 0
+    assert "not a TOML file" in done.stderr
+    assert not any(tmp_path.iterdir())
