@@ -127,6 +127,7 @@ def buffer(sizing):
     schematic.fet(0, 150, "MN1", devices["MN1"], "mid", "in", "VSS", "VSS")
     schematic.fet(300, 0, "MP2", devices["MP2"], "out", "mid", "VDD", "VDD")
     schematic.fet(300, 150, "MN2", devices["MN2"], "out", "mid", "VSS", "VSS")
+    schematic.fet(0, 300, "MC", devices["MC"], "VSS", "in", "VSS", "VSS")
     return schematic.text()
 
 

@@ -10,7 +10,7 @@ BODIES = ("conventional", "dtmos")
 ROLES = {
     "stage": ("M1", "M2", "M3", "M4"),
     "bias": ("M10", "M11", "M12", "M13", "M14"),
-    "buffer": ("MP1", "MN1", "MP2", "MN2"),
+    "buffer": ("MP1", "MN1", "MP2", "MN2", "MC"),
 }
 MINIMUM_WIDTH = {"n": 0.42, "p": 0.42}
 MINIMUM_LENGTH = 0.15

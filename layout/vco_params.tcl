@@ -13,3 +13,4 @@ dict set vco_params MP1 {model pfet_01v8 w 2 l 0.15 nf 1 body conventional stack
 dict set vco_params MN1 {model nfet_01v8 w 0.42 l 0.15 nf 1 body conventional stack 1}
 dict set vco_params MP2 {model pfet_01v8 w 2 l 0.15 nf 1 body conventional stack 1}
 dict set vco_params MN2 {model nfet_01v8 w 0.42 l 0.15 nf 1 body conventional stack 1}
+dict set vco_params MC {model nfet_01v8 w 10 l 2 nf 1 body conventional stack 1}

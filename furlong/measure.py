@@ -1,0 +1,283 @@
+"""Bench figures of the ring VCO"""
+
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+PERIOD_TOLERANCE = 0.05
+SWING_FRACTION = 0.90
+MEASURE_CYCLES = 10
+LEAST_CYCLES = 5
+STEADY_CYCLES = 10
+REQUIRED_CONTROL = (0.0, 0.2, 0.4, 0.6)
+CONTROL_MATCH = 1e-6
+MANIFEST_HEADER = ["file", "vctrl", "probe_edges", "probe_window"]
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Waveform:
+    path: Path
+    time: numpy.ndarray
+    out: numpy.ndarray
+    sources: list
+    vdd: float
+    vctrl: float
+
+
+@dataclass
+class Entry:
+    file: str
+    vctrl: float
+    probe_edges: float
+    probe_window: float
+
+
+@dataclass
+class Point:
+    vctrl: float
+    frequency: float
+    power: float
+    duty: float
+    cycles: int
+    start: float
+    end: float
+
+
+@dataclass
+class Startup:
+    vctrl: float
+    cycles: float
+    period: float
+    edge: int
+    edge_time: float
+    edges: int
+
+
+def read_manifest(path):
+    """The entries of a bench's list of runs, one for each control point."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing, so the deck did not finish")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not rows or rows[0] != MANIFEST_HEADER:
+        raise BenchError(f"{path} does not begin with the line '{' '.join(MANIFEST_HEADER)}'")
+    entries = []
+    for row in rows[1:]:
+        try:
+            if len(row) != len(MANIFEST_HEADER):
+                raise ValueError
+            entries.append(Entry(row[0], *(float(word) for word in row[1:])))
+        except ValueError:
+            raise BenchError(f"{path} has a garbled line: {' '.join(row)}") from None
+    if not entries:
+        raise BenchError(f"{path} names no control point")
+    return entries
+
+
+def read_waveform(path):
+    """A wrdata file of time, v(out), and then the voltage and current of each source."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    names = lines[0].split() if lines else []
+    voltages, currents = names[2::2], names[3::2]
+    if (names[:2] != ["time", "v(out)"] or not {"v(vdd)", "v(vctrl)"} <= set(voltages) or len(voltages) != len(currents)
+            or not all(name.startswith("v(") for name in voltages) or not all(name.startswith("i(") for name in currents)):
+        raise BenchError(f"{path} has the columns {' '.join(names) or 'none'}, "
+                         "not time, v(out) and pairs of v() and i() that hold v(vdd) and v(vctrl)")
+    if len(lines) < 4:
+        raise BenchError(f"{path} holds {max(len(lines) - 1, 0)} rows, too few for a waveform")
+    try:
+        data = numpy.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path} is garbled: {error}") from None
+    if data.shape[1] != len(names):
+        raise BenchError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, against {len(names)} names")
+    if not numpy.all(numpy.isfinite(data)):
+        raise BenchError(f"{path} holds a value that is not a finite number")
+
+    # Drop repeated time points
+    # ngspice may write the stop time twice, and a repeated time would divide by zero later.
+    steps = numpy.diff(data[:, 0])
+    if data[0, 0] != 0 or numpy.any(steps < 0):
+        raise BenchError(f"{path} does not start at t = 0 with time rising")
+    data = data[numpy.concatenate((steps > 0, [True]))]
+    time = data[:, 0]
+    if len(time) < 3:
+        raise BenchError(f"{path} holds {len(time)} distinct time points")
+    sources = [(data[:, column], data[:, column + 1]) for column in range(2, len(names), 2)]
+    supply = data[:, names.index("v(vdd)")]
+    if abs(supply[0]) > 1e-9 or supply[-1] <= 0:
+        raise BenchError(f"{path}: the supply goes from {supply[0]:g} V to {supply[-1]:g} V, not from 0 V up")
+    control = data[:, names.index("v(vctrl)")]
+    if numpy.ptp(control) > CONTROL_MATCH:
+        raise BenchError(f"{path}: VCTRL moves by {numpy.ptp(control):g} V during the run")
+    return Waveform(path, time, data[:, 1], sources, float(supply[-1]), float(control[0]))
+
+
+def read_runs(folder, manifest):
+    """The waveform of each control point that the manifest lists."""
+    folder = Path(folder)
+    waves = []
+    for entry in read_manifest(folder / manifest):
+        if entry.file == "none":
+            raise BenchError(f"at VCTRL = {entry.vctrl:g} V the probe saw {entry.probe_edges:g} rising edges in "
+                             f"{entry.probe_window:g} s, so OUT does not oscillate")
+        wave = read_waveform(folder / entry.file)
+        if abs(wave.vctrl - entry.vctrl) > CONTROL_MATCH:
+            raise BenchError(f"{wave.path} ran at VCTRL = {wave.vctrl:g} V, but {manifest} says {entry.vctrl:g} V")
+        waves.append(wave)
+    return waves
+
+
+def crossings(time, values, level, rising=True):
+    """The times at which the values cross the level, interpolated between samples."""
+    below = values < level
+    index = numpy.nonzero((below[:-1] & ~below[1:]) if rising else (~below[:-1] & below[1:]))[0]
+    before, after = values[index], values[index + 1]
+    return time[index] + (level - before) * (time[index + 1] - time[index]) / (after - before)
+
+
+def swings(wave, edges):
+    """The swing of OUT between each pair of successive edges."""
+    index = numpy.searchsorted(wave.time, edges)
+    return numpy.array([numpy.ptp(wave.out[first:last]) if last > first else 0.0 for first, last in zip(index[:-1], index[1:])])
+
+
+def settled_edge(edges, heights, period, vdd):
+    """The first edge after which every period is near the steady one and every swing is full, or None."""
+    periods = numpy.diff(edges)
+    good = (numpy.abs(periods - period) <= PERIOD_TOLERANCE * period) & (heights > SWING_FRACTION * vdd)
+    if good.size == 0 or not good[-1]:
+        return None
+    bad = numpy.nonzero(~good)[0]
+    return int(bad[-1]) + 1 if bad.size else 0
+
+
+def mean_over(time, values, start, end):
+    """The time average of sampled values from start to end, by the trapezoidal rule."""
+    inside = (time > start) & (time < end)
+    times = numpy.concatenate(([start], time[inside], [end]))
+    samples = numpy.concatenate(([numpy.interp(start, time, values)], values[inside], [numpy.interp(end, time, values)]))
+    return float(numpy.sum((samples[1:] + samples[:-1]) * numpy.diff(times)) / 2 / (end - start))
+
+
+def rising_edges(wave, needed):
+    edges = crossings(wave.time, wave.out, wave.vdd / 2)
+    if len(edges) < needed:
+        raise BenchError(f"{wave.path} has {len(edges)} rising edges of OUT at {wave.vdd / 2:g} V, and {needed} are needed")
+    return edges
+
+
+def measure_point(wave):
+    """Frequency, power and duty cycle over the last whole cycles of one control point."""
+    edges = rising_edges(wave, LEAST_CYCLES + 1)
+    steady = float(numpy.mean(numpy.diff(edges)[-LEAST_CYCLES:]))
+    settled = settled_edge(edges, swings(wave, edges), steady, wave.vdd)
+    if settled is None:
+        raise BenchError(f"{wave.path}: OUT has not settled by the end of the run")
+
+    # Pick the measured cycles
+    first = max(settled, len(edges) - 1 - MEASURE_CYCLES)
+    cycles = len(edges) - 1 - first
+    if cycles < LEAST_CYCLES:
+        raise BenchError(f"{wave.path} has {cycles} whole cycles after the start-up settled, and {LEAST_CYCLES} are needed")
+    start, end = float(edges[first]), float(edges[-1])
+
+    # Add up the high times
+    # Rises and falls of one level alternate, so the first fall after each rise ends its high time.
+    falls = crossings(wave.time, wave.out, wave.vdd / 2, rising=False)
+    rises = edges[first:-1]
+    high = float(numpy.sum(falls[numpy.searchsorted(falls, rises)] - rises))
+
+    # Average the power of every source
+    delivered = sum(voltage * current for voltage, current in wave.sources)
+    power = -mean_over(wave.time, delivered, start, end)
+    if power <= 0:
+        raise BenchError(f"{wave.path}: the block takes {power:g} W, so a source's current has the wrong sense")
+    return Point(wave.vctrl, cycles / (end - start), power, high / (end - start), cycles, start, end)
+
+
+def summarise(points):
+    """fmax, fmin, their ratio and the power at fmax, over the control points run."""
+    missing = [level for level in REQUIRED_CONTROL if not any(abs(point.vctrl - level) <= CONTROL_MATCH for point in points)]
+    if missing:
+        raise BenchError(f"the bench ran no control point at {', '.join(f'{level:g}' for level in missing)} V")
+    fastest = max(points, key=lambda point: point.frequency)
+    slowest = min(points, key=lambda point: point.frequency)
+    return {
+        "ratio": fastest.frequency / slowest.frequency,
+        "power_fmax_nw": fastest.power * 1e9,
+        "fmax_khz": fastest.frequency * 1e-3,
+        "fmin_khz": slowest.frequency * 1e-3,
+    }
+
+
+def tuning(folder):
+    """The printed lines of the tuning bench."""
+    points = [measure_point(wave) for wave in read_runs(folder, "tuning_points.txt")]
+    lines = []
+    for point in points:
+        lines.append(f"VCTRL {point.vctrl:.3f} V gives {point.frequency * 1e-3:.5g} kHz and {point.power * 1e9:.4g} nW "
+                     f"over {point.cycles} cycles from {point.start:.4g} s")
+        lines.append(f"duty_pct = {point.duty * 100:.6g}")
+    lines += [f"{name} = {value:.6g}" for name, value in summarise(points).items()]
+    return lines
+
+
+def count_startup(wave):
+    """Steady periods from the start of the supply ramp to the edge after which OUT stays steady."""
+    edges = rising_edges(wave, STEADY_CYCLES + 2)
+    steady = float(numpy.mean(numpy.diff(edges)[-STEADY_CYCLES:]))
+    settled = settled_edge(edges, swings(wave, edges), steady, wave.vdd)
+    if settled is None or settled > len(edges) - 1 - STEADY_CYCLES:
+        raise BenchError(f"{wave.path}: OUT had not settled {STEADY_CYCLES} cycles before the end of the run at {wave.time[-1]:g} s")
+    cycles = float(edges[settled]) / steady
+    if not cycles >= 0:
+        raise BenchError(f"{wave.path}: the settled edge lies before the supply ramp")
+    return Startup(wave.vctrl, cycles, steady, settled, float(edges[settled]), len(edges))
+
+
+def startup(folder):
+    """The printed lines of the start-up bench."""
+    waves = read_runs(folder, "startup_points.txt")
+    if len(waves) != 1:
+        raise BenchError(f"startup_points.txt lists {len(waves)} runs, not one")
+    count = count_startup(waves[0])
+    return [f"VCTRL {count.vctrl:.3f} V settles at rising edge {count.edge + 1} of {count.edges}, at {count.edge_time:.4g} s, "
+            f"with a steady period of {count.period:.4g} s",
+            f"cycles = {count.cycles:.6g}"]
+
+
+BENCHES = {"tuning": tuning, "startup": startup}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) not in (1, 2) or argv[0] not in BENCHES:
+        print(f"usage: python3 -m furlong.measure {'|'.join(BENCHES)} [RUN_FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        print(f"measure {argv[0]}: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        lines = BENCHES[argv[0]](Path(folder))
+    except BenchError as error:
+        print(f"measure {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,398 @@
+"""Bench post-processing tests"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+from furlong import measure
+from furlong.measure import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+VDD = 0.6
+MICRO = 1e-6
+COLUMNS = "time v(out) v(vdd) i(vsupply) v(vctrl) i(vcontrol)"
+MANIFEST = "file vctrl probe_edges probe_window"
+
+
+def square_wave(rises, duty=0.5, highs=None, current=100e-9, vctrl=0.0, control_current=0.0):
+    """Rows of a wrdata file whose OUT crosses VDD/2 exactly at the given rises and at duty of each cycle."""
+    rises = numpy.asarray(rises, dtype=float)
+    periods = numpy.diff(rises)
+    periods = numpy.append(periods, periods[-1])
+    highs = numpy.full(len(rises), VDD) if highs is None else numpy.asarray(highs, dtype=float)
+    ramp = 1e-3 * periods.min()
+    times, levels = [0.0], [0.0]
+    for rise, period, high in zip(rises, periods, highs):
+        fall = rise + duty * period
+        times += [rise - ramp, rise, rise + ramp, fall - ramp, fall, fall + ramp]
+        levels += [0.0, VDD / 2, high, high, VDD / 2, 0.0]
+    times.append(rises[-1] + (duty + 1) / 2 * periods[-1])
+    levels.append(0.0)
+    time = numpy.array(times)
+    supply = numpy.interp(time, [0, 100e-9], [0, VDD])
+    return numpy.column_stack([time, levels, supply, numpy.full(len(time), -current),
+                               numpy.full(len(time), vctrl), numpy.full(len(time), -control_current)])
+
+
+def write_wave(path, rows, columns=COLUMNS):
+    lines = [columns] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_runs(folder, name, waves):
+    """A manifest and one waveform file for each (vctrl, rows) pair, as a bench leaves them."""
+    lines = [MANIFEST]
+    for index, (vctrl, rows) in enumerate(waves):
+        file = f"{name}_{index}.txt"
+        rows = rows.copy()
+        rows[:, 4] = vctrl
+        write_wave(folder / file, rows)
+        lines.append(f"{file} {vctrl:g} 5 4e-05")
+    (folder / f"{name}_points.txt").write_text("\n".join(lines) + "\n")
+
+
+def steady_rises(count, period=10 * MICRO, start=1 * MICRO):
+    return start + period * numpy.arange(count)
+
+
+def wave(tmp_path, rows):
+    return measure.read_waveform(write_wave(tmp_path / "wave.txt", rows))
+
+
+# Check hand calculations
+
+def test_square_wave_gives_its_frequency_duty_and_power(tmp_path):
+    rows = square_wave(steady_rises(21), duty=0.3, current=100e-9, vctrl=0.2, control_current=1e-9)
+    point = measure.measure_point(wave(tmp_path, rows))
+    print(f"square wave: {point.frequency:.6g} Hz, duty {point.duty:.6f}, {point.power * 1e9:.6g} nW, {point.cycles} cycles")
+    assert point.frequency == pytest.approx(100e3, rel=1e-9)
+    assert point.duty == pytest.approx(0.3, rel=1e-9)
+    assert point.power == pytest.approx(0.6 * 100e-9 + 0.2 * 1e-9, rel=1e-9)
+    assert point.cycles == measure.MEASURE_CYCLES
+    assert point.end == pytest.approx(201 * MICRO)
+
+
+def test_power_of_a_source_that_takes_current_fails(tmp_path):
+    rows = square_wave(steady_rises(21), current=-100e-9)
+    with pytest.raises(BenchError, match="wrong sense"):
+        measure.measure_point(wave(tmp_path, rows))
+    print("a supply that takes power is refused")
+
+
+def test_power_counts_the_whole_cycles_only(tmp_path):
+    rows = square_wave(steady_rises(21))
+    after = rows[:, 0] > 201 * MICRO
+    rows[after, 3] = -1e-6
+    point = measure.measure_point(wave(tmp_path, rows))
+    print(f"current after the last rise is left out: {point.power * 1e9:.6g} nW")
+    assert point.power == pytest.approx(60e-9, rel=1e-9)
+
+
+# Check the start-up limits
+
+def startup_rises(second_period):
+    """A ramp edge, a long first cycle, one cycle of the given length, then steady 10 us cycles."""
+    rises = [0.05 * MICRO, 30 * MICRO, 30 * MICRO + second_period]
+    return numpy.concatenate((rises, rises[-1] + 10 * MICRO * numpy.arange(1, 16)))
+
+
+@pytest.mark.parametrize("second_period, cycles", [(10.49 * MICRO, 3.0), (10.51 * MICRO, 4.051), (9.51 * MICRO, 3.0), (9.49 * MICRO, 3.949)])
+def test_startup_counts_from_the_first_period_within_five_percent(tmp_path, second_period, cycles):
+    count = measure.count_startup(wave(tmp_path, square_wave(startup_rises(second_period))))
+    print(f"period of {second_period / MICRO:g} us against 10 us: settles at edge {count.edge}, {count.cycles:.6g} cycles")
+    assert count.period == pytest.approx(10 * MICRO, rel=1e-9)
+    assert count.cycles == pytest.approx(cycles, rel=1e-9)
+
+
+@pytest.mark.parametrize("fraction, cycles", [(0.91, 0.1), (0.89, 5.1)])
+def test_startup_counts_from_the_first_swing_above_ninety_percent(tmp_path, fraction, cycles):
+    highs = numpy.full(25, VDD)
+    highs[:5] = fraction * VDD
+    count = measure.count_startup(wave(tmp_path, square_wave(steady_rises(25), highs=highs)))
+    print(f"first swings at {fraction:.0%} of VDD: {count.cycles:.6g} cycles")
+    assert count.cycles == pytest.approx(cycles, rel=1e-9)
+
+
+def test_startup_that_settles_too_late_to_confirm_fails(tmp_path):
+    rises = steady_rises(20)
+    rises[12:] += 2 * MICRO
+    with pytest.raises(BenchError, match="had not settled"):
+        measure.count_startup(wave(tmp_path, square_wave(rises)))
+    print("a late jump in period leaves the start-up unmeasured")
+
+
+def test_startup_of_a_ring_that_never_settles_fails(tmp_path):
+    rises = numpy.cumsum(10 * MICRO * (1 + 0.2 * (numpy.arange(20) % 2)))
+    with pytest.raises(BenchError, match="had not settled"):
+        measure.count_startup(wave(tmp_path, square_wave(rises)))
+    print("alternating periods never settle")
+
+
+# Check the tuning limits
+
+@pytest.mark.parametrize("settled_cycles", [5, 4])
+def test_tuning_needs_five_settled_cycles(tmp_path, settled_cycles):
+    highs = numpy.full(12, VDD)
+    highs[:11 - settled_cycles] = 0.8 * VDD
+    rows = square_wave(steady_rises(12), highs=highs)
+    if settled_cycles >= measure.LEAST_CYCLES:
+        point = measure.measure_point(wave(tmp_path, rows))
+        print(f"{settled_cycles} settled cycles give {point.frequency:.6g} Hz over {point.cycles} cycles")
+        assert point.cycles == settled_cycles
+        assert point.frequency == pytest.approx(100e3, rel=1e-9)
+    else:
+        with pytest.raises(BenchError, match="4 whole cycles after the start-up"):
+            measure.measure_point(wave(tmp_path, rows))
+        print(f"{settled_cycles} settled cycles are refused")
+
+
+def test_tuning_averages_the_last_ten_cycles(tmp_path):
+    rises = numpy.concatenate((steady_rises(13, period=10.4 * MICRO), 125.8 * MICRO + 10 * MICRO * numpy.arange(1, 14)))
+    point = measure.measure_point(wave(tmp_path, square_wave(rises)))
+    print(f"settled cycles before the last ten are left out: {point.frequency:.6g} Hz from {point.start / MICRO:.6g} us")
+    assert point.start == pytest.approx(155.8 * MICRO)
+    assert point.frequency == pytest.approx(100e3, rel=1e-9)
+
+
+def test_glitch_inside_a_measured_cycle_fails(tmp_path):
+    rows = square_wave(steady_rises(21), duty=0.5)
+    glitch = numpy.array([[195.5 * MICRO, 0.6, 0.6, -100e-9, 0, 0], [195.6 * MICRO, 0.1, 0.6, -100e-9, 0, 0],
+                          [195.7 * MICRO, 0.6, 0.6, -100e-9, 0, 0]])
+    rows = numpy.vstack((rows, glitch))
+    rows = rows[numpy.argsort(rows[:, 0], kind="stable")]
+    with pytest.raises(BenchError, match="not settled"):
+        measure.measure_point(wave(tmp_path, rows))
+    print("a glitch that splits a cycle is refused")
+
+
+# Pick the greatest and least
+
+def points(frequencies, powers=None):
+    powers = powers or [10e-9 * (index + 1) for index in range(len(frequencies))]
+    return [measure.Point(0.2 * index, frequency, power, 0.5, 10, 0, 1)
+            for index, (frequency, power) in enumerate(zip(frequencies, powers))]
+
+
+@pytest.mark.parametrize("frequencies, fastest, slowest", [
+    ([100e3, 200e3, 300e3, 400e3], 3, 0),
+    ([400e3, 300e3, 200e3, 100e3], 0, 3),
+    ([100e3, 400e3, 300e3, 200e3], 1, 0),
+    ([300e3, 100e3, 400e3, 200e3], 2, 1),
+])
+def test_fmax_and_fmin_are_the_greatest_and_least(frequencies, fastest, slowest):
+    figures = measure.summarise(points(frequencies))
+    print(f"{frequencies}: {figures}")
+    assert figures["fmax_khz"] == pytest.approx(frequencies[fastest] * 1e-3)
+    assert figures["fmin_khz"] == pytest.approx(frequencies[slowest] * 1e-3)
+    assert figures["ratio"] == pytest.approx(frequencies[fastest] / frequencies[slowest])
+    assert figures["power_fmax_nw"] == pytest.approx(10 * (fastest + 1))
+
+
+def test_tuning_without_a_required_control_point_fails():
+    runs = points([100e3, 200e3, 300e3, 400e3])
+    runs[2].vctrl = 0.5
+    with pytest.raises(BenchError, match="no control point at 0.4 V"):
+        measure.summarise(runs)
+    print("a bench without 0.4 V is refused")
+
+
+# Refuse missing and garbled input
+
+def good_rows():
+    return square_wave(steady_rises(21))
+
+
+def test_whole_tuning_folder_gives_every_figure(tmp_path):
+    write_runs(tmp_path, "tuning", [(level, square_wave(steady_rises(21, period=(10 - 10 * level) * MICRO)))
+                                    for level in (0, 0.2, 0.4, 0.6)])
+    lines = measure.tuning(tmp_path)
+    print("\n".join(lines))
+    assert sum(line.startswith("duty_pct = ") for line in lines) == 4
+    assert "ratio = 2.5" in lines
+    assert "fmax_khz = 250" in lines
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda folder: (folder / "tuning_points.txt").unlink(), "is missing, so the deck did not finish"),
+    (lambda folder: (folder / "tuning_1.txt").unlink(), "tuning_1.txt is missing"),
+    (lambda folder: (folder / "tuning_points.txt").write_text(MANIFEST + "\n"), "names no control point"),
+    (lambda folder: (folder / "tuning_points.txt").write_text("tuning_0.txt 0 5 4e-05\n"), "does not begin with"),
+    (lambda folder: (folder / "tuning_points.txt").write_text(MANIFEST + "\ntuning_0.txt zero 5 4e-05\n"), "garbled line"),
+    (lambda folder: (folder / "tuning_points.txt").write_text(MANIFEST + "\nnone 0.2 2 0.65536\n"), "does not oscillate"),
+    (lambda folder: (folder / "tuning_points.txt").write_text(MANIFEST + "\ntuning_0.txt 0.1 5 4e-05\n"), "ran at VCTRL = 0 V"),
+])
+def test_damaged_tuning_folder_fails(tmp_path, damage, message):
+    write_runs(tmp_path, "tuning", [(level, good_rows()) for level in (0, 0.2, 0.4, 0.6)])
+    damage(tmp_path)
+    with pytest.raises(BenchError, match=message):
+        measure.tuning(tmp_path)
+    print(f"refused: {message}")
+
+
+def cut_line(path):
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:40] + [lines[40][:30]]) + "\n")
+
+
+def cut_rows(path):
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:31]) + "\n")
+
+
+def swap_columns(path):
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(["time v(vdd) v(out) i(vsupply) v(vctrl) i(vcontrol)"] + lines[1:]) + "\n")
+
+
+def drop_control(path):
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:4]) for line in lines) + "\n")
+
+
+def put_nan(path):
+    lines = path.read_text().splitlines()
+    words = lines[40].split()
+    words[3] = "nan"
+    lines[40] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def put_word(path):
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda path: path.write_text(""), "columns none"),
+    (lambda path: path.write_text(COLUMNS + "\n0 0 0 0 0 0\n1e-6 0 0.6 0 0 0\n"), "too few for a waveform"),
+    (cut_line, "garbled"),
+    (cut_rows, "has 5 rising edges"),
+    (swap_columns, "not time, v\\(out\\)"),
+    (drop_control, "hold v\\(vdd\\) and v\\(vctrl\\)"),
+    (put_nan, "not a finite number"),
+    (put_word, "garbled"),
+])
+def test_damaged_waveform_fails(tmp_path, damage, message):
+    path = write_wave(tmp_path / "wave.txt", good_rows())
+    damage(path)
+    with pytest.raises(BenchError, match=message):
+        measure.measure_point(measure.read_waveform(path))
+    print(f"refused: {message}")
+
+
+def test_waveform_without_the_supply_ramp_fails(tmp_path):
+    rows = good_rows()
+    rows[:, 2] = VDD
+    with pytest.raises(BenchError, match="not from 0 V up"):
+        measure.read_waveform(write_wave(tmp_path / "wave.txt", rows))
+    print("a supply that starts at VDD is refused")
+
+
+def test_waveform_with_time_running_back_fails(tmp_path):
+    rows = good_rows()
+    rows[[30, 31]] = rows[[31, 30]]
+    with pytest.raises(BenchError, match="time rising"):
+        measure.read_waveform(write_wave(tmp_path / "wave.txt", rows))
+    print("time that runs back is refused")
+
+
+def test_repeated_last_time_point_is_read(tmp_path):
+    rows = numpy.vstack((good_rows(), good_rows()[-1:]))
+    point = measure.measure_point(measure.read_waveform(write_wave(tmp_path / "wave.txt", rows)))
+    print(f"a repeated stop time is dropped: {point.frequency:.6g} Hz")
+    assert point.frequency == pytest.approx(100e3, rel=1e-9)
+
+
+def test_waveform_with_too_few_edges_fails(tmp_path):
+    with pytest.raises(BenchError, match="has 4 rising edges"):
+        measure.measure_point(wave(tmp_path, square_wave(steady_rises(4))))
+    print("four rising edges are too few")
+
+
+def test_flat_output_fails(tmp_path):
+    rows = good_rows()
+    rows[:, 1] = 0.1
+    with pytest.raises(BenchError, match="has 0 rising edges"):
+        measure.count_startup(wave(tmp_path, rows))
+    print("a flat OUT is refused")
+
+
+# Run the command line
+
+def run_measure(*words, folder=None):
+    environment = os.environ | ({"SIGNOFF_DIR": str(folder)} if folder else {})
+    return subprocess.run([sys.executable, "-m", "furlong.measure", *words], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_command_prints_figures_from_signoff_dir(tmp_path):
+    write_runs(tmp_path, "startup", [(0.6, square_wave(startup_rises(10 * MICRO)))])
+    done = run_measure("startup", folder=tmp_path)
+    print(done.stdout)
+    assert done.returncode == 0, done.stderr
+    assert "cycles = 3" in done.stdout.splitlines()
+
+
+def test_command_fails_with_a_message(tmp_path):
+    done = run_measure("tuning", str(tmp_path))
+    print(done.stderr)
+    assert done.returncode == 1
+    assert "tuning_points.txt is missing" in done.stderr
+    assert "= " not in done.stdout
+
+
+def test_command_refuses_an_unknown_bench(tmp_path):
+    done = run_measure("noise", str(tmp_path))
+    print(done.stderr)
+    assert done.returncode == 2
+    assert "usage" in done.stderr
+
+
+# Run the benches in ngspice
+
+def run_bench(folder, deck, *parameters):
+    """Run a bench deck on the stand-in block, with the settings that signoff gives ngspice."""
+    title, body = (ROOT / "benches" / deck).read_text().split("\n", 1)
+    body = body.rstrip()
+    assert body.endswith(".end")
+    lines = [title, f'.include "{CASES / "vco_standin.spice"}"', body[:-len(".end")],
+             *(f".param {parameter}" for parameter in parameters), ".end"]
+    (folder / deck).write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    print(f"running {deck} in ngspice in {folder}")
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout[-3000:]
+    assert "rror" not in done.stdout, done.stdout[-3000:]
+
+
+def test_tuning_bench_on_the_stand_in(tmp_path):
+    run_bench(tmp_path, "tuning.sp")
+    lines = measure.tuning(tmp_path)
+    print("\n".join(lines))
+    figures = {}
+    for line in lines:
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures.setdefault(name, []).append(float(value))
+    assert len(figures["duty_pct"]) >= 4
+    assert figures["duty_pct"] == pytest.approx([40] * len(figures["duty_pct"]), abs=0.05)
+    assert figures["fmax_khz"] == pytest.approx([140], rel=1e-3)
+    assert figures["fmin_khz"] == pytest.approx([100], rel=1e-3)
+    assert figures["ratio"] == pytest.approx([1.4], rel=1e-3)
+    assert figures["power_fmax_nw"] == pytest.approx([0.6 ** 2 / 6e6 * 1e9 + 0.4 ** 2 / 100e6 * 1e9], rel=1e-3)
+
+
+def test_startup_bench_on_the_stand_in(tmp_path):
+    run_bench(tmp_path, "startup.sp", "vctrl=0", "standin_delay=107.5e-6")
+    lines = measure.startup(tmp_path)
+    print("\n".join(lines))
+    assert lines[-1].startswith("cycles = ")
+    assert float(lines[-1].split(" = ")[1]) == pytest.approx(11.05, abs=0.01)

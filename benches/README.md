@@ -1,0 +1,111 @@
+# Benches of the ring VCO
+
+The benches measure the block `vco` for sign-off. Each bench is a plain ngspice deck that `signoff` runs at every
+corner, temperature and mismatch sample of the specification, on the schematic or the extracted layout. The deck
+writes its waveforms into the run folder, and `furlong.measure` reads them and prints the figures that the rows of
+`signoff/vco.limits.toml` judge.
+
+| Bench | Deck | Post script | Prints |
+|---|---|---|---|
+| tuning | `benches/tuning.sp` | `python3 -m furlong.measure tuning` | `duty_pct` once for each control point, `fmax_khz`, `fmin_khz`, `ratio`, `power_fmax_nw` |
+| startup | `benches/startup.sp` | `python3 -m furlong.measure startup` | `cycles` |
+
+## The circuit around the block
+
+Both decks build the same circuit. `signoff` supplies the models, the temperature and the cell, and its own
+`.param` lines override the defaults of the deck.
+
+| Element | Nodes | Value | Default |
+|---|---|---|---|
+| `Vsupply` | VDD to ground | ramp from 0 V at t = 0 to `{vdd}` at 100 ns, then flat | `vdd` = 0.6 |
+| `Vcontrol` | VCTRL to ground | `{vctrl}`, which the tuning bench steps with `alter` | `vctrl` = 0 |
+| `Cload` | OUT to ground | `{cload}` | `cload` = 10 fF |
+| `Xdut` | VDD, ground, VCTRL, OUT | the block `vco` | |
+
+Every run starts from the supply ramp, with no initial condition and no `uic`. An operating point at full supply can
+land on the metastable point of the ring, where it never starts.
+
+## Running a bench
+
+Run a bench on the schematic at one corner and temperature from the project root:
+
+    signoff sim signoff/vco.toml tuning startup --schematic --samples 0 --corner ss --at temp=-40
+
+Leave out `--samples 0` to add the mismatch samples of the `duty_mismatch` row. The command prints every figure
+and leaves each run's deck, log, waveforms and post log under `build/signoff/`. To measure a finished run folder
+again, give the folder that `signoff` left to the post script:
+
+    python3 -m furlong.measure tuning build/signoff/vco.sim.tuning/spec/tuning/tt_cload_1e-14_temp_27.0
+
+## How a run is laid out
+
+The frequency spreads widely over the corners, so no fixed run length serves. Each control point therefore runs
+twice in the same ngspice session.
+
+1. A probe runs with a coarse step, 1/400 of its window. It starts with a window of 10 us and grows it four times
+   over, for at most nine rounds, until OUT shows four rising edges at VDD/2. The period between the second and the
+   third rising edge is the probe period. The first edge is left out, since OUT can follow the supply ramp through
+   VDD/2.
+2. The main run restarts from t = 0 with a step of 1/200 of the probe period. It stops a fixed count of probe
+   periods after the third rising edge of the probe, 20 in the tuning bench and 40 in the start-up bench.
+
+The run length is thus a count of cycles, never a time. A ring that is slow to start gets a longer run, because the
+count begins where the probe saw the ring running.
+
+The tuning bench runs seven control points, 0 to 0.6 V in steps of 0.1 V, in one session. It sets `Vcontrol`
+with `alter` before each point. Each probe starts from a quarter of the window that served the point before, which
+saves most of the probe rounds.
+
+## How the figures are measured
+
+All edges are crossings of VDD/2 at OUT, interpolated between samples. A cycle runs from one rising edge to the
+next, and its swing is the maximum minus the minimum of OUT within it.
+
+A waveform has settled at the first rising edge after which every period lies within 5 % of the steady period
+and every swing exceeds 90 % of VDD.
+
+| Figure | Definition |
+|---|---|
+| frequency | whole cycles over their time, from the last 10 cycles that follow the settled edge, with at least 5 |
+| `duty_pct` | mean high time over the mean period of the same cycles |
+| power | minus the sum over `Vsupply` and `Vcontrol` of the mean of v times i over the same cycles, which is positive because ngspice reads a delivering source's current as negative |
+| `fmax_khz`, `fmin_khz` | the highest and the lowest frequency of the control points run, so a curve that is not monotonic shows |
+| `ratio` | fmax over fmin |
+| `power_fmax_nw` | the power at the control point that gave fmax |
+| `cycles` | the time of the settled edge, counted from t = 0, in steady periods |
+
+In the tuning bench the steady period is the mean of the last 5 periods of the run. In the start-up bench it is
+the mean of the last 10, and the settled edge must come before them.
+
+## Files in the run folder
+
+| File | Written by | Contents |
+|---|---|---|
+| `tuning_points.txt`, `startup_points.txt` | the deck | one line for each control point, with its waveform file, VCTRL, the rising edges that the probe saw and the probe's last window |
+| `tuning_N.txt`, `startup.txt` | the deck, with `wrdata` | time, v(out), and v and i of each source |
+| `post.log` | `signoff` | what `furlong.measure` printed |
+
+A probe that sees too few edges in its last window writes `none` in place of the file name.
+
+## When a run fails
+
+`furlong.measure` exits with status 1 and a message on standard error whenever it can't give a figure, and
+`signoff` then counts the run as failed. It never prints a zero in place of a figure. The causes are these.
+
+* The list of runs or a waveform file is missing, so the deck did not finish.
+* A file is garbled, cut short, holds a value that is not a finite number, or lacks a column.
+* The supply in the waveform does not start at 0 V, or time runs backwards.
+* The probe saw too few edges, so OUT does not oscillate at that control point.
+* OUT has not settled by the end of the run, or too few whole cycles follow the settled edge.
+* The tuning bench ran no control point at 0, 0.2, 0.4 or 0.6 V.
+* The power comes out negative, so a source's current has the wrong sense.
+
+## Tests
+
+Run the tests of the post-processing from the project root:
+
+    python3 -m pytest tests/test_measure.py
+
+They check synthetic waveforms against hand calculations and each limit of the definitions, and run both decks in
+ngspice on the stand-in block `tests/cases/vco_standin.spice`, whose frequency, duty cycle and power are known in
+closed form.
