@@ -21,7 +21,7 @@ POINTS = [
     ("p_w4_l025_on", "pfet", 4, 0.25, 0.55, 0.3, "source"),
     ("n_w1_l20_ref", "nfet", 1, 20, 0.6, 0.2, "source"),
     ("n_w2p5_l20_ref", "nfet", 2.5, 20, 0.6, 0.2, "source"),
-    ("n_w1_l05_dtmos", "nfet", 1, 0.5, 0.3, 0.3, "gate"),
+    ("n_w2_l2_dtmos", "nfet", 2, 2, 0.3, 0.3, "gate"),
 ]
 
 
