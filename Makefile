@@ -4,9 +4,9 @@ PYTHON ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all emit netlist layout signoff test clean
+.PHONY: all emit netlist layout extract signoff test clean
 
-all: netlist layout
+all: netlist layout extract
 
 # Write schematics, symbols and layout parameters from the sizing
 emit:
@@ -23,12 +23,20 @@ build/vco.spice: $(SCHEMATICS) xschem/xschemrc
 
 layout: build/gds/vco.gds
 
+# Magic keeps a zero exit status when the script stops on an error, so the rule checks that the GDS was written
 build/gds/vco.gds: layout/vco.tcl layout/vco_params.tcl
-	mkdir -p build/gds build/magic
-	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/vco.tcl < /dev/null
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl < /dev/null
 	test -s $@
 
-signoff: netlist layout
+# Magic's netlist comes from signoff extract, with the merged netlist left out of the configuration for that call
+extract: build/extracted/vco_merged.spice
+
+build/extracted/vco_merged.spice: build/gds/vco.gds build/vco.spice furlong/merge.py
+	signoff extract signoff/vco.toml vco -D extracted=
+	$(PYTHON) -m furlong.merge build/extracted/vco.spice $@
+
+signoff: all
 	signoff run signoff/vco.toml
 
 test:
