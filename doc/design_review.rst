@@ -60,8 +60,8 @@ of the plan is already guarded, and by what.
        ss and -40 C, or wastes points at ff and 85 C.
      - high
      - Each bench measures a few periods first and sets its step and stop time from them, with a cap by cycle count.
-     - The tuning and start-up benches in sign-off, at ss and -40 C and at ff and 85 C, with their run times in the
-       CI log.
+     - The tuning and start-up benches in sign-off, at ss and -40 C and at ff and 85 C. One tuning run of seven
+       control points at ss and -40 C takes 20 s on one core on the extracted netlist.
    * - DR-8
      - ``nfet_01v8`` at W = 0.42 um, L = 20 um and ss fails its parameter check, and ``ng_nomodcheck`` hides the
        message.
@@ -87,7 +87,9 @@ of the plan is already guarded, and by what.
      - About 90 bench runs at a minute each overrun the sign-off budget of 40 minutes on two cores.
      - medium
      - Benches set by cycle count, control points in one session, and a first extraction timed at ss and -40 C.
-     - The sign-off run time in the CI log, given in the closing note of the first cut.
+     - A whole ``signoff run signoff/vco.toml`` of the first cut took 2 min 37 s on 8 cores, 19.6 core-minutes,
+       about 10 minutes on two cores. Magic's extraction has one instance for each of 1,848 fingers, and ngspice
+       ran a single tuning point of it for several minutes, so ``make`` merges the fingers before sign-off.
    * - R2-1
      - The control leg M11 is an nfet in moderate inversion, so the frequency rises almost exponentially over the
        last 0.2 V of VCTRL. The tuning-ratio row compares only the ends, and the modulator that feeds its input to
@@ -95,11 +97,14 @@ of the plan is already guarded, and by what.
      - high for the modulator
      - The modulator's input range and goals for tuning gain and linearity over it are set before the modulator is
        built. The control leg is then redesigned as a voltage-to-current converter that meets them.
-     - not yet (the modulator). The tuning bench prints the frequency at each control point.
+     - The case holds for the first cut. In ``signoff run signoff/vco.toml`` the tuning bench at tt and 27 C gives
+       1.54 kHz at 0 V, 1.64 kHz at 0.4 V, 2.56 kHz at 0.5 V and 7.59 kHz at 0.6 V on the extracted block. The goals
+       and the converter are not yet built, with the modulator.
    * - R2-2
      - Each DTMOS nfet in the deep n-well is the emitter, base and collector of a vertical NPN, whose collector
        current comes from VDD and is not extracted.
      - medium
      - The collector current is estimated with the kit's ``npn_05v5`` model and added to the sizer's power budget
        and the datasheet.
-     - The estimate is in the first-cut sizing note. The sizer's power term is not yet built.
+     - The first-cut sizing note estimates 0.4 nA, or 0.25 nW, at ff and 85 C with the kit's model. The sizer's
+       power term and the datasheet entry are not yet built.

@@ -13,10 +13,13 @@ You need two commands.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every netlist and layout from source, into `build/` |
+| `make` | builds every netlist and layout from source, and the extracted netlist, into `build/` |
 | `make test` | runs the project's tests with pytest |
 
-`make signoff` runs `signoff run signoff/vco.toml` after `make`. `make emit` rewrites the generated schematics,
+`make` writes the schematic netlist with xschem, draws the layout with Magic, takes Magic's extracted netlist from
+`signoff extract`, and merges the parallel fingers of each device into one instance with a multiplier, so that
+ngspice runs 40 devices in place of 1,848. `signoff` simulates that merged netlist, with all of Magic's
+capacitances. `make signoff` runs `signoff run signoff/vco.toml` after `make`. `make emit` rewrites the generated schematics,
 symbols and `layout/vco_params.tcl` from `design/vco/sizing.toml`. Commit what it writes.
 
 ## What you need
@@ -39,7 +42,7 @@ Python packages, runs `make`, `make test` and `signoff run signoff/vco.toml`, an
 
 | Path | Contents |
 |---|---|
-| `furlong/` | the sizing tool and the bench post-processing |
+| `furlong/` | the sizing tool, the bench post-processing and the finger merging |
 | `design/vco/` | the sizing of the VCO |
 | `xschem/` | schematics and symbols, written by `furlong emit` |
 | `layout/` | the Magic layout generator and its parameters |
