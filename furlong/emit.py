@@ -87,47 +87,41 @@ def _with_pins(schematic, cell):
         schematic.pin(-400, 40 * index, port, direction)
 
 
-def stage(sizing):
-    schematic = Schematic(sizing, "Current-starved inverter stage")
-    _with_pins(schematic, "vco_stage")
-    devices = sizing.devices
-    schematic.fet(0, 0, "M4", devices["M4"], "sp", "vbp", "VDD", "VDD")
-    schematic.fet(0, 150, "M3", devices["M3"], "out", "in", "sp", "VDD")
-    schematic.fet(0, 300, "M2", devices["M2"], "out", "in", "sn", "VSS")
-    body = "vbn" if devices["M1"].body == "dtmos" else "VSS"
-    schematic.fet(0, 450, "M1", devices["M1"], "sn", "vbn", "VSS", body)
-    return schematic.text()
+# Name, place, drain, gate and source of each device; the body follows from the device
+WIRING = {
+    "vco_stage": [("M4", 0, 0, "sp", "vbp", "VDD"), ("M3", 0, 150, "out", "in", "sp"),
+                  ("M2", 0, 300, "out", "in", "sn"), ("M1", 0, 450, "sn", "vbn", "VSS")],
+    "vco_bias": [("M12", 0, 0, "vbp", "vbp", "VDD"), ("M13", 300, 0, "vbn", "vbp", "VDD"),
+                 ("M14", 300, 150, "vbn", "vbn", "VSS")],
+    "vco_buffer": [("MP1", 0, 0, "mid", "in", "VDD"), ("MN1", 0, 150, "mid", "in", "VSS"),
+                   ("MP2", 300, 0, "out", "mid", "VDD"), ("MN2", 300, 150, "out", "mid", "VSS"),
+                   ("MC", 0, 300, "VSS", "in", "VSS")],
+}
+TITLES = {"vco_stage": "Current-starved inverter stage", "vco_bias": "Bias branch", "vco_buffer": "Output buffer"}
+
+
+def body_net(device, gate):
+    """A DTMOS body is wired to its gate, a conventional one to its rail."""
+    if device.body == "dtmos":
+        return gate
+    return "VDD" if device.kind == "p" else "VSS"
 
 
 def _stack(schematic, x, name, device, gate, top):
     nodes = [top] + [f"{name.lower()}_{index}" for index in range(1, device.stack)] + ["VSS"]
     for index in range(device.stack):
         instance = name if device.stack == 1 else f"{name}_{index + 1}"
-        schematic.fet(x, 150 * index, instance, device, nodes[index], gate, nodes[index + 1], "VSS")
+        schematic.fet(x, 150 * index, instance, device, nodes[index], gate, nodes[index + 1], body_net(device, gate))
 
 
-def bias(sizing):
-    schematic = Schematic(sizing, "Bias branch")
-    _with_pins(schematic, "vco_bias")
-    devices = sizing.devices
-    schematic.fet(0, 0, "M12", devices["M12"], "vbp", "vbp", "VDD", "VDD")
-    schematic.fet(300, 0, "M13", devices["M13"], "vbn", "vbp", "VDD", "VDD")
-    body = "vbn" if devices["M14"].body == "dtmos" else "VSS"
-    schematic.fet(300, 150, "M14", devices["M14"], "vbn", "vbn", "VSS", body)
-    _stack(schematic, 600, "M10", devices["M10"], "VDD", "vbp")
-    _stack(schematic, 900, "M11", devices["M11"], "VCTRL", "vbp")
-    return schematic.text()
-
-
-def buffer(sizing):
-    schematic = Schematic(sizing, "Output buffer")
-    _with_pins(schematic, "vco_buffer")
-    devices = sizing.devices
-    schematic.fet(0, 0, "MP1", devices["MP1"], "mid", "in", "VDD", "VDD")
-    schematic.fet(0, 150, "MN1", devices["MN1"], "mid", "in", "VSS", "VSS")
-    schematic.fet(300, 0, "MP2", devices["MP2"], "out", "mid", "VDD", "VDD")
-    schematic.fet(300, 150, "MN2", devices["MN2"], "out", "mid", "VSS", "VSS")
-    schematic.fet(0, 300, "MC", devices["MC"], "VSS", "in", "VSS", "VSS")
+def subcircuit(sizing, name):
+    schematic = Schematic(sizing, TITLES[name])
+    _with_pins(schematic, name)
+    for device, x, y, drain, gate, source in WIRING[name]:
+        schematic.fet(x, y, device, sizing.devices[device], drain, gate, source, body_net(sizing.devices[device], gate))
+    if name == "vco_bias":
+        _stack(schematic, 600, "M10", sizing.devices["M10"], "VDD", "vbp")
+        _stack(schematic, 900, "M11", sizing.devices["M11"], "VCTRL", "vbp")
     return schematic.text()
 
 
@@ -156,9 +150,7 @@ def views(sizing):
     """Every emitted file, by its path in the repository."""
     files = {
         "xschem/vco.sch": top(sizing),
-        "xschem/vco_stage.sch": stage(sizing),
-        "xschem/vco_bias.sch": bias(sizing),
-        "xschem/vco_buffer.sch": buffer(sizing),
+        **{f"xschem/{name}.sch": subcircuit(sizing, name) for name in WIRING},
         "layout/vco_params.tcl": layout_parameters(sizing),
     }
     for cell in CELLS:
