@@ -93,8 +93,9 @@ mismatch samples at tt and 27 C.
 
 The last ring node also carries the start-up capacitor MC, an nfet of W = 10 um and L = 2 um with its source, drain
 and body on VSS. The supply ramp couples every ring node up through the wide pfets, and the ring then leaves its
-common point only as fast as its weak pfets allow. At ss and -40 C with VCTRL at 0.6 V that took 29 periods without
-MC. MC holds the last node low while the others rise, so the ring starts within two periods. It slows one stage of
+common point only as fast as its weak pfets allow. Before MC was added, the start-up bench on the schematic
+(``signoff sim signoff/vco.toml startup --schematic``) counted 29 periods at ss and -40 C with VCTRL at 0.6 V. MC
+holds the last node low while the others rise, and the same bench now counts under two periods at every corner. It slows one stage of
 five and lowers the frequency by about 5 %.
 
 Frequency and power by the paper's equations

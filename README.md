@@ -31,7 +31,7 @@ symbols and `layout/vco_params.tcl` from `design/vco/sizing.toml`. Commit what i
 | ngspice | the benches |
 | Magic | the layout generator |
 | netgen, KLayout | used by `signoff` |
-| Python 3.11 with pytest | the tool and its tests (`pip install -e ".[test]"`) |
+| Python 3.11 with NumPy and pytest | the tool and its tests (`pip install -e ".[test]"`) |
 | SKY130A under `$PDK_ROOT` | device models, xschem symbols and the Magic technology |
 
 A block counts as signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that
