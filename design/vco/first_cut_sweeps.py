@@ -39,6 +39,14 @@ def device_lines(index, name, model, width, length, gate, drain, body):
     ])
 
 
+BUFFER = [
+    "vin in 0 0.3",
+    "xp mid in vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58",
+    "xn mid in 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
+    "vdd vdd 0 0.6",
+]
+
+
 def run(corner, temperature):
     lines = [f"* first-cut sweep {corner} {temperature}", f".lib {LIBRARY} {corner}", f".temp {temperature}"]
     prints = []
@@ -47,14 +55,16 @@ def run(corner, temperature):
         prints += [f"let {name}=abs(i(vs{index}))/{width}", f"print {name}"]
         if body == "gate":
             prints += [f"let {name}_body=abs(i(vg{index}))/abs(i(vs{index}))", f"print {name}_body"]
+    lines += BUFFER
+    prints += ["dc vin 0 0.6 0.001", "meas dc buffer_switch find v(in) when v(mid)=0.3"]
     lines += [".control", "op", *prints, ".endc", ".end"]
     with tempfile.TemporaryDirectory(prefix="furlong_sweep_") as folder:
         Path(folder, ".spiceinit").write_text(STARTUP)
         Path(folder, "sweep.sp").write_text("\n".join(lines) + "\n")
         done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True,
                               env=dict(os.environ, SPICE_USERINIT_DIR=folder))
-    values = dict((key, float(value)) for key, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
-    missing = [name for name, *_ in POINTS if name not in values]
+    values = dict((key, float(value)) for key, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", done.stdout))
+    missing = [name for name in [point[0] for point in POINTS] + ["buffer_switch"] if name not in values]
     if done.returncode or missing:
         sys.exit(f"sweep at {corner} {temperature} C failed: {missing or done.stderr[-300:]}")
     print(f"swept {corner} {temperature} C", file=sys.stderr)
