@@ -87,10 +87,9 @@ The buffer and the start-up capacitor
 The buffer is two equal inverters of a pfet of W = 1 um, L = 0.15 um and an nfet of W = 2 um, L = 0.5 um. The ring
 node that drives it moves slowly near mid-supply, so the duty cycle at OUT follows the buffer's switching point
 closely. The sweep script gives that point as 0.34 V at tt and 27 C, 0.30 V at ss and -40 C and 0.38 V at ff and 85
-C, and the nfet's area keeps its mismatch small. A first buffer with a pfet of W
-= 2 um and an nfet of W = 0.42 um, both L = 0.15 um, switched at 0.41 V. With it the tuning bench on the schematic
-(``signoff sim signoff/vco.toml tuning --schematic --corner tt --at temp=27``) gave a duty cycle down to 38.2 % over
-its 16 mismatch samples.
+C, and the nfet's area keeps its mismatch small. A first buffer had a pfet of W = 2 um and an nfet of W = 0.42 um,
+both L = 0.15 um. With it the tuning bench on the schematic (``signoff sim signoff/vco.toml tuning --schematic
+--corner tt --at temp=27``) gave a duty cycle down to 38.2 % over its 16 mismatch samples.
 
 The last ring node also carries the start-up capacitor MC, an nfet of W = 10 um and L = 2 um with its source, drain
 and body on VSS. The supply ramp couples every ring node up through the wide pfets, and the ring then leaves its
