@@ -239,9 +239,10 @@ The parasitic NPN under the DTMOS nfets
 ---------------------------------------
 
 The n+ source of each DTMOS nfet, its p-well at vbn and the deep n-well at VDD form a vertical NPN, which Magic does
-not extract. The kit's ``sky130_fd_pr__npn_05v5_W1p00L1p00`` has those layers. Its model gives a collector current
-of 60 pA per um2 of emitter at V_BE = 0.3 V and 85 C (13 pA at 0.25 V and 281 pA at 0.35 V), with a current gain of
-about 12, and the same at ss, tt and ff. The n+ regions on vbn's p-well are the six sources and the five M1 drains,
-11 x 0.58 = 6.4 um2. An operating point of the schematic at VCTRL = 0.6 V puts vbn at 0.30 V at ff and 85 C, where
-the collector current is about 60 pA x 6.4 = 0.4 nA, or 0.25 nW from the 0.6 V supply. That is small against the 150
-nW limit, but it is not in any extracted figure, and the datasheet must carry it.
+not extract. The kit's ``sky130_fd_pr__npn_05v5_W1p00L1p00`` has those layers and 1 um2 of emitter. The sweep script
+gives its collector current as 60 pA at V_BE = 0.3 V, V_CE = 0.6 V and 85 C, with a current gain of 12, the same at
+ss and ff. At 27 C and below the collector current is under the gmin floor of the run. The n+ regions on vbn's
+p-well are the six sources and the five M1 drains, 11 x 0.58 = 6.4 um2. An operating point of the schematic netlist
+at VCTRL = 0.6 V puts vbn at 0.30 V at ff and 85 C, where the collector current is about 60 pA x 6.4 = 0.4 nA, or
+0.25 nW from the 0.6 V supply. That is small against the 150 nW limit, but it is in no extracted figure, and the
+datasheet must carry it.

@@ -46,6 +46,13 @@ BUFFER = [
     "vdd vdd 0 0.6",
 ]
 
+# Vertical NPN of an n+ region in the vbn p-well over the deep n-well, 1 um2 of emitter
+NPN = [
+    "vnpn_collector npn_c 0 0.6",
+    "vnpn_base npn_b 0 0.3",
+    "xnpn npn_c npn_b 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00",
+]
+
 
 def run(corner, temperature):
     lines = [f"* first-cut sweep {corner} {temperature}", f".lib {LIBRARY} {corner}", f".temp {temperature}"]
@@ -55,8 +62,10 @@ def run(corner, temperature):
         prints += [f"let {name}=abs(i(vs{index}))/{width}", f"print {name}"]
         if body == "gate":
             prints += [f"let {name}_body=abs(i(vg{index}))/abs(i(vs{index}))", f"print {name}_body"]
-    lines += BUFFER
-    prints += ["dc vin 0 0.6 0.001", "meas dc buffer_switch find v(in) when v(mid)=0.3"]
+    lines += BUFFER + NPN
+    prints += ["let npn_collector=abs(i(vnpn_collector))", "print npn_collector",
+               "let npn_gain=abs(i(vnpn_collector))/abs(i(vnpn_base))", "print npn_gain",
+               "dc vin 0 0.6 0.001", "meas dc buffer_switch find v(in) when v(mid)=0.3"]
     lines += [".control", "op", *prints, ".endc", ".end"]
     with tempfile.TemporaryDirectory(prefix="furlong_sweep_") as folder:
         Path(folder, ".spiceinit").write_text(STARTUP)
@@ -64,7 +73,7 @@ def run(corner, temperature):
         done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True,
                               env=dict(os.environ, SPICE_USERINIT_DIR=folder))
     values = dict((key, float(value)) for key, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", done.stdout))
-    missing = [name for name in [point[0] for point in POINTS] + ["buffer_switch"] if name not in values]
+    missing = [name for name in [point[0] for point in POINTS] + ["npn_collector", "npn_gain", "buffer_switch"] if name not in values]
     if done.returncode or missing:
         sys.exit(f"sweep at {corner} {temperature} C failed: {missing or done.stderr[-300:]}")
     print(f"swept {corner} {temperature} C", file=sys.stderr)
