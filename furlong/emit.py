@@ -87,12 +87,13 @@ def _with_pins(schematic, cell):
         schematic.pin(-400, 40 * index, port, direction)
 
 
-# Name, place, drain, gate and source of each device; the body follows from the device
+# Name, place, drain, gate and source of each device or stack; the body follows from the device
 WIRING = {
     "vco_stage": [("M4", 0, 0, "sp", "vbp", "VDD"), ("M3", 0, 150, "out", "in", "sp"),
                   ("M2", 0, 300, "out", "in", "sn"), ("M1", 0, 450, "sn", "vbn", "VSS")],
     "vco_bias": [("M12", 0, 0, "vbp", "vbp", "VDD"), ("M13", 300, 0, "vbn", "vbp", "VDD"),
-                 ("M14", 300, 150, "vbn", "vbn", "VSS")],
+                 ("M14", 300, 150, "vbn", "vbn", "VSS"), ("M10", 600, 0, "vbp", "VDD", "VSS"),
+                 ("M11", 900, 0, "vbp", "VCTRL", "VSS")],
     "vco_buffer": [("MP1", 0, 0, "mid", "in", "VDD"), ("MN1", 0, 150, "mid", "in", "VSS"),
                    ("MP2", 300, 0, "out", "mid", "VDD"), ("MN2", 300, 150, "out", "mid", "VSS"),
                    ("MC", 0, 300, "VSS", "in", "VSS")],
@@ -107,21 +108,19 @@ def body_net(device, gate):
     return "VDD" if device.kind == "p" else "VSS"
 
 
-def _stack(schematic, x, name, device, gate, top):
-    nodes = [top] + [f"{name.lower()}_{index}" for index in range(1, device.stack)] + ["VSS"]
+def _chain(schematic, x, y, name, device, drain, gate, source):
+    """A device, or its stack of equal devices in series from drain to source, one below the other."""
+    nodes = [drain] + [f"{name.lower()}_{index}" for index in range(1, device.stack)] + [source]
     for index in range(device.stack):
         instance = name if device.stack == 1 else f"{name}_{index + 1}"
-        schematic.fet(x, 150 * index, instance, device, nodes[index], gate, nodes[index + 1], body_net(device, gate))
+        schematic.fet(x, y + 150 * index, instance, device, nodes[index], gate, nodes[index + 1], body_net(device, gate))
 
 
 def subcircuit(sizing, name):
     schematic = Schematic(sizing, TITLES[name])
     _with_pins(schematic, name)
     for device, x, y, drain, gate, source in WIRING[name]:
-        schematic.fet(x, y, device, sizing.devices[device], drain, gate, source, body_net(sizing.devices[device], gate))
-    if name == "vco_bias":
-        _stack(schematic, 600, "M10", sizing.devices["M10"], "VDD", "vbp")
-        _stack(schematic, 900, "M11", sizing.devices["M11"], "VCTRL", "vbp")
+        _chain(schematic, x, y, device, sizing.devices[device], drain, gate, source)
     return schematic.text()
 
 
