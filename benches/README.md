@@ -43,11 +43,12 @@ The frequency spreads widely over the corners, so no fixed run length serves. Ea
 twice in the same ngspice session.
 
 1. A probe runs with a coarse step, 1/400 of its window. It starts with a window of 10 us and grows it four times
-   over, for at most nine rounds, until OUT shows four rising edges at VDD/2. The period between the second and the
-   third rising edge is the probe period. The first edge is left out, since OUT can follow the supply ramp through
-   VDD/2.
+   over, for at most nine rounds, until OUT shows six rising edges at VDD/2. The probe period is the longest of the
+   periods from the second rising edge on, so that a glitch while the supply ramps can't shorten the run. The first
+   edge is left out, since OUT can follow the supply ramp through VDD/2. Both decks take this loop from
+   `benches/probe.sp`.
 2. The main run restarts from t = 0 with a step of 1/200 of the probe period. It stops a fixed count of probe
-   periods after the third rising edge of the probe, 20 in the tuning bench and 40 in the start-up bench.
+   periods after the last edge that the probe measured, 20 in the tuning bench and 40 in the start-up bench.
 
 The run length is thus a count of cycles, never a time. A ring that is slow to start gets a longer run, because the
 count begins where the probe saw the ring running.
