@@ -61,7 +61,8 @@ of the plan is already guarded, and by what.
      - high
      - Each bench measures a few periods first and sets its step and stop time from them, with a cap by cycle count.
      - The tuning and start-up benches in sign-off, at ss and -40 C and at ff and 85 C. One tuning run of seven
-       control points at ss and -40 C takes 20 s on one core on the extracted netlist.
+       control points at ss and -40 C on the extracted netlist took 20 s on one core in
+       ``signoff sim signoff/vco.toml tuning --corner ss --at temp=-40 --samples 0 -j 1``.
    * - DR-8
      - ``nfet_01v8`` at W = 0.42 um, L = 20 um and ss fails its parameter check, and ``ng_nomodcheck`` hides the
        message.
