@@ -82,8 +82,9 @@ of the plan is already guarded, and by what.
        A start-up count from the end of the ramp can be negative.
      - medium
      - Power is minus the summed mean of v times i of every source. Start-up counts from t = 0.
-     - ``tests/test_measure.py`` holds the power formula against a resistor across 0.6 V and the start-up count
-       against recorded cases.
+     - ``tests/test_measure.py`` holds the power formula against a stand-in block whose resistors across 0.6 V
+       and VCTRL draw a known power in ngspice, and the start-up count against waveforms with periods and swings
+       just inside and just past the limits.
    * - DR-11
      - About 90 bench runs at a minute each overrun the sign-off budget of 40 minutes on two cores.
      - medium
