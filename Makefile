@@ -4,9 +4,13 @@ PYTHON ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all emit netlist layout extract signoff test clean
+.PHONY: all fit emit netlist layout extract signoff test clean
 
 all: netlist layout extract
+
+# Sweep and fit the whole device grid, which CI leaves to its slice
+fit:
+	$(PYTHON) -m furlong fit
 
 # Write schematics, symbols and layout parameters from the sizing
 emit:

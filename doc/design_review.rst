@@ -22,20 +22,26 @@ of the plan is already guarded, and by what.
      - Every sweep, netlist and bench carries the layout's junction areas. DTMOS stays on the low-gate devices M1
        and M14, and the summed body current on vbn is held under 10 % of the mirror current.
      - ``tests/test_emit.py`` checks that every emitted device carries nonzero areas. The tuning bench runs at ff
-       and 85 C in sign-off. The fit's refusal of a deck without areas and the fitted body-current point are not yet
-       built. The first cut does not meet the 10 % sum (see the first-cut sizing note).
+       and 85 C in sign-off. In ``tests/test_fit.py``, ``test_a_deck_without_junction_areas_is_refused`` and
+       ``test_a_deck_with_zero_areas_is_refused`` hold the fit's refusal, and
+       ``test_body_over_channel_current_at_ff_85_by_hand`` compares the fitted body over channel current of a DTMOS
+       nfet (W = L = 1 um, 0.4 V, ff, 85 C) with the swept 6.2 %. The first cut does not meet the 10 % sum (see the
+       first-cut sizing note).
    * - DR-2
      - M10 and M11 run with their gates at 0.6 V, where a pure subthreshold fit over-predicts the current 1.6 to
        2.6 times.
      - high
      - The device model holds through moderate inversion, with a residual under 10 % up to 0.6 V.
-     - not yet (the fit)
+     - ``test_control_legs_fit_at_0v6`` holds the committed fit of M10 and M11 (W = 1 and 2.5 um, L = 20 um) up to
+       0.6 V within 10 % at every corner and temperature. The prediction row is not yet built.
    * - DR-3
      - A short pfet changes its current 2.6 times between 0.08 and 0.58 V of drain voltage, so a flat model puts the
        pull-up current up to 2.5 times too high.
      - high
      - A fitted DIBL term, with each mirror device taken at its own drain voltage.
-     - not yet (the fit)
+     - ``test_short_pfet_fits_at_both_drain_voltages`` holds the committed fit of the pfet of W = 1 um and
+       L = 0.15 um within 10 % at 0.1 and 0.6 V at every corner and temperature, with its DIBL term. The prediction
+       row is not yet built.
    * - DR-4
      - Equation 4 of the DTMOS paper already counts the output and the next gate in strong inversion. Adding the
        junction terms counts them twice, and the prediction lands at 0.5 to 0.7 of the extracted frequency.
@@ -54,7 +60,9 @@ of the plan is already guarded, and by what.
      - high
      - Every step reads committed files only, and CI compares a committed slice of the fit.
      - ``tests/test_emit.py`` regenerates the emitted schematics, symbols and layout parameters and compares them
-       with the committed copies. The fit slice and the wiring file are not yet built.
+       with the committed copies. ``test_ci_slice_matches_the_committed_fit`` sweeps the slice ``ci`` of
+       ``design/fit.toml`` again and compares it with the committed fit, within the tolerances of the device fit
+       note. The wiring file is not yet built.
    * - DR-7
      - The period spreads about 70 times over the corners, so a run sized for one corner ends before five cycles at
        ss and -40 C, or wastes points at ff and 85 C.
@@ -68,15 +76,19 @@ of the plan is already guarded, and by what.
        message.
      - medium
      - Every size is checked once without ``ng_nomodcheck``, and a size with a fatal message is refused.
-     - The first-cut sizes were run once without ``ng_nomodcheck`` at ss, tt and ff (first-cut sizing note). The
-       tool's own check is not yet built.
+     - The first-cut sizes were run once without ``ng_nomodcheck`` at ss, tt and ff (first-cut sizing note).
+       ``furlong fit`` checks every size of its grid the same way, and ``test_broken_model_bin_is_refused`` holds
+       W = 0.42 um, L = 20 um refused at ss, with the message, in the committed fit. The CI slice runs that check
+       again.
    * - DR-9
      - ``pfet_01v8`` at W = L = 1 um, ss and -40 C carries about 0.5 pA, under the gmin floor, and a fit of the
        flat floor passes a 10 % residual.
      - medium
      - Separate sources on source, drain and body, and a fitting window from 100 times above the floor over 1.5
        decades.
-     - not yet (the fit)
+     - ``test_pfet_at_the_gmin_floor_is_out_of_range`` holds that point out of range in the committed fit, with
+       its channel current of 0.48 pA at 0.6 V and the window's start of 60 pA in the message. The CI slice sweeps
+       it again.
    * - DR-10
      - The mean of v times i is negative for a delivering source, so a power figure meets its maximum by its sign.
        A start-up count from the end of the ramp can be negative.

@@ -91,14 +91,19 @@ def _device(name, table, role):
     return device
 
 
+def read_toml(path, kind, error):
+    """The table of a TOML file, or error with a message that names the file as a kind of file."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise error(f"{path}: no such {kind} file") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
+        raise error(f"{path}: not a TOML file ({problem})") from None
+
+
 def read(path):
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizingError(f"{path}: no such sizing file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not a TOML file ({error})") from None
+    table = read_toml(path, "sizing", SizingError)
     block = table.get("block", {})
     devices = {}
     for role, names in ROLES.items():

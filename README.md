@@ -4,8 +4,9 @@ furlong-tune is a sizing tool for nanowatt current-starved ring VCOs on SKY130, 
 prove it. The first block is a 0.6 V five-stage current-starved ring VCO with DTMOS starving nfets. A first-order
 VCO-quantised delta-sigma modulator built around it follows in the next release.
 
-The Python package `furlong` holds the tool. Today it emits the xschem schematics, symbols and layout parameters
-from a sizing file. The device fit, the sizer and the predictor come in later steps.
+The Python package `furlong` holds the tool. Today it fits a subthreshold model to ngspice sweeps of the kit's
+`nfet_01v8` and `pfet_01v8`, and emits the xschem schematics, symbols and layout parameters from a sizing file. The
+sizer and the predictor come in later steps.
 
 ## Commands
 
@@ -20,7 +21,10 @@ You need two commands.
 `signoff extract`, and merges the parallel fingers of each device into one instance with a multiplier, so that
 ngspice runs 40 devices in place of 1,848. `signoff` simulates that merged netlist, with all of Magic's
 capacitances. `make signoff` runs `signoff run signoff/vco.toml` after `make`. `make emit` rewrites the generated schematics,
-symbols and `layout/vco_params.tcl` from `design/vco/sizing.toml`. Commit what it writes.
+symbols and `layout/vco_params.tcl` from `design/vco/sizing.toml`. `make fit` sweeps the whole grid of
+`design/fit.toml` and rewrites `design/fit/sky130.json`. The committed fit took 1 min 39 s on 8 cores. Commit what they write.
+`make test` sweeps only the slice `ci` of the grid again and compares it with the committed fit. The device fit note
+in `doc/` describes the model and its window.
 
 ## What you need
 
@@ -43,11 +47,12 @@ Python packages, runs `make`, `make test` and `signoff run signoff/vco.toml`, an
 | Path | Contents |
 |---|---|
 | `furlong/` | the sizing tool, the bench post-processing and the finger merging |
+| `design/fit.toml`, `design/fit/` | the grid of the device fit and the fit it gives |
 | `design/vco/` | the sizing of the VCO |
 | `xschem/` | schematics and symbols, written by `furlong emit` |
 | `layout/` | the Magic layout generator and its parameters |
 | `benches/` | the ngspice benches that `signoff` runs |
 | `signoff/` | `vco.toml`, the locked `vco.limits.toml` and the open list `pending` |
-| `doc/` | the first-cut sizing note and the design review table |
+| `doc/` | the first-cut sizing note, the device fit note and the design review table |
 | `tests/` | pytest, with `cases/` written here and `fixtures/` taken from elsewhere |
 | `build/` | everything built, ignored by git |
