@@ -128,9 +128,11 @@ The figures in this section come from the committed ``design/fit/sky130.json`` o
 868 are fitted, 116 are out of range and 6 are refused.
 
 The plan's table of body connections at 0.6 V (section 1.3 of the architecture) is reproduced below from the same
-file, for W = L = 1 um at |V_DS| = 0.6 V. Every figure agrees with the plan's to its printed digits but the
-conventional pfet at 0.48 and 0.56 pA. The plan gives 1.1 and 1.2 pA there, which is the drain current with its gmin
-floor of 0.6 pA. The channel read at the source carries 0.48 and 0.56 pA.
+file, for W = L = 1 um at |V_DS| = 0.6 V. Every figure lies within 3.1 % of the plan's but four of the
+conventional pfet. There the plan gives 1.1, 1.2, 47 and 5 pA where the channel read at the source carries 0.48,
+0.56, 45.4 and 3.93 pA. Each of the plan's four is within 3.5 % of the channel current plus the gmin floor of the
+drain junction, which the fit reads at the body source as 0.60 pA at ss and -40 C and at tt and 27 C, and as
+1.03 pA at ff and 85 C.
 
 .. list-table::
    :header-rows: 1
