@@ -250,6 +250,10 @@ def fit_folder(folder):
     return fit_all(sweep.collect(folder, deck), {})
 
 
+def counts(entries):
+    return {status: sum(entry["status"] == status for entry in entries) for status in ("refused", "out_of_range", "fitted")}
+
+
 def document(grid, entries, slice_name=None):
     """The fit as JSON text, one entry a line, with the generator named on the first line."""
     source = grid.path.as_posix()
@@ -258,10 +262,7 @@ def document(grid, entries, slice_name=None):
         "kit": grid.kit, "library": sweep.LIBRARY, "gmin_s": GMIN, "floor_factor": FLOOR_FACTOR,
         "decades": DECADES, "residual_pct": RESIDUAL_PCT, "vds": grid.vds, "vgs_step": grid.vgs_step,
         "report_vds": grid.vds[-1], "report_vgs": list(REPORT_VGS), "capacitance_vgs": list(CAPACITANCE_VGS),
-        "junction_vgs": list(JUNCTION_VGS),
-        "refused": sum(entry["status"] == "refused" for entry in entries),
-        "out_of_range": sum(entry["status"] == "out_of_range" for entry in entries),
-        "fitted": sum(entry["status"] == "fitted" for entry in entries)}
+        "junction_vgs": list(JUNCTION_VGS), **counts(entries)}
     lines = [json.dumps(head)[:-1] + ', "points": [']
     lines += [json.dumps(entry) + ("," if index < len(entries) - 1 else "") for index, entry in enumerate(entries)]
     return "\n".join(lines + ["]}"]) + "\n"
@@ -285,7 +286,7 @@ def run(grid_path, output, work, jobs, slice_name=None, report=None):
         os.replace(partial, output)
     finally:
         partial.unlink(missing_ok=True)
-    counts = json.loads(text)
-    report(f"furlong fit: wrote {output}: {counts['fitted']} fitted, {counts['out_of_range']} out of range, "
-           f"{counts['refused']} refused")
+    number = counts(entries)
+    report(f"furlong fit: wrote {output}: {number['fitted']} fitted, {number['out_of_range']} out of range, "
+           f"{number['refused']} refused")
     return entries

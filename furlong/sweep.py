@@ -19,7 +19,7 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 BODIES = ("conventional", "dtmos")
 GMIN = 1e-12
 STARTUP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
-CAPACITANCES = ("cgg", "cgd", "cgs", "capbd", "capbs", "qg", "cgdo", "cgso")
+CAPACITANCES = ("cgg", "capbd", "capbs", "qg", "cgdo", "cgso")
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open|^Undefined parameter|can't find|could not find", re.I)
 
@@ -40,6 +40,12 @@ class Size:
 
     def junctions(self):
         return Device("M", self.device, self.w, self.l, 1, "conventional", 1, "fit").junctions()
+
+    def instance(self, index, drain, gate, source, body):
+        """The kit device as one finger with the xschem symbol's junction areas."""
+        areas = " ".join(f"{key}={value:.6g}" for key, value in self.junctions().items())
+        return (f"x{index} {drain} {gate} {source} {body} sky130_fd_pr__{self.device} "
+                f"W={self.w:g} L={self.l:g} nf=1 {areas}")
 
     def __str__(self):
         return f"{self.device} W = {self.w:g} um, L = {self.l:g} um"
@@ -188,20 +194,19 @@ def _vector(index, device, name):
 
 def sweep_deck(grid, device, corner, length, widths):
     """A DC sweep of every width at one length and corner, both bodies and both drain voltages, at each temperature."""
-    sign = -1 if device.startswith("pfet") else 1
+    sign = Size(device, 1, 1).sign
     lines = [f"* furlong fit sweep of {device} at {corner}, L = {length:g} um", f".lib kit/sky130.lib.spice {corner}",
              f".option gmin={GMIN:g}", "vg g 0 0"]
     saves = []
     index = 0
     for w in widths:
         size = Size(device, w, length)
-        areas = " ".join(f"{key}={value:.6g}" for key, value in size.junctions().items())
         for body in grid.bodies:
             for vds in grid.vds:
                 index += 1
                 lines += [f"vs{index} s{index} 0 0", f"vd{index} d{index} 0 {sign * vds:g}",
                           f"vb{index} b{index} {'g' if body == 'dtmos' else '0'} 0",
-                          f"x{index} d{index} g s{index} b{index} sky130_fd_pr__{device} W={w:g} L={length:g} nf=1 {areas}"]
+                          size.instance(index, f"d{index}", "g", f"s{index}", f"b{index}")]
                 saves += [f"i(vs{index})", f"i(vb{index})", _vector(index, device, "ibs")]
                 if vds == grid.vds[-1]:
                     saves += [_vector(index, device, name) for name in CAPACITANCES]
@@ -214,13 +219,11 @@ def sweep_deck(grid, device, corner, length, widths):
 
 def check_deck(device, corner, sizes, temperatures):
     """An operating point of each size at each temperature, to be run without ng_nomodcheck."""
-    sign = -1 if device.startswith("pfet") else 1
+    sign = Size(device, 1, 1).sign
     lines = [f"* furlong fit model check of {device} at {corner}", f".lib kit/sky130.lib.spice {corner}",
              f"vg g 0 {sign * 0.6:g}"]
     for index, size in sizes.items():
-        areas = " ".join(f"{key}={value:.6g}" for key, value in size.junctions().items())
-        lines += [f"vd{index} d{index} 0 {sign * 0.6:g}",
-                  f"x{index} d{index} g 0 0 sky130_fd_pr__{device} W={size.w:g} L={size.l:g} nf=1 {areas}"]
+        lines += [f"vd{index} d{index} 0 {sign * 0.6:g}", size.instance(index, f"d{index}", "g", "0", "0")]
     lines.append(".control")
     for temperature in temperatures:
         lines += [f"option temp={temperature:g}", "op"]
@@ -271,6 +274,8 @@ def read_deck(text, where="sweep deck"):
             corner = words[2]
         elif words[0] == ".option" and len(words) == 2 and words[1].startswith("gmin="):
             gmin = _float(words[1][5:], here)
+            if gmin != GMIN:
+                raise FitError(f"{here}: gmin = {gmin:g} S, but the fitting window stands on {GMIN:g} S")
         elif words[:3] == ["vg", "g", "0"] and len(words) == 4:
             continue
         elif match := SOURCE.match(line):

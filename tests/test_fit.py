@@ -371,6 +371,12 @@ def test_garbled_output_fails(tmp_path, damage):
         fit.fit_folder(tmp_path)
 
 
+def test_deck_with_another_gmin_fails():
+    text = (CASE / "deck.sp").read_text().replace(".option gmin=1e-12", ".option gmin=1e-11")
+    with pytest.raises(FitError, match="gmin = 1e-11 S"):
+        sweep.read_deck(text)
+
+
 def test_unparsed_deck_line_fails():
     text = (CASE / "deck.sp").read_text().replace(".control", "rleak d1 0 1e12\n.control")
     with pytest.raises(FitError, match="unparsed line 'rleak d1 0 1e12'"):
