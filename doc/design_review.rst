@@ -87,8 +87,10 @@ of the plan is already guarded, and by what.
      - Separate sources on source, drain and body, and a fitting window from 100 times above the floor over 1.5
        decades.
      - ``test_pfet_at_the_gmin_floor_is_out_of_range`` holds that point out of range in the committed fit, with
-       its channel current of 0.48 pA at 0.6 V and the window's start of 60 pA in the message. The CI slice sweeps
-       it again.
+       its channel current of 0.48 pA at 0.6 V and the window's start of 0.6 pA in the message. The CI slice sweeps
+       it again. The sweeps run with gmin = 1e-14 S, a hundred times under the plan's 1e-12 S, so that the
+       conventional pfets of L = 0.25 um fit at -40 C. The window's rules are the plan's (device fit note, section
+       "The fitting window").
    * - DR-10
      - The mean of v times i is negative for a delivering source, so a power figure meets its maximum by its sign.
        A start-up count from the end of the ramp can be negative.

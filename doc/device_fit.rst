@@ -12,7 +12,8 @@ Each size of the grid is swept at every corner and temperature of the grid, with
 (conventional) and on its gate (DTMOS). The gate runs from 0 to 0.6 V in steps of 10 mV at two drain voltages,
 0.1 V (about four thermal voltages at 27 C) and 0.6 V, with the signs turned round for the pfet. The models are
 ``libs.tech/combined/sky130.lib.spice`` of the kit, run with the start-up file that ``signoff`` uses
-(``ngbehavior=hsa``, ``ng_nomodcheck`` and one thread) and ``gmin`` set to 1e-12 S.
+(``ngbehavior=hsa``, ``ng_nomodcheck`` and one thread) and ``gmin`` set to 1e-14 S, a hundred times under
+ngspice's default. The section on the fitting window says why.
 
 Every device carries the junction areas that the kit's xschem symbol gives a single finger
 (as = ad = 0.29 W and ps = pd = 2 (W + 0.29) um). The deck reader refuses an instance without them, because the
@@ -64,10 +65,21 @@ The fitting window
 ------------------
 
 The window starts at the first gate voltage from which every sweep stays at least 100 times above its gmin floor
-(1e-12 S times |V_DS|) and runs to 0.6 V. It must span at least 1.5 decades of current at each drain voltage. While
-the worst residual, 100 (I_fit - I_swept) / I_swept, is over 10 % anywhere in the window, the end with the larger
-residual is dropped, the top on a tie, and the fit runs again. A point whose window can't be found, or shrinks under
-1.5 decades, is marked out of range with its reason and is not fitted. The sizer may use a fit only inside its window.
+(1e-14 S times |V_DS|) and runs to 0.6 V. The window therefore starts no lower than 0.6 pA at |V_DS| = 0.6 V and
+0.1 pA at 0.1 V. It must span at least 1.5 decades of current at each drain voltage. While the worst residual,
+100 (I_fit - I_swept) / I_swept, is over 10 % anywhere in the window, the end with the larger residual is dropped,
+the top on a tie, and the fit runs again. A point whose window can't be found, or shrinks under 1.5 decades, is
+marked out of range with its reason and is not fitted. The sizer may use a fit only inside its window.
+
+The sweeps run with gmin = 1e-14 S because gmin only sets the floor of the window. It never enters the channel
+current, which is read at the source less ``ibs``. With ngspice's default of 1e-12 S the window started at 60 pA at
+|V_DS| = 0.6 V, and every conventional pfet of L = 0.25 um or longer was out of range at -40 C. That left the sizer
+only pfets of L = 0.15 um, which leak more at ff and 85 C than they carry at ss and -40 C. The window's rules are
+unchanged. Only the floor under them is a hundred times lower.
+
+The body diode's window also starts no lower than |V_GS| = 0.1 V. Under that forward bias the reverse current of
+the drain junction sets the body current, and the two forward junctions of the diode model can't follow it. Without
+that bound the lower floor would let the window reach V_GS = 0, where the model's current is negative.
 
 Running the fit
 ---------------
@@ -91,7 +103,7 @@ Run the whole grid from the repository root with ``make fit``, which is ``python
 Each ngspice run has a folder of its own under the work folder. The model check runs one deck for each device and
 corner, and the sweep one deck for each device, corner and length, with every width, both bodies and both drain
 voltages in it. Progress is printed as each run finishes. The whole grid, 6 model checks and 33 sweeps, took
-1 min 39 s on 8 cores with ``--jobs 8``.
+1 min 47 s on 8 cores with ``--jobs 8``.
 
 Bad input stops the fit with a message and exit code 1 before anything is written: a missing or garbled grid, a kit
 that is not under ``$PDK_ROOT`` (``nokit``), an unknown device, a size outside the kit's bins, an unknown slice,
@@ -125,14 +137,16 @@ Results
 -------
 
 The figures in this section come from the committed ``design/fit/sky130.json`` of the whole grid. Of its 990 points,
-868 are fitted, 116 are out of range and 6 are refused.
+950 are fitted, 34 are out of range and 6 are refused.
 
 The plan's table of body connections at 0.6 V (section 1.3 of the architecture) is reproduced below from the same
-file, for W = L = 1 um at |V_DS| = 0.6 V. Every figure lies within 3.1 % of the plan's but four of the
+file, for W = L = 1 um at |V_DS| = 0.6 V. Every figure lies within 3.4 % of the plan's but four of the
 conventional pfet. There the plan gives 1.1, 1.2, 47 and 5 pA where the channel read at the source carries 0.48,
-0.56, 45.4 and 3.93 pA. Each of the plan's four is within 3.5 % of the channel current plus the gmin floor of the
-drain junction, which the fit reads at the body source as 0.60 pA at ss and -40 C and at tt and 27 C, and as
-1.03 pA at ff and 85 C.
+0.56, 45.4 and 3.93 pA. The fit reads the drain junction of the conventional pfet at the body source as 6.0 fA at
+ss and -40 C, which is its gmin floor alone, as 6.9 fA at tt and 27 C, and as 0.43 pA at ff and 85 C. Each of the
+plan's four is within 3.0 % of the channel current plus that junction current plus 0.6 pA, the floor that
+ngspice's default gmin of 1e-12 S adds at 0.6 V. The plan's four therefore read as drain currents of a run at the
+default gmin.
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +166,7 @@ drain junction, which the fit reads at the body source as 0.60 pA at ss and -40 
      - 320 pA
      - 0.48 pA
      - 450 pA
-     - 68.5 pA
+     - 67.9 pA
    * - tt, 27 C
      - 0.6 V
      - 322 nA
@@ -176,7 +190,7 @@ drain junction, which the fit reads at the body source as 0.60 pA at ss and -40 
      - 189 pA
      - 0.56 pA
      - 26.1 pA
-     - 74.5 pA
+     - 74.3 pA
    * - ff, 85 C
      - 0.4 V
      - 21.9 nA
@@ -203,25 +217,30 @@ Where the fit stops short
 
 Two limits of the fit bear on the first-cut sizing.
 
-* Every conventional pfet of L = 0.25 um or longer is out of range at -40 C at every corner. A finger of W = 1 um
-  and L = 0.25 um carries at most 0.91 nA at 0.6 V there, less than 1.5 decades above the window's start of 60 pA.
-  The ring and mirror pfets M3, M4, M12 and M13 of the first cut are of that size. At L = 0.15 um the pfet of
-  W = 1 um is fitted at every corner and temperature.
-* A fitted point's window can end below 0.6 V where the residual passes 10 %. That happens at 101 of 267 fitted DTMOS
-  nfet points and 63 of 208 fitted DTMOS pfet points, but at only 4 of 266 conventional nfet and 8 of 127
-  conventional pfet points. For the first-cut M1 and M14 (W = L = 2 um) the window ends at 0.59 V at tt and 85 C and
-  at ff and 27 C, and at 0.57 V at ff and 85 C. It reaches 0.6 V at the other six.
+* Every point out of range is a conventional pfet at -40 C. They are all 15 of L = 1 um, 13 of L = 0.5 um (all but
+  W = 0.42 um at tt and ff) and 6 of L = 0.35 um (W = 1 to 10 um at ss, and W = 5 and 10 um at tt). Eight of them,
+  all of L = 1 um and among them W = L = 1 um at ss (design review DR-9), stay under the window's start at
+  |V_DS| = 0.6 V up to |V_GS| = 0.6 V. The other 26 span under 1.5 decades. Every conventional pfet of L = 0.25 um
+  or shorter is fitted at every corner and temperature, and so is every DTMOS body diode. A finger of W = 1 um and
+  L = 0.25 um carries 0.16 nA with 0.6 V on its gate at ss and -40 C, 2.4 decades above the window's start. The
+  ring and mirror pfets M3, M4, M12 and M13 of the first cut are of that size.
+* A fitted point's window can end below 0.6 V where the residual passes 10 %. That happens at 138 of 225 fitted
+  DTMOS pfet points, 53 of 267 fitted DTMOS nfet points, 29 of 191 conventional pfet points and 5 of 267
+  conventional nfet points. Every fitted body diode's window reaches 0.6 V. The window of the first-cut pfet finger
+  reaches 0.6 V only at ss and -40 C, ss and 27 C, and tt and -40 C, and ends as low as 0.48 V at ff and 85 C. For
+  the first-cut M1 and M14 (W = L = 2 um) the channel window reaches 0.6 V at all nine corners and temperatures.
+  Their body diode's window starts at 0.43 V at -40 C, at 0.19 V at 27 C, and at its bound of 0.1 V at 85 C.
 
-The control legs M10 and M11 fit up to 0.6 V within 6.6 % at every corner and temperature.
+The control legs M10 and M11 fit up to 0.6 V within 4.8 % at every corner and temperature.
 
 Tests
 -----
 
 ``make test`` runs ``tests/test_fit.py``. It holds the model against a hand calculation of equations 2 and 3, fits a
 committed sweep of ``nfet_01v8`` W = L = 1 um at ff and 85 C (``tests/cases/fit_sweep``, written by
-``tests/cases/make_fit_sweep.py``), and checks the window rules with cases just past each limit. It also sweeps the
-slice ``ci`` of the grid again and compares it with the same points of the committed fit. The runs are
-deterministic, so the tolerances only cover the rounding of the file: 0.1 % on currents, capacitances, I_S and
-I_sat, 0.1 mV on V_th and DIBL, 0.001 on n and ideality, and 0.02 percentage points on residuals. The slice holds
-the control leg (W = 1 um, L = 20 um at tt), the broken bin (W = 0.42 um, L = 20 um at ss), the short pfet
-(W = 1 um, L = 0.15 um at ss) and the pfet at the gmin floor (W = L = 1 um at ss).
+``tests/cases/make_fit_sweep.py``), checks the window rules with cases just past each limit, and checks that the body
+diode's window keeps to its lower bound. It also sweeps the slice ``ci`` of the grid again and compares it with the
+same points of the committed fit. The runs are deterministic, so the tolerances only cover the rounding of the file:
+0.1 % on currents, capacitances, I_S and I_sat, 0.1 mV on V_th and DIBL, 0.001 on n and ideality, and 0.02 percentage
+points on residuals. The slice holds the control leg (W = 1 um, L = 20 um at tt), the broken bin (W = 0.42 um,
+L = 20 um at ss), the short pfet (W = 1 um, L = 0.15 um at ss) and the pfet at the gmin floor (W = L = 1 um at ss).

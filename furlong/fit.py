@@ -22,6 +22,9 @@ CAPACITANCE_VGS = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
 JUNCTION_VGS = (0.0, 0.3, 0.6)
 THRESHOLD_STARTS = (0.2, 0.35, 0.5, 0.65)
 
+# Below this forward bias the reverse drain junction sets the body current, which the forward diode can't follow
+DIODE_LOWEST = 0.1
+
 
 @dataclass
 class Result:
@@ -93,12 +96,14 @@ def span(sweeps, first, last):
     return min(math.log10(current[last] / current[first]) for current in sweeps.values())
 
 
-def fit_window(vgs, sweeps, model, starts, what):
+def fit_window(vgs, sweeps, model, starts, what, lowest=0.0):
     """Fit model(parameters, vgs, vds) to every sweep over one window of gate voltage, trimmed until it holds.
 
-    The window starts FLOOR_FACTOR times above the gmin floor and runs to the last gate voltage. While the worst
-    residual is over RESIDUAL_PCT, the end of the window with the larger residual is dropped, the top on a tie."""
-    first, last = window_start(vgs, sweeps), len(vgs) - 1
+    The window starts FLOOR_FACTOR times above the gmin floor, and at lowest or above, and runs to the last gate
+    voltage. While the worst residual is over RESIDUAL_PCT, the end of the window with the larger residual is
+    dropped, the top on a tie."""
+    first = max(window_start(vgs, sweeps), int(numpy.searchsorted(vgs, lowest - 1e-9)))
+    last = len(vgs) - 1
     while True:
         if last <= first or span(sweeps, first, last) < DECADES:
             decades = span(sweeps, first, last) if last > first else 0.0
@@ -166,7 +171,7 @@ def fit_diode(vgs, sweeps, vt):
             level = model([0.0, ideality], vgs[first:first + 1], high)[0]
             yield [math.log(sweeps[high][first] / level), ideality]
 
-    return fit_window(vgs, sweeps, model, starts, "body")
+    return fit_window(vgs, sweeps, model, starts, "body", DIODE_LOWEST)
 
 
 def _round(value, digits=5):

@@ -17,7 +17,7 @@ LIBRARY = "libs.tech/combined/sky130.lib.spice"
 MODELS = "libs.tech/combined/continuous/models_fet.spice"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 BODIES = ("conventional", "dtmos")
-GMIN = 1e-12
+GMIN = 1e-14
 STARTUP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 CAPACITANCES = ("cgg", "capbd", "capbs", "qg", "cgdo", "cgso")
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"

@@ -210,8 +210,10 @@ def test_pfet_at_the_gmin_floor_is_out_of_range():
     entry = point(committed(), "pfet_01v8", 1.0, 1.0, "conventional", "ss", -40.0)
     print(entry["reason"])
     assert entry["status"] == "out_of_range"
-    message = "at |V_DS| = 0.6 V the current is 4.82e-13 A at |V_GS| = 0.6 V, under the window's start of 6e-11 A"
+    message = ("at |V_DS| = 0.6 V the current is 4.82e-13 A at |V_GS| = 0.6 V, under the window's start of 6e-13 A "
+               "(100 times the gmin floor of 1e-14 S times |V_DS|)")
     assert message in entry["reason"]
+    assert "|V_DS| = 0.1 V" not in entry["reason"]
 
 
 def test_committed_fit_covers_the_grid():
@@ -228,6 +230,7 @@ VGS = numpy.round(numpy.arange(61) * 0.01, 9)
 VT = thermal_voltage(27)
 SIZE = Size("nfet_01v8", 1.0, 1.0)
 TRUE = Channel(2e-7, 1.35, 0.5, 0.02)
+UNDER_FLOOR = fit.FLOOR_FACTOR * sweep.GMIN * 0.1 / 10
 
 
 def synthetic(scale_low=None, scale_high=None):
@@ -247,7 +250,7 @@ def test_clean_data_gives_back_its_parameters():
 
 
 def test_window_starts_just_above_a_hundred_times_the_floor():
-    floor = 100 * 1e-12 * 0.6
+    floor = fit.FLOOR_FACTOR * sweep.GMIN * 0.6
     current = numpy.linspace(1, 2, 61) * 1e-9
     current[:10] = floor * 0.999
     current[10] = floor * 1.001
@@ -259,21 +262,24 @@ def test_window_starts_just_above_a_hundred_times_the_floor():
 def test_window_start_takes_the_later_sweep_in_both_orders():
     low = numpy.full(61, 1e-9)
     late = low.copy()
-    late[:20] = 1e-12
+    late[:20] = UNDER_FLOOR
     assert fit.window_start(VGS, {0.1: low, 0.6: late}) == 20
     assert fit.window_start(VGS, {0.1: late, 0.6: low}) == 20
 
 
 def test_current_under_the_floor_everywhere_is_out_of_range():
-    with pytest.raises(fit.OutOfRange, match="at \\|V_DS\\| = 0.6 V the current is 5.9e-11 A"):
-        fit.window_start(VGS, {0.6: numpy.full(61, 5.9e-11)})
+    floor = fit.FLOOR_FACTOR * sweep.GMIN * 0.6
+    message = (f"at |V_DS| = 0.6 V the current is {0.98 * floor:.3g} A at |V_GS| = 0.6 V, "
+               f"under the window's start of {floor:.3g} A")
+    with pytest.raises(fit.OutOfRange, match=re.escape(message)):
+        fit.window_start(VGS, {0.6: numpy.full(61, 0.98 * floor)})
 
 
 def test_window_of_just_under_one_and_a_half_decades_is_out_of_range():
     sweeps = synthetic()
     top = sweeps[0.6][-1]
     for vds in sweeps:
-        sweeps[vds] = numpy.where(sweeps[0.6] < top / 10 ** 1.49, 1e-14, sweeps[vds])
+        sweeps[vds] = numpy.where(sweeps[0.6] < top / 10 ** 1.49, UNDER_FLOOR, sweeps[vds])
     with pytest.raises(fit.OutOfRange, match="under 1.5"):
         fit.fit_channel(SIZE, VGS, sweeps, VT)
 
@@ -282,9 +288,20 @@ def test_window_of_just_over_one_and_a_half_decades_is_fitted():
     sweeps = synthetic()
     start = int(numpy.nonzero(sweeps[0.1] >= sweeps[0.1][-1] / 10 ** 1.52)[0][0]) - 1
     for vds in sweeps:
-        sweeps[vds] = numpy.where(numpy.arange(61) < start, 1e-14, sweeps[vds])
+        sweeps[vds] = numpy.where(numpy.arange(61) < start, UNDER_FLOOR, sweeps[vds])
     result = fit.fit_channel(SIZE, VGS, sweeps, VT)
     assert result.first == start and fit.span(sweeps, result.first, result.last) >= 1.5
+
+
+def test_body_window_starts_at_the_lowest_forward_bias():
+    # The added 2 pA stands for the reverse drain junction, which holds the body current over the floor at 0 V
+    diode = Diode(1e-12, 1.3)
+    sweeps = {vds: diode.current(VGS, vds, VT) + 2e-12 for vds in (0.1, 0.6)}
+    assert fit.window_start(VGS, sweeps) == 0
+    result = fit.fit_diode(VGS, sweeps, VT)
+    print(f"body window from |V_GS| = {VGS[result.first]} to {VGS[result.last]} V, worst {result.worst:.2f} %")
+    assert VGS[result.first] >= fit.DIODE_LOWEST
+    assert result.worst <= 10
 
 
 def fixed_model(factors):
@@ -372,9 +389,11 @@ def test_garbled_output_fails(tmp_path, damage):
 
 
 def test_deck_with_another_gmin_fails():
-    text = (CASE / "deck.sp").read_text().replace(".option gmin=1e-12", ".option gmin=1e-11")
-    with pytest.raises(FitError, match="gmin = 1e-11 S"):
-        sweep.read_deck(text)
+    line = f".option gmin={sweep.GMIN:g}"
+    text = (CASE / "deck.sp").read_text()
+    assert line in text
+    with pytest.raises(FitError, match=f"gmin = 1e-12 S, but the fitting window stands on {sweep.GMIN:g} S"):
+        sweep.read_deck(text.replace(line, ".option gmin=1e-12"))
 
 
 def test_unparsed_deck_line_fails():

@@ -22,7 +22,7 @@ You need two commands.
 ngspice runs 40 devices in place of 1,848. `signoff` simulates that merged netlist, with all of Magic's
 capacitances. `make signoff` runs `signoff run signoff/vco.toml` after `make`. `make emit` rewrites the generated schematics,
 symbols and `layout/vco_params.tcl` from `design/vco/sizing.toml`. `make fit` sweeps the whole grid of
-`design/fit.toml` and rewrites `design/fit/sky130.json`. The committed fit took 1 min 39 s on 8 cores. Commit what they write.
+`design/fit.toml` and rewrites `design/fit/sky130.json`. The committed fit took 1 min 47 s on 8 cores. Commit what they write.
 `make test` sweeps only the slice `ci` of the grid again and compares it with the committed fit. The device fit note
 in `doc/` describes the model and its window.
 
