@@ -4,13 +4,17 @@ PYTHON ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all fit emit netlist layout extract signoff test clean
+.PHONY: all fit size emit netlist layout extract signoff test benchmark clean
 
 all: netlist layout extract
 
 # Sweep and fit the whole device grid, which CI leaves to its slice
 fit:
 	$(PYTHON) -m furlong fit
+
+# Size the block for its target
+size:
+	$(PYTHON) -m furlong size design/vco/target.toml
 
 # Write schematics, symbols and layout parameters from the sizing
 emit:
@@ -45,6 +49,10 @@ signoff: all
 
 test:
 	$(PYTHON) -m pytest
+
+# Time one sizing against one extracted tuning run, which is not a test
+benchmark: extract
+	$(PYTHON) design/vco/benchmark.py
 
 clean:
 	rm -rf build

@@ -1,12 +1,17 @@
 """furlong command line"""
 
 import argparse
+import json
 import os
 import sys
 from pathlib import Path
 
-from . import emit, fit, sizing
+from . import emit, fit, model, size, sizing
 from .sweep import FitError
+
+COLUMNS = (("vctrl", "VCTRL (V)", 1), ("frequency_khz", "frequency (kHz)", 1), ("power_nw", "power (nW)", 1),
+           ("pull_up_na", "pull-up (nA)", 1), ("pull_down_na", "pull-down (nA)", 1), ("vbp_v", "vbp (V)", 1),
+           ("vbn_v", "vbn (V)", 1))
 
 
 def _emit(arguments):
@@ -20,6 +25,33 @@ def _fit(arguments):
     if output is None:
         output = Path("build/fit", f"{arguments.slice}.json") if arguments.slice else Path("design/fit/sky130.json")
     fit.run(arguments.grid, output, arguments.work, arguments.jobs, arguments.slice)
+
+
+def _size(arguments):
+    size.run(arguments.target, arguments.output)
+
+
+def _predict(arguments):
+    design = sizing.read(arguments.sizing)
+    recorded = {}
+    if arguments.sizing.suffix == ".json":
+        recorded = sizing.read_json(arguments.sizing, "sizing", sizing.SizingError)
+    fit_path = arguments.fit or Path(recorded.get("fit") or "design/fit/sky130.json")
+    wiring_path = arguments.wiring or (Path(recorded["wiring"]) if recorded.get("wiring") else None)
+    library = model.Library(fit_path)
+    points = size.predict(library, model.parts_of(design), design.stages, design.vdd, arguments.load_ff * 1e-15,
+                          size.read_wiring(wiring_path), arguments.corner, arguments.temperature, arguments.vctrl)
+    if arguments.json:
+        print(json.dumps({"sizing": arguments.sizing.as_posix(), "fit": fit_path.as_posix(),
+                          "wiring": wiring_path.as_posix() if wiring_path else None, "corner": arguments.corner,
+                          "temperature": arguments.temperature, "load_ff": arguments.load_ff, "points": points},
+                         indent=1))
+        return
+    print(f"{arguments.sizing} at {arguments.corner}, {arguments.temperature:g} C into {arguments.load_ff:g} fF, "
+          f"fit {fit_path}, wiring {wiring_path or 'none'}")
+    print("  ".join(f"{title:>15}" for _, title, _ in COLUMNS))
+    for point in points:
+        print("  ".join(f"{point[key]:>15.5g}" for key, _, _ in COLUMNS))
 
 
 def main(argv=None):
@@ -36,10 +68,24 @@ def main(argv=None):
     fitting.add_argument("--output", type=Path, help="default design/fit/sky130.json, or build/fit/SLICE.json")
     fitting.add_argument("--work", default="build/fit/runs", type=Path, help="folder for the ngspice runs")
     fitting.set_defaults(run=_fit)
+    sizer = commands.add_parser("size", help="size the block for a target")
+    sizer.add_argument("target", nargs="?", default="design/vco/target.toml", type=Path)
+    sizer.add_argument("--output", default="design/vco/sizing.json", type=Path)
+    sizer.set_defaults(run=_size)
+    predictor = commands.add_parser("predict", help="frequency and power of a sizing at a corner")
+    predictor.add_argument("--sizing", default="design/vco/sizing.json", type=Path)
+    predictor.add_argument("--fit", type=Path, help="the fit the sizing names, or design/fit/sky130.json")
+    predictor.add_argument("--wiring", type=Path, help="the wiring the sizing names, or none")
+    predictor.add_argument("--corner", default="tt", choices=("tt", "ss", "ff", "sf", "fs"))
+    predictor.add_argument("--temperature", default=27.0, type=float)
+    predictor.add_argument("--vctrl", default=[0.0, 0.15, 0.3, 0.45, 0.6], type=float, nargs="+")
+    predictor.add_argument("--load-ff", default=10.0, type=float)
+    predictor.add_argument("--json", action="store_true", help="print every model term as JSON")
+    predictor.set_defaults(run=_predict)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (sizing.SizingError, FitError) as error:
+    except (sizing.SizingError, FitError, model.ModelError) as error:
         print(f"furlong {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,6 +10,7 @@ import numpy
 
 from . import sweep
 from .device import Channel, Diode, thermal_voltage
+from .sizing import write_whole
 from .sweep import GMIN, FitError
 
 FLOOR_FACTOR = 100
@@ -282,15 +282,7 @@ def run(grid_path, output, work, jobs, slice_name=None, report=None):
     entries = fit_all(measured, refused, grid.bodies, grid.temperatures)
     text = document(grid, entries, slice_name)
 
-    # Write the whole file or nothing
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    partial = output.with_name(output.name + ".partial")
-    try:
-        partial.write_text(text)
-        os.replace(partial, output)
-    finally:
-        partial.unlink(missing_ok=True)
+    write_whole(output, text)
     number = counts(entries)
     report(f"furlong fit: wrote {output}: {number['fitted']} fitted, {number['out_of_range']} out of range, "
            f"{number['refused']} refused")

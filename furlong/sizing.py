@@ -1,6 +1,8 @@
 """Sizing file reader"""
 
+import json
 import math
+import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,6 +17,9 @@ ROLES = {
 MINIMUM_WIDTH = {"n": 0.42, "p": 0.42}
 MINIMUM_LENGTH = 0.15
 MAXIMUM_LENGTH = 20.0
+
+
+ROLE_OF = {name: role for role, names in ROLES.items() for name in names}
 
 
 class SizingError(Exception):
@@ -36,16 +41,29 @@ class Device:
     def kind(self):
         return MODELS[self.model]
 
+    @property
+    def finger(self):
+        return self.w / self.nf
+
+    @property
+    def drains(self):
+        return (self.nf + 1) // 2
+
+    @property
+    def sources(self):
+        return (self.nf + 2) // 2
+
+    def area(self):
+        """Gate area in um2, every device of a stack counted."""
+        return self.w * self.l * self.stack
+
     def junctions(self):
         """Drain and source areas and perimeters as the kit's xschem symbols give them."""
-        finger = self.w / self.nf
-        drains = (self.nf + 1) // 2
-        sources = (self.nf + 2) // 2
         return {
-            "ad": drains * finger * 0.29,
-            "as": sources * finger * 0.29,
-            "pd": 2 * drains * (finger + 0.29),
-            "ps": 2 * sources * (finger + 0.29),
+            "ad": self.drains * self.finger * 0.29,
+            "as": self.sources * self.finger * 0.29,
+            "pd": 2 * self.drains * (self.finger + 0.29),
+            "ps": 2 * self.sources * (self.finger + 0.29),
         }
 
 
@@ -91,6 +109,18 @@ def _device(name, table, role):
     return device
 
 
+def write_whole(path, text):
+    """Write a file whole or not at all."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    try:
+        partial.write_text(text)
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)
+
+
 def read_toml(path, kind, error):
     """The table of a TOML file, or error with a message that names the file as a kind of file."""
     try:
@@ -101,18 +131,38 @@ def read_toml(path, kind, error):
         raise error(f"{path}: not a TOML file ({problem})") from None
 
 
+def read_json(path, kind, error):
+    """The table of a JSON file, or error with a message that names the file as a kind of file."""
+    try:
+        table = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise error(f"{path}: no such {kind} file") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as problem:
+        raise error(f"{path}: not a JSON file ({problem})") from None
+    if not isinstance(table, dict):
+        raise error(f"{path}: not a {kind} file")
+    return table
+
+
 def read(path):
+    """A sizing, hand-written in TOML or written by furlong size in JSON."""
     path = Path(path)
-    table = read_toml(path, "sizing", SizingError)
+    if path.suffix == ".json":
+        table = read_json(path, "sizing", SizingError)
+    else:
+        table = read_toml(path, "sizing", SizingError)
     block = table.get("block", {})
+    entries = table.get("devices" if path.suffix == ".json" else "device", {})
+    if not isinstance(entries, dict) or not isinstance(block, dict):
+        raise SizingError(f"{path}: the block and device tables are garbled")
     devices = {}
     for role, names in ROLES.items():
         for name in names:
-            entry = table.get("device", {}).get(name)
+            entry = entries.get(name)
             if entry is None:
                 raise SizingError(f"{path}: device {name} ({role}) is missing")
             devices[name] = _device(name, entry, role)
-    unknown = set(table.get("device", {})) - set(devices)
+    unknown = set(entries) - set(devices)
     if unknown:
         raise SizingError(f"{path}: unknown devices {', '.join(sorted(unknown))}")
     return Sizing(block.get("name", "vco"), int(_number(block, "stages", "block")), _number(block, "vdd", "block"), devices, path)

@@ -1,0 +1,473 @@
+"""Delay and power model of the ring"""
+
+import copy
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from .device import KELVIN, interpolation, thermal_voltage
+
+# The kit's toxe of nfet_01v8 and pfet_01v8, 4.148 nm, under silicon dioxide
+OXIDE_CAPACITANCE = 3.9 * 8.8541878128e-12 / 4.148e-9 * 1e-12
+SATURATION_THERMAL_VOLTAGES = 4
+BISECTIONS = 26
+SWING_POINTS = 16
+CLAMP_FRACTION = 0.9
+RING_ROLES = ("M1", "M2", "M3", "M4")
+BIAS_ROLES = ("M10", "M11", "M12", "M13", "M14")
+BUFFER_ROLES = ("MP1", "MN1", "MP2", "MN2", "MC")
+ROLES = RING_ROLES + BIAS_ROLES + BUFFER_ROLES
+
+
+class ModelError(Exception):
+    pass
+
+
+# Equations 4 to 9 of the DTMOS ring oscillator paper, as written there
+
+def total_capacitance(oxide, wp, lp, wn, ln, load):
+    """Equation 4, with the two gate areas summed."""
+    return 2.5 * oxide * (wp * lp + wn * ln) + load
+
+
+def rise_time(capacitance, switching, current):
+    """Equation 5: t1, charging from 0 to the switching point with the pfet's current."""
+    return capacitance * switching / current
+
+
+def fall_time(capacitance, vdd, switching, current):
+    """Equation 6: t2, discharging from VDD to the switching point with the nfet's current."""
+    return capacitance * (vdd - switching) / current
+
+
+def cycle_time(capacitance, vdd, current):
+    """Equation 7: t1 + t2 with equal currents."""
+    return capacitance * vdd / current
+
+
+def oscillation_frequency(current, stages, capacitance, vdd):
+    """Equation 8."""
+    return current / (stages * capacitance * vdd)
+
+
+def average_power(vdd, current):
+    """Equation 9."""
+    return vdd * current
+
+
+# Fitted devices
+
+@dataclass(frozen=True)
+class Point:
+    """One fitted device of the library at one corner and temperature, per finger."""
+
+    device: str
+    w: float
+    l: float
+    body: str
+    corner: str
+    temperature: float
+    i_s: float
+    n: float
+    vth: float
+    dibl: float
+    first: float
+    last: float
+    i_sat: float
+    ideality: float
+    diode: str
+    gate_charge: float
+    cgso: float
+    cgdo: float
+    drain_junction: float
+    source_junction: float
+
+
+def _size(value):
+    """A width or length in um, rounded so that a finger's width from W / nf finds its entry."""
+    return round(float(value), 6)
+
+
+def _simpson(values):
+    """Mean of three samples at the ends and the middle of a range."""
+    return (values[0] + 4 * values[1] + values[2]) / 6
+
+
+class Library:
+    """The committed device fit, looked up by device, finger, body, corner and temperature."""
+
+    HEADER = ("generated", "gmin_s", "floor_factor", "residual_pct", "points")
+
+    def __init__(self, path):
+        self.path = Path(path)
+        try:
+            table = json.loads(self.path.read_text())
+        except FileNotFoundError:
+            raise ModelError(f"{self.path}: no such fit file") from None
+        except (json.JSONDecodeError, UnicodeDecodeError) as problem:
+            raise ModelError(f"{self.path}: not a fit file ({problem})") from None
+        missing = [key for key in self.HEADER if not isinstance(table, dict) or key not in table]
+        if missing:
+            raise ModelError(f"{self.path}: not a fit file, '{missing[0]}' is missing")
+        self.entries = {}
+        for entry in table["points"]:
+            try:
+                key = (entry["device"], _size(entry["w"]), _size(entry["l"]), entry["body"], entry["corner"],
+                       float(entry["temperature"]))
+            except (KeyError, TypeError, ValueError):
+                raise ModelError(f"{self.path}: a point lacks its device, size, body, corner or temperature") from None
+            self.entries[key] = entry
+        self.cache = {}
+
+    def _entry(self, device, w, l, body, corner, temperature):
+        return self.entries.get((device, _size(w), _size(l), body, corner, float(temperature)))
+
+    def status(self, device, w, l, body, corner, temperature):
+        """'fitted', 'out_of_range', 'refused' or 'absent', and the reason."""
+        entry = self._entry(device, w, l, body, corner, temperature)
+        if entry is None:
+            return "absent", "not in the fit's grid"
+        return entry["status"], entry.get("reason", "")
+
+    def point(self, device, w, l, body, corner, temperature):
+        key = (device, _size(w), _size(l), body, corner, float(temperature))
+        if key not in self.cache:
+            self.cache[key] = self._point(*key)
+        return self.cache[key]
+
+    def _point(self, device, w, l, body, corner, temperature):
+        where = f"{device} W = {w:g} um, L = {l:g} um, {body}, {corner}, {temperature:g} C"
+        status, reason = self.status(device, w, l, body, corner, temperature)
+        if status != "fitted":
+            raise ModelError(f"{where} is {status.replace('_', ' ')} in the fit ({reason})")
+        entry = self._entry(device, w, l, body, corner, temperature)
+        channel, capacitance = entry["channel"], entry["capacitance"]
+
+        # Take the junctions over their swing from the DTMOS twin, whose drain bias sweeps 0 to 0.6 V
+        twin = self._entry(device, w, l, "dtmos", corner, temperature)
+        junctions = twin["capacitance"] if twin is not None and "capacitance" in twin else capacitance
+        i_sat, ideality, diode = 0.0, 1.0, "none"
+        if body == "dtmos":
+            i_sat, ideality, diode = self._diode(device, w, l, corner, temperature, where)
+        return Point(device, float(w), float(l), body, corner, float(temperature), channel["i_s_a"], channel["n"],
+                     channel["vth_v"], channel["dibl"], channel["vgs_first"], channel["vgs_last"], i_sat, ideality,
+                     diode, capacitance["gate_charge_fc"] * 1e-15, capacitance["cgso_ff"] * 1e-15,
+                     capacitance["cgdo_ff"] * 1e-15, _simpson(junctions["capbd_ff"]) * 1e-15,
+                     _simpson(junctions["capbs_ff"]) * 1e-15)
+
+    def _diode(self, device, w, l, corner, temperature, where):
+        """The fitted body diode, or one carried over in temperature from the two nearest fitted ones."""
+        entry = self._entry(device, w, l, "dtmos", corner, temperature)
+        diode = entry.get("body_diode", {})
+        if diode.get("status") == "fitted":
+            return diode["i_sat_a"], diode["ideality"], "fitted"
+
+        # Carry I_sat along ln(I_sat) = a - b / T through two fitted temperatures
+        fitted = []
+        for other in sorted({key[5] for key in self.entries}):
+            twin = self._entry(device, w, l, "dtmos", corner, other)
+            if twin is not None and twin.get("body_diode", {}).get("status") == "fitted":
+                fitted.append((other, twin["body_diode"]))
+        if len(fitted) < 2:
+            raise ModelError(f"{where}: the body diode is out of range and fewer than two temperatures are fitted")
+        fitted.sort(key=lambda item: abs(item[0] - temperature))
+        (t1, d1), (t2, d2) = sorted(fitted[:2])
+        inverse = [1 / (t + KELVIN) for t in (t1, t2, temperature)]
+        slope = (math.log(d2["i_sat_a"]) - math.log(d1["i_sat_a"])) / (inverse[1] - inverse[0])
+        i_sat = math.exp(math.log(d1["i_sat_a"]) + slope * (inverse[2] - inverse[0]))
+        return i_sat, d1["ideality"], f"carried from {t1:g} and {t2:g} C"
+
+
+class Bank:
+    """The fitted terms of one role for many sizings at once, one array element a sizing.
+
+    Each sizing gives a device of furlong.sizing: a count of equal fingers, each a stack of equal devices in series."""
+
+    NAMES = ("i_s", "n", "vth", "dibl", "first", "last", "i_sat", "ideality", "gate_charge", "cgso", "cgdo",
+             "drain_junction", "source_junction")
+
+    def __init__(self, kind, points, parts):
+        self.kind = kind
+        for name in self.NAMES:
+            setattr(self, name, numpy.array([getattr(point, name) for point in points]))
+        self.count = numpy.array([part.nf for part in parts], dtype=float)
+        self.aspect = numpy.array([part.finger / (part.l * part.stack) for part in parts])
+        self.dtmos = numpy.array([part.body == "dtmos" for part in parts])
+        self.drains = numpy.array([part.drains for part in parts], dtype=float)
+        self.sources = numpy.array([part.sources for part in parts], dtype=float)
+        self.diode_origin = [point.diode for point in points]
+
+    def with_count(self, count):
+        """The same fingers in another count."""
+        other = copy.copy(self)
+        other.count = numpy.full(len(self.count), float(count))
+        other.drains = numpy.full(len(self.count), float((count + 1) // 2))
+        other.sources = numpy.full(len(self.count), float((count + 2) // 2))
+        return other
+
+    def current(self, vgs, vds, vt, vsb=0.0):
+        """Channel current from magnitudes of the voltages, with the body effect of a source off its body."""
+        shift = numpy.where(self.dtmos, 0.0, (self.n - 1) * vsb)
+        forward = (vgs - self.vth + self.dibl * vds - shift) / (self.n * vt)
+        return self.count * self.i_s * self.aspect * (interpolation(forward) - interpolation(forward - vds / vt))
+
+    def body_current(self, vbs, vds, vt):
+        """Body current of the DTMOS fingers, zero for a conventional body."""
+        scale = self.ideality * vt
+        one = self.i_sat * (numpy.expm1(vbs / scale) + numpy.expm1((vbs - vds) / scale)) / 2
+        return numpy.where(self.dtmos, one * (self.drains + self.sources), 0.0)
+
+    def gate_load(self, vdd, drain_swings=True):
+        """Charge a gate takes over the swing, per volt: intrinsic charge and both overlaps."""
+        miller = 2 if drain_swings else 1
+        return self.count * (self.gate_charge / vdd + self.cgso + miller * self.cgdo)
+
+    def drain_load(self):
+        """Drain junction over its swing and the overlap to a gate that swings the other way."""
+        return self.drains * self.drain_junction + 2 * self.count * self.cgdo
+
+
+def bisect(function, low, high, rising):
+    """Root of a monotonic function of arrays, by a fixed count of halvings."""
+    low = numpy.broadcast_to(numpy.asarray(low, dtype=float), numpy.shape(function(numpy.asarray(low, dtype=float)))).copy()
+    high = numpy.broadcast_to(numpy.asarray(high, dtype=float), low.shape).copy()
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        above = function(middle) > 0
+        if not rising:
+            above = ~above
+        high = numpy.where(above, middle, high)
+        low = numpy.where(above, low, middle)
+    return (low + high) / 2
+
+
+def integral(values, levels, end, at_end):
+    """Integral from the first level to end of values sampled at levels, linear between samples.
+
+    at_end, when given, is the value at end itself; otherwise it is interpolated."""
+    step = levels[1] - levels[0]
+    cumulative = numpy.concatenate([numpy.zeros((1,) + values.shape[1:]),
+                                    numpy.cumsum((values[1:] + values[:-1]) / 2 * step, axis=0)])
+    index = numpy.clip(numpy.floor(end / step).astype(int), 0, len(levels) - 2)
+    low = numpy.take_along_axis(values, index[None], 0)[0]
+    high = numpy.take_along_axis(values, index[None] + 1, 0)[0]
+    part = end - levels[index]
+    value = low + (high - low) * part / step if at_end is None else at_end
+    return numpy.take_along_axis(cumulative, index[None], 0)[0] + part * (low + value) / 2
+
+
+class Ring:
+    """The block's model at one corner and temperature, for many sizings at once."""
+
+    def __init__(self, banks, vdd, temperature, stages, load, wiring):
+        self.banks = banks
+        self.vdd = vdd
+        self.vt = thermal_voltage(temperature)
+        self.stages = stages
+        self.load = load
+        self.wiring = wiring
+
+    # Bias branch
+
+    def reference(self, vctrl):
+        """vbp from the balance of M12 and the pfet bodies against M10 and M11."""
+        bank, vdd, vt = self.banks, self.vdd, self.vt
+
+        def balance(vbp):
+            drive = vdd - vbp
+            into = bank["M12"].current(drive, drive, vt) + self.pfet_bodies(vbp)
+            return into - bank["M10"].current(vdd, vbp, vt) - bank["M11"].current(vctrl, vbp, vt)
+
+        return bisect(balance, 0.0, vdd, rising=False)
+
+    def pfet_bodies(self, vbp):
+        """Body current that the DTMOS pfets on vbp take from VDD into vbp.
+
+        The diode M12 has its drain on its body. M13 and the five M4 are taken with both junctions forward, which
+        is their worst case."""
+        bank, drive = self.banks, self.vdd - vbp
+        return (bank["M12"].body_current(drive, drive, self.vt) + bank["M13"].body_current(drive, 0.0, self.vt)
+                + self.stages * bank["M4"].body_current(drive, 0.0, self.vt))
+
+    def nfet_bodies(self, vbn):
+        """Body current that the DTMOS nfets on vbn take from vbn.
+
+        The diode M14 has its drain on its body. The five M1 are taken with their drains at VSS, where they sit
+        for most of the cycle and both junctions are forward."""
+        bank = self.banks
+        return bank["M14"].body_current(vbn, vbn, self.vt) + self.stages * bank["M1"].body_current(vbn, 0.0, self.vt)
+
+    def mirror(self, vbp):
+        """vbn from the balance of M13 against M14 and the nfet bodies."""
+        bank, vdd, vt = self.banks, self.vdd, self.vt
+
+        def balance(vbn):
+            return (bank["M13"].current(vdd - vbp, vdd - vbn, vt) - bank["M14"].current(vbn, vbn, vt)
+                    - self.nfet_bodies(vbn))
+
+        return bisect(balance, 0.0, vdd, rising=False)
+
+    # Stage
+
+    def pull_up(self, vbp, gate, out):
+        """Current of M4 and M3 in series into the output, and the node between them."""
+        bank, vdd, vt = self.banks, self.vdd, self.vt
+
+        def excess(node):
+            starving = bank["M4"].current(vdd - vbp, vdd - node, vt)
+            return starving - bank["M3"].current(node - gate, node - out, vt, vsb=vdd - node)
+
+        node = bisect(excess, out, vdd, rising=False)
+        return bank["M4"].current(vdd - vbp, vdd - node, vt), node
+
+    def pull_down(self, vbn, gate, out):
+        """Current of M2 and M1 in series out of the output, and the node between them."""
+        bank, vt = self.banks, self.vt
+
+        def excess(node):
+            return bank["M1"].current(vbn, node, vt) - bank["M2"].current(gate - node, out - node, vt, vsb=node)
+
+        node = bisect(excess, 0.0, out, rising=True)
+        return bank["M1"].current(vbn, node, vt), node
+
+    def node_capacitance(self):
+        """Capacitance of each ring node: the next gates, this stage's drains, the buffer on the last, wiring."""
+        bank, vdd = self.banks, self.vdd
+        ring = bank["M3"].gate_load(vdd) + bank["M2"].gate_load(vdd) + bank["M3"].drain_load() + bank["M2"].drain_load()
+        nodes = [ring + self.wiring.get(f"n{index + 1}", 0.0) for index in range(self.stages)]
+        nodes[-1] = (nodes[-1] + bank["MP1"].gate_load(vdd) + bank["MN1"].gate_load(vdd)
+                     + bank["MC"].gate_load(vdd, drain_swings=False))
+        return nodes
+
+    def inner_capacitance(self):
+        """Capacitance of the node between M4 and M3 and of the node between M2 and M1."""
+        bank = self.banks
+        inner_p = (bank["M4"].drains * bank["M4"].drain_junction + bank["M3"].sources * bank["M3"].source_junction
+                   + bank["M4"].count * bank["M4"].cgdo + bank["M3"].count * bank["M3"].cgso)
+        inner_n = (bank["M1"].drains * bank["M1"].drain_junction + bank["M2"].sources * bank["M2"].source_junction
+                   + bank["M1"].count * bank["M1"].cgdo + bank["M2"].count * bank["M2"].cgso)
+        return inner_p, inner_n
+
+    # Output buffer
+
+    def crossing_charge(self, pfet, nfet, slopes):
+        """Charge that flows through both devices of an inverter while its input crosses the supply."""
+        levels = numpy.linspace(0.0, self.vdd, 2 * SWING_POINTS - 1)
+        flows = []
+        for level in levels:
+            up = pfet.current(self.vdd - level, self.vdd / 2, self.vt)
+            down = nfet.current(level, self.vdd / 2, self.vt)
+            flows.append(up * down / (up + down))
+        integral = numpy.trapezoid(numpy.array(flows), levels, axis=0)
+        return integral * sum(1 / slope for slope in slopes)
+
+    def evaluate(self, vctrl):
+        bank, vdd, vt = self.banks, self.vdd, self.vt
+        result = {"vctrl": vctrl}
+
+        # Solve the bias branch
+        vbp = self.reference(vctrl)
+        vbn = self.mirror(vbp)
+        i10 = bank["M10"].current(vdd, vbp, vt)
+        i11 = bank["M11"].current(vctrl, vbp, vt)
+        i13 = bank["M13"].current(vdd - vbp, vdd - vbn, vt)
+        result.update(vbp=vbp, vbn=vbn, i10=i10, i11=i11, i12=bank["M12"].current(vdd - vbp, vdd - vbp, vt),
+                      i13=i13, i14=bank["M14"].current(vbn, vbn, vt), body_vbn=self.nfet_bodies(vbn),
+                      body_vbp=self.pfet_bodies(vbp))
+
+        # Solve both chains of a stage over the input's swing, with the output at half the supply
+        levels = numpy.linspace(0.0, vdd, SWING_POINTS)
+        gates = levels[:, None] + 0.0 * vbp
+        up, inner_up = self.pull_up(vbp, gates, vdd / 2)
+        down, inner_down = self.pull_down(vbn, gates, vdd / 2)
+        # Take the off chain's leakage from each edge's current
+        leak_n, leak_p = down[0], up[-1]
+        i_p, i_n = up[0] - leak_n, down[-1] - leak_p
+        stalled = (i_p <= 0) | (i_n <= 0)
+        i_p, i_n = numpy.maximum(i_p, 1e-30), numpy.maximum(i_n, 1e-30)
+        result.update(i_p=i_p, i_n=i_n, leak_p=leak_p, leak_n=leak_n, stalled=stalled, vsd_m4=vdd - inner_up[0],
+                      vds_m1=inner_down[-1], vsg_m3=inner_up[0], vgs_m2=vdd - inner_down[-1])
+
+        # Find the switching point where the chains carry equal currents
+        net = down - up
+        crossed = numpy.argmax(net > 0, axis=0)
+        index = numpy.clip(crossed - 1, 0, SWING_POINTS - 2)
+        before = numpy.take_along_axis(net, index[None], 0)[0]
+        after = numpy.take_along_axis(net, index[None] + 1, 0)[0]
+        switching = levels[index] + (levels[1] - levels[0]) * before / (before - after)
+        result.update(switching=switching)
+
+        # Integrate the soft switching on each side of the switching point
+        rise_short = 1 - numpy.clip((up - down) / i_p, 0, 1)
+        fall_short = 1 - numpy.clip((down - up) / i_n, 0, 1)
+        rise_lag = integral(rise_short, levels, switching, 1.0)
+        fall_lag = integral(fall_short, levels, vdd + 0.0 * switching, 0.0) - integral(fall_short, levels, switching, 1.0)
+        crossing = (integral(down, levels, switching, None)
+                    + integral(up, levels, vdd + 0.0 * switching, 0.0) - integral(up, levels, switching, None))
+        node_p, node_n = inner_up[0], inner_down[-1]
+
+        # Share the charge of the nodes inside the stage at the start of each edge
+        nodes = self.node_capacitance()
+        total = sum(nodes)
+        inner_p, inner_n = self.inner_capacitance()
+        shared_p = numpy.minimum(inner_p * (vdd - node_p), total / self.stages * switching)
+        shared_n = numpy.minimum(inner_n * node_n, total / self.stages * (vdd - switching))
+
+        # Sum the delays around the ring
+        rise = (total * switching - self.stages * shared_p) / i_p + total * rise_lag / i_n
+        fall = (total * (vdd - switching) - self.stages * shared_n) / i_n + total * fall_lag / i_p
+        frequency = numpy.where(stalled, 0.0, 1 / (rise + fall))
+        result.update(node_capacitance=nodes, capacitance=total, inner_p=inner_p, inner_n=inner_n, shared_p=shared_p,
+                      shared_n=shared_n, rise_lag=rise_lag, fall_lag=fall_lag, rise=rise, fall=fall,
+                      frequency=frequency)
+
+        # Add up the supply current
+        ring = frequency * total * (vdd + crossing * (1 / i_p + 1 / i_n))
+        middle = bank["MP2"].gate_load(vdd) + bank["MN2"].gate_load(vdd) + bank["MP1"].drain_load() + bank["MN1"].drain_load()
+        output = self.load + bank["MP2"].drain_load() + bank["MN2"].drain_load() + self.wiring.get("out", 0.0)
+        first = self.crossing_charge(bank["MP1"], bank["MN1"], (i_p / nodes[-1], i_n / nodes[-1]))
+        edge = (bank["MP1"].current(vdd, vdd / 2, vt) / middle, bank["MN1"].current(vdd, vdd / 2, vt) / middle)
+        second = self.crossing_charge(bank["MP2"], bank["MN2"], edge)
+        buffer = frequency * ((middle + output) * vdd + first + second)
+        clamp = self.clamps(vbp, vbn)
+        result.update(ring_current=ring, buffer_current=buffer, clamp_high=clamp[0], clamp_low=clamp[1],
+                      clamp_current=clamp[2])
+        leakage = self.stages * (leak_p + leak_n) / 2
+        result.update(leakage_current=leakage)
+        supply = i10 + i11 + i13 + ring + buffer + clamp[2] + leakage
+        result.update(supply_current=supply, control_current=0.0 * supply, power=vdd * supply)
+        return result
+
+    def clamps(self, vbp, vbn):
+        """High level of a node under DTMOS M2 bodies, low level under DTMOS M3 bodies, and their current."""
+        bank, vdd, vt = self.banks, self.vdd, self.vt
+        dtmos_n, dtmos_p = bank["M2"].dtmos, bank["M3"].dtmos
+
+        def high_excess(level):
+            return self.pull_up(vbp, 0.0, level)[0] - bank["M2"].body_current(level, 0.0, vt)
+
+        def low_excess(level):
+            return bank["M3"].body_current(vdd - level, 0.0, vt) - self.pull_down(vbn, vdd, level)[0]
+
+        high = numpy.where(dtmos_n, bisect(high_excess, 0.0 * vbp, vdd + 0.0 * vbp, rising=False), vdd)
+        low = numpy.where(dtmos_p, bisect(low_excess, 0.0 * vbp, vdd + 0.0 * vbp, rising=False), 0.0)
+        current = self.stages / 2 * (bank["M2"].body_current(high, 0.0, vt) + bank["M3"].body_current(vdd - low, 0.0, vt))
+        return high, low, current
+
+
+def parts_of(sizing):
+    """The devices of a sizing read by furlong.sizing, by role."""
+    return dict(sizing.devices)
+
+
+def banks(library, designs, corner, temperature):
+    """The banks of many designs, each a dictionary of parts by role, at one corner and temperature."""
+    result = {}
+    for role in ROLES:
+        parts = [design[role] for design in designs]
+        points = [library.point(part.model, part.finger, part.l, part.body, corner, temperature) for part in parts]
+        result[role] = Bank(parts[0].kind, points, parts)
+    return result

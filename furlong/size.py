@@ -1,0 +1,827 @@
+"""Sizer of the ring VCO"""
+
+import itertools
+import json
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from . import model
+from .device import thermal_voltage
+from .model import ModelError
+from .sizing import ROLE_OF, Device, SizingError, read_json, read_toml, write_whole
+
+MODELS = {"nfet": "nfet_01v8", "pfet": "pfet_01v8"}
+BODIES = ("conventional", "dtmos")
+GROUPS = {
+    "mirror": ("pfet", ("M4", "M12", "M13")),
+    "vbn": ("nfet", ("M1", "M14")),
+    "M3": ("pfet", ("M3",)),
+    "M2": ("nfet", ("M2",)),
+    "M10": ("nfet", ("M10",)),
+    "M11": ("nfet", ("M11",)),
+}
+FIXED = model.BUFFER_ROLES
+GOALS = ("fmax_khz", "fmax_tolerance_pct", "power_margin_pct", "ratio_margin_pct", "balance_pct", "body_pct",
+         "saturation_thermal_voltages")
+BATCH = 4000
+WINDOW_SCALE = 0.01
+
+
+@dataclass(frozen=True)
+class Group:
+    """The choices of one group of devices that share a finger."""
+
+    name: str
+    kind: str
+    roles: tuple
+    bodies: tuple
+    widths: tuple
+    lengths: tuple
+    counts: dict
+    stacks: tuple
+
+
+@dataclass
+class Target:
+    path: Path
+    name: str
+    stages: int
+    specification: Path
+    fit: Path
+    wiring: Path
+    goals: dict
+    groups: dict
+    fixed: dict
+
+
+@dataclass
+class Specification:
+    """What the sizer takes from the locked specification: supply, load, corners and limits."""
+
+    path: Path
+    vdd: float
+    load: float
+    processes: tuple
+    temperatures: tuple
+    power_limit: float
+    ratio_limit: float
+    control: tuple
+    prediction_control: tuple
+
+
+def _numbers(table, key, where, kind=float, positive=True):
+    values = table.get(key)
+    if not isinstance(values, list) or not values:
+        raise SizingError(f"{where}: '{key}' must be a list of numbers")
+    result = []
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SizingError(f"{where}: '{key}' holds {value!r}, not a number")
+        if kind is int and value != int(value):
+            raise SizingError(f"{where}: '{key}' holds {value!r}, not a whole number")
+        if positive and value <= 0:
+            raise SizingError(f"{where}: '{key}' holds {value!r}, which is not positive")
+        result.append(kind(value))
+    return tuple(result)
+
+
+def _number(table, key, where):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{where}: '{key}' must be a number, not {value!r}")
+    return float(value)
+
+
+def _text(table, key, where):
+    value = table.get(key)
+    if not isinstance(value, str) or not value:
+        raise SizingError(f"{where}: '{key}' must be a path or a name")
+    return value
+
+
+def read_target(path):
+    path = Path(path)
+    table = read_toml(path, "target", SizingError)
+    where = f"{path}"
+    block = table.get("block")
+    if not isinstance(block, dict):
+        raise SizingError(f"{where}: the [block] table is missing")
+    stages = _number(block, "stages", f"{where} [block]")
+    if stages != int(stages) or stages < 3 or stages % 2 == 0:
+        raise SizingError(f"{where} [block]: 'stages' must be an odd whole number of at least 3")
+    goal = table.get("goal")
+    if not isinstance(goal, dict):
+        raise SizingError(f"{where}: the [goal] table is missing")
+    goals = {key: _number(goal, key, f"{where} [goal]") for key in GOALS}
+    for key, value in goals.items():
+        if value < 0 or (key in ("fmax_khz", "saturation_thermal_voltages") and value <= 0):
+            raise SizingError(f"{where} [goal]: '{key}' = {value:g} is out of range")
+    unknown = set(goal) - set(GOALS)
+    if unknown:
+        raise SizingError(f"{where} [goal]: unknown keys {', '.join(sorted(unknown))}")
+
+    # Read the search space of every group
+    search = table.get("search")
+    if not isinstance(search, dict):
+        raise SizingError(f"{where}: the [search] tables are missing")
+    groups = {}
+    for name, (kind, roles) in GROUPS.items():
+        entry = search.get(name)
+        if not isinstance(entry, dict):
+            raise SizingError(f"{where}: [search.{name}] is missing")
+        inside = f"{where} [search.{name}]"
+        bodies = entry.get("bodies")
+        if not isinstance(bodies, list) or not bodies or any(body not in BODIES for body in bodies):
+            raise SizingError(f"{inside}: 'bodies' must list some of {', '.join(BODIES)}")
+        counts = {role: _numbers(entry, role, inside, int) for role in roles if name not in ("M10", "M11")}
+        stacks = _numbers(entry, "stacks", inside, int) if name in ("M10", "M11") else (1,)
+        groups[name] = Group(name, kind, roles, tuple(bodies), _numbers(entry, "widths", inside),
+                             _numbers(entry, "lengths", inside), counts, stacks)
+    unknown = set(search) - set(GROUPS)
+    if unknown:
+        raise SizingError(f"{where}: unknown search groups {', '.join(sorted(unknown))}")
+
+    # Read the devices the sizer takes as they are
+    fixed = {}
+    for role in FIXED:
+        entry = table.get("fixed", {}).get(role)
+        inside = f"{where} [fixed.{role}]"
+        if not isinstance(entry, dict):
+            raise SizingError(f"{inside} is missing")
+        device = entry.get("model")
+        if device not in MODELS.values():
+            raise SizingError(f"{inside}: unknown device '{device}' (known: {', '.join(MODELS.values())})")
+        nf = _number(entry, "nf", inside)
+        if nf != int(nf) or nf < 1:
+            raise SizingError(f"{inside}: 'nf' must be a whole number of at least 1")
+        fixed[role] = Device(role, device, _number(entry, "w", inside), _number(entry, "l", inside), int(nf),
+                             "conventional", 1, ROLE_OF[role])
+    wiring = block.get("wiring")
+    return Target(path, _text(block, "name", f"{where} [block]"), int(stages),
+                  Path(_text(block, "specification", f"{where} [block]")), Path(_text(block, "fit", f"{where} [block]")),
+                  Path(wiring) if wiring else None, goals, groups, fixed)
+
+
+def _row(table, name, path):
+    for row in table.get("spec", []):
+        if row.get("name") == name:
+            return row
+    raise SizingError(f"{path}: the specification has no row '{name}'")
+
+
+def read_specification(path):
+    """Supply, load, corners, temperatures and the two limits the sizer holds, from the locked limits file."""
+    path = Path(path)
+    table = read_toml(path, "specification", SizingError)
+    corners = table.get("corner")
+    if not isinstance(corners, list) or not corners:
+        raise SizingError(f"{path}: the specification names no corner")
+    supplies = {corner.get("vdd") for corner in corners}
+    if len(supplies) != 1 or not isinstance(next(iter(supplies)), (int, float)):
+        raise SizingError(f"{path}: the corners do not share one supply")
+    processes = tuple(corner.get("process") for corner in corners)
+    ratio, power = _row(table, "tuning_ratio", path), _row(table, "power_fmax", path)
+    prediction = _row(table, "prediction", path)
+    temperatures = sorted({float(value) for row in (ratio, power) for value in row.get("at", {}).get("temp", [])})
+    if not temperatures:
+        raise SizingError(f"{path}: the rows 'tuning_ratio' and 'power_fmax' name no temperature")
+    load = power.get("at", {}).get("cload")
+    if not isinstance(load, (int, float)) or load <= 0:
+        raise SizingError(f"{path}: the row 'power_fmax' names no load")
+    if not isinstance(ratio.get("min"), (int, float)) or not isinstance(power.get("max"), (int, float)):
+        raise SizingError(f"{path}: the rows 'tuning_ratio' and 'power_fmax' need their limits")
+    if power.get("unit") != "nW":
+        raise SizingError(f"{path}: the row 'power_fmax' is not in nW")
+    control = tuple(float(value) for value in prediction.get("at", {}).get("vctrl", []))
+    if not control:
+        raise SizingError(f"{path}: the row 'prediction' names no control points")
+    return Specification(path, float(next(iter(supplies))), float(load), processes, tuple(temperatures),
+                         power["max"] * 1e-9, float(ratio["min"]), (min(control), max(control)), control)
+
+
+def read_wiring(path):
+    """Wiring capacitance of each net in F, from a wiring file in fF, or none."""
+    if path is None:
+        return {}
+    path = Path(path)
+    table = read_json(path, "wiring", SizingError)
+    nets = table.get("wiring_ff")
+    if not isinstance(nets, dict) or not nets:
+        raise SizingError(f"{path}: the wiring file has no 'wiring_ff' table")
+    wiring = {}
+    for net, value in nets.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise SizingError(f"{path}: net {net} has wiring {value!r}, not a capacitance in fF")
+        wiring[net] = value * 1e-15
+    return wiring
+
+
+# Candidates
+
+def fingers(library, group, corners):
+    """Each finger and body of a group that the fit covers at every corner and temperature, or why none does."""
+    device = MODELS[group.kind]
+    chosen, misses = [], []
+    for body in group.bodies:
+        for w in group.widths:
+            for l in group.lengths:
+                statuses = [(corner, library.status(device, w, l, body, *corner)) for corner in corners]
+                failed = [(corner, status) for corner, status in statuses if status[0] != "fitted"]
+                if failed:
+                    (process, temperature), (status, reason) = failed[0]
+                    misses.append(f"W = {w:g} um, L = {l:g} um {body} is {status.replace('_', ' ')} at {process}, "
+                                  f"{temperature:g} C")
+                else:
+                    chosen.append((w, l, body))
+    if not chosen:
+        raise SizingError(f"no finger of group {group.name} is fitted at every corner: " + "; ".join(misses[:4]))
+    return chosen
+
+
+def body_bound(library, group, finger, corners, limit_pct):
+    """A corner where a DTMOS diode device alone loses more than the limit to its body at every drive, or None.
+
+    The diode of each mirror (M12 on vbp, M14 on vbn) has one forward junction and carries the node's current,
+    so its own body share is a floor under the node's summed share."""
+    w, l, body = finger
+    if body != "dtmos":
+        return None
+    for corner in corners:
+        point = library.point(MODELS[group.kind], w, l, body, *corner)
+        diode = {"mirror": "M12", "vbn": "M14"}[group.name]
+        bank = model.Bank(group.kind[0], [point], [Device(diode, point.device, w, l, 1, body, 1, "bias")])
+        vt = thermal_voltage(corner[1])
+        drives = numpy.linspace(point.first, point.last, 25)
+        channel = bank.current(drives, drives, vt)
+        lost = bank.body_current(drives, drives, vt)
+        with numpy.errstate(divide="ignore", invalid="ignore"):
+            share = numpy.nan_to_num(lost / (channel + lost), nan=0.0)
+        if share.min() * 100 > limit_pct:
+            return corner, float(share.min())
+    return None
+
+
+def design_area(design, stages):
+    """Gate area of the whole block in um2, with every stage counted."""
+    ring = sum(design[role].area() for role in model.RING_ROLES)
+    return stages * ring + sum(design[role].area() for role in model.BIAS_ROLES + model.BUFFER_ROLES)
+
+
+class Evaluator:
+    """The model of many designs at every corner, in batches."""
+
+    def __init__(self, library, specification, target, wiring):
+        self.library = library
+        self.specification = specification
+        self.target = target
+        self.wiring = wiring
+        self.corners = [(process, temperature) for process in specification.processes
+                        for temperature in specification.temperatures]
+
+    def run(self, designs, corner, vctrl):
+        results = []
+        for start in range(0, len(designs), BATCH):
+            batch = designs[start:start + BATCH]
+            banks = model.banks(self.library, batch, *corner)
+            ring = model.Ring(banks, self.specification.vdd, corner[1], self.target.stages, self.specification.load,
+                              self.wiring)
+            results.append(ring.evaluate(vctrl))
+        return {key: _join([result[key] for result in results]) for key in results[0]}
+
+
+def _join(values):
+    if isinstance(values[0], list):
+        return [numpy.concatenate([value[index] for value in values]) for index in range(len(values[0]))]
+    if numpy.ndim(values[0]) == 0:
+        return values[0]
+    return numpy.concatenate(values)
+
+
+def windows(banks_of, result, vdd, control_leg):
+    """How far each biased device sits outside its fitted window, in volts.
+
+    The control leg counts only at the top of the control range. Below it, M11 may sit under its window, where
+    the fit's weak-inversion exponential carries on and its current is small against M10's."""
+    drive = vdd - result["vbp"]
+    biased = {"M4": drive, "M12": drive, "M13": drive, "M1": result["vbn"], "M14": result["vbn"],
+              "M10": vdd + 0.0 * drive, "M3": result["vsg_m3"], "M2": result["vgs_m2"]}
+    if control_leg:
+        biased["M11"] = result["vctrl"] + 0.0 * drive
+    outside = {role: numpy.maximum(banks_of[role].first - vgs, vgs - banks_of[role].last) for role, vgs in biased.items()}
+    return outside
+
+
+CONSTRAINTS = ("fmax", "power_fmax", "tuning_ratio", "headroom", "saturation", "body_current", "clamp", "balance",
+               "fit_window", "stall")
+
+
+def judge(specification, target, corner, low, high, banks):
+    """Normalised violation of each constraint at one corner, positive where it fails, with the figures."""
+    with numpy.errstate(divide="ignore", invalid="ignore"):
+        return _judge(specification, target, corner, low, high, banks)
+
+
+def _judge(specification, target, corner, low, high, banks):
+    goals, vdd = target.goals, specification.vdd
+    floor = goals["saturation_thermal_voltages"] * thermal_voltage(corner[1])
+    fast = numpy.where(high["frequency"] >= low["frequency"], True, False)
+    fmax = numpy.maximum(high["frequency"], low["frequency"])
+    fmin = numpy.minimum(high["frequency"], low["frequency"])
+    power = numpy.where(fast, high["power"], low["power"])
+    figures = {"fmax_hz": fmax, "fmin_hz": fmin, "ratio": fmax / fmin, "power_fmax_w": power}
+    violation = {}
+    if corner == ("tt", 27.0):
+        violation["fmax"] = numpy.abs(fmax / (goals["fmax_khz"] * 1e3) - 1) * 100 / max(goals["fmax_tolerance_pct"], 1e-9) - 1
+    violation["power_fmax"] = power / (specification.power_limit * (1 - goals["power_margin_pct"] / 100)) - 1
+    violation["tuning_ratio"] = 1 - figures["ratio"] / (specification.ratio_limit * (1 + goals["ratio_margin_pct"] / 100))
+    headroom = numpy.minimum(high["vbp"], low["vbp"])
+    drains = {"M4": numpy.minimum(high["vsd_m4"], low["vsd_m4"]), "M1": numpy.minimum(high["vds_m1"], low["vds_m1"]),
+              "M13": numpy.minimum(vdd - high["vbn"], vdd - low["vbn"])}
+    saturation = numpy.minimum.reduce(list(drains.values()))
+    figures["saturation_role"] = [list(drains)[index] for index in numpy.argmin(numpy.array(list(drains.values())), axis=0)]
+    violation["headroom"] = 1 - headroom / floor
+    violation["saturation"] = 1 - saturation / floor
+    body = numpy.maximum.reduce([point["body_vbn"] / point["i13"] for point in (high, low)]
+                                + [point["body_vbp"] / (point["i10"] + point["i11"]) for point in (high, low)])
+    violation["body_current"] = body * 100 / goals["body_pct"] - 1
+    clamp_high = numpy.minimum(high["clamp_high"], low["clamp_high"])
+    clamp_low = numpy.maximum(high["clamp_low"], low["clamp_low"])
+    violation["clamp"] = numpy.maximum(1 - clamp_high / (model.CLAMP_FRACTION * vdd),
+                                       clamp_low / ((1 - model.CLAMP_FRACTION) * vdd) - 1)
+    balance = numpy.maximum.reduce([numpy.maximum(point["i_p"], point["i_n"]) / numpy.minimum(point["i_p"], point["i_n"])
+                                    for point in (high, low)])
+    violation["balance"] = (balance - 1) * 100 / goals["balance_pct"] - 1
+    leakage = numpy.minimum.reduce([numpy.minimum(point["i_p"] / numpy.maximum(point["leak_n"], 1e-30),
+                                                  point["i_n"] / numpy.maximum(point["leak_p"], 1e-30))
+                                    for point in (high, low)])
+    violation["stall"] = numpy.where(high["stalled"] | low["stalled"], 1.0, -1.0)
+    figures["edge_over_leakage"] = numpy.where(high["stalled"] | low["stalled"], 0.0, leakage)
+    outside = [windows(banks, high, vdd, True), windows(banks, low, vdd, False)]
+    roles = sorted(outside[0])
+    stacked = numpy.array([numpy.maximum(outside[0][role], outside[1].get(role, -numpy.inf)) for role in roles])
+    worst_window = stacked.max(axis=0)
+    figures["window_role"] = [roles[index] for index in stacked.argmax(axis=0)]
+    violation["fit_window"] = worst_window / WINDOW_SCALE
+    figures.update(headroom_v=headroom, saturation_v=saturation, body_fraction=body, balance=balance,
+                   clamp_high_v=clamp_high, clamp_low_v=clamp_low, window_v=worst_window)
+    return violation, figures
+
+
+def _limits(specification, target, corner):
+    goals = target.goals
+    return {"fmax": f"{goals['fmax_khz']:g} kHz within {goals['fmax_tolerance_pct']:g} %",
+            "power_fmax": f"at most {specification.power_limit * 1e9 * (1 - goals['power_margin_pct'] / 100):.4g} nW",
+            "tuning_ratio": f"at least {specification.ratio_limit * (1 + goals['ratio_margin_pct'] / 100):.4g}",
+            "headroom": f"vbp at least {goals['saturation_thermal_voltages']:g} V_T",
+            "saturation": f"V_DS of M4, M1 and M13 at least {goals['saturation_thermal_voltages']:g} V_T",
+            "body_current": f"at most {goals['body_pct']:g} % of the mirror current",
+            "clamp": f"a node under DTMOS gates within {100 * (1 - model.CLAMP_FRACTION):g} % of its rail",
+            "balance": f"pull-up and pull-down within {goals['balance_pct']:g} %",
+            "fit_window": "every biased device inside its fitted window",
+            "stall": "each edge's current above the off chain's leakage"}
+
+
+def judge_corner(evaluator, designs, corner):
+    """Violations and figures of some designs at one corner, at both ends of the control range."""
+    specification, target = evaluator.specification, evaluator.target
+    low = evaluator.run(designs, corner, specification.control[0])
+    high = evaluator.run(designs, corner, specification.control[1])
+    banks = model.banks(evaluator.library, designs, *corner)
+    return judge(specification, target, corner, low, high, banks)
+
+
+def worst_of(violation, corner, worst, where, indices):
+    """Fold one corner's violations into the worst so far of the designs at indices."""
+    for name, values in violation.items():
+        values = numpy.nan_to_num(values, nan=numpy.inf)
+        better = values > worst[indices]
+        worst[indices[better]] = values[better]
+        for index in indices[better]:
+            where[index] = (name, corner)
+
+
+# Search
+
+def _option_bank(library, parts, corner):
+    points = [library.point(part.model, part.finger, part.l, part.body, *corner) for part in parts]
+    return model.Bank(parts[0].model[0], points, parts)
+
+
+def bias_legs(library, specification, target, corners, report):
+    """Pairs of M10 and M11 whose currents give the tuning ratio with margin at every corner, least area first.
+
+    The drain of both legs is taken at a third of the supply here. The full model then solves vbp."""
+    vdd = specification.vdd
+    low_control, high_control = specification.control
+    options = {}
+    for name in ("M10", "M11"):
+        group = target.groups[name]
+        options[name] = [Device(name, MODELS[group.kind], w, l, 1, body, stack, "bias")
+                         for w, l, body in fingers(library, group, corners) for stack in group.stacks]
+    fixed = numpy.zeros(len(options["M10"])), numpy.zeros(len(options["M11"]))
+    ratio = numpy.full((len(options["M10"]), len(options["M11"])), numpy.inf)
+    reference = None
+    for corner in corners:
+        vt = thermal_voltage(corner[1])
+        fixed_leg = _option_bank(library, options["M10"], corner).current(vdd, vdd / 3, vt)
+        control_leg = _option_bank(library, options["M11"], corner)
+        high = control_leg.current(high_control, vdd / 3, vt)
+        low = control_leg.current(low_control, vdd / 3, vt)
+        ratio = numpy.minimum(ratio, (fixed_leg[:, None] + high[None, :]) / (fixed_leg[:, None] + low[None, :]))
+        if corner == ("tt", 27.0):
+            reference = fixed_leg[:, None] + high[None, :]
+    if reference is None:
+        raise SizingError(f"{specification.path}: the specification has no tt corner at 27 C for the fmax target")
+    required = specification.ratio_limit * (1 + target.goals["ratio_margin_pct"] / 100)
+    area = numpy.array([part.area() for part in options["M10"]])[:, None] + \
+        numpy.array([part.area() for part in options["M11"]])[None, :]
+    passing = numpy.argwhere(ratio >= required)
+    if len(passing) == 0:
+        raise SizingError(f"no pair of M10 and M11 gives a current ratio of {required:.3g} at every corner "
+                          f"(best {ratio.max():.3g})")
+
+    # Keep the pairs that no other pair beats on both area and ratio within each step of 1 % of reference
+    bins = {}
+    for i, j in passing:
+        step = int(math.floor(math.log(reference[i, j]) / math.log(1.01)))
+        bins.setdefault(step, []).append((float(area[i, j]), -float(ratio[i, j]), int(i), int(j)))
+    legs = []
+    for step in sorted(bins):
+        best_ratio = -numpy.inf
+        for leg_area, negative_ratio, i, j in sorted(bins[step]):
+            if -negative_ratio > best_ratio:
+                best_ratio = -negative_ratio
+                legs.append((options["M10"][i], options["M11"][j], float(reference[i, j]), best_ratio))
+    legs.sort(key=lambda leg: (leg[2], leg[0].area() + leg[1].area()))
+    report(f"furlong size: {len(passing)} of {ratio.size} pairs of M10 and M11 give the ratio, "
+           f"{len(legs)} kept from {legs[0][2] * 1e9:.3g} to {legs[-1][2] * 1e9:.3g} nA")
+    return legs
+
+
+class Space:
+    """The search space of a target: a design is one index into each list of choices."""
+
+    VARIABLES = ("mirror", "M4", "M12", "M13", "vbn", "M1", "M14", "M3", "M3_count", "M2", "M2_count", "leg")
+
+    def __init__(self, library, target, corners, legs, report):
+        groups = target.groups
+        self.target = target
+        self.legs = legs
+        choices = {name: fingers(library, groups[name], corners) for name in ("mirror", "vbn", "M3", "M2")}
+        for name in ("mirror", "vbn"):
+            kept = []
+            for finger in choices[name]:
+                bound = body_bound(library, groups[name], finger, corners, target.goals["body_pct"])
+                if bound is None:
+                    kept.append(finger)
+                else:
+                    (process, temperature), share = bound
+                    report(f"furlong size: {name} finger W = {finger[0]:g} um, L = {finger[1]:g} um {finger[2]} loses "
+                           f"at least {share * 100:.3g} % to its body at {process}, {temperature:g} C, and is left out")
+            if not kept:
+                raise SizingError(f"every finger of group {name} loses more than {target.goals['body_pct']:g} % of "
+                                  f"its current to its body at some corner")
+            choices[name] = kept
+        self.options = {"mirror": choices["mirror"], "M4": groups["mirror"].counts["M4"],
+                        "M12": groups["mirror"].counts["M12"], "M13": groups["mirror"].counts["M13"],
+                        "vbn": choices["vbn"], "M1": groups["vbn"].counts["M1"], "M14": groups["vbn"].counts["M14"],
+                        "M3": choices["M3"], "M3_count": groups["M3"].counts["M3"], "M2": choices["M2"],
+                        "M2_count": groups["M2"].counts["M2"], "leg": legs}
+        self.sizes = tuple(len(self.options[name]) for name in self.VARIABLES)
+
+    def design(self, genome):
+        pick = {name: self.options[name][index] for name, index in zip(self.VARIABLES, genome)}
+        leg = pick["leg"]
+        return {"M4": part("M4", pick["mirror"], pick["M4"]), "M12": part("M12", pick["mirror"], pick["M12"]),
+                "M13": part("M13", pick["mirror"], pick["M13"]), "M1": part("M1", pick["vbn"], pick["M1"]),
+                "M14": part("M14", pick["vbn"], pick["M14"]), "M3": part("M3", pick["M3"], pick["M3_count"]),
+                "M2": part("M2", pick["M2"], pick["M2_count"]), "M10": leg[0], "M11": leg[1]} | self.target.fixed
+
+    def nearest(self, name, wanted):
+        """Index of the count of a variable nearest a wanted count."""
+        counts = self.options[name]
+        return counts.index(nearest_count(counts, wanted))
+
+    def cores(self):
+        """Every design over the fingers and the counts of M4, M1, M14, M3 and M2, every second one of a long list,
+        with M12 and M13 as M4 and the middle leg, for the funnel to scale."""
+        names = ("mirror", "M4", "vbn", "M1", "M14", "M3", "M3_count", "M2", "M2_count")
+        genomes = []
+        ranges = [range(0, len(self.options[name]), FUNNEL_STRIDE if len(self.options[name]) > SHORT_LIST else 1)
+                  if name not in FINGERS else range(len(self.options[name])) for name in names]
+        for values in itertools.product(*ranges):
+            genome = dict(zip(names, values))
+            n4 = self.options["M4"][genome["M4"]]
+            ratio = self.options["M14"][genome["M14"]] / self.options["M1"][genome["M1"]]
+            genome.update(M12=self.nearest("M12", n4), M13=self.nearest("M13", n4 * ratio), leg=len(self.legs) // 2)
+            genomes.append(tuple(genome[name] for name in self.VARIABLES))
+        return genomes
+
+    def neighbours(self, genome):
+        """Every design one step away: another finger, a count one or more places along its list, or the whole
+        pfet mirror scaled."""
+        result = []
+        for position, size in enumerate(self.sizes):
+            if self.VARIABLES[position] in FINGERS:
+                result += [genome[:position] + (value,) + genome[position + 1:] for value in range(size)
+                           if value != genome[position]]
+                continue
+            for step in STEPS:
+                if step >= size:
+                    continue
+                for sign in (-1, 1):
+                    value = genome[position] + sign * step
+                    if 0 <= value < size:
+                        result.append(genome[:position] + (value,) + genome[position + 1:])
+
+        # Scale the whole pfet mirror, which keeps its ratios and changes its current density
+        for factor in MIRROR_FACTORS:
+            moved = list(genome)
+            for name in ("M4", "M12", "M13"):
+                position = self.VARIABLES.index(name)
+                moved[position] = self.nearest(name, self.options[name][genome[position]] * factor)
+            if tuple(moved) != genome:
+                result.append(tuple(moved))
+        return result
+
+
+def part(role, finger, count):
+    """A device of a role built from a count of one finger."""
+    w, l, body = finger
+    device = "pfet_01v8" if role in ("M3", "M4", "M12", "M13") else "nfet_01v8"
+    return Device(role, device, w * count, l, count, body, 1, ROLE_OF[role])
+
+
+def nearest_count(counts, wanted):
+    """The allowed count nearest a wanted one on a log scale, the smaller on a tie."""
+    return min(counts, key=lambda count: (abs(math.log(count / max(wanted, 1e-9))), count))
+
+
+def _nearest(legs, currents, ratios=None):
+    """Index of the leg whose reference current is nearest each wanted current on a log scale, among the legs
+    whose current ratio reaches the wanted ratio where one does."""
+    logs = numpy.log([leg[2] for leg in legs])
+    distance = numpy.abs(logs[None, :] - numpy.log(currents)[:, None])
+    if ratios is not None:
+        enough = numpy.array([leg[3] for leg in legs])[None, :] >= ratios[:, None]
+        distance = numpy.where(enough | ~enough.any(axis=1, keepdims=True), distance, numpy.inf)
+    return distance.argmin(axis=1)
+
+
+CLOSEST = 20
+SCALING_PASSES = 3
+RATIO_SPREAD = 0.05
+SEEDS = 8
+SHORTLIST = 200
+WALK_PASSES = 2
+STEPS = (1, 4, 16)
+MIRROR_FACTORS = (0.5, 2.0)
+FINGERS = ("mirror", "vbn", "M3", "M2")
+FUNNEL_STRIDE = 2
+SHORT_LIST = 4
+ROUNDS = 60
+
+
+def scale(evaluator, space, genomes, passes):
+    """The designs with the leg picked for the fmax target and M13 for balanced edges, at tt and 27 C.
+
+    Each pass takes the frequency as proportional to the reference current, and asks of the leg the current ratio
+    that gives the frequency ratio, as the typical corner compresses it."""
+    specification, target = evaluator.specification, evaluator.target
+    typical = ("tt", 27.0)
+    goal = target.goals["fmax_khz"] * 1e3
+    required = specification.ratio_limit * (1 + target.goals["ratio_margin_pct"] / 100)
+    leg_position, m13_position = Space.VARIABLES.index("leg"), Space.VARIABLES.index("M13")
+    for _ in range(passes):
+        designs = [space.design(genome) for genome in genomes]
+        high = evaluator.run(designs, typical, specification.control[1])
+        low = evaluator.run(designs, typical, specification.control[0])
+        frequency = numpy.maximum(high["frequency"], 1e-3)
+        wanted = numpy.array([space.legs[genome[leg_position]][2] for genome in genomes]) * goal / frequency
+        compression = (frequency / numpy.maximum(low["frequency"], 1e-3)) / \
+            ((high["i10"] + high["i11"]) / (low["i10"] + low["i11"]))
+        picks = _nearest(space.legs, wanted, required * (1 + RATIO_SPREAD) / numpy.maximum(compression, 1e-3))
+        balance = high["i_p"] / high["i_n"]
+        genomes = [genome[:m13_position] + (space.nearest("M13", space.options["M13"][genome[m13_position]] * ratio),)
+                   + genome[m13_position + 1:leg_position] + (int(pick),)
+                   for genome, ratio, pick in zip(genomes, balance, picks)]
+    return genomes
+
+
+def funnel(evaluator, space, report):
+    """The seeds of the walks: every core scaled, the best at tt and 27 C judged at every corner, best first."""
+    genomes = space.cores()
+    report(f"furlong size: {len(genomes)} choices of the stage and mirror")
+    genomes = scale(evaluator, space, genomes, SCALING_PASSES)
+    report(f"furlong size: reference and M13 scaled at tt, 27 C in {SCALING_PASSES} passes")
+    violation, figures = judge_corner(evaluator, [space.design(genome) for genome in genomes], ("tt", 27.0))
+    total = sum(numpy.maximum(numpy.nan_to_num(values, nan=1e9), 0) for values in violation.values())
+    shortlist = list(dict.fromkeys(genomes[index] for index in numpy.argsort(total, kind="stable")[:SHORTLIST]))
+    total = score(evaluator, [space.design(genome) for genome in shortlist])[0]
+    report(f"furlong size: the best {len(shortlist)} at tt, 27 C judged at every corner")
+    return [shortlist[index] for index in numpy.argsort(total, kind="stable")]
+
+
+def score(evaluator, designs):
+    """Summed violation over every constraint and corner of each design, and its worst constraint and corner."""
+    total = numpy.zeros(len(designs))
+    worst = numpy.full(len(designs), -numpy.inf)
+    where = [None] * len(designs)
+    tables = {}
+    for corner in evaluator.corners:
+        violation, figures = judge_corner(evaluator, designs, corner)
+        tables[corner] = figures
+        for values in violation.values():
+            total += numpy.maximum(numpy.nan_to_num(values, nan=1e9), 0)
+        worst_of(violation, corner, worst, where, numpy.arange(len(designs)))
+    return total, worst, where, tables
+
+
+def search(target, report):
+    specification = read_specification(target.specification)
+    library = model.Library(target.fit)
+    wiring = read_wiring(target.wiring)
+    evaluator = Evaluator(library, specification, target, wiring)
+    if ("tt", 27.0) not in evaluator.corners:
+        raise SizingError(f"{specification.path}: the specification has no tt corner at 27 C for the fmax target")
+
+    # Scale every core, then walk from the best few
+    legs = bias_legs(library, specification, target, evaluator.corners, report)
+    space = Space(library, target, evaluator.corners, legs, report)
+    seeds = list(dict.fromkeys(funnel(evaluator, space, report)[:SEEDS]))
+    current = seeds
+    current_score = score(evaluator, [space.design(genome) for genome in current])
+    seen = set(current)
+    for round_number in range(ROUNDS):
+        candidates = []
+        owners = []
+        for index, genome in enumerate(current):
+            for neighbour in space.neighbours(genome):
+                if neighbour not in seen:
+                    seen.add(neighbour)
+                    candidates.append(neighbour)
+                    owners.append(index)
+        if not candidates:
+            break
+        candidates = scale(evaluator, space, candidates, WALK_PASSES)
+        designs = [space.design(genome) for genome in candidates]
+        total, worst, where, tables = score(evaluator, designs)
+        area = numpy.array([design_area(design, target.stages) for design in designs])
+        moved = 0
+        for index, genome in enumerate(current):
+            mine = [position for position, owner in enumerate(owners) if owner == index]
+            if not mine:
+                continue
+            best = min(mine, key=lambda position: (total[position], area[position]))
+            base_total = current_score[0][index]
+            base_area = design_area(space.design(genome), target.stages)
+            if (total[best], area[best]) < (base_total - 1e-12, base_area) or \
+                    (total[best] <= 1e-12 and base_total <= 1e-12 and area[best] < base_area - 1e-9):
+                current[index] = candidates[best]
+                current_score[0][index] = total[best]
+                current_score[1][index] = worst[best]
+                current_score[2][index] = where[best]
+                moved += 1
+        feasible = int((current_score[0] <= 1e-12).sum())
+        report(f"furlong size: step {round_number + 1}, {len(candidates)} designs tried, {moved} of {len(current)} "
+               f"walks moved, {feasible} meet every constraint")
+        if moved == 0:
+            break
+
+    # Take the least area among the feasible ends of the walks
+    designs = [space.design(genome) for genome in current]
+    total, worst, where, tables = score(evaluator, designs)
+    feasible = [index for index in range(len(designs)) if worst[index] <= 0]
+    statistics = {"legs": len(legs), "choices": len(space.cores()), "walks": len(current), "tried": len(seen),
+                  "feasible_walks": len(feasible)}
+    if not feasible:
+        closest = int(numpy.argmin(worst))
+        name, corner = where[closest]
+        detail = _describe(name, tables[corner], closest, specification, target, corner)
+        raise SizingError(f"no sizing of the {len(seen)} tried meets the target; the closest fails {name} at "
+                          f"{corner[0]}, {corner[1]:g} C ({detail})")
+    chosen = min(feasible, key=lambda index: (design_area(designs[index], target.stages), index))
+    return designs[chosen], statistics, evaluator
+
+
+def _describe(name, figures, index, specification, target, corner):
+    """The figure of a constraint for one design and its limit, in words."""
+    value = {"fmax": f"fmax {figures['fmax_hz'][index] / 1e3:.4g} kHz",
+             "power_fmax": f"power at fmax {figures['power_fmax_w'][index] * 1e9:.4g} nW",
+             "tuning_ratio": f"tuning ratio {figures['ratio'][index]:.4g}",
+             "headroom": f"vbp {figures['headroom_v'][index] * 1e3:.3g} mV",
+             "saturation": f"{figures['saturation_role'][index]} V_DS {figures['saturation_v'][index] * 1e3:.3g} mV",
+             "body_current": f"body current {figures['body_fraction'][index] * 100:.3g} %",
+             "clamp": f"levels {figures['clamp_low_v'][index]:.3g} and {figures['clamp_high_v'][index]:.3g} V",
+             "balance": f"pull-up over pull-down {figures['balance'][index]:.3g}",
+             "fit_window": f"{figures['window_role'][index]} {abs(figures['window_v'][index]) * 1e3:.3g} mV "
+                           f"{'outside' if figures['window_v'][index] > 0 else 'inside'} the edge of its fitted window",
+             "stall": f"least edge current {figures['edge_over_leakage'][index]:.3g} times the off chain's leakage"}[name]
+    return f"{value} against {_limits(specification, target, corner)[name]}"
+
+
+# Output
+
+def _round(value, digits=5):
+    return float(f"{float(value):.{digits}g}") + 0.0
+
+
+TERMS = {"vbp": ("vbp_v", 1), "vbn": ("vbn_v", 1), "i10": ("i10_na", 1e9), "i11": ("i11_na", 1e9),
+         "i12": ("i12_na", 1e9), "i13": ("i13_na", 1e9), "i14": ("i14_na", 1e9), "body_vbn": ("body_vbn_na", 1e9),
+         "body_vbp": ("body_vbp_na", 1e9), "i_p": ("pull_up_na", 1e9), "i_n": ("pull_down_na", 1e9),
+         "leak_p": ("leak_up_na", 1e9), "leak_n": ("leak_down_na", 1e9), "switching": ("switching_v", 1),
+         "rise_lag": ("rise_lag_v", 1), "fall_lag": ("fall_lag_v", 1), "inner_p": ("inner_up_ff", 1e15),
+         "inner_n": ("inner_down_ff", 1e15), "capacitance": ("ring_capacitance_ff", 1e15),
+         "rise": ("rise_us", 1e6), "fall": ("fall_us", 1e6), "ring_current": ("ring_na", 1e9),
+         "buffer_current": ("buffer_na", 1e9), "leakage_current": ("leakage_na", 1e9),
+         "clamp_current": ("clamp_na", 1e9), "supply_current": ("supply_na", 1e9),
+         "control_current": ("control_na", 1e9)}
+
+
+def terms(result, index=0):
+    """The model terms of one design at one point, in the units their names give."""
+    entry = {"frequency_khz": _round(result["frequency"][index] / 1e3), "power_nw": _round(result["power"][index] * 1e9)}
+    for key, (name, scale) in TERMS.items():
+        entry[name] = _round(numpy.asarray(result[key])[index] * scale if numpy.ndim(result[key]) else result[key] * scale)
+    entry["node_ff"] = [_round(node[index] * 1e15) for node in result["node_capacitance"]]
+    return entry
+
+
+def predict(library, parts, stages, vdd, load, wiring, corner, temperature, controls):
+    """Frequency, power and model terms of one design at some control voltages."""
+    banks = model.banks(library, [parts], corner, temperature)
+    ring = model.Ring(banks, vdd, temperature, stages, load, wiring)
+    return [{"vctrl": _round(vctrl), **terms(ring.evaluate(vctrl))} for vctrl in controls]
+
+
+def device_table(design):
+    return {role: {"model": part.model, "w": _round(part.w), "l": _round(part.l), "nf": part.nf, "body": part.body,
+                   "stack": part.stack} for role, part in sorted(design.items(), key=lambda item: model.ROLES.index(item[0]))}
+
+
+def worst_by_constraint(records):
+    """The corner where each constraint comes closest to failing, the first on a tie.
+
+    Each record is a corner, the violation of each constraint there and the words that describe it."""
+    worst = {}
+    for corner, violations, words in records:
+        for name, value in violations.items():
+            if name not in worst or value > worst[name]["margin"]:
+                worst[name] = {"margin": value, "corner": corner[0], "temperature": corner[1], "worst": words[name]}
+    return worst
+
+
+def document(target, design, statistics, evaluator):
+    specification, library = evaluator.specification, evaluator.library
+    corners = []
+    records = []
+    single = [design]
+    for corner in evaluator.corners:
+        low = evaluator.run(single, corner, specification.control[0])
+        high = evaluator.run(single, corner, specification.control[1])
+        banks = model.banks(library, single, *corner)
+        violation, figures = judge(specification, target, corner, low, high, banks)
+        corners.append({"corner": corner[0], "temperature": corner[1],
+                        "fmax_khz": _round(figures["fmax_hz"][0] / 1e3), "fmin_khz": _round(figures["fmin_hz"][0] / 1e3),
+                        "ratio": _round(figures["ratio"][0]), "power_fmax_nw": _round(figures["power_fmax_w"][0] * 1e9),
+                        "vbp_v": _round(figures["headroom_v"][0]), "least_vds_v": _round(figures["saturation_v"][0]),
+                        "body_pct": _round(figures["body_fraction"][0] * 100), "balance": _round(figures["balance"][0])})
+        records.append((corner, {name: float(values[0]) for name, values in violation.items()},
+                        {name: _describe(name, figures, 0, specification, target, corner) for name in violation}))
+    constraints = worst_by_constraint(records)
+    points = predict(library, design, target.stages, specification.vdd, specification.load, evaluator.wiring, "tt", 27.0,
+                     specification.prediction_control)
+    sources = f"{target.path.as_posix()} with {target.fit.as_posix()}"
+    table = {
+        "generated": f"Generated by furlong size from {sources}. Do not edit.",
+        "target": target.path.as_posix(), "fit": target.fit.as_posix(), "specification": specification.path.as_posix(),
+        "wiring": target.wiring.as_posix() if target.wiring else None,
+        "block": {"name": target.name, "stages": target.stages, "vdd": specification.vdd},
+        "area_um2": _round(design_area(design, target.stages)),
+        "devices": device_table(design),
+        "prediction": {"corner": "tt", "temperature": 27.0, "load_ff": _round(specification.load * 1e15), "points": points},
+        "corners": corners,
+        "constraints": {name: {"worst": entry["worst"], "corner": entry["corner"], "temperature": entry["temperature"],
+                               "margin": _round(-entry["margin"], 3)}
+                        for name, entry in sorted(constraints.items(), key=lambda item: CONSTRAINTS.index(item[0]))},
+        "search": statistics,
+    }
+    return json.dumps(table, indent=1) + "\n"
+
+
+def run(target_path, output, report=None):
+    report = report or (lambda line: print(line, file=sys.stderr, flush=True))
+    target = read_target(target_path)
+    try:
+        design, statistics, evaluator = search(target, report)
+        text = document(target, design, statistics, evaluator)
+    except ModelError as error:
+        raise SizingError(str(error)) from None
+
+    write_whole(output, text)
+    report(f"furlong size: wrote {output}")
+    return json.loads(text)

@@ -1,0 +1,222 @@
+"""Delay and power model tests"""
+
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy
+import pytest
+
+from furlong import model, sizing
+from furlong.device import Channel, thermal_voltage
+from furlong.model import ModelError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+FIT = ROOT / "design/fit/sky130.json"
+FIRST_CUT = ROOT / "design/vco/sizing.toml"
+
+
+@pytest.fixture(scope="module")
+def library():
+    return model.Library(FIT)
+
+
+@pytest.fixture(scope="module")
+def first_cut():
+    return model.parts_of(sizing.read(FIRST_CUT))
+
+
+def evaluate(library, design, corner, temperature, vctrl):
+    banks = model.banks(library, [design], corner, temperature)
+    return model.Ring(banks, 0.6, temperature, 5, 10e-15, {}).evaluate(vctrl)
+
+
+# Check the paper's equations by hand
+
+def test_equation_4_against_a_hand_calculation():
+    # C'ox = 3.9 x 8.8542 fF/m / 4.148 nm = 8.3247 fF/um2. The first cut's inverter pair is
+    # 200 um x 0.25 um + 1 um x 0.15 um = 50.15 um2, so C_tot = 2.5 x 8.3247 x 50.15 + 10 = 1053.7 fF.
+    assert model.OXIDE_CAPACITANCE == pytest.approx(8.3247e-15, rel=1e-4, abs=0)
+    c_tot = model.total_capacitance(model.OXIDE_CAPACITANCE, 200, 0.25, 1, 0.15, 10e-15)
+    print(f"equation 4: {c_tot * 1e15:.1f} fF")
+    assert c_tot == pytest.approx(1053.7e-15, rel=1e-4, abs=0)
+
+
+def test_equations_5_to_7_against_a_hand_calculation():
+    # C = 1 pF, V_SP = 0.25 V, I_D4 = 10 nA, I_D1 = 20 nA: t1 = 25 us, t2 = 1 pF x 0.35 V / 20 nA = 17.5 us.
+    # With equal currents of 10 nA, t1 + t2 = 1 pF x 0.6 V / 10 nA = 60 us.
+    assert model.rise_time(1e-12, 0.25, 10e-9) == pytest.approx(25e-6, rel=1e-12, abs=0)
+    assert model.fall_time(1e-12, 0.6, 0.25, 20e-9) == pytest.approx(17.5e-6, rel=1e-12, abs=0)
+    assert model.cycle_time(1e-12, 0.6, 10e-9) == pytest.approx(60e-6, rel=1e-12, abs=0)
+    assert model.rise_time(1e-12, 0.3, 10e-9) + model.fall_time(1e-12, 0.6, 0.3, 10e-9) == \
+        pytest.approx(model.cycle_time(1e-12, 0.6, 10e-9), rel=1e-12, abs=0)
+
+
+def test_equations_8_and_9_against_a_hand_calculation():
+    # The first-cut note: 14.1 nA / (5 x 1.0437 pF x 0.6 V) = 4.503 kHz, and 0.6 V x 14.1 nA = 8.46 nW.
+    c_tot = model.total_capacitance(model.OXIDE_CAPACITANCE, 200, 0.25, 1, 0.15, 0.0)
+    frequency = model.oscillation_frequency(14.1e-9, 5, c_tot, 0.6)
+    print(f"equation 8: {frequency:.1f} Hz, equation 9: {model.average_power(0.6, 14.1e-9) * 1e9:.2f} nW")
+    assert frequency == pytest.approx(4503, rel=1e-3)
+    assert model.average_power(0.6, 14.1e-9) == pytest.approx(8.46e-9, rel=1e-12, abs=0)
+    assert frequency == pytest.approx(1 / (5 * model.cycle_time(c_tot, 0.6, 14.1e-9)), rel=1e-12)
+
+
+# Fitted terms
+
+def test_bank_current_is_the_fitted_channel(library):
+    point = library.point("nfet_01v8", 1.0, 1.0, "conventional", "tt", 27.0)
+    part = sizing.Device("M10", "nfet_01v8", 3.0, 1.0, 3, "conventional", 2, "bias")
+    bank = model.Bank("n", [point], [part])
+    vt = thermal_voltage(27)
+    expected = 3 * Channel(point.i_s, point.n, point.vth, point.dibl).current(0.5, 0.45, 0.3, vt)
+    assert bank.current(0.45, 0.3, vt)[0] == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def test_source_off_its_body_lowers_the_current(library):
+    point = library.point("pfet_01v8", 1.0, 0.25, "conventional", "tt", 27.0)
+    bank = model.Bank("p", [point], [sizing.Device("M4", "pfet_01v8", 1.0, 0.25, 1, "conventional", 1, "stage")])
+    vt = thermal_voltage(27)
+    shifted = bank.current(0.5, 0.3, vt, vsb=0.1)[0]
+    by_hand = bank.current(0.5 - (point.n - 1) * 0.1, 0.3, vt)[0]
+    assert shifted == pytest.approx(by_hand, rel=1e-12, abs=0)
+    assert shifted < bank.current(0.5, 0.3, vt)[0]
+
+
+def test_fingers_share_their_diffusions():
+    part = sizing.Device("M3", "pfet_01v8", 200.0, 0.25, 200, "conventional", 1, "stage")
+    assert (part.finger, part.drains, part.sources) == (1.0, 100, 101)
+    assert sizing.Device("M1", "nfet_01v8", 2.0, 2.0, 1, "dtmos", 1, "stage").drains == 1
+
+
+def test_node_capacitance_by_hand(library, first_cut):
+    # Each ring node carries the next M3 and M2 gates (intrinsic charge over the swing, the source overlap and twice
+    # the drain overlap), this stage's drain junctions and twice its drain overlaps. The last node adds the buffer's
+    # first gates and the start-up capacitor, whose drain does not swing.
+    entries = {(entry["device"], entry["w"], entry["l"]): entry for entry in json.loads(FIT.read_text())["points"]
+               if entry["corner"] == "tt" and entry["temperature"] == 27.0 and entry["body"] == "dtmos"}
+    own = {(entry["device"], entry["w"], entry["l"]): entry for entry in json.loads(FIT.read_text())["points"]
+           if entry["corner"] == "tt" and entry["temperature"] == 27.0 and entry["body"] == "conventional"}
+
+    def gate(device, w, l, count, miller=2):
+        capacitance = own[(device, w, l)]["capacitance"]
+        return count * (capacitance["gate_charge_fc"] / 0.6 + capacitance["cgso_ff"] + miller * capacitance["cgdo_ff"])
+
+    def drain(device, w, l, count):
+        junction = entries[(device, w, l)]["capacitance"]["capbd_ff"]
+        mean = (junction[0] + 4 * junction[1] + junction[2]) / 6
+        return (count + 1) // 2 * mean + 2 * count * own[(device, w, l)]["capacitance"]["cgdo_ff"]
+
+    ring = (gate("pfet_01v8", 1.0, 0.25, 200) + gate("nfet_01v8", 1.0, 0.15, 1)
+            + drain("pfet_01v8", 1.0, 0.25, 200) + drain("nfet_01v8", 1.0, 0.15, 1))
+    last = ring + gate("pfet_01v8", 1.0, 0.15, 1) + gate("nfet_01v8", 2.0, 0.5, 1) + gate("nfet_01v8", 10.0, 2.0, 1, 1)
+    result = evaluate(library, first_cut, "tt", 27.0, 0.6)
+    nodes = [float(node[0]) * 1e15 for node in result["node_capacitance"]]
+    print(f"ring node {ring:.2f} fF, last node {last:.2f} fF, model {nodes[0]:.2f} and {nodes[-1]:.2f} fF")
+    assert nodes[:4] == pytest.approx([ring] * 4, rel=1e-6)
+    assert nodes[-1] == pytest.approx(last, rel=1e-6)
+
+
+def test_model_terms_add_up(library, first_cut):
+    result = evaluate(library, first_cut, "tt", 27.0, 0.6)
+    frequency = result["frequency"][0]
+    assert frequency == pytest.approx(1 / (result["rise"][0] + result["fall"][0]), rel=1e-12)
+    parts = sum(result[key][0] for key in ("i10", "i11", "i13", "ring_current", "buffer_current", "clamp_current",
+                                           "leakage_current"))
+    assert result["supply_current"][0] == pytest.approx(parts, rel=1e-12, abs=0)
+    assert result["power"][0] == pytest.approx(0.6 * parts, rel=1e-12, abs=0)
+
+
+def test_diode_is_carried_in_temperature_by_hand(library):
+    # Points whose body diode is fitted at 27 and 85 C give, carried to 27 C, their 27 C value again.
+    carried = library._diode("nfet_01v8", 1.0, 1.0, "tt", 27.0, "test")
+    entry = library._entry("nfet_01v8", 1.0, 1.0, "dtmos", "tt", 27.0)
+    assert carried[0] == entry["body_diode"]["i_sat_a"]
+
+
+# Root finding and integrals
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_bisection_finds_the_root_in_both_senses(rising):
+    roots = numpy.array([0.1, 0.3, 0.55])
+    sign = 1 if rising else -1
+    found = model.bisect(lambda x: sign * (x - roots), 0.0, 0.6, rising)
+    assert found == pytest.approx(roots, abs=1e-6)
+
+
+@pytest.mark.parametrize("end", [0.0, 0.13, 0.2, 0.6])
+def test_integral_of_a_line_up_to_a_point(end):
+    levels = numpy.linspace(0, 0.6, 16)
+    values = (2 * levels + 1)[:, None] * numpy.ones(2)
+    result = model.integral(values, levels, numpy.array([end, end]), None)
+    assert result == pytest.approx([end ** 2 + end] * 2, abs=1e-12)
+
+
+# Missing and garbled inputs
+
+def test_missing_fit_fails(tmp_path):
+    with pytest.raises(ModelError, match="no such fit file"):
+        model.Library(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("text, message", [("{not json", "not a fit file"), ('{"generated": 1}', "is missing"),
+                                           ('[1, 2]', "is missing")])
+def test_garbled_fit_fails(tmp_path, text, message):
+    path = tmp_path / "fit.json"
+    path.write_text(text)
+    with pytest.raises(ModelError, match=message):
+        model.Library(path)
+
+
+def test_size_outside_the_fit_fails(library):
+    with pytest.raises(ModelError, match="absent in the fit"):
+        library.point("pfet_01v8", 3.0, 0.25, "conventional", "tt", 27.0)
+    with pytest.raises(ModelError, match="refused in the fit .*Pclm"):
+        library.point("nfet_01v8", 0.42, 20.0, "conventional", "ss", 27.0)
+
+
+# A second simulation of the first cut
+
+def schematic_run():
+    """Frequency and power of each control point from the committed post log of the schematic run."""
+    text = (CASES / "first_cut_schematic_tt27.txt").read_text()
+    points = {}
+    for match in re.finditer(r"VCTRL (\S+) V gives (\S+) kHz and (\S+) nW", text):
+        points[float(match[1])] = (float(match[2]) * 1e3, float(match[3]) * 1e-9)
+    assert points, "the committed schematic run holds no control point"
+    return points
+
+
+@pytest.mark.parametrize("vctrl", [0.0, 0.3, 0.6])
+def test_first_cut_against_the_schematic_run(library, first_cut, vctrl):
+    frequency, power = schematic_run()[vctrl]
+    result = evaluate(library, first_cut, "tt", 27.0, vctrl)
+    error = 100 * (result["frequency"][0] / frequency - 1)
+    power_error = 100 * (result["power"][0] / power - 1)
+    print(f"VCTRL {vctrl} V: model {result['frequency'][0] / 1e3:.4g} kHz against {frequency / 1e3:.4g} kHz "
+          f"({error:+.1f} %), {result['power'][0] * 1e9:.3g} nW against {power * 1e9:.3g} nW ({power_error:+.1f} %)")
+    assert abs(error) < 10 and abs(power_error) < 10
+
+
+def test_diode_out_of_range_is_carried_from_two_temperatures(tmp_path):
+    # ln(I_sat) = a - b / T through 1e-15 A at 27 C and 1e-12 A at 85 C gives, at -40 C,
+    # ln(1e-15) + ln(1e3) (1/233.15 - 1/300.15) / (1/358.15 - 1/300.15) = -34.539 - 12.258 = -46.797, or 4.75e-21 A.
+    base = {"device": "nfet_01v8", "w": 1.0, "l": 1.0, "body": "dtmos", "corner": "tt", "status": "fitted",
+            "channel": {"i_s_a": 1e-7, "n": 1.2, "vth_v": 0.45, "dibl": 0.01, "vgs_first": 0.2, "vgs_last": 0.6},
+            "capacitance": {"gate_charge_fc": 1.0, "cgso_ff": 0.2, "cgdo_ff": 0.2, "capbd_ff": [1, 1, 1],
+                            "capbs_ff": [1, 1, 1]}}
+    points = [base | {"temperature": 27.0, "body_diode": {"status": "fitted", "i_sat_a": 1e-15, "ideality": 1.3}},
+              base | {"temperature": 85.0, "body_diode": {"status": "fitted", "i_sat_a": 1e-12, "ideality": 1.25}},
+              base | {"temperature": -40.0, "body_diode": {"status": "out_of_range", "reason": "small"}}]
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps({"generated": "test", "gmin_s": 1e-14, "floor_factor": 100, "residual_pct": 10,
+                                "points": points}))
+    point = model.Library(path).point("nfet_01v8", 1.0, 1.0, "dtmos", "tt", -40.0)
+    inverse = [1 / (t + 273.15) for t in (27, 85, -40)]
+    by_hand = math.exp(math.log(1e-15) + math.log(1e3) * (inverse[2] - inverse[0]) / (inverse[1] - inverse[0]))
+    print(f"carried I_sat {point.i_sat:.4g} A, by hand {by_hand:.4g} A ({point.diode})")
+    assert point.i_sat == pytest.approx(by_hand, rel=1e-9, abs=0)
+    assert point.i_sat == pytest.approx(4.75e-21, rel=1e-3, abs=0)
+    assert (point.ideality, point.diode) == (1.3, "carried from 27 and 85 C")
