@@ -26,7 +26,9 @@ of the plan is already guarded, and by what.
        ``test_a_deck_with_zero_areas_is_refused`` hold the fit's refusal, and
        ``test_body_over_channel_current_at_ff_85_by_hand`` compares the fitted body over channel current of a DTMOS
        nfet (W = L = 1 um, 0.4 V, ff, 85 C) with the swept 6.2 %. The first cut does not meet the 10 % sum (see the
-       first-cut sizing note).
+       first-cut sizing note). ``furlong size`` holds the sum at every corner, and every DTMOS finger of vbn in its
+       search loses more than 10 % at ss or tt and 85 C at every drive, so the committed sizing has conventional M1
+       and M14 (sizing tool note).
    * - DR-2
      - M10 and M11 run with their gates at 0.6 V, where a pure subthreshold fit over-predicts the current 1.6 to
        2.6 times.
@@ -47,7 +49,13 @@ of the plan is already guarded, and by what.
        junction terms counts them twice, and the prediction lands at 0.5 to 0.7 of the extracted frequency.
      - high
      - C_tot is built from fitted terms only, and equation 4 stays for the hand calculation.
-     - The first-cut sizing note compares equation 4 with a schematic run. The model test is not yet built.
+     - In ``tests/test_model.py``, ``test_equation_4_against_a_hand_calculation`` and
+       ``test_equations_8_and_9_against_a_hand_calculation`` hold equations 4 and 8 by hand for the first cut's
+       inverter pair, and ``test_node_capacitance_by_hand`` holds the model's node capacitance to a sum of the fit's
+       terms. ``test_first_cut_against_the_schematic_run`` holds the model within 10 % of a schematic run of the
+       first cut at tt and 27 C. The sizing tool note gives the whole comparison, within 4.7 % from 0 to 0.6 V. The
+       C_tot test against an ngspice charge measurement of one stage is not built. The prediction row is not yet
+       built.
    * - DR-5
      - Halving the starving pfet takes the frequency to 2/3. A clean prediction more than 16.7 % low hides that
        fault inside the 25 % prediction row.
@@ -62,7 +70,8 @@ of the plan is already guarded, and by what.
      - ``tests/test_emit.py`` regenerates the emitted schematics, symbols and layout parameters and compares them
        with the committed copies. ``test_ci_slice_matches_the_committed_fit`` sweeps the slice ``ci`` of
        ``design/fit.toml`` again and compares it with the committed fit, within the tolerances of the device fit
-       note. The wiring file is not yet built.
+       note. ``test_sizer_gives_the_committed_sizing`` sizes the committed target again and compares the output
+       with ``design/vco/sizing.json`` byte for byte. The wiring file is not yet built.
    * - DR-7
      - The period spreads about 70 times over the corners, so a run sized for one corner ends before five cycles at
        ss and -40 C, or wastes points at ff and 85 C.

@@ -65,7 +65,7 @@ The fitting window
 ------------------
 
 The window starts at the first gate voltage from which every sweep stays at least 100 times above its gmin floor
-(1e-14 S times |V_DS|) and runs to 0.6 V. The window therefore starts no lower than 0.6 pA at |V_DS| = 0.6 V and
+(1e-14 S times \|V_DS\|) and runs to 0.6 V. The window therefore starts no lower than 0.6 pA at \|V_DS\| = 0.6 V and
 0.1 pA at 0.1 V. It must span at least 1.5 decades of current at each drain voltage. While the worst residual,
 100 (I_fit - I_swept) / I_swept, is over 10 % anywhere in the window, the end with the larger residual is dropped,
 the top on a tie, and the fit runs again. A point whose window can't be found, or shrinks under 1.5 decades, is
@@ -73,11 +73,11 @@ marked out of range with its reason and is not fitted. The sizer may use a fit o
 
 The sweeps run with gmin = 1e-14 S because gmin only sets the floor of the window. It never enters the channel
 current, which is read at the source less ``ibs``. With ngspice's default of 1e-12 S the window started at 60 pA at
-|V_DS| = 0.6 V, and every conventional pfet of L = 0.25 um or longer was out of range at -40 C. That left the sizer
+\|V_DS\| = 0.6 V, and every conventional pfet of L = 0.25 um or longer was out of range at -40 C. That left the sizer
 only pfets of L = 0.15 um, which leak more at ff and 85 C than they carry at ss and -40 C. The window's rules are
 unchanged. Only the floor under them is a hundred times lower.
 
-The body diode's window also starts no lower than |V_GS| = 0.1 V. Under that forward bias the reverse current of
+The body diode's window also starts no lower than \|V_GS\| = 0.1 V. Under that forward bias the reverse current of
 the drain junction sets the body current, and the two forward junctions of the diode model can't follow it. Without
 that bound the lower floor would let the window reach V_GS = 0, where the model's current is negative.
 
@@ -127,10 +127,10 @@ line is one point: a device, W, L, body, corner and temperature.
 | ``body_diode``    | for DTMOS, ``i_sat_a`` and ``ideality`` with their window and residuals, or the reason |
 |                   | why the body current is out of range                                                   |
 +-------------------+----------------------------------------------------------------------------------------+
-| ``report``        | swept channel and body current at |V_GS| = 0.3, 0.4 and 0.6 V and |V_DS| = 0.6 V       |
+| ``report``        | swept channel and body current at \|V_GS\| = 0.3, 0.4 and 0.6 V and \|V_DS\| = 0.6 V   |
 +-------------------+----------------------------------------------------------------------------------------+
-| ``capacitance``   | ``cgg_ff`` at |V_GS| = 0 to 0.6 V in 0.1 V steps, ``capbd_ff`` and ``capbs_ff`` at 0,  |
-|                   | 0.3 and 0.6 V, ``cgdo_ff``, ``cgso_ff`` and ``gate_charge_fc``                         |
+| ``capacitance``   | ``cgg_ff`` at \|V_GS\| = 0 to 0.6 V in 0.1 V steps, ``capbd_ff`` and ``capbs_ff``      |
+|                   | at 0, 0.3 and 0.6 V, ``cgdo_ff``, ``cgso_ff`` and ``gate_charge_fc``                   |
 +-------------------+----------------------------------------------------------------------------------------+
 
 Results
@@ -140,7 +140,7 @@ The figures in this section come from the committed ``design/fit/sky130.json`` o
 950 are fitted, 34 are out of range and 6 are refused.
 
 The plan's table of body connections at 0.6 V (section 1.3 of the architecture) is reproduced below from the same
-file, for W = L = 1 um at |V_DS| = 0.6 V. Every figure lies within 3.4 % of the plan's but four of the
+file, for W = L = 1 um at \|V_DS\| = 0.6 V. Every figure lies within 3.4 % of the plan's but four of the
 conventional pfet. There the plan gives 1.1, 1.2, 47 and 5 pA where the channel read at the source carries 0.48,
 0.56, 45.4 and 3.93 pA. The fit reads the drain junction of the conventional pfet at the body source as 6.0 fA at
 ss and -40 C, which is its gmin floor alone, as 6.9 fA at tt and 27 C, and as 0.43 pA at ff and 85 C. Each of the
@@ -152,7 +152,7 @@ default gmin.
    :header-rows: 1
 
    * - Corner
-     - |V_GS|
+     - \|V_GS\|
      - nfet conventional
      - nfet DTMOS channel
      - nfet DTMOS body
@@ -220,7 +220,7 @@ Two limits of the fit bear on the first-cut sizing.
 * Every point out of range is a conventional pfet at -40 C. They are all 15 of L = 1 um, 13 of L = 0.5 um (all but
   W = 0.42 um at tt and ff) and 6 of L = 0.35 um (W = 1 to 10 um at ss, and W = 5 and 10 um at tt). Eight of them,
   all of L = 1 um and among them W = L = 1 um at ss (design review DR-9), stay under the window's start at
-  |V_DS| = 0.6 V up to |V_GS| = 0.6 V. The other 26 span under 1.5 decades. Every conventional pfet of L = 0.25 um
+  \|V_DS\| = 0.6 V up to \|V_GS\| = 0.6 V. The other 26 span under 1.5 decades. Every conventional pfet of L = 0.25 um
   or shorter is fitted at every corner and temperature, and so is every DTMOS body diode. A finger of W = 1 um and
   L = 0.25 um carries 0.16 nA with 0.6 V on its gate at ss and -40 C, 2.4 decades above the window's start. The
   ring and mirror pfets M3, M4, M12 and M13 of the first cut are of that size.

@@ -24,8 +24,8 @@ The reference current
 
 The tuning ratio is set by a device ratio. M10 is a stack of eight nfets of W = 1 um and L = 20 um, and M11 a stack
 of four of W = 2.5 um and L = 20 um, so (W/L)11 = 5 (W/L)10 and the current ratio is about 1 + 5 = 6. The sweep
-gives 31.6 nA per um for W = 1 um and 38.8 nA per um for W = 2.5 um at tt and 27 C (|V_GS| = 0.6 V,
-|V_DS| = 0.2 V). The wider device is stronger per um, so the expected ratio is 1 + 5 x 38.8 / 31.6 = 7.1.
+gives 31.6 nA per um for W = 1 um and 38.8 nA per um for W = 2.5 um at tt and 27 C (\|V_GS\| = 0.6 V,
+\|V_DS\| = 0.2 V). The wider device is stronger per um, so the expected ratio is 1 + 5 x 38.8 / 31.6 = 7.1.
 
 +-------------+-----------------+----------------------+----------------------+
 | Corner      | I(M10) at fmin  | I(M10) + I(M11)      | Ratio                |
@@ -46,7 +46,7 @@ The pfet geometry
 
 The pfets decide the design. At ss and -40 C the pfet mirror must still carry the largest reference current with its
 gate drive, and at ff and 85 C an off or lightly biased pfet must leak far less than the smallest reference current.
-The sweep gives, for |V_GS| = 0.55 V on and 0 V off, at |V_DS| = 0.3 V:
+The sweep gives, for \|V_GS\| = 0.55 V on and 0 V off, at \|V_DS\| = 0.3 V:
 
 +------------------------------+----------------------+----------------------+----------------------+
 | pfet finger                  | on, ss, -40 C        | off, ff, 85 C        | on over off          |

@@ -1,0 +1,360 @@
+Sizing tool
+===========
+
+``furlong size`` and ``furlong predict`` are the second step of the sizing tool. They stand on the committed device
+fit (see the device fit note). ``furlong size`` searches the devices of the ring VCO for a target frequency at every
+corner and temperature of the specification, and writes ``design/vco/sizing.json``, a generated file that you commit.
+``furlong predict`` gives the frequency and power of a sizing at any corner, temperature and control voltage.
+
+The delay and power model
+-------------------------
+
+The tool keeps equations 4 to 9 of the DTMOS ring oscillator paper as written, in ``furlong/model.py``, for hand
+calculations and reports. Equation 4 sums the two gate areas, C_tot = (5/2) C'ox (Wp Lp + Wn Ln) + C_load, with
+C'ox = 8.32 fF per um2 from the kit's oxide thickness of 4.148 nm. Equations 5 to 8 give t1 = C_tot V_SP / I_D4,
+t2 = C_tot (Vdd - V_SP) / I_D1 and f_osc = I_D / (N C_tot Vdd), and equation 9 gives P = Vdd I_D.
+
+The prediction does not use equation 4. It solves the block at one corner, temperature and control voltage from the
+fitted terms alone, in the steps below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - What the model does
+   * - Reference
+     - solves vbp where M12's current and the body current of any DTMOS pfet on vbp balance M10 and M11, each device at its own drain voltage
+   * - Mirror
+     - solves vbn where M13 balances M14 and the body current of every DTMOS nfet on vbn, the five M1 taken with both junctions forward
+   * - Stage
+     - solves the node between M4 and M3 and the node between M2 and M1 for the current of each chain, with the input swept from 0 to 0.6 V and the output at 0.3 V
+   * - Edge currents
+     - takes the pull-up with the input at 0 V and the pull-down with the input at 0.6 V, each less the leakage of the other chain, which is then off
+   * - Switching point
+     - finds the input at which the two chains carry equal currents
+   * - Soft switching
+     - adds to each edge the time the input takes to turn one chain fully on, as the integral of the missing fraction of the edge current over the input's swing
+   * - Charge sharing
+     - takes from each edge the charge that the node inside the stage gives the output when the inverter device turns on
+   * - Node capacitance
+     - sums the next stage's gate charge over the swing with its source overlap and twice its drain overlap, this stage's drain junctions over their swing and twice its drain overlap, the buffer's input and the start-up capacitor on the last node, and the wiring of each node from a wiring file
+   * - Power
+     - sums the two bias branches, the charge of the ring nodes per cycle, the current through both chains while an input crosses, the buffer with its load, the leakage of the off chains, and the body current of any DTMOS inverter device
+
+The period is the sum over the five nodes of the rise and the fall. A rise takes C_k V_SP less the shared charge
+over the pull-up current, and the soft switching of the input adds its lag over the pull-down current that drives
+that input. The fall is the same with the roles turned round. With no lag, no shared charge and equal currents, the
+period is equation 7 times the five stages, and the frequency is equation 8.
+
+A stack of k equal devices in series is taken as one device of k times the length, which the EKV model gives exactly
+when the DIBL term is left out. A conventional device whose source sits off its body has its threshold raised by
+(n - 1) V_SB. Where a DTMOS body diode is out of range at one temperature, its saturation current is carried along
+ln I_sat = a - b / T from the two nearest fitted temperatures. With the committed fit every body diode is fitted.
+
+The model leaves some currents and capacitances out.
+
+* The gate current of M11, so the power drawn from VCTRL is taken as zero.
+* The collector current of the vertical NPN under a DTMOS nfet in the deep n-well (design review R2-2).
+* The p-well to deep n-well junction of a DTMOS island, which Magic does not extract either.
+* The wiring, unless the sizing names a wiring file. The tool that writes one from the extracted netlist comes in
+  the next step.
+
+Sizing a block
+--------------
+
+Run the sizer from the repository root:
+
+    make size
+
+which is ``python3 -m furlong size design/vco/target.toml``. The target is a TOML file in three parts. The block's
+supply, load, corners, temperatures and the limits of power and tuning ratio are the specification's, read from
+the limits file that ``[block]`` names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Contents
+   * - ``[block]``
+     - ``name``, ``stages``, the ``specification`` limits file, the ``fit`` and optionally a ``wiring`` file
+   * - ``[goal]``
+     - ``fmax_khz`` at tt and 27 C with its ``fmax_tolerance_pct``, ``power_margin_pct``, ``ratio_margin_pct``, ``balance_pct``, ``body_pct`` and ``saturation_thermal_voltages``
+   * - ``[search.NAME]``
+     - for each group (``mirror`` for M4, M12 and M13, ``vbn`` for M1 and M14, ``M3``, ``M2``, ``M10``, ``M11``) the ``bodies``, finger ``widths`` and ``lengths`` to try, and the finger counts of each device, or the ``stacks`` of M10 and M11
+   * - ``[fixed.NAME]``
+     - the buffer MP1, MN1, MP2, MN2 and the start-up capacitor MC, taken as they are
+
+A design meets the target when every constraint below holds at every corner and temperature of the specification,
+at both ends of the control range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Holds
+   * - ``fmax``
+     - fmax at tt and 27 C within the tolerance of the goal
+   * - ``power_fmax``
+     - power at fmax at most the specification's limit less the power margin
+   * - ``tuning_ratio``
+     - fmax over fmin at least the specification's limit plus the ratio margin
+   * - ``headroom``
+     - vbp at least the saturation count of thermal voltages, so M10 and M11 stay saturated
+   * - ``saturation``
+     - V_DS of M4 and M1 at the switching point, and of M13, at least as many thermal voltages
+   * - ``body_current``
+     - summed body current on vbn under the body share of M13's current, and on vbp of M10 and M11's
+   * - ``clamp``
+     - a node that drives DTMOS gates reaches within 10 % of its rail
+   * - ``balance``
+     - the larger edge current within the balance share of the smaller
+   * - ``fit_window``
+     - every biased device inside its fitted window, M11 only at the top of the control range
+   * - ``stall``
+     - each edge current above the leakage of the off chain
+
+Every finger that the search may use is fitted at every corner and temperature, so refused and out-of-range sizes
+never enter it. A DTMOS finger of the mirror or of vbn whose diode alone loses more than the body share at every
+drive at some corner is left out before the search, and the sizer says so. The sizer takes the least gate area among
+the designs that meet the target, with every stage counted.
+
+The search
+~~~~~~~~~~
+
+The sizer first pairs M10 and M11 and keeps the pairs whose current ratio reaches the tuning ratio with margin at
+every corner, the least area for each step of 1 % in reference current. It then builds every choice of finger and
+count of the stage and mirror devices, every second count where a list is long, and scales each one three times at
+tt and 27 C: the pair of M10 and M11 is picked for the fmax target and M13 for balanced edges. The 200 best at
+tt and 27 C are judged at every corner, and the best 8 start walks. Each step of a walk tries every other finger, each
+count one, four and sixteen places along its list, and the whole pfet mirror at twice and half its size, each scaled
+again, and moves to the one with the least summed violation, or once a walk meets the target, the least area. The
+walks stop when none moves. Each step prints a progress line.
+
+When no walk meets the target, the sizer exits with status 1, writes nothing, and names the constraint and corner
+that the closest design fails, with its figure and the limit. The output is written whole or not at all.
+
+The sizing file
+~~~~~~~~~~~~~~~
+
+The first line of ``design/vco/sizing.json`` names its generator, target and fit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Contents
+   * - ``devices``
+     - every device with its model, total width, length, finger count, body and stack
+   * - ``prediction``
+     - frequency, power and every model term at tt and 27 C into 10 fF at the control points of the specification's prediction row
+   * - ``corners``
+     - fmax, fmin, tuning ratio, power at fmax, vbp, least V_DS, body share and balance at each corner and temperature
+   * - ``constraints``
+     - the corner where each constraint comes closest, its figure and limit, and its margin as a fraction of the limit
+   * - ``search``
+     - the count of pairs of M10 and M11, choices, walks, designs tried and walks that met it
+
+Predicting a sizing
+-------------------
+
+``furlong predict`` reads ``design/vco/sizing.json`` by default, or the hand-written first cut if you give it
+``--sizing design/vco/sizing.toml``, and prints a table:
+
+    python3 -m furlong predict --sizing design/vco/sizing.toml --corner ff --temperature 85
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Effect
+   * - ``--sizing PATH``
+     - the sizing, ``design/vco/sizing.json`` by default
+   * - ``--fit PATH``
+     - the fit that the sizing names, or ``design/fit/sky130.json``
+   * - ``--wiring PATH``
+     - a wiring file, ``{"wiring_ff": {"n1": ...}}``, or the one the sizing names
+   * - ``--corner``, ``--temperature``
+     - tt and 27 C by default; a corner or temperature outside the fit is an error
+   * - ``--vctrl V ...``
+     - the control points, 0, 0.15, 0.3, 0.45 and 0.6 V by default
+   * - ``--load-ff``
+     - the load on OUT, 10 fF by default
+   * - ``--json``
+     - every model term of each point as JSON
+
+Checks of the model
+-------------------
+
+The hand calculation
+~~~~~~~~~~~~~~~~~~~~
+
+For the first cut at tt and 27 C with VCTRL = 0.6 V, the model gives a pull-up current of 11.35 nA and a pull-down
+current of 12.28 nA, a switching point of 0.358 V and 1,293 fF over the five nodes, 244.2 fF on each of the first
+four and 315.8 fF on the last. These come from ``python3 -m furlong predict --sizing design/vco/sizing.toml --json``.
+The paper's equations then give, by hand:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Calculation
+     - Frequency
+     - Note
+   * - equations 4 and 8, 11.35 nA into 1,044 fF
+     - 3.62 kHz
+     - equation 4 with 200 x 0.25 + 1 x 0.15 um2
+   * - equation 8 into the fitted 258.5 fF a node
+     - 14.63 kHz
+     - the fitted node capacitance
+   * - equations 5 and 6 with the two currents
+     - 15.09 kHz
+     - t1 = 8.16 us and t2 = 5.09 us a stage
+   * - the model, with soft switching and shared charge
+     - 11.68 kHz
+     - rise 45.68 us and fall 39.97 us a period
+   * - the schematic in ngspice
+     - 11.56 kHz
+     - below
+
+Equation 9 gives 6.81 nW for the ring alone. The model's 30.85 nW adds 3.85 nA through M10, 23.59 nA through M11,
+14.63 nA through M13 and 0.20 nA in the buffer to the ring's 9.14 nA, a supply current of 51.41 nA. The schematic run
+draws 31.78 nW. The test ``tests/test_model.py`` holds equations 4 to 9 against these hand values, and the node
+capacitance against a sum of the fit's terms by hand.
+
+The second simulation
+~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/vco.toml tuning --schematic --corner tt --at temp=27 --samples 0 -j 1`` ran the first cut's
+schematic, without parasitics, into 10 fF. The table holds it against ``furlong predict --sizing
+design/vco/sizing.toml --vctrl 0 0.1 0.2 0.3 0.4 0.5 0.6``, and against the extracted block of ``signoff sim
+signoff/vco.toml tuning --corner tt --at temp=27 --samples 0 -j 1`` on the layout of the first cut.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VCTRL (V)
+     - Model (kHz, nW)
+     - Schematic (kHz, nW)
+     - Extracted (kHz, nW)
+     - Model against schematic
+     - Model against extracted
+   * - 0
+     - 2.228, 4.85
+     - 2.311, 5.14
+     - 1.542, 5.35
+     - -3.6 %
+     - +44.4 %
+   * - 0.3
+     - 2.238, 4.88
+     - 2.322, 5.17
+     - 1.550, 5.38
+     - -3.6 %
+     - +44.4 %
+   * - 0.4
+     - 2.366, 5.18
+     - 2.467, 5.52
+     - 1.644, 5.74
+     - -4.1 %
+     - +43.9 %
+   * - 0.5
+     - 3.697, 8.45
+     - 3.880, 9.14
+     - 2.565, 9.41
+     - -4.7 %
+     - +44.2 %
+   * - 0.6
+     - 11.68, 30.8
+     - 11.56, 31.8
+     - 7.593, 32.3
+     - +1.0 %
+     - +53.8 %
+
+The model meets the schematic within 4.7 % in frequency and 7.6 % in power. ``tests/test_model.py`` holds it within
+10 % of the committed post log of the schematic run at 0, 0.3 and 0.6 V, which catches a factor of two or the edges
+swapped. Against the extracted first cut the model, without wiring, is 44 to 54 % high, outside the 25 % of the
+specification. The wiring is to blame. The capacitors of Magic's extracted netlist add up to 147 to 152 fF on each
+ring node. A wiring file of 148 fF on each node, written by hand for this comparison, brings the model to 1.334 kHz
+at 0 V, 13.5 % under the extracted block, and 7.14 kHz at 0.6 V, 6.0 % under it.
+
+The committed sizing
+--------------------
+
+The target of ``design/vco/target.toml`` asks for fmax = 5 kHz within 10 % at tt and 27 C. A first attempt at 10 kHz
+with the same search space, ``python3 -m furlong size`` on a copy with ``fmax_khz = 10.0``, reached no sizing of the
+1,181 designs it tried. It ended with "the closest fails headroom at ss, -40 C (vbp 71.4 mV against vbp at least
+4 V_T)". At ss and -40 C the pfets of L = 0.25 um carry little current for their gate charge. A faster ring needs more
+current into the same node capacitance, which the mirror can carry only with less headroom, and a stronger pfet of
+L = 0.15 um leaks enough at ff and 85 C to break the balance of the edges. The target was therefore halved to 5 kHz,
+which the sizer reaches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size (W x L, fingers or stack, body)
+   * - M1
+     - 0.42 um x 1 um, conventional
+   * - M2
+     - 1 um x 0.15 um, conventional
+   * - M3
+     - 32 fingers of 1 um x 0.25 um, conventional
+   * - M4
+     - 16 fingers of 1 um x 0.25 um, conventional
+   * - M10
+     - stack of 16 of 0.42 um x 5 um
+   * - M11
+     - stack of 2 of 0.42 um x 5 um
+   * - M12
+     - 384 fingers of 1 um x 0.25 um, conventional
+   * - M13
+     - 16 fingers of 1 um x 0.25 um, conventional
+   * - M14
+     - 0.42 um x 1 um, conventional
+
+The buffer and start-up capacitor are the first cut's. Every DTMOS finger of vbn in the search loses more than 10 % of
+its current to its body at ss or tt and 85 C at every drive, so M1 and M14 are conventional. The plan's DTMOS M1 and
+M14 are therefore out of reach of its own body limit. The gate area is 223 um2 with every stage counted. The
+predictions at tt and 27 C are 0.724 kHz and 2.17 nW at 0 V and 5.08 kHz and 18.4 nW at 0.6 V. The worst figures over
+the nine corners and temperatures are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Worst
+     - Where
+   * - power at fmax
+     - 50.9 nW
+     - ff, 85 C
+   * - tuning ratio
+     - 6.58
+     - ff, -40 C
+   * - vbp
+     - 82.9 mV
+     - ss, -40 C
+   * - V_DS of M4
+     - 80.6 mV
+     - ss, -40 C
+   * - balance
+     - 1.07
+     - ss, 27 C
+
+The saturation of M4 and the headroom of vbp at ss and -40 C bind. The committed sizing is not the block that is laid
+out and signed off yet, which is still the hand-sized first cut. The next step emits, lays out and signs off a block
+from the sizer.
+
+The benchmark
+-------------
+
+``make benchmark`` times one ``furlong size`` of the committed target against one tuning run of the extracted block
+at tt and 27 C on the same machine, and prints the ratio. It needs ``make`` first, and it is not a test. On the
+8-core machine of this step, with the first cut's extracted block, the sizer took 230.4 s and the tuning run 23.2 s,
+a ratio of 9.9.
+
+Tests
+-----
+
+``make test`` runs ``tests/test_model.py`` and ``tests/test_size.py``. They hold the paper's equations against hand
+values, the model against the schematic run, the sizer on a reachable and an unreachable target of
+``tests/cases/``, the power and the fmax tolerance just inside and just past their limits on a target whose search
+space holds one design, the worst corner of a constraint in both orders, bad targets and fits, which must fail with
+no output, and the committed sizing, which the sizer must write again byte for byte.

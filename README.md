@@ -4,9 +4,10 @@ furlong-tune is a sizing tool for nanowatt current-starved ring VCOs on SKY130, 
 prove it. The first block is a 0.6 V five-stage current-starved ring VCO with DTMOS starving nfets. A first-order
 VCO-quantised delta-sigma modulator built around it follows in the next release.
 
-The Python package `furlong` holds the tool. Today it fits a subthreshold model to ngspice sweeps of the kit's
-`nfet_01v8` and `pfet_01v8`, and emits the xschem schematics, symbols and layout parameters from a sizing file. The
-sizer and the predictor come in later steps.
+The Python package `furlong` holds the tool. It fits a subthreshold model to ngspice sweeps of the kit's
+`nfet_01v8` and `pfet_01v8`, sizes the ring for a target at every corner of the specification, predicts the
+frequency and power of a sizing, and emits the xschem schematics, symbols and layout parameters from a sizing file.
+The block that is laid out is still the hand-sized first cut.
 
 ## Commands
 
@@ -24,7 +25,10 @@ capacitances. `make signoff` runs `signoff run signoff/vco.toml` after `make`. `
 symbols and `layout/vco_params.tcl` from `design/vco/sizing.toml`. `make fit` sweeps the whole grid of
 `design/fit.toml` and rewrites `design/fit/sky130.json`. The committed fit took 1 min 47 s on 8 cores. Commit what they write.
 `make test` sweeps only the slice `ci` of the grid again and compares it with the committed fit. The device fit note
-in `doc/` describes the model and its window.
+in `doc/` describes the model and its window. `make size` sizes the block for `design/vco/target.toml` and rewrites
+`design/vco/sizing.json`, and `python3 -m furlong predict` prints the frequency and power of a sizing at a corner.
+`make benchmark` times one sizing against one extracted tuning run. The sizing tool note in `doc/` describes the
+model, the sizer and their checks.
 
 ## What you need
 
@@ -48,11 +52,11 @@ Python packages, runs `make`, `make test` and `signoff run signoff/vco.toml`, an
 |---|---|
 | `furlong/` | the sizing tool, the bench post-processing and the finger merging |
 | `design/fit.toml`, `design/fit/` | the grid of the device fit and the fit it gives |
-| `design/vco/` | the sizing of the VCO |
+| `design/vco/` | the first-cut sizing, the sizer's target and the sizing it writes |
 | `xschem/` | schematics and symbols, written by `furlong emit` |
 | `layout/` | the Magic layout generator and its parameters |
 | `benches/` | the ngspice benches that `signoff` runs |
 | `signoff/` | `vco.toml`, the locked `vco.limits.toml` and the open list `pending` |
-| `doc/` | the first-cut sizing note, the device fit note and the design review table |
+| `doc/` | the first-cut sizing note, the device fit note, the sizing tool note and the design review table |
 | `tests/` | pytest, with `cases/` written here and `fixtures/` taken from elsewhere |
 | `build/` | everything built, ignored by git |
