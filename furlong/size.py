@@ -282,19 +282,23 @@ class Evaluator:
         self.corners = [(process, temperature) for process in specification.processes
                         for temperature in specification.temperatures]
 
-    def run(self, designs, corner, vctrl):
-        results = []
+    def batches(self, designs, corner):
+        """The banks and the ring model of each batch of designs at one corner."""
         for start in range(0, len(designs), BATCH):
-            batch = designs[start:start + BATCH]
-            banks = model.banks(self.library, batch, *corner)
-            ring = model.Ring(banks, self.specification.vdd, corner[1], self.target.stages, self.specification.load,
-                              self.wiring)
-            results.append(ring.evaluate(vctrl))
+            banks = model.banks(self.library, designs[start:start + BATCH], *corner)
+            yield banks, model.Ring(banks, self.specification.vdd, corner[1], self.target.stages,
+                                    self.specification.load, self.wiring)
+
+    def run(self, designs, corner, vctrl):
+        results = [ring.evaluate(vctrl) for _, ring in self.batches(designs, corner)]
         return {key: _join([result[key] for result in results]) for key in results[0]}
 
 
 def _join(values):
+    """One result of many batches, for an array, a list of arrays or of names, or a figure that all share."""
     if isinstance(values[0], list):
+        if values[0] and isinstance(values[0][0], str):
+            return [name for value in values for name in value]
         return [numpy.concatenate([value[index] for value in values]) for index in range(len(values[0]))]
     if numpy.ndim(values[0]) == 0:
         return values[0]
@@ -388,10 +392,11 @@ def _limits(specification, target, corner):
 def judge_corner(evaluator, designs, corner):
     """Violations and figures of some designs at one corner, at both ends of the control range."""
     specification, target = evaluator.specification, evaluator.target
-    low = evaluator.run(designs, corner, specification.control[0])
-    high = evaluator.run(designs, corner, specification.control[1])
-    banks = model.banks(evaluator.library, designs, *corner)
-    return judge(specification, target, corner, low, high, banks)
+    parts = []
+    for banks, ring in evaluator.batches(designs, corner):
+        low, high = ring.evaluate(specification.control[0]), ring.evaluate(specification.control[1])
+        parts.append(judge(specification, target, corner, low, high, banks))
+    return tuple({key: _join([part[side][key] for part in parts]) for key in parts[0][side]} for side in (0, 1))
 
 
 def worst_of(violation, corner, worst, where, indices):
@@ -613,9 +618,12 @@ def scale(evaluator, space, genomes, passes):
 
 
 def funnel(evaluator, space, report):
-    """The seeds of the walks: every core scaled, the best at tt and 27 C judged at every corner, best first."""
+    """The seeds of the walks, best first, and the count of choices they came from.
+
+    Every core is scaled, and the best at tt and 27 C are judged at every corner."""
     genomes = space.cores()
-    report(f"furlong size: {len(genomes)} choices of the stage and mirror")
+    choices = len(genomes)
+    report(f"furlong size: {choices} choices of the stage and mirror")
     genomes = scale(evaluator, space, genomes, SCALING_PASSES)
     report(f"furlong size: reference and M13 scaled at tt, 27 C in {SCALING_PASSES} passes")
     violation, figures = judge_corner(evaluator, [space.design(genome) for genome in genomes], ("tt", 27.0))
@@ -623,7 +631,7 @@ def funnel(evaluator, space, report):
     shortlist = list(dict.fromkeys(genomes[index] for index in numpy.argsort(total, kind="stable")[:SHORTLIST]))
     total = score(evaluator, [space.design(genome) for genome in shortlist])[0]
     report(f"furlong size: the best {len(shortlist)} at tt, 27 C judged at every corner")
-    return [shortlist[index] for index in numpy.argsort(total, kind="stable")]
+    return [shortlist[index] for index in numpy.argsort(total, kind="stable")], choices
 
 
 def score(evaluator, designs):
@@ -652,7 +660,8 @@ def search(target, report):
     # Scale every core, then walk from the best few
     legs = bias_legs(library, specification, target, evaluator.corners, report)
     space = Space(library, target, evaluator.corners, legs, report)
-    seeds = list(dict.fromkeys(funnel(evaluator, space, report)[:SEEDS]))
+    ranked, choices = funnel(evaluator, space, report)
+    seeds = list(dict.fromkeys(ranked[:SEEDS]))
     current = seeds
     current_score = score(evaluator, [space.design(genome) for genome in current])
     seen = set(current)
@@ -696,7 +705,7 @@ def search(target, report):
     designs = [space.design(genome) for genome in current]
     total, worst, where, tables = score(evaluator, designs)
     feasible = [index for index in range(len(designs)) if worst[index] <= 0]
-    statistics = {"legs": len(legs), "choices": len(space.cores()), "walks": len(current), "tried": len(seen),
+    statistics = {"legs": len(legs), "choices": choices, "walks": len(current), "tried": len(seen),
                   "feasible_walks": len(feasible)}
     if not feasible:
         closest = int(numpy.argmin(worst))

@@ -4,11 +4,13 @@ import json
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy
 import pytest
 
 from furlong import size
+from furlong.device import thermal_voltage
 from furlong.sizing import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -192,3 +194,75 @@ def test_sizer_gives_the_committed_sizing(tmp_path):
     print(result.stderr[-3000:])
     assert result.returncode == 0
     assert output.read_text() == COMMITTED.read_text()
+
+
+# Each constraint just inside and just past its limit
+
+GOALS = {"fmax_khz": 5.0, "fmax_tolerance_pct": 10, "power_margin_pct": 20, "ratio_margin_pct": 15, "balance_pct": 20,
+         "body_pct": 10, "saturation_thermal_voltages": 4}
+FLOOR = 4 * thermal_voltage(27)
+EDGE = 1e-3
+
+
+class Window:
+    """The fitted window of a role, all that the constraints read of its bank."""
+
+    def __init__(self, count):
+        self.first = numpy.full(count, 0.1)
+        self.last = numpy.full(count, 0.6)
+
+
+def operating_points():
+    """Two designs that meet every constraint with room, at the top and the bottom of the control range."""
+    ones = numpy.ones(2)
+    high = {"vctrl": 0.6, "frequency": 5e3 * ones, "power": 50e-9 * ones, "vbp": 0.2 * ones, "vsd_m4": 0.2 * ones,
+            "vds_m1": 0.2 * ones, "vbn": 0.35 * ones, "body_vbn": 0 * ones, "i13": 1e-9 * ones, "body_vbp": 0 * ones,
+            "i10": 1e-9 * ones, "i11": 1e-9 * ones, "clamp_high": 0.6 * ones, "clamp_low": 0 * ones, "i_p": 1e-9 * ones,
+            "i_n": 1e-9 * ones, "stalled": numpy.zeros(2, dtype=bool), "leak_n": 1e-12 * ones, "leak_p": 1e-12 * ones,
+            "vsg_m3": 0.5 * ones, "vgs_m2": 0.5 * ones}
+    low = {key: (value.copy() if isinstance(value, numpy.ndarray) else value) for key, value in high.items()}
+    low.update(vctrl=0.0, frequency=1e3 * ones, power=10e-9 * ones)
+    return high, low
+
+
+LIMITS = {
+    "fmax": ("fmax", "high", "frequency", 5e3 * (1 + 0.1 * (1 - EDGE)), 5e3 * (1 + 0.1 * (1 + EDGE))),
+    "power_fmax": ("power_fmax", "high", "power", 120e-9 * (1 - EDGE), 120e-9 * (1 + EDGE)),
+    "tuning_ratio": ("tuning_ratio", "low", "frequency", 5e3 / (4.6 * (1 + EDGE)), 5e3 / (4.6 * (1 - EDGE))),
+    "headroom": ("headroom", "low", "vbp", FLOOR * (1 + EDGE), FLOOR * (1 - EDGE)),
+    "saturation of M4": ("saturation", "high", "vsd_m4", FLOOR * (1 + EDGE), FLOOR * (1 - EDGE)),
+    "saturation of M1": ("saturation", "low", "vds_m1", FLOOR * (1 + EDGE), FLOOR * (1 - EDGE)),
+    "saturation of M13": ("saturation", "high", "vbn", 0.6 - FLOOR * (1 + EDGE), 0.6 - FLOOR * (1 - EDGE)),
+    "body current on vbn": ("body_current", "low", "body_vbn", 0.1e-9 * (1 - EDGE), 0.1e-9 * (1 + EDGE)),
+    "body current on vbp": ("body_current", "high", "body_vbp", 0.2e-9 * (1 - EDGE), 0.2e-9 * (1 + EDGE)),
+    "clamp of a high node": ("clamp", "high", "clamp_high", 0.54 * (1 + EDGE), 0.54 * (1 - EDGE)),
+    "clamp of a low node": ("clamp", "low", "clamp_low", 0.06 * (1 - EDGE), 0.06 * (1 + EDGE)),
+    "balance": ("balance", "low", "i_p", 1.2e-9 * (1 - EDGE), 1.2e-9 * (1 + EDGE)),
+    "fit_window": ("fit_window", "high", "vsg_m3", 0.6 - EDGE, 0.6 + EDGE),
+    "stall": ("stall", "high", "stalled", False, True),
+}
+
+
+@pytest.mark.parametrize("case", sorted(LIMITS))
+def test_constraint_just_inside_and_just_past_its_limit(case):
+    name, which, key, inside, past = LIMITS[case]
+    high, low = operating_points()
+    (high if which == "high" else low)[key] = numpy.array([inside, past])
+    specification = SimpleNamespace(vdd=0.6, power_limit=150e-9, ratio_limit=4.0)
+    target = SimpleNamespace(goals=GOALS)
+    banks = {role: Window(2) for role in ("M1", "M2", "M3", "M4", "M10", "M11", "M12", "M13", "M14")}
+    violation, figures = size.judge(specification, target, ("tt", 27.0), low, high, banks)
+    print(f"{name}: just inside {violation[name][0]:.4g}, just past {violation[name][1]:.4g}")
+    assert violation[name][0] <= 0 < violation[name][1]
+    others = {other: values for other, values in violation.items() if other != name}
+    assert all(numpy.all(values <= 0) for values in others.values()), others
+
+
+def test_the_control_leg_counts_only_at_the_top_of_the_range():
+    high, low = operating_points()
+    specification = SimpleNamespace(vdd=0.6, power_limit=150e-9, ratio_limit=4.0)
+    banks = {role: Window(2) for role in ("M1", "M2", "M3", "M4", "M10", "M11", "M12", "M13", "M14")}
+    banks["M11"].first = numpy.array([0.5, 0.6 + EDGE])
+    violation, figures = size.judge(specification, SimpleNamespace(goals=GOALS), ("tt", 27.0), low, high, banks)
+    assert violation["fit_window"][0] <= 0 < violation["fit_window"][1]
+    assert figures["window_role"][1] == "M11"
