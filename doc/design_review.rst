@@ -26,8 +26,8 @@ of the plan is already guarded, and by what.
        ``test_a_deck_with_zero_areas_is_refused`` hold the fit's refusal, and
        ``test_body_over_channel_current_at_ff_85_by_hand`` compares the fitted body over channel current of a DTMOS
        nfet (W = L = 1 um, 0.4 V, ff, 85 C) with the swept 6.2 %. The first cut does not meet the 10 % sum (see the
-       first-cut sizing note). ``furlong size`` holds the sum at every corner, and every DTMOS finger of vbn in its
-       search loses more than 10 % at ss or tt and 85 C at every drive, so the committed sizing has conventional M1
+       first-cut sizing note). ``furlong size`` holds the sum at every corner. Eight of the nine DTMOS fingers of vbn in its
+       search lose more than 10 % at ss or tt and 85 C at every drive, and the committed sizing has conventional M1
        and M14 (sizing tool note).
    * - DR-2
      - M10 and M11 run with their gates at 0.6 V, where a pure subthreshold fit over-predicts the current 1.6 to

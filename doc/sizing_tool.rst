@@ -101,7 +101,7 @@ at both ends of the control range.
    * - ``headroom``
      - vbp at least the saturation count of thermal voltages, so M10 and M11 stay saturated
    * - ``saturation``
-     - V_DS of M4 and M1 at the switching point, and of M13, at least as many thermal voltages
+     - V_DS of M4 and M1 with the output at half the supply, and of M13, at least as many thermal voltages
    * - ``body_current``
      - summed body current on vbn under the body share of M13's current, and on vbp of M10 and M11's
    * - ``clamp``
@@ -122,7 +122,8 @@ The search
 ~~~~~~~~~~
 
 The sizer first pairs M10 and M11 and keeps the pairs whose current ratio reaches the tuning ratio with margin at
-every corner, the least area for each step of 1 % in reference current. It then builds every choice of finger and
+every corner. In each step of 1 % in reference current it keeps the pairs that no other pair beats on both area and
+ratio. It then builds every choice of finger and
 count of the stage and mirror devices, every second count where a list is long, and scales each one three times at
 tt and 27 C: the pair of M10 and M11 is picked for the fmax target and M13 for balanced edges. The 200 best at
 tt and 27 C are judged at every corner, and the best 8 start walks. Each step of a walk tries every other finger, each
@@ -310,9 +311,10 @@ which the sizer reaches.
    * - M14
      - 0.42 um x 1 um, conventional
 
-The buffer and start-up capacitor are the first cut's. Every DTMOS finger of vbn in the search loses more than 10 % of
-its current to its body at ss or tt and 85 C at every drive, so M1 and M14 are conventional. The plan's DTMOS M1 and
-M14 are therefore out of reach of its own body limit. The gate area is 223 um2 with every stage counted. The
+The buffer and start-up capacitor are the first cut's. Eight of the nine DTMOS fingers of vbn in the search lose more
+than 10 % of their current to the body at ss or tt and 85 C at every drive, and the sizer leaves them out. The ninth,
+W = 0.42 um and L = 1 um, stays in the search, and the least gate area that meets the target has conventional M1
+and M14. The plan's default of DTMOS M1 and M14 is thus hard to hold within its own body limit at 85 C. The gate area is 223 um2 with every stage counted. The
 predictions at tt and 27 C are 0.724 kHz and 2.17 nW at 0 V and 5.08 kHz and 18.4 nW at 0.6 V. The worst figures over
 the nine corners and temperatures are below.
 
