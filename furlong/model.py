@@ -12,7 +12,6 @@ from .device import KELVIN, interpolation, thermal_voltage
 
 # The kit's toxe of nfet_01v8 and pfet_01v8, 4.148 nm, under silicon dioxide
 OXIDE_CAPACITANCE = 3.9 * 8.8541878128e-12 / 4.148e-9 * 1e-12
-SATURATION_THERMAL_VOLTAGES = 4
 BISECTIONS = 26
 SWING_POINTS = 16
 CLAMP_FRACTION = 0.9

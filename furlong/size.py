@@ -375,7 +375,7 @@ def _judge(specification, target, corner, low, high, banks):
     return violation, figures
 
 
-def _limits(specification, target, corner):
+def _limits(specification, target):
     goals = target.goals
     return {"fmax": f"{goals['fmax_khz']:g} kHz within {goals['fmax_tolerance_pct']:g} %",
             "power_fmax": f"at most {specification.power_limit * 1e9 * (1 - goals['power_margin_pct'] / 100):.4g} nW",
@@ -577,7 +577,6 @@ def _nearest(legs, currents, ratios=None):
     return distance.argmin(axis=1)
 
 
-CLOSEST = 20
 SCALING_PASSES = 3
 RATIO_SPREAD = 0.05
 SEEDS = 8
@@ -710,14 +709,14 @@ def search(target, report):
     if not feasible:
         closest = int(numpy.argmin(worst))
         name, corner = where[closest]
-        detail = _describe(name, tables[corner], closest, specification, target, corner)
+        detail = _describe(name, tables[corner], closest, specification, target)
         raise SizingError(f"no sizing of the {len(seen)} tried meets the target; the closest fails {name} at "
                           f"{corner[0]}, {corner[1]:g} C ({detail})")
     chosen = min(feasible, key=lambda index: (design_area(designs[index], target.stages), index))
     return designs[chosen], statistics, evaluator
 
 
-def _describe(name, figures, index, specification, target, corner):
+def _describe(name, figures, index, specification, target):
     """The figure of a constraint for one design and its limit, in words."""
     value = {"fmax": f"fmax {figures['fmax_hz'][index] / 1e3:.4g} kHz",
              "power_fmax": f"power at fmax {figures['power_fmax_w'][index] * 1e9:.4g} nW",
@@ -730,7 +729,7 @@ def _describe(name, figures, index, specification, target, corner):
              "fit_window": f"{figures['window_role'][index]} {abs(figures['window_v'][index]) * 1e3:.3g} mV "
                            f"{'outside' if figures['window_v'][index] > 0 else 'inside'} the edge of its fitted window",
              "stall": f"least edge current {figures['edge_over_leakage'][index]:.3g} times the off chain's leakage"}[name]
-    return f"{value} against {_limits(specification, target, corner)[name]}"
+    return f"{value} against {_limits(specification, target)[name]}"
 
 
 # Output
@@ -800,7 +799,7 @@ def document(target, design, statistics, evaluator):
                         "vbp_v": _round(figures["headroom_v"][0]), "least_vds_v": _round(figures["saturation_v"][0]),
                         "body_pct": _round(figures["body_fraction"][0] * 100), "balance": _round(figures["balance"][0])})
         records.append((corner, {name: float(values[0]) for name, values in violation.items()},
-                        {name: _describe(name, figures, 0, specification, target, corner) for name in violation}))
+                        {name: _describe(name, figures, 0, specification, target) for name in violation}))
     constraints = worst_by_constraint(records)
     points = predict(library, design, target.stages, specification.vdd, specification.load, evaluator.wiring, "tt", 27.0,
                      specification.prediction_control)
