@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy
 
 from .device import KELVIN, interpolation, thermal_voltage
+from .sizing import diffusions
 
 # The kit's toxe of nfet_01v8 and pfet_01v8, 4.148 nm, under silicon dioxide
 OXIDE_CAPACITANCE = 3.9 * 8.8541878128e-12 / 4.148e-9 * 1e-12
@@ -188,8 +189,7 @@ class Bank:
     NAMES = ("i_s", "n", "vth", "dibl", "first", "last", "i_sat", "ideality", "gate_charge", "cgso", "cgdo",
              "drain_junction", "source_junction")
 
-    def __init__(self, kind, points, parts):
-        self.kind = kind
+    def __init__(self, points, parts):
         for name in self.NAMES:
             setattr(self, name, numpy.array([getattr(point, name) for point in points]))
         self.count = numpy.array([part.nf for part in parts], dtype=float)
@@ -197,14 +197,14 @@ class Bank:
         self.dtmos = numpy.array([part.body == "dtmos" for part in parts])
         self.drains = numpy.array([part.drains for part in parts], dtype=float)
         self.sources = numpy.array([part.sources for part in parts], dtype=float)
-        self.diode_origin = [point.diode for point in points]
 
     def with_count(self, count):
         """The same fingers in another count."""
         other = copy.copy(self)
+        drains, sources = diffusions(count)
         other.count = numpy.full(len(self.count), float(count))
-        other.drains = numpy.full(len(self.count), float((count + 1) // 2))
-        other.sources = numpy.full(len(self.count), float((count + 2) // 2))
+        other.drains = numpy.full(len(self.count), float(drains))
+        other.sources = numpy.full(len(self.count), float(sources))
         return other
 
     def current(self, vgs, vds, vt, vsb=0.0):
@@ -231,8 +231,7 @@ class Bank:
 
 def bisect(function, low, high, rising):
     """Root of a monotonic function of arrays, by a fixed count of halvings."""
-    low = numpy.broadcast_to(numpy.asarray(low, dtype=float), numpy.shape(function(numpy.asarray(low, dtype=float)))).copy()
-    high = numpy.broadcast_to(numpy.asarray(high, dtype=float), low.shape).copy()
+    low, high = numpy.asarray(low, dtype=float), numpy.asarray(high, dtype=float)
     for _ in range(BISECTIONS):
         middle = (low + high) / 2
         above = function(middle) > 0
@@ -382,6 +381,7 @@ class Ring:
         gates = levels[:, None] + 0.0 * vbp
         up, inner_up = self.pull_up(vbp, gates, vdd / 2)
         down, inner_down = self.pull_down(vbn, gates, vdd / 2)
+
         # Take the off chain's leakage from each edge's current
         leak_n, leak_p = down[0], up[-1]
         i_p, i_n = up[0] - leak_n, down[-1] - leak_p
@@ -451,8 +451,14 @@ class Ring:
         def low_excess(level):
             return bank["M3"].body_current(vdd - level, 0.0, vt) - self.pull_down(vbn, vdd, level)[0]
 
-        high = numpy.where(dtmos_n, bisect(high_excess, 0.0 * vbp, vdd + 0.0 * vbp, rising=False), vdd)
-        low = numpy.where(dtmos_p, bisect(low_excess, 0.0 * vbp, vdd + 0.0 * vbp, rising=False), 0.0)
+        high = numpy.full(len(vbp), vdd)
+        low = numpy.zeros(len(vbp))
+
+        # Solve the levels only where a DTMOS inverter device needs them
+        if dtmos_n.any():
+            high = numpy.where(dtmos_n, bisect(high_excess, 0.0 * vbp, vdd + 0.0 * vbp, rising=False), vdd)
+        if dtmos_p.any():
+            low = numpy.where(dtmos_p, bisect(low_excess, 0.0 * vbp, vdd + 0.0 * vbp, rising=False), 0.0)
         current = self.stages / 2 * (bank["M2"].body_current(high, 0.0, vt) + bank["M3"].body_current(vdd - low, 0.0, vt))
         return high, low, current
 
@@ -468,5 +474,5 @@ def banks(library, designs, corner, temperature):
     for role in ROLES:
         parts = [design[role] for design in designs]
         points = [library.point(part.model, part.finger, part.l, part.body, corner, temperature) for part in parts]
-        result[role] = Bank(parts[0].kind, points, parts)
+        result[role] = Bank(points, parts)
     return result

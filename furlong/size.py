@@ -253,7 +253,7 @@ def body_bound(library, group, finger, corners, limit_pct):
     for corner in corners:
         point = library.point(MODELS[group.kind], w, l, body, *corner)
         diode = {"mirror": "M12", "vbn": "M14"}[group.name]
-        bank = model.Bank(group.kind[0], [point], [Device(diode, point.device, w, l, 1, body, 1, "bias")])
+        bank = model.Bank([point], [Device(diode, point.device, w, l, 1, body, 1, "bias")])
         vt = thermal_voltage(corner[1])
         drives = numpy.linspace(point.first, point.last, 25)
         channel = bank.current(drives, drives, vt)
@@ -413,7 +413,7 @@ def worst_of(violation, corner, worst, where, indices):
 
 def _option_bank(library, parts, corner):
     points = [library.point(part.model, part.finger, part.l, part.body, *corner) for part in parts]
-    return model.Bank(parts[0].model[0], points, parts)
+    return model.Bank(points, parts)
 
 
 def bias_legs(library, specification, target, corners, report):

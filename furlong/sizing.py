@@ -26,6 +26,11 @@ class SizingError(Exception):
     pass
 
 
+def diffusions(fingers):
+    """Drain and source diffusions of a row of fingers that share them, the sources on both ends."""
+    return (fingers + 1) // 2, (fingers + 2) // 2
+
+
 @dataclass(frozen=True)
 class Device:
     name: str
@@ -47,11 +52,11 @@ class Device:
 
     @property
     def drains(self):
-        return (self.nf + 1) // 2
+        return diffusions(self.nf)[0]
 
     @property
     def sources(self):
-        return (self.nf + 2) // 2
+        return diffusions(self.nf)[1]
 
     def area(self):
         """Gate area in um2, every device of a stack counted."""

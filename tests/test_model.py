@@ -69,7 +69,7 @@ def test_equations_8_and_9_against_a_hand_calculation():
 def test_bank_current_is_the_fitted_channel(library):
     point = library.point("nfet_01v8", 1.0, 1.0, "conventional", "tt", 27.0)
     part = sizing.Device("M10", "nfet_01v8", 3.0, 1.0, 3, "conventional", 2, "bias")
-    bank = model.Bank("n", [point], [part])
+    bank = model.Bank([point], [part])
     vt = thermal_voltage(27)
     expected = 3 * Channel(point.i_s, point.n, point.vth, point.dibl).current(0.5, 0.45, 0.3, vt)
     assert bank.current(0.45, 0.3, vt)[0] == pytest.approx(expected, rel=1e-12, abs=0)
@@ -77,7 +77,7 @@ def test_bank_current_is_the_fitted_channel(library):
 
 def test_source_off_its_body_lowers_the_current(library):
     point = library.point("pfet_01v8", 1.0, 0.25, "conventional", "tt", 27.0)
-    bank = model.Bank("p", [point], [sizing.Device("M4", "pfet_01v8", 1.0, 0.25, 1, "conventional", 1, "stage")])
+    bank = model.Bank([point], [sizing.Device("M4", "pfet_01v8", 1.0, 0.25, 1, "conventional", 1, "stage")])
     vt = thermal_voltage(27)
     shifted = bank.current(0.5, 0.3, vt, vsb=0.1)[0]
     by_hand = bank.current(0.5 - (point.n - 1) * 0.1, 0.3, vt)[0]
