@@ -687,8 +687,8 @@ def search(target, report):
             best = min(mine, key=lambda position: (total[position], area[position]))
             base_total = current_score[0][index]
             base_area = design_area(space.design(genome), target.stages)
-            if (total[best], area[best]) < (base_total - 1e-12, base_area) or \
-                    (total[best] <= 1e-12 and base_total <= 1e-12 and area[best] < base_area - 1e-9):
+            both_meet = total[best] <= 1e-12 and base_total <= 1e-12
+            if total[best] < base_total - 1e-12 or (both_meet and area[best] < base_area - 1e-9):
                 current[index] = candidates[best]
                 current_score[0][index] = total[best]
                 current_score[1][index] = worst[best]
