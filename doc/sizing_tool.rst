@@ -349,8 +349,8 @@ The benchmark
 
 ``make benchmark`` times one ``furlong size`` of the committed target against one tuning run of the extracted block
 at tt and 27 C on the same machine, and prints the ratio. It needs ``make`` first, and it is not a test. On the
-8-core machine of this step, with the first cut's extracted block, the sizer took 230.4 s and the tuning run 23.2 s,
-a ratio of 9.9.
+8-core machine of this step, with the first cut's extracted block, the sizer took 161.5 s and the tuning run 19.6 s,
+a ratio of 8.2.
 
 Tests
 -----
