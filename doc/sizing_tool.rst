@@ -311,12 +311,13 @@ which the sizer reaches.
    * - M14
      - 0.42 um x 1 um, conventional
 
-The buffer and start-up capacitor are the first cut's. Eight of the nine DTMOS fingers of vbn in the search lose more
-than 10 % of their current to the body at ss or tt and 85 C at every drive, and the sizer leaves them out. The ninth,
-W = 0.42 um and L = 1 um, stays in the search, and the least gate area that meets the target has conventional M1
-and M14. The plan's default of DTMOS M1 and M14 is thus hard to hold within its own body limit at 85 C. The gate area is 223 um2 with every stage counted. The
-predictions at tt and 27 C are 0.724 kHz and 2.17 nW at 0 V and 5.08 kHz and 18.4 nW at 0.6 V. The worst figures over
-the nine corners and temperatures are below.
+The buffer and start-up capacitor are the first cut's. Eight of the nine DTMOS fingers of vbn in the search lose
+more than 10 % of their current to the body at ss or tt and 85 C at every drive, and the sizer leaves them out. The
+ninth, W = 0.42 um and L = 1 um, stays in the search, and the least gate area that meets the target has conventional
+M1 and M14. The plan's default of DTMOS M1 and M14 is thus hard to hold within its own body limit at 85 C. The
+figures that follow come from the committed ``design/vco/sizing.json`` that ``make size`` wrote. The gate area is
+223 um2 with every stage counted. The predictions at tt and 27 C are 0.724 kHz and 2.17 nW at 0 V and 5.08 kHz and
+18.4 nW at 0.6 V. The worst figures over the nine corners and temperatures are below.
 
 .. list-table::
    :header-rows: 1
