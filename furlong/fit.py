@@ -267,7 +267,7 @@ def document(grid, entries, slice_name=None):
         "kit": grid.kit, "library": sweep.LIBRARY, "gmin_s": GMIN, "floor_factor": FLOOR_FACTOR,
         "decades": DECADES, "residual_pct": RESIDUAL_PCT, "vds": grid.vds, "vgs_step": grid.vgs_step,
         "report_vds": grid.vds[-1], "report_vgs": list(REPORT_VGS), "capacitance_vgs": list(CAPACITANCE_VGS),
-        "junction_vgs": list(JUNCTION_VGS), **counts(entries)}
+        "junction_vgs": list(JUNCTION_VGS), "matching_v_um": grid.matching, **counts(entries)}
     lines = [json.dumps(head)[:-1] + ', "points": [']
     lines += [json.dumps(entry) + ("," if index < len(entries) - 1 else "") for index, entry in enumerate(entries)]
     return "\n".join(lines + ["]}"]) + "\n"

@@ -15,6 +15,7 @@ from .sizing import Device, read_toml
 
 LIBRARY = "libs.tech/combined/sky130.lib.spice"
 MODELS = "libs.tech/combined/continuous/models_fet.spice"
+MATCHING = "libs.tech/combined/continuous/models_global.spice"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 BODIES = ("conventional", "dtmos")
 GMIN = 1e-14
@@ -64,6 +65,7 @@ class Grid:
     vgs_step: float
     sizes: list
     slices: dict = field(default_factory=dict)
+    matching: dict = field(default_factory=dict)
 
     def runs(self, slice_name=None):
         """(size, corner) pairs of the whole grid or of one slice."""
@@ -183,7 +185,22 @@ def read_grid(path):
         if not runs:
             raise FitError(f"{path}: slice {name} lists no runs")
         slices[name] = runs
-    return Grid(path, kit, library, corners, temperatures, bodies, vds, vgs_stop, vgs_step, sizes, slices)
+    matching = kit_matching(Path(root, kit, MATCHING), sorted({size.device for size in sizes}))
+    return Grid(path, kit, library, corners, temperatures, bodies, vds, vgs_stop, vgs_step, sizes, slices, matching)
+
+
+def kit_matching(path, devices):
+    """The kit's threshold matching constant of each device in V um, which sigma(V_th) = A / sqrt(W L) takes."""
+    if not path.is_file():
+        raise FitError(f"the kit has no {MATCHING}")
+    text = path.read_text()
+    matching = {}
+    for device in devices:
+        found = re.search(rf"(?m)^\+?\s*sw_mm_vth0_sky130_fd_pr__{device}\s*=\s*([-+0-9.eE]+)", text)
+        if not found:
+            raise FitError(f"{path}: no threshold matching constant for {device}")
+        matching[device] = float(found.group(1))
+    return matching
 
 
 # Decks
