@@ -4,7 +4,7 @@ PYTHON ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all fit size emit netlist layout extract signoff test benchmark clean
+.PHONY: all fit size emit netlist layout extract wiring signoff test benchmark clean
 
 all: netlist layout extract
 
@@ -43,6 +43,10 @@ extract: build/extracted/vco_merged.spice
 build/extracted/vco_merged.spice: build/gds/vco.gds build/vco.spice furlong/merge.py
 	signoff extract signoff/vco.toml vco -D extracted=
 	$(PYTHON) -m furlong.merge build/extracted/vco.spice $@
+
+# Sum the wiring of each ring node, bias net and OUT from Magic's netlist
+wiring: extract
+	$(PYTHON) -m furlong wiring build/extracted/vco.spice
 
 signoff: all
 	signoff run signoff/vco.toml

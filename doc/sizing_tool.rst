@@ -56,8 +56,7 @@ The model leaves some currents and capacitances out.
 * The gate current of M11, so the power drawn from VCTRL is taken as zero.
 * The collector current of the vertical NPN under a DTMOS nfet in the deep n-well (design review R2-2).
 * The p-well to deep n-well junction of a DTMOS island, which Magic does not extract either.
-* The wiring, unless the sizing names a wiring file. The tool that writes one from the extracted netlist comes in
-  the next step.
+* The wiring, unless the sizing names a wiring file, which ``furlong wiring`` writes from the extracted netlist.
 
 Sizing a block
 --------------
@@ -182,6 +181,56 @@ Predicting a sizing
      - the load on OUT, 10 fF by default
    * - ``--json``
      - every model term of each point as JSON
+
+Wiring file
+-----------
+
+``furlong wiring`` sums the wiring capacitance of the block from Magic's extracted netlist and writes
+``design/vco/wiring.json``, a generated file that ``furlong size`` and ``furlong predict`` read when the target, the
+sizing or ``--wiring`` names it. Run it from the repository root once the layout is extracted:
+
+    make wiring
+
+which is ``python3 -m furlong wiring build/extracted/vco.spice`` and extracts the layout first if it has changed.
+The wiring of a net is the sum of every capacitor in ``.subckt vco`` with that net on either terminal, so a
+capacitor between two ring nodes counts on both. A value may carry a SPICE suffix such as ``0.44f``, and a line may
+continue on the next with ``+``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Effect
+   * - ``NETLIST``
+     - the extracted netlist, ``build/extracted/vco.spice`` by default
+   * - ``--output PATH``
+     - the wiring file, ``design/vco/wiring.json`` by default
+   * - ``--stages N``
+     - the stage count of the ring, 5 by default, which gives the ring nodes n1 to nN
+   * - ``--run TEXT``
+     - the run that the netlist came from, such as the wiring round
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Contents
+   * - ``generated``
+     - the generator, the netlist and the run, and a warning not to edit the file
+   * - ``netlist``, ``netlist_sha256``
+     - the path and SHA-256 of the netlist that was read
+   * - ``run``
+     - the text of ``--run``, or null
+   * - ``stages``
+     - the stage count
+   * - ``wiring_ff``
+     - the wiring in fF to four significant digits of each ring node ``n1`` to ``n5``, of ``vbp`` and ``vbn``, and of OUT as ``out``
+
+When the netlist is missing, garbled or incomplete, the tool exits with status 1, writes nothing and leaves an
+existing wiring file as it was. A capacitor whose nodes or value cannot be read is garbled, and so is any other line
+inside the subcircuit that is not a device, resistor, comment or ``.ends``. The message names the line. A netlist
+with no ``.subckt vco`` or no ``.ends`` is incomplete, and so is one where a listed net has no capacitor and no
+device terminal. The message names the net. The output is written whole or not at all.
 
 Checks of the model
 -------------------

@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import emit, fit, model, size, sizing
+from . import emit, fit, model, size, sizing, wiring
 from .sweep import FitError
 
 COLUMNS = (("vctrl", "VCTRL (V)", 1), ("frequency_khz", "frequency (kHz)", 1), ("power_nw", "power (nW)", 1),
@@ -54,11 +54,15 @@ def _predict(arguments):
         print("  ".join(f"{point[key]:>15.5g}" for key, _, _ in COLUMNS))
 
 
+def _wiring(arguments):
+    wiring.run(arguments.netlist, arguments.output, arguments.stages, arguments.run_name, report=print)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="furlong", description="Sizing tool for nanowatt current-starved ring VCOs on SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
     emitting = commands.add_parser("emit", help="write the xschem schematics and symbols and the layout parameters")
-    emitting.add_argument("--sizing", default="design/vco/sizing.toml", type=Path)
+    emitting.add_argument("--sizing", default="design/vco/sizing.json", type=Path)
     emitting.add_argument("--root", default=".", type=Path, help="repository root to write into")
     emitting.set_defaults(run=_emit)
     fitting = commands.add_parser("fit", help="sweep the kit's devices in ngspice and fit the subthreshold model")
@@ -82,10 +86,16 @@ def main(argv=None):
     predictor.add_argument("--load-ff", default=10.0, type=float)
     predictor.add_argument("--json", action="store_true", help="print every model term as JSON")
     predictor.set_defaults(run=_predict)
+    wirer = commands.add_parser("wiring", help="sum the wiring capacitance of each net of Magic's extracted netlist")
+    wirer.add_argument("netlist", nargs="?", default="build/extracted/vco.spice", type=Path)
+    wirer.add_argument("--output", default="design/vco/wiring.json", type=Path)
+    wirer.add_argument("--stages", default=5, type=int)
+    wirer.add_argument("--run", dest="run_name", help="the run the netlist came from, such as the wiring round")
+    wirer.set_defaults(run=_wiring)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (sizing.SizingError, FitError, model.ModelError) as error:
+    except (sizing.SizingError, FitError, model.ModelError, wiring.WiringError) as error:
         print(f"furlong {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,27 @@
+* A five-stage ring by hand, with a coupling between n1 and n2, a suffix value on n2 and a continuation on n3
+.subckt vco VDD VSS VCTRL OUT
+X0 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25
+X1 n2 n1 VDD VDD sky130_fd_pr__pfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29
++ w=1 l=0.25
+X2 n3 n2 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25
+X3 n4 n3 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25
+X4 n5 n4 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25
+X5 n1 n5 VSS vbn sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25
+X6 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25
+X7 OUT n5 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25
+* wiring
+Cw0 n1 VSS 2.5e-14
+Cw1 n1 n2 1.2e-15
+Cw2 n2 VDD 0.44f
+Cw3 n3 VSS
++ 3.1e-14
+Cw4 n4 VSS 2e-14
+Cw5 n5 VSS 2.6e-14
+Cw6 n5 OUT 1.5e-16
+Cw7 vbp VDD 35f
+Cw8 vbn VSS 1.05e-14
+Cw9 OUT VSS 1.25e-15
+Cw10 VDD VSS 4.8e-13
+R0 VCTRL vbp 10
+.ends vco
+.end
