@@ -263,11 +263,16 @@ foreach name [concat $pfets $nfets] {
     if {$name ni {M10 M11} && [size $name stack] != 1} {error "vco: the floorplan draws $name as a single device"}
 }
 foreach name [concat $pfets $nfets] {
-    set wanted [expr {$name in {M1 M14} ? "dtmos" : "conventional"}]
-    if {[size $name body] ne $wanted} {
-        error "vco: the floorplan draws $name with a $wanted body, not [size $name body]"
+    if {[size $name body] ni {conventional dtmos}} {error "vco: $name has an unknown body [size $name body]"}
+    if {$name ni {M1 M14} && [size $name body] ne "conventional"} {
+        error "vco: the floorplan draws $name with a conventional body, not [size $name body]"
     }
 }
+if {[size M14 body] ne [size M1 body]} {
+    error "vco: the floorplan draws M14 with the body of M1, [size M1 body], not [size M14 body]"
+}
+set dtmos [expr {[size M1 body] eq "dtmos"}]
+puts "  M1 and M14 [expr {$dtmos ? "DTMOS in a deep n-well" : "conventional"}]"
 
 # Measure finger pitch and row height of the pfets
 puts "vco: choosing the folding"
@@ -289,14 +294,71 @@ proc row_width {sample fingers} {
 }
 
 foreach name {M3 M4 M12 M13} {set sample($name) [row_sample $name]}
-set element(M10) [device_of M10 1 {guard 0 botc 0}]
-set element(M11) [device_of M11 1 {guard 0 botc 0}]
-proc element_pitch {name} {
-    global element
-    return [expr {[lindex [dict get $element($name) columns] 1 0] - [lindex [dict get $element($name) columns] 0 0]}]
+
+# Measure the stack elements
+#
+# A stack folds into pairs of rows that face each other across one shared
+# gate strap. The upper row of a pair has its gate contacts below the
+# channel, the lower row above it.
+foreach name {M10 M11} {
+    set element($name,up) [device_of $name 1 {guard 0 botc 0}]
+    set element($name,down) [device_of $name 1 {guard 0 topc 0}]
+    set columns [dict get $element($name,up) columns]
+    set element_pitch($name) [expr {[lindex $columns 1 0] - [lindex $columns 0 0]}]
 }
-set element_pitch [element_pitch M10]
-if {[element_pitch M11] != $element_pitch} {error "vco: M10 and M11 need the same gate length"}
+
+# Stack the rows of one stack down from the edge y_top
+#
+# Rows keep 0.3 um from the edge and 0.21 um, the poly spacing, from each
+# other where their contact columns face. Returns the rows, each {centre
+# count kind} in folding order, and the lower edge of the last row.
+proc stack_rows_of {name per_row y_top} {
+    global element
+    set count [size $name stack]
+    set row_count [expr {($count + $per_row - 1) / $per_row}]
+    set kinds [expr {$row_count % 2 ? "up" : ""}]
+    for {set pair 0} {$pair < $row_count / 2} {incr pair} {lappend kinds down up}
+    set rows {}
+    set y $y_top
+    set gap 60
+    foreach kind $kinds {
+        set cell $element($name,$kind)
+        set here [expr {min($count, $per_row)}]
+        set count [expr {$count - $here}]
+        if {$kind eq "up" && [lindex $rows end 2] eq "down"} {
+            set above [lindex $rows end 0]
+            set centre [expr {$above + [lindex [dict get $element($name,down) bottom] 0 1] - [lindex [dict get $cell top] 0 1]}]
+        } else {
+            set centre [expr {$y - $gap - [lindex [dict get $cell bbox] 3]}]
+        }
+        lappend rows [list $centre $here $kind]
+        set y [expr {$centre + [lindex [dict get $cell bbox] 1]}]
+        set gap 42
+    }
+    return [list $rows $y]
+}
+
+# List the ways to fold both stacks to one width, each {M10 M11 width height}
+proc stack_options {} {
+    global element_pitch
+    set found {}
+    foreach {leader follower} {M10 M11 M11 M10} {
+        for {set lead 1} {$lead <= [size $leader stack]} {incr lead} {
+            set width [expr {$lead * $element_pitch($leader)}]
+            set follow 1
+            for {set candidate 1} {$candidate <= [size $follower stack]} {incr candidate} {
+                if {$candidate * $element_pitch($follower) <= $width} {set follow $candidate}
+            }
+            set per($leader) $lead
+            set per($follower) $follow
+            set width [expr {max($per(M10) * $element_pitch(M10), $per(M11) * $element_pitch(M11))}]
+            set y_bottom [lindex [stack_rows_of M10 $per(M10) 0] 1]
+            set y_bottom [lindex [stack_rows_of M11 $per(M11) $y_bottom] 1]
+            lappend found [list $per(M10) $per(M11) $width [expr {60 - $y_bottom}]]
+        }
+    }
+    return [lsort -unique $found]
+}
 
 # Fold a pair of pfets that share one column of rows
 #
@@ -329,33 +391,36 @@ proc fold_pair {upper lower} {
 
 # Choose the folding and the stack elements per row for the smallest block
 #
-# The estimate adds the pfet rows, about 12 um for the n-channel rows and the
-# deep n-well, and the stacks. The buffer and the bias lanes add about 9 um of
-# width.
+# The estimate adds the pfet rows, the n-channel rows with the tracks and
+# any deep n-well, and the stacks. The buffer, the bias gap and the lanes
+# beside the stacks add their widths.
+set m1_height [height_of [dict get [device_of M1 1 {guard 1 topc 0}] fixed]]
+set m2_height [height_of [dict get [device_of M2 1 {guard 1 botc 0}] fixed]]
+set channel_height [expr {$m1_height + $m2_height + 900 + ($dtmos ? 1100 : 0)}]
+set lane_width [expr {6 * 130 + 4 * 17}]
+set buffer_width [expr {[width_of [dict get [device_of MN1 1 {guard 1 botc 0}] fixed]] \
+    + [width_of [dict get [device_of MN2 1 {guard 1 botc 0}] fixed]] + 400}]
+set options [stack_options]
 set best ""
-set stack_options {}
-for {set per_row 1} {$per_row <= max([size M10 stack], [size M11 stack])} {incr per_row} {
-    set stack_width [expr {$per_row * $element_pitch + 1200}]
-    set stack_height [expr {int(ceil(double([size M10 stack]) / $per_row)) * ([height_of [dict get $element(M10) fixed]] + 60) \
-        + int(ceil(double([size M11 stack]) / $per_row)) * ([height_of [dict get $element(M11) fixed]] + 60) + 300}]
-    lappend stack_options [list $per_row $stack_width $stack_height]
-}
 foreach stage [fold_pair M4 M3] {
     lassign $stage f4 f3 stage_width stage_height
     foreach bias [fold_pair M12 M13] {
         lassign $bias f12 f13 bias_width bias_height
-        set row_width_total [expr {5 * $stage_width + $bias_width + 1800}]
-        foreach option $stack_options {
-            lassign $option per_row stack_width stack_height
-            set area [expr {max($row_width_total, $stack_width) * (max($stage_height, $bias_height) + 2400 + $stack_height)}]
+        set row_width_total [expr {5 * $stage_width + $bias_width + $buffer_width + $lane_width}]
+        foreach option $options {
+            lassign $option per10 per11 stack_width stack_height
+            set stack_width [expr {$stack_width + $lane_width}]
+            set area [expr {max($row_width_total, $stack_width) \
+                * (max($stage_height, $bias_height) + $channel_height + $stack_height)}]
             if {$best eq "" || $area < [lindex $best 0]} {
-                set best [list $area $f4 $f3 $f12 $f13 $per_row]
+                set best [list $area $f4 $f3 $f12 $f13 $per10 $per11]
             }
         }
     }
 }
-lassign $best estimate f(M4) f(M3) f(M12) f(M13) per_row
-puts "  fingers a row: M4 $f(M4), M3 $f(M3), M12 $f(M12), M13 $f(M13); $per_row stack elements a row"
+lassign $best estimate f(M4) f(M3) f(M12) f(M13) per_row(M10) per_row(M11)
+puts "  fingers a row: M4 $f(M4), M3 $f(M3), M12 $f(M12), M13 $f(M13)"
+puts "  stack elements a row: M10 $per_row(M10), M11 $per_row(M11)"
 puts "  about [format %.0f [expr {$estimate / 40000.0}]] um2"
 
 # Generate the devices
@@ -367,7 +432,7 @@ proc generate {name fingers options} {
 }
 foreach name {M4 M3 M12 M13} {generate $name $f($name) {guard 1}}
 generate M2 1 {guard 1 botc 0}
-generate M1 1 {guard 1 topc 0}
+generate M1 1 [expr {$dtmos ? {guard 1 topc 0} : {guard 1 topc 0 gtc 0}}]
 generate M14 1 {guard 1 topc 0}
 generate M10 1 {guard 0 botc 0}
 generate M11 1 {guard 0 botc 0}
@@ -460,13 +525,21 @@ if {$pitch > $pfet_pitch && $pitch < $pfet_pitch + 100} {set pitch [expr {$pfet_
 set pitch [expr {$pitch + $pitch % 2}]
 set stage_shared [expr {$pitch == [width_of [ring_of M4]] && $pitch == [width_of [ring_of M3]]}]
 
+# Find the left edge of the n-channel part
+#
+# It is the outer edge of the deep n-well ring, or the side of stage
+# position 0 where the nfets sit in the substrate.
+set x_channel_left [expr {-[half $pitch]}]
+if {$dtmos} {set x_channel_left [expr {min($x_channel_left, $x_dnwell_left - 80)}]}
+
 # Place the buffer inverters left of stage position 0
 foreach {p n} {MP1 MN1 MP2 MN2} {
     set shift($p) [expr {[column_x $p 1] - [column_x $n 1]}]
     set reach_left($p) [expr {min([lindex [ring_of $p] 0], [lindex [ring_of $n] 0] + $shift($p))}]
     set reach_right($p) [expr {max([lindex [ring_of $p] 2], [lindex [ring_of $n] 2] + $shift($p))}]
 }
-set x_buffer [expr {min(-[half $pitch] - 200, $x_dnwell_left - 80 - $tap_clearance) - $reach_right(MP1) - 17}]
+set x_load_feed [expr {min(-[half $pitch] - 100, $x_channel_left - 60)}]
+set x_buffer [expr {$x_load_feed - 100 - $reach_right(MP1) - 17}]
 set x_buffer_second [expr {$x_buffer + $reach_left(MP1) - 100 - $reach_right(MP2)}]
 set x_buffer_in [expr {$x_buffer + [column_x MP1 0]}]
 
@@ -493,9 +566,12 @@ set x_bias [expr {4 * $pitch + [half $pitch] + $bias_gap + [half $bias_pitch]}]
 
 # Hang M14 under a vbn column of M13
 #
-# The column is the one nearest the middle that keeps M14 clear of M1 in
-# stage position 4.
-set x_m14_least [expr {4 * $pitch + $x_m1 + [lindex [ring_of M1] 2] + 17 + 60 + 17 - [lindex [ring_of M14] 0]}]
+# The column is the one nearest the middle that keeps M14 clear of the
+# nfets in stage position 4. Where none does, M14 moves right and the vbn
+# bus of M13 reaches out to it.
+set x_neighbour [expr {$x_m1 + [lindex [ring_of M1] 2]}]
+if {!$dtmos} {set x_neighbour [expr {max($x_neighbour, $x_m2 + [lindex [ring_of M2] 2])}]}
+set x_m14_least [expr {4 * $pitch + $x_neighbour + 17 + 60 + 17 - [lindex [ring_of M14] 0]}]
 set odd_columns {}
 for {set index 1} {$index < [llength [dict get $device(M13) columns]]} {incr index 2} {
     lappend odd_columns [list [expr {abs([column_x M13 $index])}] $index]
@@ -505,7 +581,7 @@ foreach pair [lsort -integer -index 0 $odd_columns] {
     set candidate [expr {$x_bias + [column_x M13 [lindex $pair 1]]}]
     if {$x_vbn eq "" && $candidate - [column_x M14 0] >= $x_m14_least} {set x_vbn $candidate}
 }
-if {$x_vbn eq ""} {error "vco: M14 does not fit beside stage position 4"}
+if {$x_vbn eq ""} {set x_vbn [expr {$x_m14_least + [column_x M14 0]}]}
 set x_m14 [expr {$x_vbn - [column_x M14 0]}]
 set x_vbp_riser [expr {max($x_bias + [half $bias_pitch] + 140, $x_m14 + [lindex [ring_of M14] 2] + 17 + 100)}]
 set x_vdd_riser [expr {$x_vbp_riser + 130}]
@@ -580,13 +656,16 @@ for {set stage 1} {$stage <= 5} {incr stage} {
     puts "vco: n$stage on track $track_of($stage), [expr {$low($stage) / 200.0}] to [expr {$high($stage) / 200.0}] um"
 }
 
-# Put the conventional nfets 4.5 um under the pfet wells
+# Put the conventional nfets under the pfet wells
+#
+# A deep n-well keeps 4.5 um from the pfet wells, so with DTMOS devices the
+# row of M2 also sits low enough to leave that room above the deep n-well.
 set y_pfet_well [expr {min($y_stage_bottom_ring + [lindex [dict get $device(M3) well] 1] - [lindex [ring_of M3] 1], \
     $y_bias_bottom_ring + [lindex [dict get $device(M13) well] 1] - [lindex [ring_of M13] 1], \
     [buffer_y MP1] + [lindex [dict get $device(MP1) well] 1], [buffer_y MP2] + [lindex [dict get $device(MP2) well] 1])}]
+set y_m2 [expr {min($y_last_track - 100 - [pad_offset M2 top], $y_pfet_well - 17 - $tap_clearance - [lindex [ring_of M2] 3])}]
 set m2_clearance [expr {80 + $tap_clearance + 17 - [lindex [ring_of M2] 1]}]
-set y_m2 [expr {min($y_last_track - 100 - [pad_offset M2 top], $y_pfet_well - 900 + $m2_clearance)}]
-set y_dnwell_top [expr {$y_m2 - $m2_clearance}]
+if {$dtmos} {set y_m2 [expr {min($y_m2, $y_pfet_well - 900 + $m2_clearance)}]}
 set y_vss [expr {$y_m2 + [lindex [ring_of M2] 1]}]
 foreach {name y} [list M2 $y_m2 MN1 [buffer_y MN1] MN2 [buffer_y MN2]] {
     if {$y + [lindex [ring_of $name] 3] + 17 + $tap_clearance > $y_pfet_well} {error "vco: $name reaches the pfet well"}
@@ -594,34 +673,40 @@ foreach {name y} [list M2 $y_m2 MN1 [buffer_y MN1] MN2 [buffer_y MN2]] {
 }
 
 # Put the DTMOS nfets in the isolated p-well
-set y_island_top [expr {$y_dnwell_top - 206}]
-set y_m1 [expr {$y_island_top - 17 - $tap_clearance - [lindex [ring_of M1] 3]}]
-set y_m14 [expr {$y_island_top - 17 - $tap_clearance - [lindex [ring_of M14] 3]}]
+#
+# Conventional ones hang from the VSS line instead, and M1 shares it with
+# M2 as its upper guard ring side.
+if {$dtmos} {
+    set y_dnwell_top [expr {$y_m2 - $m2_clearance}]
+    set y_island_top [expr {$y_dnwell_top - 206}]
+    set y_m1 [expr {$y_island_top - 17 - $tap_clearance - [lindex [ring_of M1] 3]}]
+    set y_m14 [expr {$y_island_top - 17 - $tap_clearance - [lindex [ring_of M14] 3]}]
+} else {
+    set y_m1 [expr {$y_vss - [lindex [ring_of M1] 3]}]
+    set y_m14 [expr {$y_vss - [lindex [ring_of M14] 3]}]
+}
 set y_m1_gate [expr {$y_m1 + [pad_offset M1 bottom]}]
 set y_vbn [expr {min($y_m1_gate, $y_m1 + [column_middle M1] - 110)}]
-set y_island_bottom [expr {min($y_m1 + [lindex [ring_of M1] 1], $y_m14 + [lindex [ring_of M14] 1], $y_vbn - 40) - 17 - $tap_clearance}]
-set y_dnwell_bottom [expr {$y_island_bottom - 206}]
-set x_dnwell_right [expr {$x_m14 + [lindex [ring_of M14] 2] + 17 + $tap_clearance + 206}]
+set y_channel_bottom [expr {min($y_m1 + [lindex [ring_of M1] 1], $y_m14 + [lindex [ring_of M14] 1], $y_vbn - 40) - 17}]
+if {$dtmos} {
+    set y_dnwell_bottom [expr {$y_channel_bottom - $tap_clearance - 206}]
+    set x_dnwell_right [expr {$x_m14 + [lindex [ring_of M14] 2] + 17 + $tap_clearance + 206}]
+    set y_channel_bottom [expr {$y_dnwell_bottom - 80}]
+}
 
-# Fold the stacks into rows under the deep n-well
+# Fold the stacks into rows under the n-channel part
 set x_last_contact [expr {$x_vbp_riser - 130}]
-set x_first_element [expr {$x_last_contact - [column_x M10 1] - ($per_row - 1) * $element_pitch}]
-set x_first_contact [expr {$x_first_element + [column_x M10 0]}]
-set x_vctrl_link [expr {$x_first_contact - 130}]
-set x_stack_left [expr {$x_vctrl_link - 130}]
+foreach name {M10 M11} {
+    set x_first_element($name) [expr {$x_last_contact - [column_x $name 1] - ($per_row($name) - 1) * $element_pitch($name)}]
+    set x_first_contact($name) [expr {$x_first_element($name) + [column_x $name 0]}]
+}
+set x_vctrl_link [expr {$x_first_contact(M11) - 130}]
+set x_stack_left [expr {min($x_vctrl_link, $x_first_contact(M10)) - 130}]
 set x_stack_right [expr {$x_vss_riser + 130}]
-set y_stack_top [expr {$y_dnwell_bottom - 80 - $tap_clearance - 17}]
+set y_stack_top [expr {$y_channel_bottom - ($dtmos ? $tap_clearance : 60) - 17}]
 set y_row [expr {$y_stack_top - 17}]
 foreach name {M10 M11} {
-    set stack_rows($name) {}
-    set count [size $name stack]
-    while {$count > 0} {
-        set here [expr {min($count, $per_row)}]
-        set centre [expr {$y_row - 60 - [lindex [ring_of $name] 3]}]
-        lappend stack_rows($name) [list $centre $here]
-        set y_row [expr {$centre + [lindex [ring_of $name] 1]}]
-        set count [expr {$count - $here}]
-    }
+    lassign [stack_rows_of $name $per_row($name) $y_row] stack_rows($name) y_row
 }
 set y_stack_bottom [expr {$y_row - 60 - 17}]
 
@@ -630,12 +715,11 @@ set y_stack_bottom [expr {$y_row - 60 - 17}]
 # It takes n5 from a drop beside stage position 0. It stays clear of the deep
 # n-well ring and of the stacks, and its gate strap reaches over its guard
 # ring side to the drop if it has to move.
-set x_load_feed [expr {-[half $pitch] - 100}]
 if {$load_cap} {
     set y_mc [expr {min($y_vss, [buffer_y MN1] + [lindex [ring_of MN1] 1], [buffer_y MN2] + [lindex [ring_of MN2] 1]) - 94 - [lindex [ring_of MC] 3]}]
     set mc_pads [dict get $device(MC) top]
     set x_mc [expr {$x_load_feed - ([lindex $mc_pads 0 2] + [lindex $mc_pads end 3]) / 2}]
-    set x_mc_limit [expr {min($x_dnwell_left - 80 - $tap_clearance, $x_stack_left - 17 - 24 - 60) - 17 - [lindex [ring_of MC] 2]}]
+    set x_mc_limit [expr {min($x_channel_left - $tap_clearance, $x_stack_left - 17 - 24 - 60) - 17 - [lindex [ring_of MC] 2]}]
     set x_mc [expr {min($x_mc, $x_mc_limit)}]
 
     # Tie its guard ring up to VSS, on a VSS line of the buffer where one passes
@@ -816,12 +900,12 @@ paint_box li [expr {min($x_m2, $x_vss_stub) - 17}] [expr {$y_vss - 17}] \
 paint_around mcon $x_vss_stub $y_vss 17 17
 via12 $x_vss_stub $y_vss
 
-# Tie the gate and body of M1 to vbn
-body_tie M1 $x_m1 $y_m1
+# Tie the gate of M1 to vbn, and a DTMOS body with it
+if {$dtmos} {body_tie M1 $x_m1 $y_m1}
 paint_box m1 [expr {$x_m1 - 23}] [expr {$y_vbn - 23}] [expr {$x_m1 + 23}] $y_m1_gate
 via12 $x_m1 $y_vbn h
 
-finish_cell vco_stage [list -[half $pitch] [expr {$y_dnwell_bottom}] [half $pitch] 0]
+finish_cell vco_stage [list -[half $pitch] $y_channel_bottom [half $pitch] 0]
 
 # Draw the buffer
 cellname create vco_buffer
@@ -875,7 +959,7 @@ set y_mid [track_y $mid_track]
 via2 $x_mid $y_mid
 paint_box m3 [expr {$x_second_input - 38}] [expr {$y_mid - 34}] [expr {$x_mid + 38}] [expr {$y_mid + 34}]
 set x_buffer_left [expr {$x_buffer_second + $reach_left(MP2) - 17}]
-set y_buffer_bottom [expr {min($y_dnwell_top, [buffer_y MN1] + [lindex [ring_of MN1] 1] - 17, \
+set y_buffer_bottom [expr {min([buffer_y MN1] + [lindex [ring_of MN1] 1] - 17, \
     [buffer_y MN2] + [lindex [ring_of MN2] 1] - 17)}]
 
 # Hang the gate load MC on the buffer input
@@ -938,47 +1022,59 @@ via1 $x_vbp_riser $y_vbp_strap h v
 set y_vbn_bus [expr {[lindex $centres(M13) end] + [lindex [ring_of M13] 1]}]
 set vbn_lines [column_lines M13 $x_bias $centres(M13) 1 $y_vbn_bus [lindex $centres(M13) 0]]
 paint_box m2 [expr {[lindex $vbn_lines 0] - 28}] [expr {$y_vbn_bus - 28}] \
-    [expr {[lindex $vbn_lines end] + 28}] [expr {$y_vbn_bus + 28}]
+    [expr {max([lindex $vbn_lines end], $x_vbn) + 28}] [expr {$y_vbn_bus + 28}]
 place $device(M14) M14 $x_m14 $y_m14
 set y_m14_contact [expr {$y_m14 + [column_middle M14]}]
 paint_box m2 [expr {$x_vbn - 28}] [expr {min($y_vbn, $y_m14_contact) - 38}] [expr {$x_vbn + 28}] $y_vbn_bus
 via1 $x_vbn $y_m14_contact
 via2 $x_vbn $y_vbn
 
-# Tie the gate and body of M14 to its drain, and its source to VSS
+# Tie the gate of M14 to its drain, and its source to VSS
+#
+# A DTMOS body follows the gate. A conventional guard ring sits on the VSS
+# line and is tied where the source reaches it.
 set y_m14_gate [expr {$y_m14 + [pad_offset M14 bottom]}]
 set y_m14_drain_bottom [expr {$y_m14 + [lindex [dict get $device(M14) columns] 0 1]}]
 paint_box m1 [expr {$x_vbn - 23}] [expr {$y_m14_gate - 23}] [expr {$x_m14 + 23}] [expr {$y_m14_gate + 23}]
 paint_box m1 [expr {$x_vbn - 23}] [expr {$y_m14_gate - 23}] [expr {$x_vbn + 23}] $y_m14_drain_bottom
-body_tie M14 $x_m14 $y_m14
 set x_m14_source [expr {$x_m14 + [column_x M14 1]}]
 paint_box m2 [expr {$x_m14_source - 28}] $y_m14_contact [expr {$x_m14_source + 28}] $y_vss
 via1 $x_m14_source $y_m14_contact
-via2 $x_m14_source $y_vss
+if {$dtmos} {
+    body_tie M14 $x_m14 $y_m14
+    via2 $x_m14_source $y_vss
+} else {
+    paint_around mcon $x_m14_source $y_vss 17 17
+    via12 $x_m14_source $y_vss
+}
 
 # Draw the stacks as serpentines from vbp to VSS
 proc stack {name gate_side} {
-    global device stack_rows per_row element_pitch x_first_element x_first_contact x_last_contact
+    global element stack_rows per_row element_pitch x_first_element x_first_contact x_last_contact
     global x_vbp_riser x_vdd_riser x_vctrl_link x_stack_left x_stack_right
+    set pitch $element_pitch($name)
+    set x0 $x_first_element($name)
     set row_index 0
     set previous ""
     set straps {}
     set element_index 0
     foreach row $stack_rows($name) {
-        lassign $row centre count
-        set y_contact [expr {$centre + [column_middle $name]}]
+        lassign $row centre count kind
+        set cell $element($name,$kind)
+        lassign [lindex [dict get $cell columns] 0] x y1 y2
+        set y_contact [expr {$centre + ($y1 + $y2) / 2}]
         set slots {}
         for {set slot 0} {$slot < $count} {incr slot} {lappend slots $slot}
         if {$row_index % 2 == 0} {
-            set slots [lmap slot $slots {expr {$per_row - 1 - $slot}}]
+            set slots [lmap slot $slots {expr {$per_row($name) - 1 - $slot}}]
             set first $x_last_contact
-            set last [expr {$x_first_element + [lindex $slots end] * $element_pitch + [column_x $name 0]}]
+            set last [expr {$x0 + [lindex $slots end] * $pitch + [column_x $name 0]}]
         } else {
-            set first $x_first_contact
-            set last [expr {$x_first_element + [lindex $slots end] * $element_pitch + [column_x $name 1]}]
+            set first $x_first_contact($name)
+            set last [expr {$x0 + [lindex $slots end] * $pitch + [column_x $name 1]}]
         }
         foreach slot $slots {
-            place $device($name) "${name}_$element_index" [expr {$x_first_element + $slot * $element_pitch}] $centre
+            place $cell "${name}_$element_index" [expr {$x0 + $slot * $pitch}] $centre
             incr element_index
         }
 
@@ -994,18 +1090,18 @@ proc stack {name gate_side} {
         }
         set previous [list $last $y_contact]
 
-        # Strap the gates
-        set y_gate [expr {$centre + [pad_offset $name top]}]
-        set pad [lindex [dict get $device($name) top] 0]
-        set x1 [expr {$x_first_element + [tcl::mathfunc::min {*}$slots] * $element_pitch + [lindex $pad 2] - 12}]
-        set x2 [expr {$x_first_element + [tcl::mathfunc::max {*}$slots] * $element_pitch + [lindex $pad 3] + 12}]
+        # Strap the gates, once for the two rows of a pair
+        set pad [lindex [dict get $cell [expr {$kind eq "up" ? "top" : "bottom"}]] 0]
+        set y_gate [expr {$centre + [lindex $pad 1]}]
+        set x1 [expr {$x0 + [tcl::mathfunc::min {*}$slots] * $pitch + [lindex $pad 2] - 12}]
+        set x2 [expr {$x0 + [tcl::mathfunc::max {*}$slots] * $pitch + [lindex $pad 3] + 12}]
         if {$gate_side eq "right"} {
             paint_box m1 $x1 [expr {$y_gate - 23}] [expr {$x_vdd_riser + 36}] [expr {$y_gate + 23}]
-            via1 $x_vdd_riser $y_gate h v
+            if {$y_gate ni $straps} {via1 $x_vdd_riser $y_gate h v}
         } else {
             paint_box m1 [expr {$x_vctrl_link - 23}] [expr {$y_gate - 23}] $x2 [expr {$y_gate + 23}]
         }
-        lappend straps $y_gate
+        if {$y_gate ni $straps} {lappend straps $y_gate}
         incr row_index
     }
 
@@ -1020,17 +1116,24 @@ proc stack {name gate_side} {
     }
     return $straps
 }
-stack M10 right
-link $x_vctrl_link [stack M11 left]
+set m10_straps [stack M10 right]
+set m11_straps [stack M11 left]
+link $x_vctrl_link $m11_straps
 tap_ring p $x_stack_left $y_stack_bottom $x_stack_right $y_stack_top
 
 # Run the risers down to the stacks
 #
 # They carry vbp to the stacks, VDD to the gates of M10 and VSS to the tap
 # ring.
-set y_vbp_end [expr {[lindex $stack_rows(M11) 0 0] + [column_middle M11]}]
+proc row_contact {name row} {
+    global element
+    lassign $row centre count kind
+    lassign [lindex [dict get $element($name,$kind) columns] 0] x y1 y2
+    return [expr {$centre + ($y1 + $y2) / 2}]
+}
+set y_vbp_end [row_contact M11 [lindex $stack_rows(M11) 0]]
 paint_box m2 [expr {$x_vbp_riser - 28}] [expr {$y_vbp_end - 36}] [expr {$x_vbp_riser + 28}] $y_vbp_strap
-set y_vdd_end [expr {[lindex $stack_rows(M10) end 0] + [pad_offset M10 top]}]
+set y_vdd_end [lindex $m10_straps end]
 paint_box m2 [expr {$x_vdd_riser - 28}] [expr {$y_vdd_end - 36}] [expr {$x_vdd_riser + 28}] 0
 paint_box m2 [expr {$x_vss_riser - 28}] $y_stack_top [expr {$x_vss_riser + 28}] $y_vss
 via1 $x_vss_riser $y_stack_top h v
@@ -1055,17 +1158,19 @@ set y_well_top [expr {[lindex $centres(M4) 0] + [lindex [dict get $device(M4) we
 paint_box nwell $x_well_left $y_pfet_well $x_well_right $y_well_top
 
 # Draw the deep n-well with its n-well ring and n-taps
-paint_box dnwell $x_dnwell_left $y_dnwell_bottom $x_dnwell_right $y_dnwell_top
-paint_box nwell [expr {$x_dnwell_left - 80}] [expr {$y_dnwell_top - 206}] [expr {$x_dnwell_right + 80}] [expr {$y_dnwell_top + 80}]
-paint_box nwell [expr {$x_dnwell_left - 80}] [expr {$y_dnwell_bottom - 80}] [expr {$x_dnwell_right + 80}] [expr {$y_dnwell_bottom + 206}]
-paint_box nwell [expr {$x_dnwell_left - 80}] [expr {$y_dnwell_bottom - 80}] [expr {$x_dnwell_left + 206}] [expr {$y_dnwell_top + 80}]
-paint_box nwell [expr {$x_dnwell_right - 206}] [expr {$y_dnwell_bottom - 80}] [expr {$x_dnwell_right + 80}] [expr {$y_dnwell_top + 80}]
-set y_ring_tap [expr {$y_dnwell_bottom + 63}]
-tap_ring n [expr {$x_dnwell_left + 63}] $y_ring_tap [expr {$x_dnwell_right - 63}] [expr {$y_dnwell_top - 63}]
-
-# Tie the deep n-well ring to the VDD riser
-paint_box m1 [expr {$x_dnwell_right - 63}] [expr {$y_ring_tap - 26}] [expr {$x_vdd_riser + 36}] [expr {$y_ring_tap + 26}]
-via1 $x_vdd_riser $y_ring_tap h v
+#
+# The n-well ring and its taps are tied to the VDD riser.
+if {$dtmos} {
+    paint_box dnwell $x_dnwell_left $y_dnwell_bottom $x_dnwell_right $y_dnwell_top
+    paint_box nwell [expr {$x_dnwell_left - 80}] [expr {$y_dnwell_top - 206}] [expr {$x_dnwell_right + 80}] [expr {$y_dnwell_top + 80}]
+    paint_box nwell [expr {$x_dnwell_left - 80}] [expr {$y_dnwell_bottom - 80}] [expr {$x_dnwell_right + 80}] [expr {$y_dnwell_bottom + 206}]
+    paint_box nwell [expr {$x_dnwell_left - 80}] [expr {$y_dnwell_bottom - 80}] [expr {$x_dnwell_left + 206}] [expr {$y_dnwell_top + 80}]
+    paint_box nwell [expr {$x_dnwell_right - 206}] [expr {$y_dnwell_bottom - 80}] [expr {$x_dnwell_right + 80}] [expr {$y_dnwell_top + 80}]
+    set y_ring_tap [expr {$y_dnwell_bottom + 63}]
+    tap_ring n [expr {$x_dnwell_left + 63}] $y_ring_tap [expr {$x_dnwell_right - 63}] [expr {$y_dnwell_top - 63}]
+    paint_box m1 [expr {$x_dnwell_right - 63}] [expr {$y_ring_tap - 26}] [expr {$x_vdd_riser + 36}] [expr {$y_ring_tap + 26}]
+    via1 $x_vdd_riser $y_ring_tap h v
+}
 
 # Run the supply rail, the VSS track and the vbn track
 set x_rail_left [expr {$x_second_input - 28}]
@@ -1092,7 +1197,7 @@ proc port_label {name layer x1 y1 x2 y2} {
 }
 port_label VDD m2 $x_rail_left -48 [expr {$x_rail_left + 96}] 48
 port_label VSS m3 $x_vss_left [expr {$y_vss - 34}] [expr {$x_vss_left + 96}] [expr {$y_vss + 34}]
-set y_vctrl [expr {[lindex $stack_rows(M11) 0 0] + [pad_offset M11 top]}]
+set y_vctrl [lindex $m11_straps 0]
 port_label VCTRL m1 [expr {$x_vctrl_link - 23}] [expr {$y_vctrl - 23}] [expr {$x_vctrl_link + 23}] [expr {$y_vctrl + 23}]
 set y_out [expr {([buffer_y MP2] + [buffer_y MN2]) / 2}]
 port_label OUT m2 [expr {$x_buffer_out - 28}] [expr {$y_out - 48}] [expr {$x_buffer_out + 28}] [expr {$y_out + 48}]
