@@ -307,35 +307,56 @@ foreach name {M10 M11} {
     set element_pitch($name) [expr {[lindex $columns 1 0] - [lindex $columns 0 0]}]
 }
 
-# Stack the rows of one stack down from the edge y_top
+# Fold both stacks into rows down from the edge y_top
 #
 # Rows keep 0.3 um from the edge and 0.21 um, the poly spacing, from each
-# other where their contact columns face. Returns the rows, each {centre
-# count kind} in folding order, and the lower edge of the last row.
-proc stack_rows_of {name per_row y_top} {
-    global element
-    set count [size $name stack]
-    set row_count [expr {($count + $per_row - 1) / $per_row}]
-    set kinds [expr {$row_count % 2 ? "up" : ""}]
-    for {set pair 0} {$pair < $row_count / 2} {incr pair} {lappend kinds down up}
-    set rows {}
+# other where their contact columns face. Where the rows are too wide for
+# the ring sides to keep every n-diffusion within the 15 um latch-up reach
+# of a p-tap, p-tap lines run between the pairs, 13 um apart at most.
+# Returns a dict with the rows of each stack, each {centre count kind} in
+# folding order, the tap lines and the lower edge of the last row.
+proc fold_stacks {per10 per11 y_top} {
+    global element element_pitch
+    set width [expr {max($per10 * $element_pitch(M10), $per11 * $element_pitch(M11))}]
+    set lines_needed [expr {$width / 2 + 520 > 2600}]
+    set folding [dict create lines {}]
     set y $y_top
-    set gap 60
-    foreach kind $kinds {
-        set cell $element($name,$kind)
-        set here [expr {min($count, $per_row)}]
-        set count [expr {$count - $here}]
-        if {$kind eq "up" && [lindex $rows end 2] eq "down"} {
-            set above [lindex $rows end 0]
-            set centre [expr {$above + [lindex [dict get $element($name,down) bottom] 0 1] - [lindex [dict get $cell top] 0 1]}]
-        } else {
-            set centre [expr {$y - $gap - [lindex [dict get $cell bbox] 3]}]
+    set tap $y_top
+    foreach name {M10 M11} per_row [list $per10 $per11] {
+        set count [size $name stack]
+        set row_count [expr {($count + $per_row - 1) / $per_row}]
+        set kinds [expr {$row_count % 2 ? "up" : ""}]
+        for {set pair 0} {$pair < $row_count / 2} {incr pair} {lappend kinds down up}
+        set up $element($name,up)
+        set down $element($name,down)
+        set shared [expr {[lindex [dict get $down bottom] 0 1] - [lindex [dict get $up top] 0 1]}]
+        set rows {}
+        set gap 60
+        foreach kind $kinds {
+            set cell $element($name,$kind)
+            set here [expr {min($count, $per_row)}]
+            set count [expr {$count - $here}]
+            if {$kind eq "up" && [lindex $rows end 2] eq "down"} {
+                set centre [expr {[lindex $rows end 0] + $shared}]
+            } else {
+                set height [expr {[lindex [dict get $cell bbox] 3] - [lindex [dict get $up bbox] 1] + ($kind eq "down" ? $shared : 0)}]
+                if {$lines_needed && $tap - ($y - $gap - $height) > 2600} {
+                    set line [expr {$y - 55}]
+                    dict lappend folding lines $line
+                    set tap [expr {$line - 17}]
+                    set y [expr {$line - 55}]
+                    set gap 0
+                }
+                set centre [expr {$y - $gap - [lindex [dict get $cell bbox] 3]}]
+            }
+            lappend rows [list $centre $here $kind]
+            set y [expr {$centre + [lindex [dict get $cell bbox] 1]}]
+            set gap 42
         }
-        lappend rows [list $centre $here $kind]
-        set y [expr {$centre + [lindex [dict get $cell bbox] 1]}]
-        set gap 42
+        dict set folding $name $rows
     }
-    return [list $rows $y]
+    dict set folding bottom $y
+    return $folding
 }
 
 # List the ways to fold both stacks to one width, each {M10 M11 width height}
@@ -352,8 +373,7 @@ proc stack_options {} {
             set per($leader) $lead
             set per($follower) $follow
             set width [expr {max($per(M10) * $element_pitch(M10), $per(M11) * $element_pitch(M11))}]
-            set y_bottom [lindex [stack_rows_of M10 $per(M10) 0] 1]
-            set y_bottom [lindex [stack_rows_of M11 $per(M11) $y_bottom] 1]
+            set y_bottom [dict get [fold_stacks $per(M10) $per(M11) 0] bottom]
             lappend found [list $per(M10) $per(M11) $width [expr {60 - $y_bottom}]]
         }
     }
@@ -394,9 +414,10 @@ proc fold_pair {upper lower} {
 # The estimate adds the pfet rows, the n-channel rows with the tracks and
 # any deep n-well, and the stacks. The buffer, the bias gap and the lanes
 # beside the stacks add their widths.
-set m1_height [height_of [dict get [device_of M1 1 {guard 1 topc 0}] fixed]]
-set m2_height [height_of [dict get [device_of M2 1 {guard 1 botc 0}] fixed]]
-set channel_height [expr {$m1_height + $m2_height + 900 + ($dtmos ? 1100 : 0)}]
+set m1_ring [dict get [device_of M1 1 {guard 1 topc 0}] fixed]
+set m2_ring [dict get [device_of M2 1 {guard 1 botc 0}] fixed]
+set channel_height [expr {[height_of $m1_ring] + [height_of $m2_ring] + 900 + ($dtmos ? 1100 : 0)}]
+set channel_width [expr {[width_of $m1_ring] + [width_of $m2_ring] + 100}]
 set lane_width [expr {6 * 130 + 4 * 17}]
 set buffer_width [expr {[width_of [dict get [device_of MN1 1 {guard 1 botc 0}] fixed]] \
     + [width_of [dict get [device_of MN2 1 {guard 1 botc 0}] fixed]] + 400}]
@@ -406,7 +427,7 @@ foreach stage [fold_pair M4 M3] {
     lassign $stage f4 f3 stage_width stage_height
     foreach bias [fold_pair M12 M13] {
         lassign $bias f12 f13 bias_width bias_height
-        set row_width_total [expr {5 * $stage_width + $bias_width + $buffer_width + $lane_width}]
+        set row_width_total [expr {5 * max($stage_width, $channel_width) + $bias_width + $buffer_width + $lane_width}]
         foreach option $options {
             lassign $option per10 per11 stack_width stack_height
             set stack_width [expr {$stack_width + $lane_width}]
@@ -694,7 +715,7 @@ if {$dtmos} {
     set y_channel_bottom [expr {$y_dnwell_bottom - 80}]
 }
 
-# Fold the stacks into rows under the n-channel part
+# Fold the stacks into rows right of the lanes beside the bias column
 set x_last_contact [expr {$x_vbp_riser - 130}]
 foreach name {M10 M11} {
     set x_first_element($name) [expr {$x_last_contact - [column_x $name 1] - ($per_row($name) - 1) * $element_pitch($name)}]
@@ -703,12 +724,6 @@ foreach name {M10 M11} {
 set x_vctrl_link [expr {$x_first_contact(M11) - 130}]
 set x_stack_left [expr {min($x_vctrl_link, $x_first_contact(M10)) - 130}]
 set x_stack_right [expr {$x_vss_riser + 130}]
-set y_stack_top [expr {$y_channel_bottom - ($dtmos ? $tap_clearance : 60) - 17}]
-set y_row [expr {$y_stack_top - 17}]
-foreach name {M10 M11} {
-    lassign [stack_rows_of $name $per_row($name) $y_row] stack_rows($name) y_row
-}
-set y_stack_bottom [expr {$y_row - 60 - 17}]
 
 # Place the gate load MC under the buffer
 #
@@ -737,6 +752,19 @@ if {$load_cap} {
     }
     if {$x_mc_tie eq ""} {error "vco: no room to tie MC to VSS"}
 }
+
+# Stack the rows under the n-channel part
+#
+# Where the stacks reach further left than the drop to MC, they also start
+# low enough for the gate strap of MC to pass over their guard ring.
+set y_stack_top [expr {$y_channel_bottom - ($dtmos ? $tap_clearance : 60) - 17}]
+if {$load_cap && $x_stack_left - 23 - 28 < $x_load_feed + 36} {
+    set y_mc_gate [expr {$y_mc + [pad_offset MC top]}]
+    set y_stack_top [expr {min($y_stack_top, $y_mc_gate - 26 - 28 - 23)}]
+}
+set folding [fold_stacks $per_row(M10) $per_row(M11) [expr {$y_stack_top - 17}]]
+foreach name {M10 M11} {set stack_rows($name) [dict get $folding $name]}
+set y_stack_bottom [expr {[dict get $folding bottom] - 60 - 17}]
 
 puts "vco: stage pitch [expr {$pitch / 200.0}] um, $track_count ring tracks"
 
@@ -1120,6 +1148,15 @@ set m10_straps [stack M10 right]
 set m11_straps [stack M11 left]
 link $x_vctrl_link $m11_straps
 tap_ring p $x_stack_left $y_stack_bottom $x_stack_right $y_stack_top
+
+# Run the p-tap lines across the stacks
+#
+# They carry no metal, so that the VCTRL link and the risers pass over them.
+foreach line [dict get $folding lines] {
+    paint_box psd [expr {$x_stack_left - 17}] [expr {$line - 17}] [expr {$x_stack_right + 17}] [expr {$line + 17}]
+    paint_box li [expr {$x_stack_left - 17}] [expr {$line - 17}] [expr {$x_stack_right + 17}] [expr {$line + 17}]
+    paint_box psc [expr {$x_stack_left + 77}] [expr {$line - 17}] [expr {$x_stack_right - 77}] [expr {$line + 17}]
+}
 
 # Run the risers down to the stacks
 #
