@@ -262,6 +262,9 @@ foreach name {M1 M2 M10 M11 M14 MP1 MN1 MP2 MN2} {
 foreach name [concat $pfets $nfets] {
     if {$name ni {M10 M11} && [size $name stack] != 1} {error "vco: the floorplan draws $name as a single device"}
 }
+if {$load_cap && [size MC nf] > 1 && [size MC l] < 0.26} {
+    error "vco: MC needs l of 0.26 um or more to have its gate contacts on one side"
+}
 foreach name [concat $pfets $nfets] {
     if {[size $name body] ni {conventional dtmos}} {error "vco: $name has an unknown body [size $name body]"}
     if {$name ni {M1 M14} && [size $name body] ne "conventional"} {
@@ -409,30 +412,74 @@ proc fold_pair {upper lower} {
     return [lsort -unique $found]
 }
 
+# Plan the columns of a stage and its pitch from its devices
+#
+# Out takes an inner drain column of M3 and in a line beside it, and M2
+# and M1 hang from them. The pitch is that of the pfet rows, or of the
+# n-channel part where that is wider. Stages share guard ring sides only
+# where the pitch is the width of both pfet rows, and their rings stand at
+# least 0.5 um apart otherwise.
+proc stage_plan {m4 m3 m2 m1} {
+    set columns [lmap column [dict get $m3 columns] {lindex $column 0}]
+    set x_out ""
+    for {set index 1} {$index < [llength $columns]} {incr index 2} {
+        if {[lindex $columns $index] <= 0} {set x_out [lindex $columns $index]}
+    }
+    if {$x_out eq ""} {set x_out [lindex $columns 1]}
+    set x_in [expr {max(-$x_out, $x_out + 180)}]
+    set x_m2 [expr {$x_out - [lindex [dict get $m2 columns] 0 0]}]
+    set x_sn [expr {$x_m2 + [lindex [dict get $m2 columns] 1 0]}]
+    set x_m1 [expr {$x_sn - [lindex [dict get $m1 columns] 1 0]}]
+    set x_vss_stub [expr {$x_m1 + [lindex [dict get $m1 columns] 0 0]}]
+    set ring2 [dict get $m2 fixed]
+    set ring1 [dict get $m1 fixed]
+    set left [expr {min($x_m2 + [lindex $ring2 0], $x_m1 + [lindex $ring1 0], $x_out, $x_vss_stub) - 40}]
+    set right [expr {max($x_m2 + [lindex $ring2 2], $x_m1 + [lindex $ring1 2], $x_in, $x_sn) + 40}]
+    set upper [width_of [dict get $m4 fixed]]
+    set lower [width_of [dict get $m3 fixed]]
+    set pfet_pitch [expr {max($upper, $lower) + ($upper == $lower ? 0 : 100)}]
+    set pitch [expr {max($pfet_pitch, 2 * max(-$left, $right) + 100)}]
+    if {$pitch > $pfet_pitch && $pitch < $pfet_pitch + 100} {set pitch [expr {$pfet_pitch + 100}]}
+    set pitch [expr {$pitch + $pitch % 2}]
+    return [dict create x_out $x_out x_in $x_in x_m2 $x_m2 x_sn $x_sn x_m1 $x_m1 x_vss_stub $x_vss_stub pitch $pitch]
+}
+
 # Choose the folding and the stack elements per row for the smallest block
 #
 # The estimate adds the pfet rows, the n-channel rows with the tracks and
-# any deep n-well, and the stacks. The buffer, the bias gap and the lanes
-# beside the stacks add their widths.
-set m1_ring [dict get [device_of M1 1 {guard 1 topc 0}] fixed]
-set m2_ring [dict get [device_of M2 1 {guard 1 botc 0}] fixed]
-set channel_height [expr {[height_of $m1_ring] + [height_of $m2_ring] + 900 + ($dtmos ? 1100 : 0)}]
-set channel_width [expr {[width_of $m1_ring] + [width_of $m2_ring] + 100}]
+# any deep n-well, and the stacks, or the buffer nfets and MC where they
+# reach lower. The buffer and the lanes beside the stacks add their widths.
+set m1_options [expr {$dtmos ? {guard 1 topc 0} : {guard 1 topc 0 gtc 0}}]
+set m1_sample [device_of M1 1 $m1_options]
+set m2_sample [device_of M2 1 {guard 1 botc 0}]
+set m1_height [height_of [dict get $m1_sample fixed]]
+set m2_height [height_of [dict get $m2_sample fixed]]
+if {$dtmos} {
+    set channel_height [expr {900 + $m1_height + 690}]
+} else {
+    set channel_height [expr {512 + $m2_height + $m1_height - 300}]
+}
+foreach name {MN1 MN2} {set buffer_sample($name) [dict get [device_of $name 1 {guard 1 botc 0 viagb 100}] fixed]}
+set buffer_width [expr {[width_of $buffer_sample(MN1)] + [width_of $buffer_sample(MN2)] + 400}]
+set load_depth 0
+if {$load_cap} {
+    set load_ring [dict get [device_of MC [size MC nf] {guard 1 botc 0 viagt 100 viagb 100}] fixed]
+    set load_depth [expr {300 + max([height_of $buffer_sample(MN1)], [height_of $buffer_sample(MN2)]) + 94 + [height_of $load_ring]}]
+}
 set lane_width [expr {6 * 130 + 4 * 17}]
-set buffer_width [expr {[width_of [dict get [device_of MN1 1 {guard 1 botc 0}] fixed]] \
-    + [width_of [dict get [device_of MN2 1 {guard 1 botc 0}] fixed]] + 400}]
 set options [stack_options]
 set best ""
 foreach stage [fold_pair M4 M3] {
     lassign $stage f4 f3 stage_width stage_height
+    set stage_width [dict get [stage_plan [device_of M4 $f4 {guard 1}] [device_of M3 $f3 {guard 1}] $m2_sample $m1_sample] pitch]
     foreach bias [fold_pair M12 M13] {
         lassign $bias f12 f13 bias_width bias_height
-        set row_width_total [expr {5 * max($stage_width, $channel_width) + $bias_width + $buffer_width + $lane_width}]
+        set row_width_total [expr {5 * $stage_width + $bias_width + $buffer_width + $lane_width}]
         foreach option $options {
             lassign $option per10 per11 stack_width stack_height
             set stack_width [expr {$stack_width + $lane_width}]
             set area [expr {max($row_width_total, $stack_width) \
-                * (max($stage_height, $bias_height) + $channel_height + $stack_height)}]
+                * (max($stage_height, $bias_height) + max($channel_height + $stack_height, $load_depth))}]
             if {$best eq "" || $area < [lindex $best 0]} {
                 set best [list $area $f4 $f3 $f12 $f13 $per10 $per11]
             }
@@ -453,7 +500,7 @@ proc generate {name fingers options} {
 }
 foreach name {M4 M3 M12 M13} {generate $name $f($name) {guard 1}}
 generate M2 1 {guard 1 botc 0}
-generate M1 1 [expr {$dtmos ? {guard 1 topc 0} : {guard 1 topc 0 gtc 0}}]
+generate M1 1 $m1_options
 generate M14 1 {guard 1 topc 0}
 generate M10 1 {guard 0 botc 0}
 generate M11 1 {guard 0 botc 0}
@@ -462,9 +509,6 @@ generate MP2 1 {guard 1 topc 0}
 generate MN1 1 {guard 1 botc 0 viagb 100}
 generate MN2 1 {guard 1 botc 0 viagb 100}
 if {$load_cap} {
-    if {[size MC nf] > 1 && [size MC l] < 0.26} {
-        error "vco: MC needs l of 0.26 um or more to have its gate contacts on one side"
-    }
     generate MC [size MC nf] {guard 1 botc 0 viagt 100 viagb 100}
 }
 foreach name {M4 M3 M12 M13} {set rows($name) [expr {[size $name nf] / $f($name)}]}
@@ -520,30 +564,9 @@ set y_stage_bottom_ring [expr {[lindex $centres(M3) end] + [lindex [ring_of M3] 
 set y_bias_bottom_ring [expr {[lindex $centres(M13) end] + [lindex [ring_of M13] 1]}]
 set y_in_strap [expr {[lindex $centres(M3) end] + [pad_offset M3 bottom]}]
 
-# Put out on an inner drain column of M3 and in beside it
-set x_out ""
-for {set index 1} {$index < [llength [dict get $device(M3) columns]]} {incr index 2} {
-    if {[column_x M3 $index] <= 0} {set x_out [column_x M3 $index]}
-}
-if {$x_out eq ""} {set x_out [column_x M3 1]}
-set x_in [expr {max(-$x_out, $x_out + 180)}]
-set x_m2 [expr {$x_out - [column_x M2 0]}]
-set x_sn [expr {$x_m2 + [column_x M2 1]}]
-set x_m1 [expr {$x_sn - [column_x M1 1]}]
-set x_vss_stub [expr {$x_m1 + [column_x M1 0]}]
+set plan [stage_plan $device(M4) $device(M3) $device(M2) $device(M1)]
+foreach key {x_out x_in x_m2 x_sn x_m1 x_vss_stub pitch} {set $key [dict get $plan $key]}
 set x_dnwell_left [expr {$x_m1 + [lindex [ring_of M1] 0] - 17 - $tap_clearance - 206}]
-
-# Set the stage pitch
-#
-# The pitch is that of the pfet rows, or of the n-channel part where that is
-# wider. Stages share guard ring sides only where the pitch is the width of
-# both pfet rows, and their rings stand at least 0.5 um apart otherwise.
-set lower_left [expr {min($x_m2 + [lindex [ring_of M2] 0], $x_m1 + [lindex [ring_of M1] 0], $x_out, $x_vss_stub) - 40}]
-set lower_right [expr {max($x_m2 + [lindex [ring_of M2] 2], $x_m1 + [lindex [ring_of M1] 2], $x_in, $x_sn) + 40}]
-set pfet_pitch [column_pitch M4 M3]
-set pitch [expr {max($pfet_pitch, 2 * max(-$lower_left, $lower_right) + 100)}]
-if {$pitch > $pfet_pitch && $pitch < $pfet_pitch + 100} {set pitch [expr {$pfet_pitch + 100}]}
-set pitch [expr {$pitch + $pitch % 2}]
 set stage_shared [expr {$pitch == [width_of [ring_of M4]] && $pitch == [width_of [ring_of M3]]}]
 
 # Find the left edge of the n-channel part
@@ -715,7 +738,7 @@ if {$dtmos} {
     set y_channel_bottom [expr {$y_dnwell_bottom - 80}]
 }
 
-# Fold the stacks into rows right of the lanes beside the bias column
+# Align the stack rows on the vbp riser
 set x_last_contact [expr {$x_vbp_riser - 130}]
 foreach name {M10 M11} {
     set x_first_element($name) [expr {$x_last_contact - [column_x $name 1] - ($per_row($name) - 1) * $element_pitch($name)}]
@@ -1076,6 +1099,14 @@ if {$dtmos} {
     via12 $x_m14_source $y_vss
 }
 
+# Find the contact line of a stack row
+proc row_contact {name row} {
+    global element
+    lassign $row centre count kind
+    lassign [lindex [dict get $element($name,$kind) columns] 0] x y1 y2
+    return [expr {$centre + ($y1 + $y2) / 2}]
+}
+
 # Draw the stacks as serpentines from vbp to VSS
 proc stack {name gate_side} {
     global element stack_rows per_row element_pitch x_first_element x_first_contact x_last_contact
@@ -1089,8 +1120,7 @@ proc stack {name gate_side} {
     foreach row $stack_rows($name) {
         lassign $row centre count kind
         set cell $element($name,$kind)
-        lassign [lindex [dict get $cell columns] 0] x y1 y2
-        set y_contact [expr {$centre + ($y1 + $y2) / 2}]
+        set y_contact [row_contact $name $row]
         set slots {}
         for {set slot 0} {$slot < $count} {incr slot} {lappend slots $slot}
         if {$row_index % 2 == 0} {
@@ -1162,12 +1192,6 @@ foreach line [dict get $folding lines] {
 #
 # They carry vbp to the stacks, VDD to the gates of M10 and VSS to the tap
 # ring.
-proc row_contact {name row} {
-    global element
-    lassign $row centre count kind
-    lassign [lindex [dict get $element($name,$kind) columns] 0] x y1 y2
-    return [expr {$centre + ($y1 + $y2) / 2}]
-}
 set y_vbp_end [row_contact M11 [lindex $stack_rows(M11) 0]]
 paint_box m2 [expr {$x_vbp_riser - 28}] [expr {$y_vbp_end - 36}] [expr {$x_vbp_riser + 28}] $y_vbp_strap
 set y_vdd_end [lindex $m10_straps end]

@@ -10,7 +10,7 @@ Run `make layout` from the repository root, or, without make:
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vco.tcl
 
-A build takes about a second and gives the same GDS every time. `signoff run signoff/vco.toml --only drc,lvs,pex` then
+A build takes a second or two and gives the same GDS every time. `signoff run signoff/vco.toml --only drc,lvs,pex` then
 runs the layout checks alone. You can open `build/layout/vco.mag` in Magic to look at the
 result.
 
@@ -34,28 +34,42 @@ The pfets of all columns share one n-well tied to VDD. M4 and M3 of a stage are 
 share their guard ring lines, and neighbouring stages share their guard ring sides. The source and drain columns
 run through the rows as vertical metal 2 lines, and the out lines of M3 run in metal 3.
 
-Under the pfets, 4.5 um away from their well, the conventional nfets sit in the p-substrate with their guard
-rings tied to VSS. Below them one deep n-well holds the isolated p-well of the vbn net, with M1 of every stage and
-M14. Each of these DTMOS devices has its guard ring tied to its gate. The n-well ring and n-taps of the deep n-well
-are tied to VDD.
+Under the pfets and the ring tracks, M2 sits in the p-substrate with its guard ring tied to VSS. The lower side of
+that guard ring is the VSS line. Where M1 and M14 are conventional, they hang from the VSS line in the p-substrate,
+and M1 shares it as the upper side of its own guard ring. The block then has no deep n-well.
 
-The M10 and M11 stacks fill the bottom of the block in rows, wired as serpentines from vbp down to VSS, inside one
-p-tap ring.
+Where M1 and M14 are DTMOS, one deep n-well holds the isolated p-well of the vbn net, with M1 of every stage and M14.
+It keeps 4.5 um from the pfet wells, so M2 sits low enough to leave that room. Each DTMOS device has its guard ring
+tied to its gate, and the n-well ring and n-taps of the deep n-well are tied to VDD.
+
+The M10 and M11 stacks fill the bottom of the block inside one p-tap ring, wired as serpentines from vbp down to
+VSS. M10 and M11 may differ in W and L, and each takes as many elements a row as fit one common width. Their rows
+come in pairs that face each other across one gate strap. Where the rows are too wide for the ring sides to keep
+every n-diffusion within the 15 um latch-up distance of a tap, p-tap lines run across the stacks between the pairs.
+MC hangs under the buffer, left of the stacks.
 
 ## Following the parameters
 
-The script reads W, L, nf and the stack count of every device from `vco_params.tcl` on each run. It picks the
-fingers per row of the four large pfets, and the stack elements per row, for the smallest block that it can
-estimate. The schematic's W is the total over nf fingers, so a device folded into several rows keeps its finger
+The script reads W, L, nf, the body and the stack count of every device from `vco_params.tcl` on each run. It picks
+the fingers per row of the four large pfets, and the stack elements per row of M10 and M11, for the smallest block
+that it can estimate. The estimate takes the stage pitch from the devices themselves, so small devices give a
+small block. The schematic's W is the total over nf fingers, so a device folded into several rows keeps its finger
 width.
 
 The floorplan takes some sizes as given. It stops with a message naming the device when a parameter breaks one
 of these.
 
-| Device                     | Requirement                                  |
-|----------------------------|----------------------------------------------|
-| M1, M2, M14, MP1, MN1, MP2, MN2 | one finger                              |
-| M10, M11                   | one finger each element, one gate length     |
-| M1, M14                    | body dtmos, all others conventional          |
-| MC                         | optional, and L of at least 0.26 um where it has more than one finger |
-| any device                 | finger width W/nf on the 5 nm grid           |
+| Device                          | Requirement                                                   |
+|---------------------------------|---------------------------------------------------------------|
+| M3, M4, M12, M13, MP1, MP2      | pfet                                                          |
+| M1, M2, M10, M11, M14, MN1, MN2, MC | nfet                                                      |
+| M1, M2, M14, MP1, MN1, MP2, MN2 | one finger                                                    |
+| M10, M11                        | one finger each element                                       |
+| all but M10 and M11             | a single device, not a stack                                  |
+| M1, M14                         | one body for both, DTMOS or conventional                      |
+| all but M1 and M14              | conventional body                                             |
+| MC                              | optional, and L of at least 0.26 um where it has more than one finger |
+| any device                      | finger width W/nf on the 5 nm grid                            |
+
+It also stops, naming the device, when a buffer nfet would reach the pfet well or the ring tracks, or when MC
+finds no room for its tie to VSS. Neither happens with the buffer and MC that `furlong size` keeps fixed.
