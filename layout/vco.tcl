@@ -601,11 +601,11 @@ set y_buffer_gate [expr {min([buffer_y MP1] + [pad_offset MP1 bottom], [buffer_y
 # Place the bias column right of stage position 4
 #
 # It shares the guard ring side of stage position 4 where the rows of both
-# columns line up exactly, and a 1 um gap parts them otherwise.
+# columns line up exactly, and a 0.5 um gap parts them otherwise.
 set bias_shared [expr {$stage_shared \
     && [width_of [ring_of M12]] == [width_of [ring_of M13]] \
     && [llength [lsort -unique [lmap name {M4 M3 M12 M13} {height_of [ring_of $name]}]]] == 1}]
-set bias_gap [expr {$bias_shared ? 0 : 200}]
+set bias_gap [expr {$bias_shared ? 0 : 100}]
 set x_bias [expr {4 * $pitch + [half $pitch] + $bias_gap + [half $bias_pitch]}]
 
 # Hang M14 under a vbn column of M13
