@@ -112,6 +112,7 @@ class Library:
         missing = [key for key in self.HEADER if not isinstance(table, dict) or key not in table]
         if missing:
             raise ModelError(f"{self.path}: not a fit file, '{missing[0]}' is missing")
+        self.matching = table.get("matching_v_um", {})
         self.entries = {}
         for entry in table["points"]:
             try:
@@ -189,9 +190,12 @@ class Bank:
     NAMES = ("i_s", "n", "vth", "dibl", "first", "last", "i_sat", "ideality", "gate_charge", "cgso", "cgdo",
              "drain_junction", "source_junction")
 
-    def __init__(self, points, parts):
+    def __init__(self, points, parts, matching=None):
         for name in self.NAMES:
             setattr(self, name, numpy.array([getattr(point, name) for point in points]))
+        matching = matching or {}
+        self.sigma_vth = numpy.array([matching.get(part.model, math.nan) / math.sqrt(part.w * part.l * part.stack)
+                                      for part in parts])
         self.count = numpy.array([part.nf for part in parts], dtype=float)
         self.aspect = numpy.array([part.finger / (part.l * part.stack) for part in parts])
         self.dtmos = numpy.array([part.body == "dtmos" for part in parts])
@@ -218,6 +222,11 @@ class Bank:
         scale = self.ideality * vt
         one = self.i_sat * (numpy.expm1(vbs / scale) + numpy.expm1((vbs - vds) / scale)) / 2
         return numpy.where(self.dtmos, one * (self.drains + self.sources), 0.0)
+
+    def slope(self, vgs, vds, vt):
+        """Relative change of the channel current per volt of gate drive, which turns sigma(V_th) into a current spread."""
+        step = 1e-3
+        return (numpy.log(self.current(vgs + step, vds, vt)) - numpy.log(self.current(vgs - step, vds, vt))) / (2 * step)
 
     def gate_load(self, vdd, drain_swings=True):
         """Charge a gate takes over the swing, per volt: intrinsic charge and both overlaps."""
@@ -438,7 +447,58 @@ class Ring:
         result.update(leakage_current=leakage)
         supply = i10 + i11 + i13 + ring + buffer + clamp[2] + leakage
         result.update(supply_current=supply, control_current=0.0 * supply, power=vdd * supply)
+        result.update(zip(("duty", "duty_sigma", "buffer_threshold"), self.duty(result)))
         return result
+
+    def buffer_threshold(self):
+        """Input level where the first buffer inverter's devices carry equal currents."""
+        bank, vdd, vt = self.banks, self.vdd, self.vt
+
+        def excess(level):
+            return bank["MP1"].current(vdd - level, vdd / 2, vt) - bank["MN1"].current(level, vdd / 2, vt)
+
+        return bisect(excess, 0.0 * bank["MP1"].count, vdd + 0.0 * bank["MP1"].count, rising=False)
+
+    def duty(self, result):
+        """Duty cycle at OUT and its spread from device mismatch, as fractions, and the buffer's threshold.
+
+        Each node's rise and fall take the ring's totals in proportion to its capacitance. The last node stays
+        high while the odd stages fall and the even ones rise. OUT follows the last node through the buffer,
+        which switches at its own threshold rather than at the ring's switching point. The spread sums, over
+        the stages, the pull-up and pull-down currents of each stage (M4, M1), the switching point of the
+        inverter that reads each node (half the root sum of M3 and M2, an estimate), the buffer's threshold in
+        the same way, and the pull-down currents of all stages together (M13 and M14)."""
+        bank, vdd, vt = self.banks, self.vdd, self.vt
+        nodes, total = result["node_capacitance"], result["capacitance"]
+        i_p, i_n = result["i_p"], result["i_n"]
+        period = result["rise"] + result["fall"]
+        rises = [result["rise"] * node / total for node in nodes]
+        falls = [result["fall"] * node / total for node in nodes]
+        rise_counts = [index % 2 == 1 for index in range(self.stages)]
+        high = sum(rise if counts else fall for rise, fall, counts in zip(rises, falls, rise_counts))
+        threshold = self.buffer_threshold()
+        skew = nodes[-1] * (1 / i_p + 1 / i_n)
+        duty = (high + (result["switching"] - threshold) * skew) / period
+
+        # Spread of each stage and of the buffer
+        low = period - high
+        drive_p, drive_n = vdd - result["vbp"], result["vbn"]
+        spread_p = bank["M4"].sigma_vth * bank["M4"].slope(drive_p, result["vsd_m4"], vt)
+        spread_n = bank["M1"].sigma_vth * bank["M1"].slope(drive_n, result["vds_m1"], vt)
+        trip = numpy.hypot(bank["M3"].sigma_vth, bank["M2"].sigma_vth) / 2
+        variance = 0.0
+        common = 0.0
+        for rise, fall, node, counts in zip(rises, falls, nodes, rise_counts):
+            by_rise = (low if counts else -high) / period ** 2
+            by_fall = (-high if counts else low) / period ** 2
+            variance = variance + (by_rise * rise * spread_p) ** 2 + (by_fall * fall * spread_n) ** 2 \
+                + ((by_rise / i_p - by_fall / i_n) * node * trip) ** 2
+            common = common + by_fall * fall
+        buffer_trip = numpy.hypot(bank["MP1"].sigma_vth, bank["MN1"].sigma_vth) / 2
+        mirror = numpy.hypot(bank["M13"].sigma_vth * bank["M13"].slope(drive_p, vdd - result["vbn"], vt),
+                             bank["M14"].sigma_vth * bank["M14"].slope(drive_n, drive_n, vt))
+        variance = variance + (skew * buffer_trip / period) ** 2 + (common * mirror) ** 2
+        return duty, numpy.sqrt(variance), threshold
 
     def clamps(self, vbp, vbn):
         """High level of a node under DTMOS M2 bodies, low level under DTMOS M3 bodies, and their current."""
@@ -474,5 +534,5 @@ def banks(library, designs, corner, temperature):
     for role in ROLES:
         parts = [design[role] for design in designs]
         points = [library.point(part.model, part.finger, part.l, part.body, corner, temperature) for part in parts]
-        result[role] = Bank(points, parts)
+        result[role] = Bank(points, parts, library.matching)
     return result

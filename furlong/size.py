@@ -16,6 +16,7 @@ from .sizing import ROLE_OF, Device, SizingError, read_json, read_toml, write_wh
 
 MODELS = {"nfet": "nfet_01v8", "pfet": "pfet_01v8"}
 BODIES = ("conventional", "dtmos")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 GROUPS = {
     "mirror": ("pfet", ("M4", "M12", "M13")),
     "vbn": ("nfet", ("M1", "M14")),
@@ -25,8 +26,8 @@ GROUPS = {
     "M11": ("nfet", ("M11",)),
 }
 FIXED = model.BUFFER_ROLES
-GOALS = ("fmax_khz", "fmax_tolerance_pct", "power_margin_pct", "ratio_margin_pct", "balance_pct", "body_pct",
-         "saturation_thermal_voltages")
+GOALS = ("fmax_khz", "fmax_tolerance_pct", "energy_fj", "power_margin_pct", "ratio_margin_pct", "balance_pct",
+         "body_pct", "saturation_thermal_voltages", "duty_sigmas", "off_leakage_pct")
 BATCH = 4000
 WINDOW_SCALE = 0.01
 
@@ -56,6 +57,7 @@ class Target:
     goals: dict
     groups: dict
     fixed: dict
+    crossings: tuple = ()
 
 
 @dataclass
@@ -71,6 +73,7 @@ class Specification:
     ratio_limit: float
     control: tuple
     prediction_control: tuple
+    duty_limits: tuple
 
 
 def _numbers(table, key, where, kind=float, positive=True):
@@ -118,7 +121,7 @@ def read_target(path):
         raise SizingError(f"{where}: the [goal] table is missing")
     goals = {key: _number(goal, key, f"{where} [goal]") for key in GOALS}
     for key, value in goals.items():
-        if value < 0 or (key in ("fmax_khz", "saturation_thermal_voltages") and value <= 0):
+        if value < 0 or (key in ("fmax_khz", "energy_fj", "saturation_thermal_voltages", "off_leakage_pct") and value <= 0):
             raise SizingError(f"{where} [goal]: '{key}' = {value:g} is out of range")
     unknown = set(goal) - set(GOALS)
     if unknown:
@@ -161,9 +164,16 @@ def read_target(path):
         fixed[role] = Device(role, device, _number(entry, "w", inside), _number(entry, "l", inside), int(nf),
                              "conventional", 1, ROLE_OF[role])
     wiring = block.get("wiring")
+    crossings = []
+    for entry in block.get("crossings", []):
+        if not (isinstance(entry, list) and len(entry) == 2 and entry[0] in PROCESSES
+                and isinstance(entry[1], (int, float)) and not isinstance(entry[1], bool)):
+            raise SizingError(f"{where} [block]: each crossing must be a process of {', '.join(PROCESSES)} and a "
+                              f"temperature, not {entry!r}")
+        crossings.append((entry[0], float(entry[1])))
     return Target(path, _text(block, "name", f"{where} [block]"), int(stages),
                   Path(_text(block, "specification", f"{where} [block]")), Path(_text(block, "fit", f"{where} [block]")),
-                  Path(wiring) if wiring else None, goals, groups, fixed)
+                  Path(wiring) if wiring else None, goals, groups, fixed, tuple(crossings))
 
 
 def _row(table, name, path):
@@ -199,8 +209,13 @@ def read_specification(path):
     control = tuple(float(value) for value in prediction.get("at", {}).get("vctrl", []))
     if not control:
         raise SizingError(f"{path}: the row 'prediction' names no control points")
+    duty = _row(table, "duty", path)
+    if not all(isinstance(duty.get(key), (int, float)) for key in ("min", "max")) or duty.get("unit") != "%" \
+            or not duty["min"] < duty["max"]:
+        raise SizingError(f"{path}: the row 'duty' needs a min and a max in %")
     return Specification(path, float(next(iter(supplies))), float(load), processes, tuple(temperatures),
-                         power["max"] * 1e-9, float(ratio["min"]), (min(control), max(control)), control)
+                         power["max"] * 1e-9, float(ratio["min"]), (min(control), max(control)), control,
+                         (duty["min"] / 100, duty["max"] / 100))
 
 
 def read_wiring(path):
@@ -281,6 +296,7 @@ class Evaluator:
         self.wiring = wiring
         self.corners = [(process, temperature) for process in specification.processes
                         for temperature in specification.temperatures]
+        self.corners += [corner for corner in target.crossings if corner not in self.corners]
 
     def batches(self, designs, corner):
         """The banks and the ring model of each batch of designs at one corner."""
@@ -319,8 +335,8 @@ def windows(banks_of, result, vdd, control_leg):
     return outside
 
 
-CONSTRAINTS = ("fmax", "power_fmax", "tuning_ratio", "headroom", "saturation", "body_current", "clamp", "balance",
-               "fit_window", "stall")
+CONSTRAINTS = ("fmax", "energy", "power_fmax", "tuning_ratio", "duty", "headroom", "saturation", "body_current",
+               "clamp", "balance", "off_leakage", "fit_window", "stall")
 
 
 def judge(specification, target, corner, low, high, banks):
@@ -338,10 +354,21 @@ def _judge(specification, target, corner, low, high, banks):
     power = numpy.where(fast, high["power"], low["power"])
     figures = {"fmax_hz": fmax, "fmin_hz": fmin, "ratio": fmax / fmin, "power_fmax_w": power}
     violation = {}
+    figures["energy_j"] = power / fmax
     if corner == ("tt", 27.0):
         violation["fmax"] = numpy.abs(fmax / (goals["fmax_khz"] * 1e3) - 1) * 100 / max(goals["fmax_tolerance_pct"], 1e-9) - 1
+        violation["energy"] = figures["energy_j"] / (goals["energy_fj"] * 1e-15) - 1
     violation["power_fmax"] = power / (specification.power_limit * (1 - goals["power_margin_pct"] / 100)) - 1
     violation["tuning_ratio"] = 1 - figures["ratio"] / (specification.ratio_limit * (1 + goals["ratio_margin_pct"] / 100))
+
+    # Hold the duty cycle and its mismatch spread inside the row's window
+    lowest, highest = specification.duty_limits
+    centre, half = (lowest + highest) / 2, (highest - lowest) / 2
+    reach = [numpy.abs(point["duty"] - centre) + goals["duty_sigmas"] * point["duty_sigma"] for point in (high, low)]
+    worst_duty = numpy.where(reach[0] >= reach[1], 0, 1)
+    figures["duty"] = numpy.where(worst_duty == 0, high["duty"], low["duty"])
+    figures["duty_sigma"] = numpy.where(worst_duty == 0, high["duty_sigma"], low["duty_sigma"])
+    violation["duty"] = numpy.maximum(reach[0], reach[1]) / half - 1
     headroom = numpy.minimum(high["vbp"], low["vbp"])
     drains = {"M4": numpy.minimum(high["vsd_m4"], low["vsd_m4"]), "M1": numpy.minimum(high["vds_m1"], low["vds_m1"]),
               "M13": numpy.minimum(vdd - high["vbn"], vdd - low["vbn"])}
@@ -363,6 +390,14 @@ def _judge(specification, target, corner, low, high, banks):
                                                   point["i_n"] / numpy.maximum(point["leak_p"], 1e-30))
                                     for point in (high, low)])
     violation["stall"] = numpy.where(high["stalled"] | low["stalled"], 1.0, -1.0)
+
+    # Hold each off switch's leakage under a share of the starving current at fmin
+    slow_leak = numpy.where(fast, numpy.maximum(low["leak_n"] / (low["i_p"] + low["leak_n"]),
+                                                low["leak_p"] / (low["i_n"] + low["leak_p"])),
+                            numpy.maximum(high["leak_n"] / (high["i_p"] + high["leak_n"]),
+                                          high["leak_p"] / (high["i_n"] + high["leak_p"])))
+    figures["off_leakage"] = slow_leak
+    violation["off_leakage"] = slow_leak * 100 / goals["off_leakage_pct"] - 1
     figures["edge_over_leakage"] = numpy.where(high["stalled"] | low["stalled"], 0.0, leakage)
     outside = [windows(banks, high, vdd, True), windows(banks, low, vdd, False)]
     roles = sorted(outside[0])
@@ -385,6 +420,10 @@ def _limits(specification, target):
             "body_current": f"at most {goals['body_pct']:g} % of the mirror current",
             "clamp": f"a node under DTMOS gates within {100 * (1 - model.CLAMP_FRACTION):g} % of its rail",
             "balance": f"pull-up and pull-down within {goals['balance_pct']:g} %",
+            "energy": f"at most {goals['energy_fj']:g} fJ per cycle at fmax",
+            "duty": f"{goals['duty_sigmas']:g} sigma of mismatch inside {specification.duty_limits[0] * 100:g} to "
+                    f"{specification.duty_limits[1] * 100:g} %",
+            "off_leakage": f"each off switch under {goals['off_leakage_pct']:g} % of the starving current at fmin",
             "fit_window": "every biased device inside its fitted window",
             "stall": "each edge's current above the off chain's leakage"}
 
@@ -710,6 +749,20 @@ def search(target, report):
         closest = int(numpy.argmin(worst))
         name, corner = where[closest]
         detail = _describe(name, tables[corner], closest, specification, target)
+
+        # Name every constraint that the closest sizing misses, at its worst corner
+        misses = {}
+        for other in evaluator.corners:
+            violation, figures = judge_corner(evaluator, [designs[closest]], other)
+            for constraint, values in violation.items():
+                value = float(numpy.nan_to_num(values[0], nan=numpy.inf))
+                if value > 0 and value > misses.get(constraint, (0.0,))[0]:
+                    misses[constraint] = (value, other, _describe(constraint, figures, 0, specification, target))
+        for constraint, (value, other, words) in sorted(misses.items(), key=lambda item: -item[1][0]):
+            report(f"furlong size: the closest sizing misses {constraint} at {other[0]}, {other[1]:g} C: {words}")
+        report("furlong size: the closest sizing is " + ", ".join(
+            f"{role} {part.nf}x{part.finger:g}/{part.l:g}{' stack ' + str(part.stack) if part.stack > 1 else ''}"
+            f"{' dtmos' if part.body == 'dtmos' else ''}" for role, part in designs[closest].items()))
         raise SizingError(f"no sizing of the {len(seen)} tried meets the target; the closest fails {name} at "
                           f"{corner[0]}, {corner[1]:g} C ({detail})")
     chosen = min(feasible, key=lambda index: (design_area(designs[index], target.stages), index))
@@ -726,6 +779,9 @@ def _describe(name, figures, index, specification, target):
              "body_current": f"body current {figures['body_fraction'][index] * 100:.3g} %",
              "clamp": f"levels {figures['clamp_low_v'][index]:.3g} and {figures['clamp_high_v'][index]:.3g} V",
              "balance": f"pull-up over pull-down {figures['balance'][index]:.3g}",
+             "energy": f"energy {figures['energy_j'][index] * 1e15:.4g} fJ per cycle",
+             "duty": f"duty {figures['duty'][index] * 100:.3g} % with sigma {figures['duty_sigma'][index] * 100:.3g} %",
+             "off_leakage": f"off leakage {figures['off_leakage'][index] * 100:.3g} % of the starving current",
              "fit_window": f"{figures['window_role'][index]} {abs(figures['window_v'][index]) * 1e3:.3g} mV "
                            f"{'outside' if figures['window_v'][index] > 0 else 'inside'} the edge of its fitted window",
              "stall": f"least edge current {figures['edge_over_leakage'][index]:.3g} times the off chain's leakage"}[name]
@@ -797,7 +853,10 @@ def document(target, design, statistics, evaluator):
                         "fmax_khz": _round(figures["fmax_hz"][0] / 1e3), "fmin_khz": _round(figures["fmin_hz"][0] / 1e3),
                         "ratio": _round(figures["ratio"][0]), "power_fmax_nw": _round(figures["power_fmax_w"][0] * 1e9),
                         "vbp_v": _round(figures["headroom_v"][0]), "least_vds_v": _round(figures["saturation_v"][0]),
-                        "body_pct": _round(figures["body_fraction"][0] * 100), "balance": _round(figures["balance"][0])})
+                        "body_pct": _round(figures["body_fraction"][0] * 100), "balance": _round(figures["balance"][0]),
+                        "energy_fj": _round(figures["energy_j"][0] * 1e15), "duty_pct": _round(figures["duty"][0] * 100),
+                        "duty_sigma_pct": _round(figures["duty_sigma"][0] * 100),
+                        "off_leakage_pct": _round(figures["off_leakage"][0] * 100)})
         records.append((corner, {name: float(values[0]) for name, values in violation.items()},
                         {name: _describe(name, figures, 0, specification, target) for name in violation}))
     constraints = worst_by_constraint(records)

@@ -10,7 +10,7 @@ import pytest
 from furlong import emit, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
-SIZING = ROOT / "design/vco/sizing.toml"
+SIZING = ROOT / "tests/cases/first_cut_sizing.toml"
 CASES = ROOT / "tests/cases"
 
 
@@ -25,7 +25,7 @@ def edited(tmp_path, device, key, value):
 
 def test_emitted_files_match_the_committed_ones(monkeypatch):
     monkeypatch.chdir(ROOT)
-    files = emit.views(sizing.read("design/vco/sizing.toml"))
+    files = emit.views(sizing.read("design/vco/sizing.json"))
     print(f"comparing {len(files)} emitted files")
     for path, text in files.items():
         assert (ROOT / path).read_text() == text, f"{path} differs from furlong emit; run make emit"
@@ -33,7 +33,7 @@ def test_emitted_files_match_the_committed_ones(monkeypatch):
 
 def test_every_device_carries_junction_areas(monkeypatch):
     monkeypatch.chdir(ROOT)
-    files = emit.views(sizing.read("design/vco/sizing.toml"))
+    files = emit.views(sizing.read("tests/cases/first_cut_sizing.toml"))
     devices = 0
     for path, text in files.items():
         for line in re.findall(r"(?m)^C \{sky130_fd_pr/\w+\.sym\}.*$", text):
@@ -54,7 +54,7 @@ def test_junction_areas_follow_the_kit_symbol_for_odd_and_even_fingers():
 
 def test_dtmos_body_is_wired_to_the_gate(monkeypatch):
     monkeypatch.chdir(ROOT)
-    files = emit.views(sizing.read("design/vco/sizing.toml"))
+    files = emit.views(sizing.read("tests/cases/first_cut_sizing.toml"))
     stage = files["xschem/vco_stage.sch"]
     labels = re.findall(r"C \{lab_pin\.sym\} (\S+) (\S+) .*lab=(\w+)\}", stage)
     m1 = re.search(r"C \{sky130_fd_pr/nfet_01v8\.sym\} (\S+) (\S+) .*name=M1 ", stage)
@@ -65,9 +65,9 @@ def test_dtmos_body_is_wired_to_the_gate(monkeypatch):
 
 def test_stack_repeats_instances_without_multiplier(monkeypatch):
     monkeypatch.chdir(ROOT)
-    bias = emit.views(sizing.read("design/vco/sizing.toml"))["xschem/vco_bias.sch"]
+    bias = emit.views(sizing.read("tests/cases/first_cut_sizing.toml"))["xschem/vco_bias.sch"]
     names = re.findall(r"name=(M1[01]_\d+) ", bias)
-    design = sizing.read("design/vco/sizing.toml")
+    design = sizing.read("tests/cases/first_cut_sizing.toml")
     assert len(names) == design.device("M10").stack + design.device("M11").stack
     assert "mult=1" in bias and not re.search(r"\bmult=(?!1\b)", bias)
 

@@ -15,7 +15,7 @@ from furlong.model import ModelError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 FIT = ROOT / "design/fit/sky130.json"
-FIRST_CUT = ROOT / "design/vco/sizing.toml"
+FIRST_CUT = ROOT / "tests/cases/first_cut_sizing.toml"
 
 
 @pytest.fixture(scope="module")
@@ -220,3 +220,39 @@ def test_diode_out_of_range_is_carried_from_two_temperatures(tmp_path):
     assert point.i_sat == pytest.approx(by_hand, rel=1e-9, abs=0)
     assert point.i_sat == pytest.approx(4.75e-21, rel=1e-3, abs=0)
     assert (point.ideality, point.diode) == (1.3, "carried from 27 and 85 C")
+
+
+# Duty cycle at OUT
+
+def schematic_duty():
+    """Duty cycle of each control point of the committed schematic run, in percent."""
+    text = (CASES / "first_cut_schematic_tt27.txt").read_text()
+    values = re.findall(r"VCTRL (\S+) V gives .*\nduty_pct = (\S+)", text)
+    assert values, "the committed schematic run holds no duty cycle"
+    return {float(vctrl): float(duty) for vctrl, duty in values}
+
+
+@pytest.mark.parametrize("vctrl", [0.0, 0.6])
+def test_first_cut_duty_against_the_schematic_run(library, first_cut, vctrl):
+    measured = schematic_duty()[vctrl]
+    result = evaluate(library, first_cut, "tt", 27.0, vctrl)
+    print(f"VCTRL {vctrl} V: model duty {100 * result['duty'][0]:.2f} % against {measured:.2f} % measured")
+    assert abs(100 * result["duty"][0] - measured) < 2
+
+
+def test_duty_by_hand_from_the_model_terms(library, first_cut):
+    result = evaluate(library, first_cut, "tt", 27.0, 0.6)
+    nodes, total = [node[0] for node in result["node_capacitance"]], result["capacitance"][0]
+    rise, fall = result["rise"][0], result["fall"][0]
+    high = sum((rise if index % 2 else fall) * node / total for index, node in enumerate(nodes))
+    skew = (result["switching"][0] - result["buffer_threshold"][0]) * nodes[-1] * (1 / result["i_p"][0] + 1 / result["i_n"][0])
+    duty = (high + skew) / (rise + fall)
+    print(f"duty by hand {100 * duty:.3f} %, model {100 * result['duty'][0]:.3f} %")
+    assert result["duty"][0] == pytest.approx(duty, rel=1e-9, abs=0)
+    assert 0 < result["duty_sigma"][0] < 0.05
+
+
+def test_duty_spread_needs_the_kit_matching(library, first_cut, monkeypatch):
+    monkeypatch.setattr(library, "matching", {})
+    result = evaluate(library, first_cut, "tt", 27.0, 0.6)
+    assert numpy.isnan(result["duty_sigma"][0])

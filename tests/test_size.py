@@ -139,6 +139,9 @@ def test_missing_target_fails(tmp_path):
     ('specification = "signoff/vco.limits.toml"', 'specification = "signoff/absent.toml"', "no such specification file"),
     ('fit = "design/fit/sky130.json"', 'fit = "design/absent.json"', "no such fit file"),
     ("lengths = [0.25]\nM4", "lengths = [0.3]\nM4", "no finger of group mirror is fitted"),
+    ('fit = "design/fit/sky130.json"', 'fit = "design/fit/sky130.json"\ncrossings = [["sf"]]', "each crossing must be"),
+    ('fit = "design/fit/sky130.json"', 'fit = "design/fit/sky130.json"\ncrossings = [["hot", 85]]', "each crossing must be"),
+    ("energy_fj = 100000", "energy_fj = 0", "'energy_fj' = 0 is out of range"),
 ])
 def test_garbled_target_fails_with_no_output(tmp_path, old, new, message):
     target = retarget(tmp_path, "target_reachable.toml", {old: new})
@@ -151,7 +154,7 @@ def test_garbled_target_fails_with_no_output(tmp_path, old, new, message):
 # Predictions
 
 def test_predict_prints_a_table_of_the_first_cut():
-    result = furlong("predict", "--sizing", "design/vco/sizing.toml", "--vctrl", "0", "0.6")
+    result = furlong("predict", "--sizing", "tests/cases/first_cut_sizing.toml", "--vctrl", "0", "0.6")
     print(result.stdout)
     assert result.returncode == 0
     rows = [line.split() for line in result.stdout.splitlines()[2:]]
@@ -160,7 +163,7 @@ def test_predict_prints_a_table_of_the_first_cut():
 
 
 def test_predict_gives_json_with_the_model_terms():
-    result = furlong("predict", "--sizing", "design/vco/sizing.toml", "--vctrl", "0.3", "--corner", "ff",
+    result = furlong("predict", "--sizing", "tests/cases/first_cut_sizing.toml", "--vctrl", "0.3", "--corner", "ff",
                      "--temperature", "85", "--json")
     document = json.loads(result.stdout)
     point = document["points"][0]
@@ -169,7 +172,7 @@ def test_predict_gives_json_with_the_model_terms():
 
 
 def test_predict_outside_the_fit_fails():
-    result = furlong("predict", "--sizing", "design/vco/sizing.toml", "--corner", "tt", "--temperature", "0")
+    result = furlong("predict", "--sizing", "tests/cases/first_cut_sizing.toml", "--corner", "tt", "--temperature", "0")
     assert result.returncode == 1 and "absent in the fit" in result.stderr
 
 
@@ -198,8 +201,9 @@ def test_sizer_gives_the_committed_sizing(tmp_path):
 
 # Each constraint just inside and just past its limit
 
-GOALS = {"fmax_khz": 5.0, "fmax_tolerance_pct": 10, "power_margin_pct": 20, "ratio_margin_pct": 15, "balance_pct": 20,
-         "body_pct": 10, "saturation_thermal_voltages": 4}
+GOALS = {"fmax_khz": 5.0, "fmax_tolerance_pct": 10, "energy_fj": 30000, "power_margin_pct": 20, "ratio_margin_pct": 15,
+         "balance_pct": 20, "body_pct": 10, "saturation_thermal_voltages": 4, "duty_sigmas": 3, "off_leakage_pct": 10}
+SPECIFICATION = SimpleNamespace(vdd=0.6, power_limit=150e-9, ratio_limit=4.0, duty_limits=(0.4, 0.6))
 FLOOR = 4 * thermal_voltage(27)
 EDGE = 1e-3
 
@@ -219,7 +223,7 @@ def operating_points():
             "vds_m1": 0.2 * ones, "vbn": 0.35 * ones, "body_vbn": 0 * ones, "i13": 1e-9 * ones, "body_vbp": 0 * ones,
             "i10": 1e-9 * ones, "i11": 1e-9 * ones, "clamp_high": 0.6 * ones, "clamp_low": 0 * ones, "i_p": 1e-9 * ones,
             "i_n": 1e-9 * ones, "stalled": numpy.zeros(2, dtype=bool), "leak_n": 1e-12 * ones, "leak_p": 1e-12 * ones,
-            "vsg_m3": 0.5 * ones, "vgs_m2": 0.5 * ones}
+            "vsg_m3": 0.5 * ones, "vgs_m2": 0.5 * ones, "duty": 0.5 * ones, "duty_sigma": 0.01 * ones}
     low = {key: (value.copy() if isinstance(value, numpy.ndarray) else value) for key, value in high.items()}
     low.update(vctrl=0.0, frequency=1e3 * ones, power=10e-9 * ones)
     return high, low
@@ -228,6 +232,12 @@ def operating_points():
 LIMITS = {
     "fmax": ("fmax", "high", "frequency", 5e3 * (1 + 0.1 * (1 - EDGE)), 5e3 * (1 + 0.1 * (1 + EDGE))),
     "power_fmax": ("power_fmax", "high", "power", 120e-9 * (1 - EDGE), 120e-9 * (1 + EDGE)),
+    "energy": ("energy", "high", "power", 55e-9 * (1 - EDGE), 55e-9 * (1 + EDGE), {"energy_fj": 11000}),
+    "duty high at fmax": ("duty", "high", "duty", 0.57 - 1e-4, 0.57 + 1e-4),
+    "duty low at fmin": ("duty", "low", "duty", 0.43 + 1e-4, 0.43 - 1e-4),
+    "duty sigma": ("duty", "low", "duty_sigma", 0.1 / 3 - 1e-5, 0.1 / 3 + 1e-5),
+    "off pfet leakage at fmin": ("off_leakage", "low", "leak_p", 1e-9 / 9 * (1 - EDGE), 1e-9 / 9 * (1 + EDGE)),
+    "off nfet leakage at fmin": ("off_leakage", "low", "leak_n", 1e-9 / 9 * (1 - EDGE), 1e-9 / 9 * (1 + EDGE)),
     "tuning_ratio": ("tuning_ratio", "low", "frequency", 5e3 / (4.6 * (1 + EDGE)), 5e3 / (4.6 * (1 - EDGE))),
     "headroom": ("headroom", "low", "vbp", FLOOR * (1 + EDGE), FLOOR * (1 - EDGE)),
     "saturation of M4": ("saturation", "high", "vsd_m4", FLOOR * (1 + EDGE), FLOOR * (1 - EDGE)),
@@ -245,11 +255,11 @@ LIMITS = {
 
 @pytest.mark.parametrize("case", sorted(LIMITS))
 def test_constraint_just_inside_and_just_past_its_limit(case):
-    name, which, key, inside, past = LIMITS[case]
+    name, which, key, inside, past, *changes = LIMITS[case]
     high, low = operating_points()
     (high if which == "high" else low)[key] = numpy.array([inside, past])
-    specification = SimpleNamespace(vdd=0.6, power_limit=150e-9, ratio_limit=4.0)
-    target = SimpleNamespace(goals=GOALS)
+    specification = SPECIFICATION
+    target = SimpleNamespace(goals=GOALS | (changes[0] if changes else {}))
     banks = {role: Window(2) for role in ("M1", "M2", "M3", "M4", "M10", "M11", "M12", "M13", "M14")}
     violation, figures = size.judge(specification, target, ("tt", 27.0), low, high, banks)
     print(f"{name}: just inside {violation[name][0]:.4g}, just past {violation[name][1]:.4g}")
@@ -260,9 +270,27 @@ def test_constraint_just_inside_and_just_past_its_limit(case):
 
 def test_the_control_leg_counts_only_at_the_top_of_the_range():
     high, low = operating_points()
-    specification = SimpleNamespace(vdd=0.6, power_limit=150e-9, ratio_limit=4.0)
+    specification = SPECIFICATION
     banks = {role: Window(2) for role in ("M1", "M2", "M3", "M4", "M10", "M11", "M12", "M13", "M14")}
     banks["M11"].first = numpy.array([0.5, 0.6 + EDGE])
     violation, figures = size.judge(specification, SimpleNamespace(goals=GOALS), ("tt", 27.0), low, high, banks)
     assert violation["fit_window"][0] <= 0 < violation["fit_window"][1]
     assert figures["window_role"][1] == "M11"
+
+
+def test_off_leakage_counts_only_at_fmin():
+    high, low = operating_points()
+    high["leak_n"] = numpy.array([1e-12, 0.5e-9])
+    banks = {role: Window(2) for role in ("M1", "M2", "M3", "M4", "M10", "M11", "M12", "M13", "M14")}
+    violation, figures = size.judge(SPECIFICATION, SimpleNamespace(goals=GOALS), ("tt", 27.0), low, high, banks)
+    print(f"off leakage at fmin with a leaky fmax: {violation['off_leakage']}")
+    assert numpy.all(violation["off_leakage"] <= 0)
+
+
+def test_energy_counts_only_at_the_typical_corner():
+    high, low = operating_points()
+    high["power"] = numpy.array([50e-9, 100e-9])
+    banks = {role: Window(2) for role in ("M1", "M2", "M3", "M4", "M10", "M11", "M12", "M13", "M14")}
+    violation, figures = size.judge(SPECIFICATION, SimpleNamespace(goals=GOALS), ("ff", 85.0), low, high, banks)
+    assert "energy" not in violation and "fmax" not in violation
+    assert figures["energy_j"][1] == pytest.approx(100e-9 / 5e3, rel=1e-12, abs=0)

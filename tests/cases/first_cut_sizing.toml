@@ -1,4 +1,4 @@
-# First-cut sizing of the 0.6 V DTMOS VCO, hand-written (see the first-cut sizing note in doc/)
+# First-cut sizing of the 0.6 V DTMOS VCO, hand-written, kept as a test input for the model and the emitter
 
 [block]
 name = "vco"

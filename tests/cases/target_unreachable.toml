@@ -9,11 +9,14 @@ fit = "design/fit/sky130.json"
 [goal]
 fmax_khz = 10.0
 fmax_tolerance_pct = 10
+energy_fj = 100000
 power_margin_pct = 20
 ratio_margin_pct = 15
 balance_pct = 20
 body_pct = 10
 saturation_thermal_voltages = 4
+duty_sigmas = 3
+off_leakage_pct = 10
 
 [search.mirror]
 bodies = ["conventional"]
