@@ -618,7 +618,7 @@ def _nearest(legs, currents, ratios=None):
 
 SCALING_PASSES = 3
 RATIO_SPREAD = 0.05
-SEEDS = 8
+SEEDS = 24
 SHORTLIST = 200
 WALK_PASSES = 2
 STEPS = (1, 4, 16)
