@@ -184,7 +184,7 @@ def _row(table, name, path):
 
 
 def read_specification(path):
-    """Supply, load, corners, temperatures and the two limits the sizer holds, from the locked limits file."""
+    """Supply, load, corners, temperatures and the limits the sizer holds, from the locked limits file."""
     path = Path(path)
     table = read_toml(path, "specification", SizingError)
     corners = table.get("corner")
@@ -390,15 +390,11 @@ def _judge(specification, target, corner, low, high, banks):
                                                   point["i_n"] / numpy.maximum(point["leak_p"], 1e-30))
                                     for point in (high, low)])
     violation["stall"] = numpy.where(high["stalled"] | low["stalled"], 1.0, -1.0)
+    figures["edge_over_leakage"] = numpy.where(high["stalled"] | low["stalled"], 0.0, leakage)
 
     # Hold each off switch's leakage under a share of the starving current at fmin
-    slow_leak = numpy.where(fast, numpy.maximum(low["leak_n"] / (low["i_p"] + low["leak_n"]),
-                                                low["leak_p"] / (low["i_n"] + low["leak_p"])),
-                            numpy.maximum(high["leak_n"] / (high["i_p"] + high["leak_n"]),
-                                          high["leak_p"] / (high["i_n"] + high["leak_p"])))
-    figures["off_leakage"] = slow_leak
-    violation["off_leakage"] = slow_leak * 100 / goals["off_leakage_pct"] - 1
-    figures["edge_over_leakage"] = numpy.where(high["stalled"] | low["stalled"], 0.0, leakage)
+    figures["off_leakage"] = numpy.where(fast, _off_share(low), _off_share(high))
+    violation["off_leakage"] = figures["off_leakage"] * 100 / goals["off_leakage_pct"] - 1
     outside = [windows(banks, high, vdd, True), windows(banks, low, vdd, False)]
     roles = sorted(outside[0])
     stacked = numpy.array([numpy.maximum(outside[0][role], outside[1].get(role, -numpy.inf)) for role in roles])
@@ -408,6 +404,11 @@ def _judge(specification, target, corner, low, high, banks):
     figures.update(headroom_v=headroom, saturation_v=saturation, body_fraction=body, balance=balance,
                    clamp_high_v=clamp_high, clamp_low_v=clamp_low, window_v=worst_window)
     return violation, figures
+
+
+def _off_share(point):
+    """The larger leakage of the two off switches of a stage, as a share of the starving current it fights."""
+    return numpy.maximum(point["leak_n"] / (point["i_p"] + point["leak_n"]), point["leak_p"] / (point["i_n"] + point["leak_p"]))
 
 
 def _limits(specification, target):
