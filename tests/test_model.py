@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from furlong import model, sizing
+from furlong import model, sizing, sweep
 from furlong.device import Channel, thermal_voltage
 from furlong.model import ModelError
 
@@ -256,3 +256,52 @@ def test_duty_spread_needs_the_kit_matching(library, first_cut, monkeypatch):
     monkeypatch.setattr(library, "matching", {})
     result = evaluate(library, first_cut, "tt", 27.0, 0.6)
     assert numpy.isnan(result["duty_sigma"][0])
+
+
+# Duty spread of the committed sizing against the sign-off samples
+
+def mismatch_samples():
+    """Duty cycle of each committed mismatch sample at VCTRL = 0 and 0.6 V, in percent."""
+    rows = [line.split() for line in (CASES / "duty_mismatch_tt27.txt").read_text().splitlines()
+            if line.strip() and not line.startswith("#")]
+    assert len(rows) == 16 and all(len(row) == 3 for row in rows), "the committed samples are not 16 rows of three"
+    return {0.0: [float(row[1]) for row in rows], 0.6: [float(row[2]) for row in rows]}
+
+
+@pytest.mark.parametrize("vctrl", [0.0, 0.6])
+def test_duty_spread_against_the_mismatch_samples(library, vctrl):
+    committed = sizing.read(ROOT / "design/vco/sizing.json")
+    wiring = {net: value * 1e-15 for net, value in json.loads((ROOT / "design/vco/wiring.json").read_text())["wiring_ff"].items()}
+    banks = model.banks(library, [dict(committed.devices)], "tt", 27.0)
+    result = model.Ring(banks, 0.6, 27.0, 5, 10e-15, wiring).evaluate(vctrl)
+    samples = numpy.array(mismatch_samples()[vctrl])
+    spread, sigma = samples.std(ddof=1), 100 * result["duty_sigma"][0]
+    print(f"VCTRL {vctrl} V: model duty {100 * result['duty'][0]:.2f} % with sigma {sigma:.2f} %, "
+          f"samples {samples.mean():.2f} % with sigma {spread:.2f} %")
+    assert 1 / 1.6 < sigma / spread < 1.6
+    assert abs(100 * result["duty"][0] - samples.mean()) < 4
+
+
+# Off leakage of the committed sizing against an ngspice operating point
+
+def test_off_pfet_leakage_against_an_operating_point(library, tmp_path):
+    committed = sizing.read(ROOT / "design/vco/sizing.json")
+    banks = model.banks(library, [dict(committed.devices)], "ff", 85.0)
+    ring = model.Ring(banks, 0.6, 85.0, 5, 10e-15, {})
+    result = ring.evaluate(0.0)
+    vbp = float(result["vbp"][0])
+    leakage = float(ring.pull_up(result["vbp"], 0.6, 0.3)[0][0])
+
+    # Run M4 and the off M3 in series with the model's vbp
+    lines = ["* off leakage of M4 and M3 at ff and 85 C", ".lib kit/sky130.lib.spice ff", ".temp 85",
+             "Vsupply vdd 0 0.6", f"Vbias vbp 0 {vbp:.6f}", "Vgate in 0 0.6", "Vout out 0 0.3"]
+    for name, drain, gate, source in (("M4", "sp", "vbp", "vdd"), ("M3", "out", "in", "sp")):
+        device = committed.device(name)
+        areas = " ".join(f"{key}={value:.6g}" for key, value in device.junctions().items())
+        lines.append(f"X{name} {drain} {gate} {source} vdd sky130_fd_pr__{device.model} w={device.w:g} l={device.l:g} "
+                     f"nf={device.nf} {areas}")
+    lines += [".control", "op", "print i(Vout)", ".endc", ".end"]
+    text = sweep.run_ngspice(tmp_path / "leakage", "\n".join(lines) + "\n", sweep.read_grid(ROOT / "design/fit.toml").library)
+    simulated = float(re.search(r"i\(vout\) = (\S+)", text)[1])
+    print(f"off leakage at ff, 85 C: model {leakage * 1e12:.4g} pA, ngspice {simulated * 1e12:.4g} pA")
+    assert 1 / 1.5 < leakage / simulated < 1.5
