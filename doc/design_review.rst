@@ -1,10 +1,13 @@
 Design review of the VCO plan
 =============================
 
-This table carries the findings of the plan's design review and of its second review, in the project's words.
-Each row gives the failing case, its severity, the fix the project follows, and the test or run that covers it.
-Where the covering test belongs to a later step of the tool, the row says "not yet". Use it to see which risk
-of the plan is already guarded, and by what.
+This table carries the findings of the plan's design review and of its second and third reviews, in the project's
+words. Each row gives the failing case, its severity, the fix the project follows, and the test or run that covers
+it. Where no test or run covers a case yet, the row says "not yet". Use it to see which risk of the plan is already
+guarded, and by what.
+
+The third review, rows R3-1 to R3-10, read only the requirements and the changed plan, which has no DTMOS device
+and conventional M1 and M14, and tried to break it.
 
 .. list-table::
    :header-rows: 1
@@ -19,30 +22,32 @@ of the plan is already guarded, and by what.
      - With the kit wrapper's default junction areas of zero, a DTMOS nfet at 0.4 V and -40 C loses 97.6 nA to its
        body. With the layout's areas it loses 1.1 pA, and the worst case moves to ff at 85 C.
      - high
-     - Every sweep, netlist and bench carries the layout's junction areas. DTMOS stays on the low-gate devices M1
-       and M14, and the summed body current on vbn is held under 10 % of the mirror current.
+     - Every sweep, netlist and bench carries the layout's junction areas. The summed body current on vbn is held
+       under 10 % of the mirror current. The plan kept DTMOS on the low-gate devices M1 and M14, but every DTMOS
+       finger that the committed target offers for vbn loses more than 10 % of its own current to its body at
+       85 C. The default design therefore has conventional M1 and M14, no DTMOS device and no deep n-well.
      - ``tests/test_emit.py`` checks that every emitted device carries nonzero areas. The tuning bench runs at ff
        and 85 C in sign-off. In ``tests/test_fit.py``, ``test_a_deck_without_junction_areas_is_refused`` and
        ``test_a_deck_with_zero_areas_is_refused`` hold the fit's refusal, and
        ``test_body_over_channel_current_at_ff_85_by_hand`` compares the fitted body over channel current of a DTMOS
-       nfet (W = L = 1 um, 0.4 V, ff, 85 C) with the swept 6.2 %. The first cut does not meet the 10 % sum (see the
-       first-cut sizing note). ``furlong size`` holds the sum at every corner. Eight of the nine DTMOS fingers of vbn in its
-       search lose more than 10 % at ss or tt and 85 C at every drive, and the committed sizing has conventional M1
-       and M14 (sizing tool note).
+       nfet (W = L = 1 um, 0.4 V, ff, 85 C) with the swept 6.2 %. The first cut does not meet the 10 % sum (VCO
+       sizing note). ``furlong size`` holds the sum at every corner and crossing, and leaves out before the search
+       every DTMOS finger whose diode alone loses more than 10 %. For the committed target that is every DTMOS
+       finger of vbn (sizing tool note, section "The committed sizing").
    * - DR-2
      - M10 and M11 run with their gates at 0.6 V, where a pure subthreshold fit over-predicts the current 1.6 to
        2.6 times.
      - high
      - The device model holds through moderate inversion, with a residual under 10 % up to 0.6 V.
      - ``test_control_legs_fit_at_0v6`` holds the committed fit of M10 and M11 (W = 1 and 2.5 um, L = 20 um) up to
-       0.6 V within 10 % at every corner and temperature. The prediction row is not yet built.
+       0.6 V within 10 % at every temperature of tt, ss and ff. The prediction row is not yet built.
    * - DR-3
      - A short pfet changes its current 2.6 times between 0.08 and 0.58 V of drain voltage, so a flat model puts the
        pull-up current up to 2.5 times too high.
      - high
      - A fitted DIBL term, with each mirror device taken at its own drain voltage.
      - ``test_short_pfet_fits_at_both_drain_voltages`` holds the committed fit of the pfet of W = 1 um and
-       L = 0.15 um within 10 % at 0.1 and 0.6 V at every corner and temperature, with its DIBL term. The prediction
+       L = 0.15 um within 10 % at 0.1 and 0.6 V at every temperature of tt, ss and ff, with its DIBL term. The prediction
        row is not yet built.
    * - DR-4
      - Equation 4 of the DTMOS paper already counts the output and the next gate in strong inversion. Adding the
@@ -71,7 +76,8 @@ of the plan is already guarded, and by what.
        with the committed copies. ``test_ci_slice_matches_the_committed_fit`` sweeps the slice ``ci`` of
        ``design/fit.toml`` again and compares it with the committed fit, within the tolerances of the device fit
        note. ``test_sizer_gives_the_committed_sizing`` sizes the committed target again and compares the output
-       with ``design/vco/sizing.json`` byte for byte. The wiring file is not yet built.
+       with ``design/vco/sizing.json`` byte for byte. The wiring file is committed as ``design/vco/wiring.json``, and
+       ``tests/test_wiring.py`` runs ``furlong wiring`` on netlists of ``tests/cases/``.
    * - DR-7
      - The period spreads about 70 times over the corners, so a run sized for one corner ends before five cycles at
        ss and -40 C, or wastes points at ff and 85 C.
@@ -85,7 +91,7 @@ of the plan is already guarded, and by what.
        message.
      - medium
      - Every size is checked once without ``ng_nomodcheck``, and a size with a fatal message is refused.
-     - The first-cut sizes were run once without ``ng_nomodcheck`` at ss, tt and ff (first-cut sizing note).
+     - The first-cut sizes were run once without ``ng_nomodcheck`` at ss, tt and ff (VCO sizing note).
        ``furlong fit`` checks every size of its grid the same way, and ``test_broken_model_bin_is_refused`` holds
        W = 0.42 um, L = 20 um refused at ss, with the message, in the committed fit. The CI slice runs that check
        again.
@@ -114,7 +120,9 @@ of the plan is already guarded, and by what.
      - Benches set by cycle count, control points in one session, and a first extraction timed at ss and -40 C.
      - A whole ``signoff run signoff/vco.toml`` of the first cut took 2 min 37 s on 8 cores, 19.6 core-minutes,
        about 10 minutes on two cores. Magic's extraction has one instance for each of 1,848 fingers, and ngspice
-       ran a single tuning point of it for several minutes, so ``make`` merges the fingers before sign-off.
+       ran a single tuning point of it for several minutes, so ``make`` merges the fingers before sign-off. The
+       tool-sized block runs slower, since its fmin at ss and -40 C is 0.18 kHz. Its whole ``signoff run`` with five
+       corners took 6 min 3 s on 8 cores, 46.7 core-minutes, about 23 minutes on two cores (VCO sizing note).
    * - R2-1
      - The control leg M11 is an nfet in moderate inversion, so the frequency rises almost exponentially over the
        last 0.2 V of VCTRL. The tuning-ratio row compares only the ends, and the modulator that feeds its input to
@@ -131,5 +139,86 @@ of the plan is already guarded, and by what.
      - medium
      - The collector current is estimated with the kit's ``npn_05v5`` model and added to the sizer's power budget
        and the datasheet.
-     - The first-cut sizing note estimates 0.4 nA, or 0.25 nW, at ff and 85 C with the kit's model. The sizer's
-       power term and the datasheet entry are not yet built.
+     - For the first cut, the VCO sizing note estimates 0.4 nA, or 0.25 nW, at ff and 85 C with the kit's model.
+       The committed sizing has no DTMOS nfet and no deep n-well, so the case returns only with a sizing that
+       brings DTMOS back. The sizer's power term and the datasheet entry are not yet built.
+   * - R3-1
+     - The kit multiplies the threshold mismatch of ``nfet_01v8`` by width and length factors on top of
+       3.356 mV um, and that of ``pfet_01v8`` by none. A tt_mm operating point of 120 instances gave sigma(V_T) of
+       51.0 mV for an nfet of 0.42/0.15 um, 3.8 times Pelgrom's 13.4 mV, 15.9 mV for 0.42/0.5 um (2.2 times) and
+       2.0 mV for 2/2 um (1.2 times). The pfets came within 0.8 to 1.1 times. The sizer's duty sigma is therefore
+       optimistic for the small nfets M1, M14, M2 and MN1, and 16 samples reach only about 2 sigma.
+     - high
+     - none yet. The sizer takes A / sqrt(W L) with the kit's constants and leaves the kit's factors out (sizing
+       tool note, section "The duty cycle at OUT").
+     - The ``duty_mismatch`` row runs 16 mismatch samples in ``signoff run``. The sizer's sigma against the kit's
+       Monte Carlo: not yet.
+   * - R3-2
+     - The tuning ratio at a fixed geometry drifts with corner, because the narrow-width factors and the model bins
+       differ between the M10 and M11 stacks. Operating points of stack builds of M10 and M11 gave I11/I10 from
+       3.01 to 4.36 for one build whose geometric ratio is 3.57.
+     - high
+     - The sizer takes each leg's current from the fit of its element's size, which carries the kit's width and
+       length factors and bins, and holds the ratio with its margin at every corner and crossing that it holds. The
+       fit takes a stack as one device of the summed length, so the stack's own inner drain voltages are not in it.
+     - The specification's ``tuning_ratio`` row at every corner in ``signoff run``, and the sizer's
+       ``tuning_ratio`` constraint at every corner and crossing that it holds.
+   * - R3-3
+     - The fixed plain buffer reads the slowest ring node, and its threshold moves from about 0.20 to 0.53 V over
+       the corners and crossings with its nfet. Every 60 mV between the threshold and mid-swing costs about 4 % of
+       duty.
+     - high
+     - The sizer models the buffer's threshold in the duty cycle and holds the duty with 3 sigma inside 40 to 60 %
+       at every corner and crossing.
+     - The ``duty`` and ``duty_mismatch`` rows at the specification's corners in ``signoff run``. The sf and fs
+       crossings are run once on the extracted block with ``signoff sim`` (VCO sizing note).
+   * - R3-4
+     - The pull-down current passes two mirrors, M13 and then M14 to M1, and loses 4 to 16 % to their differences
+       in drain voltage, with M14 a diode at V_DS = vbn and M1 near its floor.
+     - medium
+     - The model takes M13, M14 and M1 each at its own drain voltage with the fitted DIBL term, and the sizer
+       holds V_DS of M1 and M13 at 3 thermal voltages or more.
+     - not yet
+   * - R3-5
+     - The sizer leaves out two crossings, sf at -40 C and fs at 85 C, and they are where the kit puts its largest
+       shifts, sf being a fast nfet with a slow pfet. A reader of "ss, tt and ff from -40 to 85 C" will assume a
+       coverage that the block lacks.
+     - medium
+     - none yet. The device fit note records that the committed M3 finger is out of range at sf and -40 C.
+     - not yet
+   * - R3-6
+     - The frequency follows VDD almost as steeply as VCTRL, because the gate of M10 is VDD. 10 mV more on its gate
+       gave 17 % more current at tt and 27 C, so an fmax within 10 % needs VDD within about 6 mV. The tuning
+       gain changes by more than two decades across the control range.
+     - medium
+     - none yet
+     - not yet. No row covers the supply tolerance.
+   * - R3-7
+     - A block with no DTMOS device ships under a DTMOS specification, and the stretch rows of the conventional
+       variant now repeat the main rows. Losing DTMOS costs no headroom of M13, with vbn from 0.38 to 0.49 V at ss
+       and -40 C.
+     - low for function, high for documentation
+     - The sizing tool note says that the block has no DTMOS device, and why, and the README says that its
+       starving nfets are conventional. The specification and its stretch rows are unchanged.
+     - not yet
+   * - R3-8
+     - Without the deep n-well, M1, M14 and the stacks sit in the one p-substrate that VSS ties. A disturbance of
+       the body moves a weak-inversion current about 1.4 % per mV at tt and 27 C, and no bench models substrate
+       coupling.
+     - medium
+     - none yet
+     - not yet
+   * - R3-9
+     - MC is a nonlinear capacitor on the node that the buffer reads, 8.8 to 24.9 fF for a 2/2 um nfet from 0 to
+       0.6 V at tt and 27 C. It skews the rise against the fall on node 5, and the prediction must hold it.
+     - medium for prediction and duty, low for start-up
+     - The model puts the gate charge of MC over the whole swing on the last node, so rise and fall see the same
+       capacitance and the skew is not modelled.
+     - The ``startup`` row at VCTRL 0 and 0.6 V covers start-up. The prediction and the duty skew: not yet.
+   * - R3-10
+     - The buffer's crossbar current and the leakage of the off switches threaten the energy aim, not the power
+       row. The crossbar current peaks at 0.26 to 1.0 nA at tt and 27 C and at 11 to 29 nA at ff and 85 C.
+     - low
+     - The sizer holds the energy per cycle at tt and 27 C with the model's buffer current in the power. Its
+       leakage screen covers only the ring's off switches.
+     - not yet. Nothing covers the buffer's crossbar share.

@@ -24,6 +24,12 @@ less the source junction's share of the body current, which the device reports a
 source that share is zero, and the gmin floor of the drain junction never enters the channel current. The body
 current is the current into the body.
 
+The fit also carries the kit's threshold matching constants, which it reads from
+``libs.tech/combined/continuous/models_global.spice``. They are 3.356 mV um for ``nfet_01v8`` and 5.856 mV um for
+``pfet_01v8``, taken as sigma(V_th) = A / sqrt(W L). The sizer turns them into the spread of the duty cycle (see the
+sizing tool note). The kit scales the nfet's constant further with width and length, which the fit does not carry
+(design review R3-1).
+
 The sweep's operating points also give the gate capacitance ``cgg``, the overlap capacitances ``cgdo`` and ``cgso``,
 the junction capacitances ``capbd`` and ``capbs``, and the gate charge over the swing from 0 to 0.6 V, all at the
 higher drain voltage.
@@ -42,8 +48,9 @@ The grid
 | ``pfet_01v8`` | 0.42, 1, 2, 5, 10               | 0.15, 0.25, 0.35, 0.5, 1              |
 +---------------+---------------------------------+---------------------------------------+
 
-The corners are tt, ss and ff, and the temperatures -40, 27 and 85 C. The grid holds every finger of the first-cut
-sizing. A size outside the kit's model bins is refused before anything runs.
+The corners are tt, ss, ff, sf and fs, and the temperatures -40, 27 and 85 C. The grid holds every finger of the
+first-cut sizing, which is now a test input, and every finger that the sizer's target offers. A size outside the
+kit's model bins is refused before anything runs.
 
 The model
 ---------
@@ -102,17 +109,19 @@ Run the whole grid from the repository root with ``make fit``, which is ``python
 
 Each ngspice run has a folder of its own under the work folder. The model check runs one deck for each device and
 corner, and the sweep one deck for each device, corner and length, with every width, both bodies and both drain
-voltages in it. Progress is printed as each run finishes. The whole grid, 6 model checks and 33 sweeps, took
-1 min 47 s on 8 cores with ``--jobs 8``.
+voltages in it. Progress is printed as each run finishes. The whole grid, 10 model checks and 55 sweeps, took
+2 min 57 s on 8 cores. Adding sf and fs left the points of tt, ss and ff byte for byte as they were.
 
 Bad input stops the fit with a message and exit code 1 before anything is written: a missing or garbled grid, a kit
-that is not under ``$PDK_ROOT`` (``nokit``), an unknown device, a size outside the kit's bins, an unknown slice,
-and ngspice missing or failing. The output is written whole at the end or not at all.
+that is not under ``$PDK_ROOT`` (``nokit``), a kit without a threshold matching constant for a device, an unknown
+device, a size outside the kit's bins, an unknown slice, and ngspice missing or failing. The output is written
+whole at the end or not at all.
 
 The output
 ----------
 
-The first line of ``design/fit/sky130.json`` names the generator and holds the settings of the fit. Each further
+The first line of ``design/fit/sky130.json`` names the generator and holds the settings of the fit, the counts of
+fitted, out-of-range and refused points, and the matching constants as ``matching_v_um`` in V um. Each further
 line is one point: a device, W, L, body, corner and temperature.
 
 +-------------------+----------------------------------------------------------------------------------------+
@@ -136,8 +145,10 @@ line is one point: a device, W, L, body, corner and temperature.
 Results
 -------
 
-The figures in this section come from the committed ``design/fit/sky130.json`` of the whole grid. Of its 990 points,
-950 are fitted, 34 are out of range and 6 are refused.
+The figures in this section come from the committed ``design/fit/sky130.json`` of the whole grid. Of its 1,650
+points, 1,588 are fitted, 56 are out of range and 6 are refused. The 990 points of tt, ss and ff are the ones that
+the three-corner fit gave, 950 fitted, 34 out of range and 6 refused, and the figures of that fit below hold as they
+were.
 
 The plan's table of body connections at 0.6 V (section 1.3 of the architecture) is reproduced below from the same
 file, for W = L = 1 um at \|V_DS\| = 0.6 V. Every figure lies within 3.4 % of the plan's but four of the
@@ -215,23 +226,32 @@ plan's 2.85 nA and 17 pA.
 Where the fit stops short
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Two limits of the fit bear on the first-cut sizing.
+These limits of the fit bore on the first-cut sizing, and they still bound the sizer's search.
 
-* Every point out of range is a conventional pfet at -40 C. They are all 15 of L = 1 um, 13 of L = 0.5 um (all but
-  W = 0.42 um at tt and ff) and 6 of L = 0.35 um (W = 1 to 10 um at ss, and W = 5 and 10 um at tt). Eight of them,
-  all of L = 1 um and among them W = L = 1 um at ss (design review DR-9), stay under the window's start at
-  \|V_DS\| = 0.6 V up to \|V_GS\| = 0.6 V. The other 26 span under 1.5 decades. Every conventional pfet of L = 0.25 um
-  or shorter is fitted at every corner and temperature, and so is every DTMOS body diode. A finger of W = 1 um and
-  L = 0.25 um carries 0.16 nA with 0.6 V on its gate at ss and -40 C, 2.4 decades above the window's start. The
-  ring and mirror pfets M3, M4, M12 and M13 of the first cut are of that size.
-* A fitted point's window can end below 0.6 V where the residual passes 10 %. That happens at 138 of 225 fitted
-  DTMOS pfet points, 53 of 267 fitted DTMOS nfet points, 29 of 191 conventional pfet points and 5 of 267
-  conventional nfet points. Every fitted body diode's window reaches 0.6 V. The window of the first-cut pfet finger
-  reaches 0.6 V only at ss and -40 C, ss and 27 C, and tt and -40 C, and ends as low as 0.48 V at ff and 85 C. For
-  the first-cut M1 and M14 (W = L = 2 um) the channel window reaches 0.6 V at all nine corners and temperatures.
-  Their body diode's window starts at 0.43 V at -40 C, at 0.19 V at 27 C, and at its bound of 0.1 V at 85 C.
+* Every point out of range is a conventional pfet at -40 C. At tt, ss and ff they are all 15 of L = 1 um, 13 of
+  L = 0.5 um (all but W = 0.42 um at tt and ff) and 6 of L = 0.35 um (W = 1 to 10 um at ss, and W = 5 and 10 um at
+  tt). Eight of them, all of L = 1 um and among them W = L = 1 um at ss (design review DR-9), stay under the
+  window's start at \|V_DS\| = 0.6 V up to \|V_GS\| = 0.6 V. The other 26 span under 1.5 decades. At sf there are
+  16 more, every width of L = 0.35, 0.5 and 1 um and W = 5 um of L = 0.25 um, and at fs 6 more, W = 1 to 10 um of
+  L = 1 um and W = 5 and 10 um of L = 0.5 um. Seven of the sf points, W = 1 to 10 um of L = 1 um and W = 2 to 10 um
+  of L = 0.5 um, stay under the window's start.
+* Every conventional pfet of L = 0.25 um or shorter is fitted at every corner and temperature but W = 5 um,
+  L = 0.25 um at sf and -40 C, and every DTMOS body diode is fitted. A finger of W = 1 um and L = 0.25 um carries
+  0.16 nA with 0.6 V on its gate at ss and -40 C, 2.4 decades above the window's start, and 44.1 pA at sf and
+  -40 C, 1.9 decades above it. The ring and mirror pfets M3, M4, M12 and M13 of the first cut are of that size.
+  The M3 finger of the committed sizing, W = 0.42 um and L = 0.35 um, is out of range at sf and -40 C, so a
+  crossing there would leave it out of the sizer's search.
+* A fitted point's window can end below 0.6 V where the residual passes 10 %. At tt, ss and ff that happens at
+  138 of 225 fitted DTMOS pfet points, 53 of 267 fitted DTMOS nfet points, 29 of 191 conventional pfet points and
+  5 of 267 conventional nfet points. At sf and fs it happens at 81 of 150, 50 of 180, 30 of 128 and 5 of 180 in the
+  same order. Every fitted body diode's window reaches 0.6 V. The window of the first-cut pfet finger reaches
+  0.6 V only at ss and -40 C, ss and 27 C, tt and -40 C, and sf at all three temperatures, and ends as low as
+  0.46 V at fs and 85 C. For the first-cut M1 and M14 (W = L = 2 um) the channel window reaches 0.6 V at every
+  corner and temperature but sf and 85 C, where it ends at 0.59 V. Their body diode's window starts at 0.43 V at
+  -40 C, at 0.19 V at 27 C, and at its bound of 0.1 V at 85 C, at all five corners.
 
-The control legs M10 and M11 fit up to 0.6 V within 4.8 % at every corner and temperature.
+The first cut's control legs M10 and M11 (W = 1 and 2.5 um, L = 20 um) fit up to 0.6 V within 4.8 % at every
+temperature of tt, ss and ff, and within 6.3 % at sf and fs, where the worst is W = 2.5 um at sf and 85 C.
 
 Tests
 -----
@@ -239,7 +259,9 @@ Tests
 ``make test`` runs ``tests/test_fit.py``. It holds the model against a hand calculation of equations 2 and 3, fits a
 committed sweep of ``nfet_01v8`` W = L = 1 um at ff and 85 C (``tests/cases/fit_sweep``, written by
 ``tests/cases/make_fit_sweep.py``), checks the window rules with cases just past each limit, and checks that the body
-diode's window keeps to its lower bound. It also sweeps the slice ``ci`` of the grid again and compares it with the
+diode's window keeps to its lower bound. It checks that the committed fit covers the grid at all five corners and
+carries the kit's matching constants, and that a kit without the matching file or a device's constant stops the
+fit. It also sweeps the slice ``ci`` of the grid again and compares it with the
 same points of the committed fit. The runs are deterministic, so the tolerances only cover the rounding of the file:
 0.1 % on currents, capacitances, I_S and I_sat, 0.1 mV on V_th and DIBL, 0.001 on n and ideality, and 0.02 percentage
 points on residuals. The slice holds the control leg (W = 1 um, L = 20 um at tt), the broken bin (W = 0.42 um,

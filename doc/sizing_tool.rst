@@ -3,8 +3,9 @@ Sizing tool
 
 ``furlong size`` and ``furlong predict`` are the second step of the sizing tool. They stand on the committed device
 fit (see the device fit note). ``furlong size`` searches the devices of the ring VCO for a target frequency at every
-corner and temperature of the specification, and writes ``design/vco/sizing.json``, a generated file that you commit.
-``furlong predict`` gives the frequency and power of a sizing at any corner, temperature and control voltage.
+corner and temperature of the specification and at the process crossings that the target names, and writes
+``design/vco/sizing.json``, a generated file that you commit. ``furlong predict`` gives the frequency and power of a
+sizing at any corner, temperature and control voltage.
 
 The delay and power model
 -------------------------
@@ -40,6 +41,8 @@ fitted terms alone, in the steps below.
      - sums the next stage's gate charge over the swing with its source overlap and twice its drain overlap, this stage's drain junctions over their swing and twice its drain overlap, the buffer's input and the start-up capacitor on the last node, and the wiring of each node from a wiring file
    * - Power
      - sums the two bias branches, the charge of the ring nodes per cycle, the current through both chains while an input crosses, the buffer with its load, the leakage of the off chains, and the body current of any DTMOS inverter device
+   * - Duty cycle
+     - takes the time OUT is high from the rises and falls of the nodes, and its spread from the threshold mismatch of the devices that set them
 
 The period is the sum over the five nodes of the rise and the fall. A rise takes C_k V_SP less the shared charge
 over the pull-up current, and the soft switching of the input adds its lag over the pull-down current that drives
@@ -58,6 +61,27 @@ The model leaves some currents and capacitances out.
 * The p-well to deep n-well junction of a DTMOS island, which Magic does not extract either.
 * The wiring, unless the sizing names a wiring file, which ``furlong wiring`` writes from the extracted netlist.
 
+The duty cycle at OUT
+~~~~~~~~~~~~~~~~~~~~~
+
+Each node's rise and fall take the ring's totals in proportion to the node's capacitance. The last node is high
+while the odd stages fall and the even stages rise. OUT follows the last node through the buffer, which switches at
+its own threshold, the input at which MP1 and MN1 carry equal currents, and not at the ring's switching point. The
+model adds to the time OUT is high the difference between the two, times the last node's capacitance and the sum of
+the inverse edge currents.
+
+The spread is one sigma of the duty cycle from threshold mismatch, with sigma(V_th) = A / sqrt(W L) for each
+device's whole gate area and the kit's constants A that the fit carries. A threshold spread turns into a current
+spread through the slope of the fitted current at the device's own bias. The spread sums, as independent terms,
+the pull-up current of each stage (M4), its pull-down current (M1), the switching point of the inverter that reads
+each node, the buffer's threshold, and the pull-down current of all stages together (M13 and M14).
+
+The spread is an estimate. The switching-point term takes half the root sum of the squared M3 and M2 threshold
+spreads, and the buffer's term does the same with MP1 and MN1, which holds only where the two devices have equal
+current slopes. Mismatch of the oxide thickness and of the mobility is left out, and so are the width and length
+factors by which the kit raises the nfet's threshold mismatch (design review R3-1). A fit without matching constants
+gives a spread that is not a number.
+
 Sizing a block
 --------------
 
@@ -75,16 +99,17 @@ the limits file that ``[block]`` names.
    * - Table
      - Contents
    * - ``[block]``
-     - ``name``, ``stages``, the ``specification`` limits file, the ``fit`` and optionally a ``wiring`` file
+     - ``name``, ``stages``, the ``specification`` limits file, the ``fit``, optionally a ``wiring`` file, and optionally ``crossings = [[process, temperature], ...]``, the extra corners to hold beside the specification's
    * - ``[goal]``
-     - ``fmax_khz`` at tt and 27 C with its ``fmax_tolerance_pct``, ``power_margin_pct``, ``ratio_margin_pct``, ``balance_pct``, ``body_pct`` and ``saturation_thermal_voltages``
+     - ``fmax_khz`` at tt and 27 C with its ``fmax_tolerance_pct``, ``energy_fj`` per cycle at fmax at tt and 27 C, ``power_margin_pct``, ``ratio_margin_pct``, ``balance_pct``, ``body_pct``, ``saturation_thermal_voltages``, ``duty_sigmas`` and ``off_leakage_pct``
    * - ``[search.NAME]``
      - for each group (``mirror`` for M4, M12 and M13, ``vbn`` for M1 and M14, ``M3``, ``M2``, ``M10``, ``M11``) the ``bodies``, finger ``widths`` and ``lengths`` to try, and the finger counts of each device, or the ``stacks`` of M10 and M11
    * - ``[fixed.NAME]``
      - the buffer MP1, MN1, MP2, MN2 and the start-up capacitor MC, taken as they are
 
-A design meets the target when every constraint below holds at every corner and temperature of the specification,
-at both ends of the control range.
+A design meets the target when every constraint below holds at every corner and temperature of the specification
+and at each crossing of the target, at both ends of the control range. A crossing is a process of tt, ss, ff, sf or
+fs with a temperature that the fit holds. The committed target names sf at 27 and 85 C and fs at -40 and 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -93,10 +118,14 @@ at both ends of the control range.
      - Holds
    * - ``fmax``
      - fmax at tt and 27 C within the tolerance of the goal
+   * - ``energy``
+     - power at fmax over fmax at tt and 27 C at most ``energy_fj``
    * - ``power_fmax``
      - power at fmax at most the specification's limit less the power margin
    * - ``tuning_ratio``
      - fmax over fmin at least the specification's limit plus the ratio margin
+   * - ``duty``
+     - the duty cycle at OUT, widened by ``duty_sigmas`` times its spread, inside the limits of the specification's ``duty`` row, at both ends of the control range
    * - ``headroom``
      - vbp at least the saturation count of thermal voltages, so M10 and M11 stay saturated
    * - ``saturation``
@@ -109,13 +138,15 @@ at both ends of the control range.
      - the larger edge current within the balance share of the smaller
    * - ``fit_window``
      - every biased device inside its fitted window, M11 only at the top of the control range
+   * - ``off_leakage``
+     - at fmin, each off inverter switch leaking under ``off_leakage_pct`` of the starving current that it works against
    * - ``stall``
      - each edge current above the leakage of the off chain
 
-Every finger that the search may use is fitted at every corner and temperature, so refused and out-of-range sizes
-never enter it. A DTMOS finger of the mirror or of vbn whose diode alone loses more than the body share at every
-drive at some corner is left out before the search, and the sizer says so. The sizer takes the least gate area among
-the designs that meet the target, with every stage counted.
+Every finger that the search may use is fitted at every corner, temperature and crossing, so refused and
+out-of-range sizes never enter it. A DTMOS finger of the mirror or of vbn whose diode alone loses more than the body
+share at every drive at some corner is left out before the search, and the sizer says so. The sizer takes the least
+gate area among the designs that meet the target, with every stage counted.
 
 The search
 ~~~~~~~~~~
@@ -125,13 +156,17 @@ every corner. In each step of 1 % in reference current it keeps the pairs that n
 ratio. It then builds every choice of finger and
 count of the stage and mirror devices, every second count where a list is long, and scales each one three times at
 tt and 27 C: the pair of M10 and M11 is picked for the fmax target and M13 for balanced edges. The 200 best at
-tt and 27 C are judged at every corner, and the best 8 start walks. Each step of a walk tries every other finger, each
+tt and 27 C are judged at every corner, and the best 24 start walks. Each step of a walk tries every other finger, each
 count one, four and sixteen places along its list, and the whole pfet mirror at twice and half its size, each scaled
 again, and moves to the one with the least summed violation, or once a walk meets the target, the least area. The
 walks stop when none moves. Each step prints a progress line.
 
-When no walk meets the target, the sizer exits with status 1, writes nothing, and names the constraint and corner
-that the closest design fails, with its figure and the limit. The output is written whole or not at all.
+When no walk meets the target, the sizer judges the closest design again at every corner and crossing. It prints
+one line for each constraint that the design misses, at the corner where it misses it most, with the figure and the
+limit, the worst miss first. It then prints the design's devices as count, finger width over length, stack and
+body, such as ``M3 128x0.42/0.35`` or ``M10 1x1/20 stack 48``. It exits with status 1, writes nothing, and its last
+message names the constraint and corner that the closest design fails worst. The output is written whole or not at
+all.
 
 The sizing file
 ~~~~~~~~~~~~~~~
@@ -148,7 +183,7 @@ The first line of ``design/vco/sizing.json`` names its generator, target and fit
    * - ``prediction``
      - frequency, power and every model term at tt and 27 C into 10 fF at the control points of the specification's prediction row
    * - ``corners``
-     - fmax, fmin, tuning ratio, power at fmax, vbp, least V_DS, body share and balance at each corner and temperature
+     - fmax, fmin, tuning ratio, power at fmax, vbp, least V_DS, body share, balance, energy per cycle, duty cycle and its spread at the worse end of the control range, and the off leakage share at each corner, temperature and crossing
    * - ``constraints``
      - the corner where each constraint comes closest, its figure and limit, and its margin as a fraction of the limit
    * - ``search``
@@ -157,10 +192,12 @@ The first line of ``design/vco/sizing.json`` names its generator, target and fit
 Predicting a sizing
 -------------------
 
-``furlong predict`` reads ``design/vco/sizing.json`` by default, or the hand-written first cut if you give it
-``--sizing design/vco/sizing.toml``, and prints a table:
+``furlong predict`` reads ``design/vco/sizing.json`` by default and prints a table:
 
-    python3 -m furlong predict --sizing design/vco/sizing.toml --corner ff --temperature 85
+    python3 -m furlong predict --corner ff --temperature 85
+
+It also reads a hand-written sizing in TOML, such as the first cut, which is now a test input of the model and the
+emitter, with ``--sizing tests/cases/first_cut_sizing.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +211,7 @@ Predicting a sizing
    * - ``--wiring PATH``
      - a wiring file, ``{"wiring_ff": {"n1": ...}}``, or the one the sizing names
    * - ``--corner``, ``--temperature``
-     - tt and 27 C by default; a corner or temperature outside the fit is an error
+     - tt, ss, ff, sf or fs, and tt and 27 C by default; a corner or temperature outside the fit is an error
    * - ``--vctrl V ...``
      - the control points, 0, 0.15, 0.3, 0.45 and 0.6 V by default
    * - ``--load-ff``
@@ -240,7 +277,7 @@ The hand calculation
 
 For the first cut at tt and 27 C with VCTRL = 0.6 V, the model gives a pull-up current of 11.35 nA and a pull-down
 current of 12.28 nA, a switching point of 0.358 V and 1,293 fF over the five nodes, 244.2 fF on each of the first
-four and 315.8 fF on the last. These come from ``python3 -m furlong predict --sizing design/vco/sizing.toml --json``.
+four and 315.8 fF on the last. These come from ``python3 -m furlong predict --sizing tests/cases/first_cut_sizing.toml --json``.
 The paper's equations then give, by hand:
 
 .. list-table::
@@ -275,7 +312,7 @@ The second simulation
 
 ``signoff sim signoff/vco.toml tuning --schematic --corner tt --at temp=27 --samples 0 -j 1`` ran the first cut's
 schematic, without parasitics, into 10 fF. The table holds it against ``furlong predict --sizing
-design/vco/sizing.toml --vctrl 0 0.1 0.2 0.3 0.4 0.5 0.6``, and against the extracted block of ``signoff sim
+tests/cases/first_cut_sizing.toml --vctrl 0 0.1 0.2 0.3 0.4 0.5 0.6``, and against the extracted block of ``signoff sim
 signoff/vco.toml tuning --corner tt --at temp=27 --samples 0 -j 1`` on the layout of the first cut.
 
 .. list-table::
@@ -328,13 +365,28 @@ at 0 V, 13.5 % under the extracted block, and 7.14 kHz at 0.6 V, 6.0 % under it.
 The committed sizing
 --------------------
 
-The target of ``design/vco/target.toml`` asks for fmax = 5 kHz within 10 % at tt and 27 C. A first attempt at 10 kHz
-with the same search space, ``python3 -m furlong size`` on a copy with ``fmax_khz = 10.0``, reached no sizing of the
+The target of ``design/vco/target.toml`` asks for fmax = 8 kHz within 10 % at tt and 27 C, at most 1,600 fJ per
+cycle there, and a saturation margin of 3 thermal voltages, with the wiring of ``design/vco/wiring.json``. Beside the
+nine corners and temperatures of the specification it holds the crossings sf at 27 and 85 C and fs at -40 and 27 C.
+``make size`` wrote the committed ``design/vco/sizing.json`` from it. The VCO sizing note gives the attempts that led
+to this target. Every DTMOS finger that the target offers for vbn loses more than 10 % of its own
+current to its body at 85 C, and the sizer leaves them all out, so M1 and M14 are conventional. M2 is offered
+conventional only. The sizing has no DTMOS device, and the layout of M1 and M14 has no deep n-well.
+
+The committed sizing is the block that is laid out and taken through sign-off. The VCO sizing note gives its
+devices and figures, and ``signoff/pending`` lists the rows that are still open.
+
+The earlier 5 kHz target
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+An earlier target asked for fmax = 5 kHz within 10 % at tt and 27 C, with a saturation margin of 4 thermal voltages
+and a smaller search space, and without the energy, duty, off-leakage and crossing constraints. A first attempt at
+10 kHz with that search space, ``python3 -m furlong size`` on a copy with ``fmax_khz = 10.0``, reached no sizing of the
 1,181 designs it tried. It ended with "the closest fails headroom at ss, -40 C (vbp 71.4 mV against vbp at least
 4 V_T)". At ss and -40 C the pfets of L = 0.25 um carry little current for their gate charge. A faster ring needs more
 current into the same node capacitance, which the mirror can carry only with less headroom, and a stronger pfet of
 L = 0.15 um leaks enough at ff and 85 C to break the balance of the edges. The target was therefore halved to 5 kHz,
-which the sizer reaches.
+which the sizer reached with the devices below.
 
 .. list-table::
    :header-rows: 1
@@ -364,9 +416,10 @@ The buffer and start-up capacitor are the first cut's. Eight of the nine DTMOS f
 more than 10 % of their current to the body at ss or tt and 85 C at every drive, and the sizer leaves them out. The
 ninth, W = 0.42 um and L = 1 um, stays in the search, and the least gate area that meets the target has conventional
 M1 and M14. The plan's default of DTMOS M1 and M14 is thus hard to hold within its own body limit at 85 C. The
-figures that follow come from the committed ``design/vco/sizing.json`` that ``make size`` wrote. The gate area is
-223 um2 with every stage counted. The predictions at tt and 27 C are 0.724 kHz and 2.17 nW at 0 V and 5.08 kHz and
-18.4 nW at 0.6 V. The worst figures over the nine corners and temperatures are below.
+figures that follow come from the ``design/vco/sizing.json`` that ``make size`` wrote for that target, which the
+8 kHz sizing has since replaced. The gate area is 223 um2 with every stage counted. The predictions at tt and 27 C
+are 0.724 kHz and 2.17 nW at 0 V and 5.08 kHz and 18.4 nW at 0.6 V. The worst figures over the nine corners and
+temperatures are below.
 
 .. list-table::
    :header-rows: 1
@@ -390,17 +443,15 @@ figures that follow come from the committed ``design/vco/sizing.json`` that ``ma
      - 1.07
      - ss, 27 C
 
-The saturation of M4 and the headroom of vbp at ss and -40 C bind. The committed sizing is not the block that is laid
-out and signed off yet, which is still the hand-sized first cut. The next step emits, lays out and signs off a block
-from the sizer.
+The saturation of M4 and the headroom of vbp at ss and -40 C bound that sizing.
 
 The benchmark
 -------------
 
 ``make benchmark`` times one ``furlong size`` of the committed target against one tuning run of the extracted block
 at tt and 27 C on the same machine, and prints the ratio. It needs ``make`` first, and it is not a test. On the
-8-core machine of this step, with the first cut's extracted block, the sizer took 161.5 s and the tuning run 19.6 s,
-a ratio of 8.2.
+8-core machine of an earlier step, with the 5 kHz target and the first cut's extracted block, the sizer took 161.5 s
+and the tuning run 19.6 s, a ratio of 8.2.
 
 Tests
 -----
@@ -409,4 +460,13 @@ Tests
 values, the model against the schematic run, the sizer on a reachable and an unreachable target of
 ``tests/cases/``, the power and the fmax tolerance just inside and just past their limits on a target whose search
 space holds one design, the worst corner of a constraint in both orders, bad targets and fits, which must fail with
-no output, and the committed sizing, which the sizer must write again byte for byte.
+no output, and the committed sizing, which the sizer must write again byte for byte. The model's tests and those of
+``furlong predict`` take the first cut, ``tests/cases/first_cut_sizing.toml``, as their sizing.
+
+For the duty cycle, the tests hold the model within 2 percentage points of the schematic run of the first cut at
+0 and 0.6 V, the duty by hand from the model's own terms, and a spread that is not a number when the fit has no
+matching constants. ``python3 -m pytest -s tests/test_model.py -k duty`` printed a model duty of 50.19 % against
+50.79 % measured at 0 V, and 50.21 % against 51.21 % at 0.6 V. The energy, duty and off-leakage constraints are
+held just inside and just past their limits, the off leakage only at fmin and the energy only at tt and 27 C. A
+garbled crossing and an energy goal of zero must fail with no output. The unreachable target's test checks the
+last message of a failure, not the lines that come before it.

@@ -1,13 +1,16 @@
 # furlong-tune
 
 furlong-tune is a sizing tool for nanowatt current-starved ring VCOs on SKY130, together with the blocks that
-prove it. The first block is a 0.6 V five-stage current-starved ring VCO with DTMOS starving nfets. A first-order
-VCO-quantised delta-sigma modulator built around it follows in the next release.
+prove it. The first block is a 0.6 V five-stage current-starved ring VCO. The plan gave it DTMOS starving nfets,
+and the block that the tool sized has conventional ones. A first-order VCO-quantised delta-sigma modulator built
+around it follows in the next release.
 
 The Python package `furlong` holds the tool. It fits a subthreshold model to ngspice sweeps of the kit's
-`nfet_01v8` and `pfet_01v8`, sizes the ring for a target at every corner of the specification, predicts the
-frequency and power of a sizing, and emits the xschem schematics, symbols and layout parameters from a sizing file.
-The block that is laid out is still the hand-sized first cut.
+`nfet_01v8` and `pfet_01v8`, sizes the ring for a target at every corner of the specification and at the process
+crossings that the target names, predicts the frequency, power and duty cycle of a sizing, and emits the xschem
+schematics, symbols and layout parameters from a sizing file. The block that is laid out is the one that
+`furlong size` sized from `design/vco/target.toml`. The hand-sized first cut is now a test input of the model and
+the emitter, in `tests/cases/first_cut_sizing.toml`.
 
 ## Commands
 
@@ -20,15 +23,17 @@ You need two commands.
 
 `make` writes the schematic netlist with xschem, draws the layout with Magic, takes Magic's extracted netlist from
 `signoff extract`, and merges the parallel fingers of each device into one instance with a multiplier, so that
-ngspice runs 40 devices in place of 1,848. `signoff` simulates that merged netlist, with all of Magic's
+ngspice runs 92 devices in place of 1,456 on the committed layout. `signoff` simulates that merged netlist, with all of Magic's
 capacitances. `make signoff` runs `signoff run signoff/vco.toml` after `make`. `make emit` rewrites the generated schematics,
-symbols and `layout/vco_params.tcl` from `design/vco/sizing.toml`. `make fit` sweeps the whole grid of
-`design/fit.toml` and rewrites `design/fit/sky130.json`. The committed fit took 1 min 47 s on 8 cores. Commit what they write.
+symbols and `layout/vco_params.tcl` from `design/vco/sizing.json`. `make fit` sweeps the whole grid of
+`design/fit.toml` and rewrites `design/fit/sky130.json`. The committed fit took 2 min 57 s on 8 cores. Commit what they write.
 `make test` sweeps only the slice `ci` of the grid again and compares it with the committed fit. The device fit note
 in `doc/` describes the model and its window. `make size` sizes the block for `design/vco/target.toml` and rewrites
 `design/vco/sizing.json`, and `python3 -m furlong predict` prints the frequency and power of a sizing at a corner.
-`make benchmark` times one sizing against one extracted tuning run. The sizing tool note in `doc/` describes the
-model, the sizer and their checks.
+`make wiring` extracts the layout if it has changed and rewrites `design/vco/wiring.json`, the wiring capacitance of
+each ring node, bias net and OUT. `make benchmark` times one sizing against one extracted tuning run. The sizing
+tool note in `doc/` describes the model, the sizer and their checks, and the VCO sizing note describes the block
+that the sizer gave.
 
 ## What you need
 
@@ -52,11 +57,11 @@ Python packages, runs `make`, `make test` and `signoff run signoff/vco.toml`, an
 |---|---|
 | `furlong/` | the sizing tool, the bench post-processing and the finger merging |
 | `design/fit.toml`, `design/fit/` | the grid of the device fit and the fit it gives |
-| `design/vco/` | the first-cut sizing, the sizer's target and the sizing it writes |
+| `design/vco/` | the sizer's target, the sizing it writes, the wiring file, the benchmark and the first cut's device sweeps |
 | `xschem/` | schematics and symbols, written by `furlong emit` |
 | `layout/` | the Magic layout generator and its parameters |
 | `benches/` | the ngspice benches that `signoff` runs |
 | `signoff/` | `vco.toml`, the locked `vco.limits.toml` and the open list `pending` |
-| `doc/` | the first-cut sizing note, the device fit note, the sizing tool note and the design review table |
-| `tests/` | pytest, with `cases/` written here and `fixtures/` taken from elsewhere |
+| `doc/` | the VCO sizing note, the device fit note, the sizing tool note and the design review table |
+| `tests/` | pytest, with `cases/` written here, among them the first cut, and `fixtures/` taken from elsewhere |
 | `build/` | everything built, ignored by git |
