@@ -66,7 +66,7 @@ it. Its findings are rows R3-1 to R3-10 there.
      - start-up load on n5
      - 10 um x 2 um
 
-The gate area is 555.6 um2 with every stage counted. The layout's bounding box is 3,943 um2 (the
+The gate area that ``design/vco/sizing.json`` records is 555.6 um2 with every stage counted. The layout's bounding box is 3,943 um2 (the
 ``vco.area_um2`` figure of ``signoff run signoff/vco.toml``), against 5,314 um2 for the hand-sized first cut.
 
 The target
@@ -90,8 +90,8 @@ were given up on the way.
   against 80 mV), because the fast nfet legs draw a reference current that the slow pfet diode can carry only with
   all of its gate drive.
 - fs at 85 C left the sizer's corners. No sizing held the off M3 under 10 % of the starving current at fmin there
-  (the closest gave 13.6 to 23 %). A pfet of L = 0.25 um leaks 2.6 pA per um there with V_GS = 0, against 14 pA per
-  um on at \|V_GS\| = 0.52 V at ss and -40 C, where M3 must still pass the fmax current.
+  (the closest gave 13.6 to 23 %). By the committed fit, a pfet finger of 1 um by 0.25 um leaks 2.6 pA there with
+  V_GS = 0, against 14 pA on at \|V_GS\| = 0.52 V at ss and -40 C, where M3 must still pass the fmax current.
 
 Both crossings are run on the extracted block below.
 
@@ -185,7 +185,7 @@ makes it worse, because M3's drain and source lines run beside the ring node and
 committed sizing's closest margins are M4 V_DS, 62.2 mV at ss and -40 C against 60.3 mV, the tuning ratio, 4.803 at
 sf and 27 C against 4.6, and the energy, 1,476 fJ against 1,600 fJ.
 
-.. list-table:: Figures of the committed sizing from the model, worst over the corners and crossings it holds
+.. list-table:: Model figures of the committed sizing from ``make size``, as ``design/vco/sizing.json`` records them, worst over the corners and crossings it holds
    :header-rows: 1
 
    * - Constraint
