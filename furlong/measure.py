@@ -1,5 +1,8 @@
 """Bench figures of the ring VCO"""
 
+import argparse
+import json
+import math
 import os
 import sys
 from dataclasses import dataclass
@@ -15,6 +18,11 @@ STEADY_CYCLES = 10
 REQUIRED_CONTROL = (0.0, 0.2, 0.4, 0.6)
 CONTROL_MATCH = 1e-6
 MANIFEST_HEADER = ["file", "vctrl", "probe_edges", "probe_window"]
+SIZING = "design/vco/sizing.json"
+PREDICTION_CORNER = "tt"
+PREDICTION_TEMPERATURE = 27.0
+TEMPERATURE_MATCH = 1e-6
+LOAD_MATCH = 1e-6
 
 
 class BenchError(Exception):
@@ -58,6 +66,15 @@ class Startup:
     edge: int
     edge_time: float
     edges: int
+
+
+@dataclass
+class Prediction:
+    path: Path
+    corner: str
+    temperature: float
+    load_ff: float
+    frequency: float
 
 
 def read_manifest(path):
@@ -257,22 +274,111 @@ def startup(folder):
             f"cycles = {count.cycles:.6g}"]
 
 
-BENCHES = {"tuning": tuning, "startup": startup}
+def finite_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def read_prediction(path, vctrl):
+    """The frequency that the committed sizing file predicts at this VCTRL, and the conditions it holds for."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"the sizing file {path} is missing")
+    try:
+        sizing = json.loads(path.read_text())
+    except (UnicodeDecodeError, ValueError) as error:
+        raise BenchError(f"the sizing file {path} is not JSON: {error}") from None
+    prediction = sizing.get("prediction") if isinstance(sizing, dict) else None
+    points = prediction.get("points") if isinstance(prediction, dict) else None
+    if not isinstance(points, list) or not points:
+        raise BenchError(f"{path} holds no prediction with points")
+
+    # Check the conditions of the prediction
+    corner, temperature, load = (prediction.get(key) for key in ("corner", "temperature", "load_ff"))
+    if (corner != PREDICTION_CORNER or not finite_number(temperature)
+            or abs(temperature - PREDICTION_TEMPERATURE) > TEMPERATURE_MATCH):
+        raise BenchError(f"{path} predicts at corner {corner} and {temperature} C, "
+                         f"not at {PREDICTION_CORNER} and {PREDICTION_TEMPERATURE:g} C")
+    if not finite_number(load) or load <= 0:
+        raise BenchError(f"{path} gives the load of its prediction as {load}, not a positive number of fF")
+
+    # Find the point at this VCTRL
+    if not all(isinstance(point, dict) and finite_number(point.get("vctrl")) for point in points):
+        raise BenchError(f"{path} has a prediction point without a number for vctrl")
+    matches = [point for point in points if abs(point["vctrl"] - vctrl) <= CONTROL_MATCH]
+    if not matches:
+        raise BenchError(f"{path} predicts no frequency at VCTRL = {vctrl:g} V")
+    if len(matches) > 1:
+        raise BenchError(f"{path} predicts {len(matches)} frequencies at VCTRL = {vctrl:g} V")
+    frequency = matches[0].get("frequency_khz")
+    if not finite_number(frequency) or frequency <= 0:
+        raise BenchError(f"{path} predicts {frequency} kHz at VCTRL = {vctrl:g} V, not a positive number")
+    return Prediction(path, corner, float(temperature), float(load), frequency * 1e3)
+
+
+def environment_number(environment, name):
+    """The number that signoff set in the environment, or None where it set nothing."""
+    if name not in environment:
+        return None
+    try:
+        value = float(environment[name])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is '{environment[name]}', not a number")
+    return value
+
+
+def check_conditions(prediction, environment):
+    """Refuse a run at another process, temperature or load than the prediction."""
+    process = environment.get("SIGNOFF_PROCESS")
+    if process is not None and process != prediction.corner:
+        raise BenchError(f"the run is at process {process}, but {prediction.path} predicts at {prediction.corner}")
+    temperature = environment_number(environment, "SIGNOFF_TEMP")
+    if temperature is not None and abs(temperature - prediction.temperature) > TEMPERATURE_MATCH:
+        raise BenchError(f"the run is at {temperature:g} C, but {prediction.path} predicts at {prediction.temperature:g} C")
+    load = environment_number(environment, "SIGNOFF_CLOAD")
+    if load is not None and abs(load * 1e15 - prediction.load_ff) > LOAD_MATCH * prediction.load_ff:
+        raise BenchError(f"the run drives {load * 1e15:g} fF, but {prediction.path} predicts into {prediction.load_ff:g} fF")
+
+
+def predict(folder, sizing=SIZING, environment=None):
+    """The printed lines of the prediction bench."""
+    waves = read_runs(folder, "predict_points.txt")
+    if len(waves) != 1:
+        raise BenchError(f"predict_points.txt lists {len(waves)} runs, not one")
+    point = measure_point(waves[0])
+    prediction = read_prediction(sizing, point.vctrl)
+    check_conditions(prediction, os.environ if environment is None else environment)
+    signed = 100 * (prediction.frequency - point.frequency) / point.frequency
+    return [f"VCTRL {point.vctrl:.3f} V at {prediction.corner} and {prediction.temperature:g} C into {prediction.load_ff:g} fF "
+            f"compares the frequency in {prediction.path} with OUT over {point.cycles} cycles from {point.start:.4g} s",
+            f"predicted_khz = {prediction.frequency * 1e-3:.6g}",
+            f"measured_khz = {point.frequency * 1e-3:.6g}",
+            f"signed_error_pct = {signed:.6g}",
+            f"error_pct = {abs(signed):.6g}"]
+
+
+BENCHES = {"tuning": tuning, "startup": startup, "predict": predict}
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) not in (1, 2) or argv[0] not in BENCHES:
-        print(f"usage: python3 -m furlong.measure {'|'.join(BENCHES)} [RUN_FOLDER]", file=sys.stderr)
-        return 2
-    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", "")
+    parser = argparse.ArgumentParser(prog="python3 -m furlong.measure", description="Print the figures of a bench run.")
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("folder", nargs="?", metavar="RUN_FOLDER", help="the run folder, by default $SIGNOFF_DIR")
+    parser.add_argument("--sizing", metavar="PATH", help=f"the sizing file of the predict bench, by default {SIZING}")
+    arguments = parser.parse_args(argv)
+    folder = arguments.folder or os.environ.get("SIGNOFF_DIR", "")
     if not folder:
-        print(f"measure {argv[0]}: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
+        print(f"measure {arguments.bench}: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
         return 2
+    if arguments.sizing and arguments.bench != "predict":
+        print(f"measure {arguments.bench}: --sizing serves the predict bench only", file=sys.stderr)
+        return 2
+    options = {"sizing": arguments.sizing or SIZING} if arguments.bench == "predict" else {}
     try:
-        lines = BENCHES[argv[0]](Path(folder))
+        lines = BENCHES[arguments.bench](Path(folder), **options)
     except BenchError as error:
-        print(f"measure {argv[0]}: {error}", file=sys.stderr)
+        print(f"measure {arguments.bench}: {error}", file=sys.stderr)
         return 1
     for line in lines:
         print(line)
