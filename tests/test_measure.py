@@ -1,8 +1,10 @@
 """Bench post-processing tests"""
 
+import json
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy
@@ -17,6 +19,8 @@ VDD = 0.6
 MICRO = 1e-6
 COLUMNS = "time v(out) v(vdd) i(vsupply) v(vctrl) i(vcontrol)"
 MANIFEST = "file vctrl probe_edges probe_window"
+LIMITS = tomllib.loads((ROOT / "signoff/vco.limits.toml").read_text())
+PREDICTION_LIMIT = next(row["max"] for row in LIMITS["spec"] if row["name"] == "prediction")
 
 
 def square_wave(rises, duty=0.5, highs=None, current=100e-9, vctrl=0.0, control_current=0.0):
@@ -326,8 +330,8 @@ def test_flat_output_fails(tmp_path):
 
 # Run the command line
 
-def run_measure(*words, folder=None):
-    environment = os.environ | ({"SIGNOFF_DIR": str(folder)} if folder else {})
+def run_measure(*words, folder=None, settings=None):
+    environment = os.environ | ({"SIGNOFF_DIR": str(folder)} if folder else {}) | (settings or {})
     return subprocess.run([sys.executable, "-m", "furlong.measure", *words], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
 
@@ -353,6 +357,188 @@ def test_command_refuses_an_unknown_bench(tmp_path):
     print(done.stderr)
     assert done.returncode == 2
     assert "usage" in done.stderr
+
+
+# Compare the prediction
+
+SIGNOFF_SETTINGS = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "0.6", "SIGNOFF_TEMP": "27",
+                    "SIGNOFF_CLOAD": "1e-14"}
+
+
+def write_sizing(path, points=((0.15, 88.0),), corner="tt", temperature=27.0, load_ff=10.0):
+    """A sizing file that holds only a prediction block, of (vctrl, frequency_khz) points."""
+    prediction = {"corner": corner, "temperature": temperature, "load_ff": load_ff,
+                  "points": [{"vctrl": vctrl, "frequency_khz": frequency} for vctrl, frequency in points]}
+    path.write_text(json.dumps({"prediction": prediction}, indent=1) + "\n")
+    return path
+
+
+def write_predict_run(folder, frequency=100e3, vctrl=0.15):
+    """The waveform and list of runs that the prediction deck leaves, for a square wave of this frequency."""
+    write_wave(folder / "predict.txt", square_wave(steady_rises(21, period=1 / frequency), vctrl=vctrl))
+    (folder / "predict_points.txt").write_text(f"{MANIFEST}\npredict.txt {vctrl:g} 6 4e-05\n")
+
+
+def figures(text):
+    """The figures of printed lines, by name, each printed once."""
+    found = {}
+    for line in text.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            assert name not in found, f"{name} is printed twice"
+            found[name] = float(value)
+    return found
+
+
+def test_prediction_error_by_hand(tmp_path):
+    write_predict_run(tmp_path, frequency=100e3, vctrl=0.15)
+    done = run_measure("predict", "--sizing", str(CASES / "prediction_tt27.json"), folder=tmp_path, settings=SIGNOFF_SETTINGS)
+    print(done.stdout)
+    assert done.returncode == 0, done.stderr
+
+    # Compare with the hand calculation
+    # The case predicts 88 kHz at 0.15 V, and 100 (88 - 100) / 100 = -12 %.
+    found = figures(done.stdout)
+    assert list(found) == ["predicted_khz", "measured_khz", "signed_error_pct", "error_pct"]
+    assert found["predicted_khz"] == pytest.approx(88, rel=1e-6)
+    assert found["measured_khz"] == pytest.approx(100, rel=1e-6)
+    assert found["signed_error_pct"] == pytest.approx(-12, rel=1e-6)
+    assert found["error_pct"] == pytest.approx(12, rel=1e-6)
+    assert " = " not in done.stdout.splitlines()[0]
+
+
+@pytest.mark.parametrize("factor", [1.2501, 1.2499])
+def test_prediction_error_either_side_of_the_limit(tmp_path, factor):
+    write_predict_run(tmp_path)
+    sizing = write_sizing(tmp_path / "sizing.json", points=[(0.15, 100 * factor)])
+    found = figures("\n".join(measure.predict(tmp_path, sizing, environment=SIGNOFF_SETTINGS)))
+    print(f"prediction {factor} times the measurement: error_pct = {found['error_pct']:.6g} against {PREDICTION_LIMIT}")
+    assert found["error_pct"] == pytest.approx(100 * (factor - 1), rel=1e-6)
+    assert (found["error_pct"] > PREDICTION_LIMIT) == (factor > 1.25)
+
+
+def test_prediction_above_and_below_give_opposite_signs(tmp_path):
+    write_predict_run(tmp_path)
+    errors = {}
+    for factor in (1.2, 0.8):
+        sizing = write_sizing(tmp_path / f"sizing_{factor}.json", points=[(0.15, 100 * factor)])
+        found = figures("\n".join(measure.predict(tmp_path, sizing, environment={})))
+        print(f"prediction {factor} times the measurement: signed {found['signed_error_pct']:.6g} %, error {found['error_pct']:.6g} %")
+        errors[factor] = found
+    assert errors[1.2]["error_pct"] == pytest.approx(20, rel=1e-6)
+    assert errors[0.8]["error_pct"] == pytest.approx(20, rel=1e-6)
+    assert errors[1.2]["signed_error_pct"] == pytest.approx(20, rel=1e-6)
+    assert errors[0.8]["signed_error_pct"] == pytest.approx(-20, rel=1e-6)
+
+
+def test_committed_sizing_file_predicts_every_control_point_of_the_row():
+    row = next(row for row in LIMITS["spec"] if row["name"] == "prediction")
+    for vctrl in row["at"]["vctrl"]:
+        prediction = measure.read_prediction(ROOT / measure.SIZING, vctrl)
+        print(f"{measure.SIZING} predicts {prediction.frequency * 1e-3:.5g} kHz at VCTRL = {vctrl:g} V")
+        assert prediction.load_ff * 1e-15 == pytest.approx(row["at"]["cload"], rel=1e-6)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda path: path.unlink(), "sizing.json is missing"),
+    (lambda path: path.write_text((CASES / "prediction_garbled.json").read_text()), "is not JSON"),
+    (lambda path: path.write_text("[88.0]\n"), "holds no prediction with points"),
+    (lambda path: path.write_text(json.dumps({"block": "vco"})), "holds no prediction with points"),
+    (lambda path: write_sizing(path, points=[]), "holds no prediction with points"),
+    (lambda path: write_sizing(path, points=[(0.0, 88.0), (0.3, 88.0)]), "no frequency at VCTRL = 0.15 V"),
+    (lambda path: write_sizing(path, points=[(0.15, 88.0), (0.15, 90.0)]), "2 frequencies at VCTRL = 0.15 V"),
+    (lambda path: write_sizing(path, corner="ff"), "at corner ff and 27.0 C, not at tt and 27 C"),
+    (lambda path: write_sizing(path, temperature=85.0), "at corner tt and 85.0 C, not at tt and 27 C"),
+    (lambda path: write_sizing(path, load_ff="10f"), "not a positive number of fF"),
+    (lambda path: write_sizing(path, points=[(0.15, 0.0)]), "predicts 0.0 kHz"),
+    (lambda path: write_sizing(path, points=[(0.15, -88.0)]), "predicts -88.0 kHz"),
+    (lambda path: write_sizing(path, points=[(0.15, float("nan"))]), "predicts nan kHz"),
+    (lambda path: write_sizing(path, points=[(0.15, "88")]), "predicts 88 kHz"),
+    (lambda path: write_sizing(path, points=[("0.15", 88.0)]), "without a number for vctrl"),
+])
+def test_unusable_sizing_file_fails(tmp_path, damage, message):
+    write_predict_run(tmp_path)
+    sizing = write_sizing(tmp_path / "sizing.json")
+    damage(sizing)
+    with pytest.raises(BenchError, match=message):
+        measure.predict(tmp_path, sizing, environment={})
+    print(f"refused: {message}")
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"SIGNOFF_PROCESS": "ff"}, "at process ff, but"),
+    ({"SIGNOFF_TEMP": "85"}, "at 85 C, but"),
+    ({"SIGNOFF_TEMP": "-40.0"}, "at -40 C, but"),
+    ({"SIGNOFF_CLOAD": "2e-14"}, "drives 20 fF, but"),
+    ({"SIGNOFF_CLOAD": "10f"}, "SIGNOFF_CLOAD is '10f', not a number"),
+    ({"SIGNOFF_TEMP": "nan"}, "SIGNOFF_TEMP is 'nan', not a number"),
+])
+def test_run_at_other_conditions_than_the_prediction_fails(tmp_path, change, message):
+    write_predict_run(tmp_path)
+    with pytest.raises(BenchError, match=message):
+        measure.predict(tmp_path, CASES / "prediction_tt27.json", environment=SIGNOFF_SETTINGS | change)
+    print(f"refused: {message}")
+
+
+def test_run_at_the_conditions_of_the_prediction_is_measured(tmp_path):
+    write_predict_run(tmp_path)
+    settings = SIGNOFF_SETTINGS | {"SIGNOFF_TEMP": "27.0", "SIGNOFF_CLOAD": "10e-15", "SIGNOFF_VCTRL": "0.15"}
+    lines = measure.predict(tmp_path, CASES / "prediction_tt27.json", environment=settings)
+    print("\n".join(lines))
+    assert figures("\n".join(lines))["error_pct"] == pytest.approx(12, rel=1e-6)
+
+
+def two_runs(folder):
+    write_wave(folder / "predict_1.txt", square_wave(steady_rises(21), vctrl=0.3))
+    with (folder / "predict_points.txt").open("a") as manifest:
+        manifest.write("predict_1.txt 0.3 6 4e-05\n")
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda folder: (folder / "predict_points.txt").unlink(), "predict_points.txt is missing, so the deck did not finish"),
+    (lambda folder: (folder / "predict.txt").unlink(), "predict.txt is missing"),
+    (lambda folder: cut_line(folder / "predict.txt"), "predict.txt is garbled"),
+    (lambda folder: put_nan(folder / "predict.txt"), "not a finite number"),
+    (lambda folder: (folder / "predict_points.txt").write_text(MANIFEST + "\n"), "names no control point"),
+    (lambda folder: (folder / "predict_points.txt").write_text(MANIFEST + "\nnone 0.15 2 0.65536\n"), "does not oscillate"),
+    (two_runs, "lists 2 runs, not one"),
+])
+def test_damaged_prediction_run_fails(tmp_path, damage, message):
+    write_predict_run(tmp_path)
+    damage(tmp_path)
+    with pytest.raises(BenchError, match=message):
+        measure.predict(tmp_path, CASES / "prediction_tt27.json", environment={})
+    print(f"refused: {message}")
+
+
+@pytest.mark.parametrize("sizing, settings, message", [
+    ("absent.json", {}, "absent.json is missing"),
+    ("prediction_garbled.json", {}, "is not JSON"),
+    ("prediction_tt27.json", {"SIGNOFF_PROCESS": "ff"}, "at process ff"),
+])
+def test_prediction_command_fails_without_a_figure(tmp_path, sizing, settings, message):
+    write_predict_run(tmp_path)
+    done = run_measure("predict", str(tmp_path), "--sizing", str(CASES / sizing), settings=settings)
+    print(done.stderr)
+    assert done.returncode == 1
+    assert message in done.stderr
+    assert len(done.stderr.strip().splitlines()) == 1
+    assert done.stdout == ""
+
+
+def test_prediction_command_fails_without_a_run(tmp_path):
+    done = run_measure("predict", str(tmp_path), "--sizing", str(CASES / "prediction_tt27.json"))
+    print(done.stderr)
+    assert done.returncode == 1
+    assert "predict_points.txt is missing" in done.stderr
+    assert done.stdout == ""
+
+
+def test_sizing_option_serves_the_predict_bench_only(tmp_path):
+    done = run_measure("tuning", str(tmp_path), "--sizing", str(CASES / "prediction_tt27.json"))
+    print(done.stderr)
+    assert done.returncode == 2
+    assert "predict bench only" in done.stderr
 
 
 # Run the benches in ngspice
@@ -397,3 +583,21 @@ def test_startup_bench_on_the_stand_in(tmp_path):
     print("\n".join(lines))
     assert lines[-1].startswith("cycles = ")
     assert float(lines[-1].split(" = ")[1]) == pytest.approx(11.05, abs=0.01)
+
+
+def test_predict_bench_on_the_stand_in(tmp_path):
+    # The stand-in runs at 100 kHz (1 + 2 VCTRL - 2.5 VCTRL^2), which is 137.5 kHz at 0.3 V.
+    factor = 1.1
+    run_bench(tmp_path, "predict.sp", "vctrl=0.3")
+    sizing = write_sizing(tmp_path / "sizing.json", points=[(0.0, 100.0), (0.3, 137.5 * factor), (0.6, 130.0)])
+    done = run_measure("predict", "--sizing", str(sizing), folder=tmp_path, settings=SIGNOFF_SETTINGS | {"SIGNOFF_VCTRL": "0.3"})
+    print(done.stdout)
+    assert done.returncode == 0, done.stderr
+
+    # Hold the error to the factor
+    # The frequency of the deck is good to 0.1 %, as in the tuning bench, so the error is good to 0.11 points.
+    found = figures(done.stdout)
+    assert found["measured_khz"] == pytest.approx(137.5, rel=1e-3)
+    assert found["predicted_khz"] == pytest.approx(137.5 * factor, rel=1e-6)
+    assert found["signed_error_pct"] == pytest.approx(100 * (factor - 1), abs=100 * factor * 1e-3)
+    assert found["error_pct"] == pytest.approx(100 * (factor - 1), abs=100 * factor * 1e-3)
