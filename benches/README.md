@@ -9,10 +9,11 @@ writes its waveforms into the run folder, and `furlong.measure` reads them and p
 |---|---|---|---|
 | tuning | `benches/tuning.sp` | `python3 -m furlong.measure tuning` | `duty_pct` once for each control point, `fmax_khz`, `fmin_khz`, `ratio`, `power_fmax_nw` |
 | startup | `benches/startup.sp` | `python3 -m furlong.measure startup` | `cycles` |
+| predict | `benches/predict.sp` | `python3 -m furlong.measure predict` | `predicted_khz`, `measured_khz`, `signed_error_pct`, `error_pct` |
 
 ## The circuit around the block
 
-Both decks build the same circuit. `signoff` supplies the models, the temperature and the cell, and its own
+All three decks build the same circuit. `signoff` supplies the models, the temperature and the cell, and its own
 `.param` lines override the defaults of the deck.
 
 | Element | Nodes | Value | Default |
@@ -45,17 +46,19 @@ twice in the same ngspice session.
 1. A probe runs with a coarse step, 1/400 of its window. It starts with a window of 10 us and grows it four times
    over, for at most nine rounds, until OUT shows six rising edges at VDD/2. The probe period is the longest of the
    periods from the second rising edge on, so that a glitch while the supply ramps can't shorten the run. The first
-   edge is left out, since OUT can follow the supply ramp through VDD/2. Both decks take this loop from
+   edge is left out, since OUT can follow the supply ramp through VDD/2. Every deck takes this loop from
    `benches/probe.sp`.
 2. The main run restarts from t = 0 with a step of 1/200 of the probe period. It stops a fixed count of probe
-   periods after the last edge that the probe measured, 20 in the tuning bench and 40 in the start-up bench.
+   periods after the last edge that the probe measured, 20 in the tuning and prediction benches and 40 in the start-up
+   bench.
 
 The run length is thus a count of cycles, never a time. A ring that is slow to start gets a longer run, because the
 count begins where the probe saw the ring running.
 
 The tuning bench runs seven control points, 0 to 0.6 V in steps of 0.1 V, in one session. It sets `Vcontrol`
 with `alter` before each point. Each probe starts from a quarter of the window that served the point before, which
-saves most of the probe rounds.
+saves most of the probe rounds. The start-up and prediction benches run the one control point that `signoff` gives
+in `{vctrl}`.
 
 ## How the figures are measured
 
@@ -74,16 +77,33 @@ and every swing exceeds 90 % of VDD.
 | `ratio` | fmax over fmin |
 | `power_fmax_nw` | the power at the control point that gave fmax |
 | `cycles` | the time of the settled edge, counted from t = 0, in steady periods |
+| `predicted_khz` | the frequency that the sizing file records for the run's VCTRL |
+| `measured_khz` | the frequency of the run |
+| `signed_error_pct` | 100 (predicted - measured) / measured, positive where the sizing tool predicts too fast |
+| `error_pct` | the magnitude of `signed_error_pct` |
 
-In the tuning bench the steady period is the mean of the last 5 periods of the run. In the start-up bench it is
-the mean of the last 10, and the settled edge must come before them.
+In the tuning and prediction benches the steady period is the mean of the last 5 periods of the run. In the
+start-up bench it is the mean of the last 10, and the settled edge must come before them.
+
+## Where the prediction comes from
+
+The prediction bench compares the block with the frequency that the sizing tool promised for it. `signoff` runs it
+at the typical corner only, once for each control point of the row `prediction` in `signoff/vco.limits.toml`.
+
+The predicted frequency is the one that the committed sizing file `design/vco/sizing.json` recorded in its block
+`prediction` when the block was sized. The post script reads it from there and never computes it again. It takes
+the point whose `vctrl` lies within 1 uV of the run's VCTRL. The prediction holds at corner tt, 27 C and the load
+`load_ff`, so the post script refuses a run that `signoff` made at another process, temperature or load. To compare
+a run with another sizing file, give its path:
+
+    python3 -m furlong.measure predict RUN_FOLDER --sizing PATH
 
 ## Files in the run folder
 
 | File | Written by | Contents |
 |---|---|---|
-| `tuning_points.txt`, `startup_points.txt` | the deck | one line for each control point, with its waveform file, VCTRL, the rising edges that the probe saw and the probe's last window |
-| `tuning_N.txt`, `startup.txt` | the deck, with `wrdata` | time, v(out), and v and i of each source |
+| `tuning_points.txt`, `startup_points.txt`, `predict_points.txt` | the deck | one line for each control point, with its waveform file, VCTRL, the rising edges that the probe saw and the probe's last window |
+| `tuning_N.txt`, `startup.txt`, `predict.txt` | the deck, with `wrdata` | time, v(out), and v and i of each source |
 | `post.log` | `signoff` | what `furlong.measure` printed |
 
 A probe that sees too few edges in its last window writes `none` in place of the file name.
@@ -100,6 +120,11 @@ A probe that sees too few edges in its last window writes `none` in place of the
 * OUT has not settled by the end of the run, or too few whole cycles follow the settled edge.
 * The tuning bench ran no control point at 0, 0.2, 0.4 or 0.6 V.
 * The power comes out negative, so a source's current has the wrong sense.
+* The start-up or prediction bench lists other than one run.
+* The sizing file is missing or is not JSON, or its prediction lacks points, or has none or two at the run's VCTRL.
+* The prediction is not at corner tt and 27 C, or its load or frequency is not a positive number.
+* `SIGNOFF_PROCESS`, `SIGNOFF_TEMP` or `SIGNOFF_CLOAD` names another process, temperature or load than the
+  prediction.
 
 ## Tests
 
@@ -107,6 +132,6 @@ Run the tests of the post-processing from the project root:
 
     python3 -m pytest tests/test_measure.py
 
-They check synthetic waveforms against hand calculations and each limit of the definitions, and run both decks in
-ngspice on the stand-in block `tests/cases/vco_standin.spice`, whose frequency, duty cycle and power are known in
+They check synthetic waveforms against hand calculations and each limit of the definitions, and run the three decks
+in ngspice on the stand-in block `tests/cases/vco_standin.spice`, whose frequency, duty cycle and power are known in
 closed form.
