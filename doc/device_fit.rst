@@ -264,5 +264,9 @@ carries the kit's matching constants, and that a kit without the matching file o
 fit. It also sweeps the slice ``ci`` of the grid again and compares it with the
 same points of the committed fit. The runs are deterministic, so the tolerances only cover the rounding of the file:
 0.1 % on currents, capacitances, I_S and I_sat, 0.1 mV on V_th and DIBL, 0.001 on n and ideality, and 0.02 percentage
-points on residuals. The slice holds the control leg (W = 1 um, L = 20 um at tt), the broken bin (W = 0.42 um,
+points on residuals. Currents under 10 fA are held to that floor, where the sweep meets gmin. Where a whole window
+lies more than 14 n V_T below V_th, the interpolation is the weak-inversion exponential within 0.1 %, so the fit fixes
+only I_S e^(-V_th / n V_T), and I_S and V_th can move together along it. The short DTMOS pfet at ss and -40 C is such
+a point (V_th 2.29 V on one machine's fit and 2.33 V on another's, with the same current). There the test compares
+that product within 0.1 % in place of I_S and V_th. The slice holds the control leg (W = 1 um, L = 20 um at tt), the broken bin (W = 0.42 um,
 L = 20 um at ss), the short pfet (W = 1 um, L = 0.15 um at ss) and the pfet at the gmin floor (W = L = 1 um at ss).

@@ -28,6 +28,10 @@ RELATIVE = 1e-3
 THRESHOLD_V = 1e-4
 SLOPE = 1e-3
 RESIDUAL_PCT = 0.02
+# Currents under 10 fA sit at the sweep's gmin floor, so the report compares them to that floor
+CURRENT_FLOOR = 1e-14
+# Below this forward bias in units of n V_T the interpolation is e^u within 0.1 %, so I_S and V_th trade off freely
+WEAK_ONLY = -14
 
 
 def committed():
@@ -510,6 +514,37 @@ def test_failing_ngspice_fails_and_keeps_the_old_output(tmp_path):
 
 # Design review DR-6: the CI slice against the committed fit
 
+def weak_scale(channel, vt):
+    """I_S e^(-V_th / n V_T), the current scale that a weak-inversion window fixes."""
+    return channel["i_s_a"] * math.exp(-channel["vth_v"] / (channel["n"] * vt))
+
+
+def only_weak(channel, vt):
+    """True where the whole window, at the higher V_DS, lies so deep in weak inversion that V_th is not fixed."""
+    top = channel["vgs_last"] + channel["dibl"] * 0.6 - channel["vth_v"]
+    return top / (channel["n"] * vt) < WEAK_ONLY
+
+
+def test_weak_only_channel_compares_its_current_scale():
+    # A window 1.7 V below V_th, as the short DTMOS pfet at ss and -40 C gives, fixes I_S e^(-V_th / n V_T) alone.
+    # Two fits along that valley give the same current and pass, a fit off it fails, and a window that reaches
+    # V_th still compares I_S and V_th apart.
+    vt = thermal_voltage(-40.0)
+    first = {"i_s_a": 1.1888e12, "n": 1.884, "vth_v": 2.3311, "dibl": 0.061879, "vgs_last": 0.6}
+    along = first | {"i_s_a": 1.1888e12 * math.exp(-0.0417 / (1.884 * vt)), "vth_v": 2.2894}
+    entry = {"status": "fitted", "temperature": -40.0}
+    print(f"weak scale {weak_scale(first, vt):.5g} A and {weak_scale(along, vt):.5g} A along the valley")
+    assert only_weak(first, vt)
+    close(entry | {"channel": along}, entry | {"channel": first}, "along the valley")
+    with pytest.raises(AssertionError, match="weak scale"):
+        close(entry | {"channel": along | {"i_s_a": along["i_s_a"] * 1.002}}, entry | {"channel": first}, "off it")
+    reaching = {"i_s_a": 2e-7, "n": 1.3, "vth_v": 0.45, "dibl": 0.02, "vgs_last": 0.6}
+    assert not only_weak(reaching, vt)
+    with pytest.raises(AssertionError, match="strong channel i_s_a"):
+        moved = reaching | {"vth_v": 0.4503, "i_s_a": 2e-7 * math.exp(0.0003 / (1.3 * vt))}
+        close(entry | {"channel": moved}, entry | {"channel": reaching}, "strong")
+
+
 def close(new, old, where):
     assert new["status"] == old["status"], where
     assert new.get("reason") == old.get("reason"), where
@@ -519,21 +554,28 @@ def close(new, old, where):
             continue
         a, b = new[part], old[part]
         assert a.get("status") == b.get("status") and a.get("reason") == b.get("reason"), where
+        unidentified = set()
+        if part == "channel" and "vth_v" in b:
+            # Compare the weak-inversion current scale, and V_th and I_S apart only where the window leaves weak inversion
+            vt = thermal_voltage(new["temperature"])
+            assert weak_scale(a, vt) == pytest.approx(weak_scale(b, vt), rel=RELATIVE, abs=0), f"{where} {part} weak scale"
+            if only_weak(b, vt):
+                unidentified = {"i_s_a", "vth_v"}
         for key in ("i_s_a", "i_sat_a", "gm_over_id_per_v"):
-            if key in b:
-                assert a[key] == pytest.approx(b[key], rel=RELATIVE), f"{where} {part} {key}"
+            if key in b and key not in unidentified:
+                assert a[key] == pytest.approx(b[key], rel=RELATIVE, abs=0), f"{where} {part} {key}"
         for key, tolerance in (("n", SLOPE), ("ideality", SLOPE), ("vth_v", THRESHOLD_V), ("dibl", THRESHOLD_V)):
-            if key in b:
+            if key in b and key not in unidentified:
                 assert a[key] == pytest.approx(b[key], abs=tolerance), f"{where} {part} {key}"
         if "worst_pct" in b:
             assert (a["vgs_first"], a["vgs_last"]) == (b["vgs_first"], b["vgs_last"]), where
             for key in ("worst_pct", "last_pct"):
                 for vds, value in b[key].items():
                     assert a[key][vds] == pytest.approx(value, abs=RESIDUAL_PCT), f"{where} {part} {key} {vds}"
-    for part in ("report", "capacitance"):
+    for part, floor in (("report", CURRENT_FLOOR), ("capacitance", 0.0)):
         if part in old:
             for key, value in old[part].items():
-                assert numpy.allclose(new[part][key], value, rtol=RELATIVE), f"{where} {part} {key}"
+                assert numpy.allclose(new[part][key], value, rtol=RELATIVE, atol=floor), f"{where} {part} {key}"
 
 
 def test_ci_slice_matches_the_committed_fit(tmp_path):
