@@ -40,7 +40,7 @@ def _predict(arguments):
     wiring_path = arguments.wiring or (Path(recorded["wiring"]) if recorded.get("wiring") else None)
     library = model.Library(fit_path)
     points = size.predict(library, model.parts_of(design), design.stages, design.vdd, arguments.load_ff * 1e-15,
-                          size.read_wiring(wiring_path), arguments.corner, arguments.temperature, arguments.vctrl)
+                          size.read_wiring(wiring_path, design.stages), arguments.corner, arguments.temperature, arguments.vctrl)
     if arguments.json:
         print(json.dumps({"sizing": arguments.sizing.as_posix(), "fit": fit_path.as_posix(),
                           "wiring": wiring_path.as_posix() if wiring_path else None, "corner": arguments.corner,

@@ -21,6 +21,14 @@ BIAS_ROLES = ("M10", "M11", "M12", "M13", "M14")
 BUFFER_ROLES = ("MP1", "MN1", "MP2", "MN2", "MC")
 ROLES = RING_ROLES + BIAS_ROLES + BUFFER_ROLES
 
+# Weight of each kind of wiring on a ring node's rise and fall
+# The input moves the other way through the whole edge. The stage's own inner node is bridged by the conducting
+# device on one edge and held by the starving device on the other.
+EDGE_WEIGHTS = {
+    "rise": {"held": 1, "input": 2, "output": 1, "ring": 1, "pull_up": 0, "pull_down": 1},
+    "fall": {"held": 1, "input": 2, "output": 1, "ring": 1, "pull_up": 1, "pull_down": 0},
+}
+
 
 class ModelError(Exception):
     pass
@@ -56,6 +64,31 @@ def oscillation_frequency(current, stages, capacitance, vdd):
 def average_power(vdd, current):
     """Equation 9."""
     return vdd * current
+
+
+@dataclass(frozen=True)
+class Wiring:
+    """Wiring capacitance in F that the model adds to each ring node on each edge, to the inner nodes and to OUT.
+
+    An inner node shares its charge with the ring node only through its held wiring, because the ring nodes on
+    its other capacitors move during the edge."""
+
+    rise: tuple
+    fall: tuple
+    pull_up: float
+    pull_down: float
+    out: float
+
+    @classmethod
+    def none(cls, stages):
+        return cls((0.0,) * stages, (0.0,) * stages, 0.0, 0.0, 0.0)
+
+    @classmethod
+    def from_coupling(cls, nodes, pull_ups, pull_downs, out):
+        """From the split wiring of each ring node and the held wiring of each stage's inner nodes, in F."""
+        edges = {edge: tuple(sum(weights[kind] * node[kind] for kind in weights) for node in nodes)
+                 for edge, weights in EDGE_WEIGHTS.items()}
+        return cls(edges["rise"], edges["fall"], sum(pull_ups) / len(pull_ups), sum(pull_downs) / len(pull_downs), out)
 
 
 # Fitted devices
@@ -340,11 +373,12 @@ class Ring:
         node = bisect(excess, 0.0, out, rising=True)
         return bank["M1"].current(vbn, node, vt), node
 
-    def node_capacitance(self):
-        """Capacitance of each ring node: the next gates, this stage's drains, the buffer on the last, wiring."""
+    def node_capacitance(self, edge):
+        """Capacitance of each ring node on a rise or a fall: the next gates, this stage's drains, the buffer on the
+        last, wiring."""
         bank, vdd = self.banks, self.vdd
         ring = bank["M3"].gate_load(vdd) + bank["M2"].gate_load(vdd) + bank["M3"].drain_load() + bank["M2"].drain_load()
-        nodes = [ring + self.wiring.get(f"n{index + 1}", 0.0) for index in range(self.stages)]
+        nodes = [ring + wiring for wiring in getattr(self.wiring, edge)]
         nodes[-1] = (nodes[-1] + bank["MP1"].gate_load(vdd) + bank["MN1"].gate_load(vdd)
                      + bank["MC"].gate_load(vdd, drain_swings=False))
         return nodes
@@ -353,9 +387,9 @@ class Ring:
         """Capacitance of the node between M4 and M3 and of the node between M2 and M1."""
         bank = self.banks
         inner_p = (bank["M4"].drains * bank["M4"].drain_junction + bank["M3"].sources * bank["M3"].source_junction
-                   + bank["M4"].count * bank["M4"].cgdo + bank["M3"].count * bank["M3"].cgso)
+                   + bank["M4"].count * bank["M4"].cgdo + bank["M3"].count * bank["M3"].cgso + self.wiring.pull_up)
         inner_n = (bank["M1"].drains * bank["M1"].drain_junction + bank["M2"].sources * bank["M2"].source_junction
-                   + bank["M1"].count * bank["M1"].cgdo + bank["M2"].count * bank["M2"].cgso)
+                   + bank["M1"].count * bank["M1"].cgdo + bank["M2"].count * bank["M2"].cgso + self.wiring.pull_down)
         return inner_p, inner_n
 
     # Output buffer
@@ -418,25 +452,26 @@ class Ring:
         node_p, node_n = inner_up[0], inner_down[-1]
 
         # Share the charge of the nodes inside the stage at the start of each edge
-        nodes = self.node_capacitance()
-        total = sum(nodes)
+        rising, falling = self.node_capacitance("rise"), self.node_capacitance("fall")
+        total_rise, total_fall = sum(rising), sum(falling)
         inner_p, inner_n = self.inner_capacitance()
-        shared_p = numpy.minimum(inner_p * (vdd - node_p), total / self.stages * switching)
-        shared_n = numpy.minimum(inner_n * node_n, total / self.stages * (vdd - switching))
+        shared_p = numpy.minimum(inner_p * (vdd - node_p), total_rise / self.stages * switching)
+        shared_n = numpy.minimum(inner_n * node_n, total_fall / self.stages * (vdd - switching))
 
         # Sum the delays around the ring
-        rise = (total * switching - self.stages * shared_p) / i_p + total * rise_lag / i_n
-        fall = (total * (vdd - switching) - self.stages * shared_n) / i_n + total * fall_lag / i_p
+        rise = (total_rise * switching - self.stages * shared_p) / i_p + total_rise * rise_lag / i_n
+        fall = (total_fall * (vdd - switching) - self.stages * shared_n) / i_n + total_fall * fall_lag / i_p
         frequency = numpy.where(stalled, 0.0, 1 / (rise + fall))
-        result.update(node_capacitance=nodes, capacitance=total, inner_p=inner_p, inner_n=inner_n, shared_p=shared_p,
-                      shared_n=shared_n, rise_lag=rise_lag, fall_lag=fall_lag, rise=rise, fall=fall,
-                      frequency=frequency)
+        result.update(node_rise=rising, node_fall=falling, capacitance_rise=total_rise, capacitance_fall=total_fall,
+                      inner_p=inner_p, inner_n=inner_n, shared_p=shared_p, shared_n=shared_n, rise_lag=rise_lag,
+                      fall_lag=fall_lag, rise=rise, fall=fall, frequency=frequency)
 
         # Add up the supply current
-        ring = frequency * total * (vdd + crossing * (1 / i_p + 1 / i_n))
+        # Each node takes its charge from VDD on its rise.
+        ring = frequency * total_rise * (vdd + crossing * (1 / i_p + 1 / i_n))
         middle = bank["MP2"].gate_load(vdd) + bank["MN2"].gate_load(vdd) + bank["MP1"].drain_load() + bank["MN1"].drain_load()
-        output = self.load + bank["MP2"].drain_load() + bank["MN2"].drain_load() + self.wiring.get("out", 0.0)
-        first = self.crossing_charge(bank["MP1"], bank["MN1"], (i_p / nodes[-1], i_n / nodes[-1]))
+        output = self.load + bank["MP2"].drain_load() + bank["MN2"].drain_load() + self.wiring.out
+        first = self.crossing_charge(bank["MP1"], bank["MN1"], (i_p / rising[-1], i_n / falling[-1]))
         edge = (bank["MP1"].current(vdd, vdd / 2, vt) / middle, bank["MN1"].current(vdd, vdd / 2, vt) / middle)
         second = self.crossing_charge(bank["MP2"], bank["MN2"], edge)
         buffer = frequency * ((middle + output) * vdd + first + second)
@@ -469,15 +504,15 @@ class Ring:
         inverter that reads each node (half the root sum of M3 and M2, an estimate), the buffer's threshold in
         the same way, and the pull-down currents of all stages together (M13 and M14)."""
         bank, vdd, vt = self.banks, self.vdd, self.vt
-        nodes, total = result["node_capacitance"], result["capacitance"]
+        rising, falling = result["node_rise"], result["node_fall"]
         i_p, i_n = result["i_p"], result["i_n"]
         period = result["rise"] + result["fall"]
-        rises = [result["rise"] * node / total for node in nodes]
-        falls = [result["fall"] * node / total for node in nodes]
+        rises = [result["rise"] * node / result["capacitance_rise"] for node in rising]
+        falls = [result["fall"] * node / result["capacitance_fall"] for node in falling]
         rise_counts = [index % 2 == 1 for index in range(self.stages)]
         high = sum(rise if counts else fall for rise, fall, counts in zip(rises, falls, rise_counts))
         threshold = self.buffer_threshold()
-        skew = nodes[-1] * (1 / i_p + 1 / i_n)
+        skew = rising[-1] / i_p + falling[-1] / i_n
         duty = (high + (result["switching"] - threshold) * skew) / period
 
         # Spread of each stage and of the buffer
@@ -488,11 +523,11 @@ class Ring:
         trip = numpy.hypot(bank["M3"].sigma_vth, bank["M2"].sigma_vth) / 2
         variance = 0.0
         common = 0.0
-        for rise, fall, node, counts in zip(rises, falls, nodes, rise_counts):
+        for rise, fall, up, down, counts in zip(rises, falls, rising, falling, rise_counts):
             by_rise = (low if counts else -high) / period ** 2
             by_fall = (-high if counts else low) / period ** 2
             variance = variance + (by_rise * rise * spread_p) ** 2 + (by_fall * fall * spread_n) ** 2 \
-                + ((by_rise / i_p - by_fall / i_n) * node * trip) ** 2
+                + ((by_rise * up / i_p - by_fall * down / i_n) * trip) ** 2
             common = common + by_fall * fall
         buffer_trip = numpy.hypot(bank["MP1"].sigma_vth, bank["MN1"].sigma_vth) / 2
         mirror = numpy.hypot(bank["M13"].sigma_vth * bank["M13"].slope(drive_p, vdd - result["vbn"], vt),

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy
 
 from . import model
+from . import wiring as wiring_tool
 from .device import thermal_voltage
 from .model import ModelError
 from .sizing import ROLE_OF, Device, SizingError, read_json, read_toml, write_whole
@@ -218,21 +219,36 @@ def read_specification(path):
                          (duty["min"] / 100, duty["max"] / 100))
 
 
-def read_wiring(path):
-    """Wiring capacitance of each net in F, from a wiring file in fF, or none."""
+def read_wiring(path, stages):
+    """The model's wiring from a wiring file in fF, or none."""
     if path is None:
-        return {}
+        return model.Wiring.none(stages)
     path = Path(path)
     table = read_json(path, "wiring", SizingError)
+    if table.get("stages") != stages:
+        raise SizingError(f"{path}: the wiring file is for {table.get('stages')!r} stages, not {stages}")
     nets = table.get("wiring_ff")
-    if not isinstance(nets, dict) or not nets:
-        raise SizingError(f"{path}: the wiring file has no 'wiring_ff' table")
-    wiring = {}
-    for net, value in nets.items():
+    coupling = table.get("coupling_ff")
+    if not isinstance(nets, dict) or not nets or not isinstance(coupling, dict) or not coupling:
+        raise SizingError(f"{path}: the wiring file has no 'wiring_ff' and 'coupling_ff' tables")
+
+    def farads(where, value):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
-            raise SizingError(f"{path}: net {net} has wiring {value!r}, not a capacitance in fF")
-        wiring[net] = value * 1e-15
-    return wiring
+            raise SizingError(f"{path}: {where} has wiring {value!r}, not a capacitance in fF")
+        return value * 1e-15
+
+    def split(net, kinds):
+        table = coupling.get(net)
+        if not isinstance(table, dict) or set(table) != set(kinds):
+            raise SizingError(f"{path}: net {net} does not split its wiring into {', '.join(kinds)}")
+        return {kind: farads(f"net {net} ({kind})", table[kind]) for kind in kinds}
+
+    # Split each ring node and inner node
+    nodes = [split(f"n{index}", wiring_tool.RING_COUPLINGS) for index in range(1, stages + 1)]
+    inner = {net: [split(wiring_tool.inner_net(index, net), wiring_tool.INNER_COUPLINGS)["held"]
+                   for index in range(1, stages + 1)] for net in wiring_tool.INNER_NETS}
+    out = farads(f"net {wiring_tool.OUTPUT_NET}", nets.get(wiring_tool.OUTPUT_NET))
+    return model.Wiring.from_coupling(nodes, inner["sp"], inner["sn"], out)
 
 
 # Candidates
@@ -691,7 +707,7 @@ def score(evaluator, designs):
 def search(target, report):
     specification = read_specification(target.specification)
     library = model.Library(target.fit)
-    wiring = read_wiring(target.wiring)
+    wiring = read_wiring(target.wiring, target.stages)
     evaluator = Evaluator(library, specification, target, wiring)
     if ("tt", 27.0) not in evaluator.corners:
         raise SizingError(f"{specification.path}: the specification has no tt corner at 27 C for the fmax target")
@@ -800,7 +816,8 @@ TERMS = {"vbp": ("vbp_v", 1), "vbn": ("vbn_v", 1), "i10": ("i10_na", 1e9), "i11"
          "body_vbp": ("body_vbp_na", 1e9), "i_p": ("pull_up_na", 1e9), "i_n": ("pull_down_na", 1e9),
          "leak_p": ("leak_up_na", 1e9), "leak_n": ("leak_down_na", 1e9), "switching": ("switching_v", 1),
          "rise_lag": ("rise_lag_v", 1), "fall_lag": ("fall_lag_v", 1), "inner_p": ("inner_up_ff", 1e15),
-         "inner_n": ("inner_down_ff", 1e15), "capacitance": ("ring_capacitance_ff", 1e15),
+         "inner_n": ("inner_down_ff", 1e15), "capacitance_rise": ("ring_rise_ff", 1e15),
+         "capacitance_fall": ("ring_fall_ff", 1e15),
          "rise": ("rise_us", 1e6), "fall": ("fall_us", 1e6), "ring_current": ("ring_na", 1e9),
          "buffer_current": ("buffer_na", 1e9), "leakage_current": ("leakage_na", 1e9),
          "clamp_current": ("clamp_na", 1e9), "supply_current": ("supply_na", 1e9),
@@ -812,7 +829,8 @@ def terms(result, index=0):
     entry = {"frequency_khz": _round(result["frequency"][index] / 1e3), "power_nw": _round(result["power"][index] * 1e9)}
     for key, (name, scale) in TERMS.items():
         entry[name] = _round(numpy.asarray(result[key])[index] * scale if numpy.ndim(result[key]) else result[key] * scale)
-    entry["node_ff"] = [_round(node[index] * 1e15) for node in result["node_capacitance"]]
+    entry["node_rise_ff"] = [_round(node[index] * 1e15) for node in result["node_rise"]]
+    entry["node_fall_ff"] = [_round(node[index] * 1e15) for node in result["node_fall"]]
     return entry
 
 

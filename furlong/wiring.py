@@ -13,6 +13,9 @@ from .sizing import write_whole
 SUBCIRCUIT = "vco"
 BIAS_NETS = ("vbp", "vbn")
 OUTPUT_NET = "out"
+INNER_NETS = ("sp", "sn")
+RING_COUPLINGS = ("held", "input", "output", "ring", "pull_up", "pull_down")
+INNER_COUPLINGS = ("held", "input", "output")
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
           "f": 1e-15, "a": 1e-18}
 VALUE = re.compile(r"(?P<number>[+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(?P<scale>meg|mil|[tgkmunpfa])?(?P<unit>f?)",
@@ -28,6 +31,39 @@ def nets_of(stages):
     if stages < 3 or stages % 2 == 0:
         raise WiringError(f"a ring needs an odd count of at least 3 stages, not {stages}")
     return tuple(f"n{index}" for index in range(1, stages + 1)) + BIAS_NETS + (OUTPUT_NET,)
+
+
+def inner_net(stage, net):
+    """The flat name of a stage's inner node, as signoff extract writes x1/n."""
+    return f"xstage{stage}_{net}"
+
+
+def classify(pairs, stages):
+    """The wiring of each ring node and stage inner node, split by the kind of net at the capacitor's other end.
+
+    A ring node's input is the ring node before it, its output the one after it, and pull_up and pull_down its own
+    stage's inner nodes. An inner node's input and output are its stage's. Every other net counts as held."""
+    ring = [f"n{index}" for index in range(1, stages + 1)]
+    coupling = {}
+    for index, node in enumerate(ring, 1):
+        kinds = {ring[index - 2]: "input", ring[index % stages]: "output", inner_net(index, "sp"): "pull_up",
+                 inner_net(index, "sn"): "pull_down"}
+        kinds.update({other: "ring" for other in ring if other not in kinds and other != node})
+        coupling[node] = _split(pairs, node, kinds, RING_COUPLINGS)
+    for index in range(1, stages + 1):
+        kinds = {ring[index - 2]: "input", ring[index - 1]: "output"}
+        for net in INNER_NETS:
+            coupling[inner_net(index, net)] = _split(pairs, inner_net(index, net), kinds, INNER_COUPLINGS)
+    return coupling
+
+
+def _split(pairs, net, kinds, names):
+    sums = dict.fromkeys(names, 0.0)
+    for (first, second), value in pairs.items():
+        if net in (first, second):
+            other = second if first == net else first
+            sums[kinds.get(other, "held")] += value
+    return {name: float(f"{value:.4g}") for name, value in sums.items()}
 
 
 def farads(text):
@@ -77,7 +113,7 @@ def body_of(lines, path):
 
 
 def read(path, stages=5):
-    """Wiring of each listed net in fF, the count of capacitors, and the SHA-256 of the netlist."""
+    """Wiring of each listed net in fF, its split by the other end, the count of capacitors, and the netlist's SHA-256."""
     path = Path(path)
     nets = nets_of(stages)
     try:
@@ -93,6 +129,7 @@ def read(path, stages=5):
 
     # Sum capacitors onto both nets
     sums = defaultdict(float)
+    pairs = defaultdict(float)
     connected = set()
     capacitors = 0
     for number, line in body_of(logical_lines(text, path), path):
@@ -102,8 +139,11 @@ def read(path, stages=5):
             value = farads(words[3]) if len(words) == 4 else None
             if value is None:
                 raise WiringError(f"{path} line {number}: cannot read the capacitor '{line[:80]}'")
-            for net in {words[1].lower(), words[2].lower()}:
+            ends = {words[1].lower(), words[2].lower()}
+            for net in ends:
                 sums[net] += value * 1e15
+            if len(ends) == 2:
+                pairs[tuple(sorted(ends))] += value * 1e15
             capacitors += 1
         elif kind == "r" and len(words) >= 4:
             connected.update(word.lower() for word in words[1:3])
@@ -115,16 +155,17 @@ def read(path, stages=5):
                               "which is no device, capacitor or resistor")
 
     # Find nets absent from the block
-    absent = [net for net in nets if net not in sums and net not in connected]
+    inner = [inner_net(index, net) for index in range(1, stages + 1) for net in INNER_NETS]
+    absent = [net for net in nets + tuple(inner) if net not in sums and net not in connected]
     if absent:
         named = f"net {absent[0]} has" if len(absent) == 1 else f"nets {', '.join(absent)} have"
         raise WiringError(f"{path}: {named} no capacitor and no device terminal in .subckt {SUBCIRCUIT}, "
                           "so the netlist is incomplete")
     wiring = {net: float(f"{sums[net]:.4g}") for net in nets}
-    return wiring, capacitors, hashlib.sha256(content).hexdigest()
+    return wiring, classify(pairs, stages), capacitors, hashlib.sha256(content).hexdigest()
 
 
-def document(netlist, wiring, digest, stages, run=None):
+def document(netlist, wiring, coupling, digest, stages, run=None):
     """The wiring file as JSON text, with its generator and netlist named first."""
     source = Path(netlist).as_posix()
     table = {
@@ -132,14 +173,15 @@ def document(netlist, wiring, digest, stages, run=None):
         "netlist": source, "netlist_sha256": digest, "run": run or None,
         "stages": stages,
         "wiring_ff": wiring,
+        "coupling_ff": coupling,
     }
     return json.dumps(table, indent=1) + "\n"
 
 
 def run(netlist, output, stages=5, run_text=None, report=None):
     report = report or (lambda line: print(line, file=sys.stderr, flush=True))
-    wiring, capacitors, digest = read(netlist, stages)
-    text = document(netlist, wiring, digest, stages, run_text)
+    wiring, coupling, capacitors, digest = read(netlist, stages)
+    text = document(netlist, wiring, coupling, digest, stages, run_text)
 
     write_whole(output, text)
     report(f"furlong wiring: {capacitors} capacitors of {netlist}, "

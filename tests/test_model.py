@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from furlong import model, sizing, sweep
+from furlong import model, size, sizing, sweep
 from furlong.device import Channel, thermal_voltage
 from furlong.model import ModelError
 
@@ -30,7 +30,7 @@ def first_cut():
 
 def evaluate(library, design, corner, temperature, vctrl):
     banks = model.banks(library, [design], corner, temperature)
-    return model.Ring(banks, 0.6, temperature, 5, 10e-15, {}).evaluate(vctrl)
+    return model.Ring(banks, 0.6, temperature, 5, 10e-15, model.Wiring.none(5)).evaluate(vctrl)
 
 
 # Check the paper's equations by hand
@@ -113,10 +113,11 @@ def test_node_capacitance_by_hand(library, first_cut):
             + drain("pfet_01v8", 1.0, 0.25, 200) + drain("nfet_01v8", 1.0, 0.15, 1))
     last = ring + gate("pfet_01v8", 1.0, 0.15, 1) + gate("nfet_01v8", 2.0, 0.5, 1) + gate("nfet_01v8", 10.0, 2.0, 1, 1)
     result = evaluate(library, first_cut, "tt", 27.0, 0.6)
-    nodes = [float(node[0]) * 1e15 for node in result["node_capacitance"]]
-    print(f"ring node {ring:.2f} fF, last node {last:.2f} fF, model {nodes[0]:.2f} and {nodes[-1]:.2f} fF")
-    assert nodes[:4] == pytest.approx([ring] * 4, rel=1e-6)
-    assert nodes[-1] == pytest.approx(last, rel=1e-6)
+    for edge in ("node_rise", "node_fall"):
+        nodes = [float(node[0]) * 1e15 for node in result[edge]]
+        print(f"ring node {ring:.2f} fF, last node {last:.2f} fF, model {nodes[0]:.2f} and {nodes[-1]:.2f} fF on {edge}")
+        assert nodes[:4] == pytest.approx([ring] * 4, rel=1e-6)
+        assert nodes[-1] == pytest.approx(last, rel=1e-6)
 
 
 def test_model_terms_add_up(library, first_cut):
@@ -242,10 +243,12 @@ def test_first_cut_duty_against_the_schematic_run(library, first_cut, vctrl):
 
 def test_duty_by_hand_from_the_model_terms(library, first_cut):
     result = evaluate(library, first_cut, "tt", 27.0, 0.6)
-    nodes, total = [node[0] for node in result["node_capacitance"]], result["capacitance"][0]
+    rising, falling = [node[0] for node in result["node_rise"]], [node[0] for node in result["node_fall"]]
     rise, fall = result["rise"][0], result["fall"][0]
-    high = sum((rise if index % 2 else fall) * node / total for index, node in enumerate(nodes))
-    skew = (result["switching"][0] - result["buffer_threshold"][0]) * nodes[-1] * (1 / result["i_p"][0] + 1 / result["i_n"][0])
+    high = sum(rise * node / sum(rising) if index % 2 else fall * falling[index] / sum(falling)
+               for index, node in enumerate(rising))
+    skew = (result["switching"][0] - result["buffer_threshold"][0]) * (rising[-1] / result["i_p"][0]
+                                                                        + falling[-1] / result["i_n"][0])
     duty = (high + skew) / (rise + fall)
     print(f"duty by hand {100 * duty:.3f} %, model {100 * result['duty'][0]:.3f} %")
     assert result["duty"][0] == pytest.approx(duty, rel=1e-9, abs=0)
@@ -271,7 +274,7 @@ def mismatch_samples():
 @pytest.mark.parametrize("vctrl", [0.0, 0.6])
 def test_duty_spread_against_the_mismatch_samples(library, vctrl):
     committed = sizing.read(ROOT / "design/vco/sizing.json")
-    wiring = {net: value * 1e-15 for net, value in json.loads((ROOT / "design/vco/wiring.json").read_text())["wiring_ff"].items()}
+    wiring = size.read_wiring(ROOT / "design/vco/wiring.json", 5)
     banks = model.banks(library, [dict(committed.devices)], "tt", 27.0)
     result = model.Ring(banks, 0.6, 27.0, 5, 10e-15, wiring).evaluate(vctrl)
     samples = numpy.array(mismatch_samples()[vctrl])
@@ -287,7 +290,7 @@ def test_duty_spread_against_the_mismatch_samples(library, vctrl):
 def test_off_pfet_leakage_against_an_operating_point(library, tmp_path):
     committed = sizing.read(ROOT / "design/vco/sizing.json")
     banks = model.banks(library, [dict(committed.devices)], "ff", 85.0)
-    ring = model.Ring(banks, 0.6, 85.0, 5, 10e-15, {})
+    ring = model.Ring(banks, 0.6, 85.0, 5, 10e-15, model.Wiring.none(5))
     result = ring.evaluate(0.0)
     vbp = float(result["vbp"][0])
     leakage = float(ring.pull_up(result["vbp"], 0.6, 0.3)[0][0])

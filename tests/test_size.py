@@ -168,7 +168,7 @@ def test_predict_gives_json_with_the_model_terms():
     document = json.loads(result.stdout)
     point = document["points"][0]
     assert (document["corner"], document["temperature"], point["vctrl"]) == ("ff", 85.0, 0.3)
-    assert {"frequency_khz", "power_nw", "pull_up_na", "pull_down_na", "node_ff"} <= set(point)
+    assert {"frequency_khz", "power_nw", "pull_up_na", "pull_down_na", "node_rise_ff", "node_fall_ff"} <= set(point)
 
 
 def test_predict_outside_the_fit_fails():

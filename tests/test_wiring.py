@@ -15,16 +15,38 @@ CASES = ROOT / "tests/cases"
 FIXTURES = ROOT / "tests/fixtures"
 SMALL = CASES / "wiring_small.spice"
 
-# Summed by hand from tests/cases/wiring_small.spice in fF, Cw1 counted on n1 and n2 and Cw6 on n5 and OUT
+# Summed by hand from tests/cases/wiring_small.spice in fF, each coupling counted on both of its nets
 SMALL_SUMS = {
-    "n1": 25 + 1.2,
+    "n1": 25 + 1.2 + 2 + 0.25,
     "n2": 1.2 + 0.44,
-    "n3": 31.0,
+    "n3": 31 + 0.5 + 0.25,
     "n4": 20.0,
-    "n5": 26 + 0.15,
+    "n5": 26 + 0.15 + 1,
     "vbp": 35.0,
     "vbn": 10.5,
     "out": 0.15 + 1.25,
+}
+
+# Split by hand by the net at the other end. Cw1 is the output of n1 and the input of n2, Cw11 ties n1 to its own
+# pull-up node, Cw12 ties n5 to the next stage's pull-up node, which holds for n5 and is that node's input.
+ZERO_RING = dict.fromkeys(wiring.RING_COUPLINGS, 0.0)
+ZERO_INNER = dict.fromkeys(wiring.INNER_COUPLINGS, 0.0)
+SMALL_SPLIT = {
+    "n1": ZERO_RING | {"held": 25.0, "output": 1.2, "ring": 0.25, "pull_up": 2.0},
+    "n2": ZERO_RING | {"held": 0.44, "input": 1.2},
+    "n3": ZERO_RING | {"held": 31.0, "ring": 0.25, "pull_down": 0.5},
+    "n4": ZERO_RING | {"held": 20.0},
+    "n5": ZERO_RING | {"held": 26 + 0.15 + 1},
+    "xstage1_sp": ZERO_INNER | {"input": 1.0, "output": 2.0},
+    "xstage1_sn": ZERO_INNER,
+    "xstage2_sp": ZERO_INNER | {"held": 3.0},
+    "xstage2_sn": ZERO_INNER,
+    "xstage3_sp": ZERO_INNER,
+    "xstage3_sn": ZERO_INNER | {"output": 0.5},
+    "xstage4_sp": ZERO_INNER,
+    "xstage4_sn": ZERO_INNER,
+    "xstage5_sp": ZERO_INNER,
+    "xstage5_sn": ZERO_INNER,
 }
 
 
@@ -55,15 +77,53 @@ def test_small_netlist_sums_each_net_as_by_hand(tmp_path):
     assert document["stages"] == 5
     assert document["wiring_ff"] == {net: hand_rounded(value) for net, value in SMALL_SUMS.items()}
     assert list(document["wiring_ff"]) == ["n1", "n2", "n3", "n4", "n5", "vbp", "vbn", "out"]
+    assert document["coupling_ff"] == SMALL_SPLIT
+
+
+def test_split_adds_up_to_each_sum(tmp_path):
+    document = wiring.run(SMALL, tmp_path / "wiring.json", report=print)
+    for net in ("n1", "n2", "n3", "n4", "n5"):
+        assert sum(document["coupling_ff"][net].values()) == pytest.approx(document["wiring_ff"][net], rel=1e-9)
 
 
 def test_wiring_file_reads_back_for_the_model(tmp_path):
+    # Rise: held, twice the input, output, ring and pull-down. Fall: the same with the pull-up in place of the
+    # pull-down. The inner nodes add their held wiring, averaged over the stages.
     output = tmp_path / "wiring.json"
     wiring.run(SMALL, output, report=print)
-    read = size.read_wiring(output)
-    assert set(read) == set(SMALL_SUMS)
-    for net, value in SMALL_SUMS.items():
-        assert read[net] == pytest.approx(value * 1e-15, rel=1e-9)
+    read = size.read_wiring(output, 5)
+    rise = [25 + 1.2 + 0.25, 0.44 + 2 * 1.2, 31 + 0.25 + 0.5, 20, 27.15]
+    fall = [25 + 1.2 + 0.25 + 2, 0.44 + 2 * 1.2, 31 + 0.25, 20, 27.15]
+    print(f"rise {[round(value * 1e15, 3) for value in read.rise]} fF, fall {[round(value * 1e15, 3) for value in read.fall]} fF")
+    assert read.rise == pytest.approx([value * 1e-15 for value in rise], rel=1e-9)
+    assert read.fall == pytest.approx([value * 1e-15 for value in fall], rel=1e-9)
+    assert read.pull_up == pytest.approx(3 / 5 * 1e-15, rel=1e-9)
+    assert read.pull_down == 0.0
+    assert read.out == pytest.approx(1.4e-15, rel=1e-9)
+
+
+def test_wiring_file_for_another_stage_count_is_refused(tmp_path):
+    output = tmp_path / "wiring.json"
+    wiring.run(SMALL, output, report=print)
+    with pytest.raises(size.SizingError, match="for 5 stages, not 3"):
+        size.read_wiring(output, 3)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda table: table.pop("coupling_ff"), "no 'wiring_ff' and 'coupling_ff' tables"),
+    (lambda table: table["coupling_ff"]["n2"].pop("input"), "net n2 does not split its wiring"),
+    (lambda table: table["coupling_ff"].pop("xstage4_sn"), "net xstage4_sn does not split its wiring"),
+    (lambda table: table["coupling_ff"]["n3"].update(held=-1.0), r"net n3 \(held\) has wiring -1.0"),
+    (lambda table: table["coupling_ff"]["xstage1_sp"].update(held="1 fF"), r"net xstage1_sp \(held\) has wiring '1 fF'"),
+])
+def test_damaged_wiring_file_is_refused(tmp_path, damage, message):
+    output = tmp_path / "wiring.json"
+    wiring.run(SMALL, output, report=print)
+    table = json.loads(output.read_text())
+    damage(table)
+    output.write_text(json.dumps(table))
+    with pytest.raises(size.SizingError, match=message):
+        size.read_wiring(output, 5)
 
 
 def test_net_on_a_device_alone_has_no_wiring(tmp_path):
@@ -77,6 +137,9 @@ def test_three_stages_carry_three_ring_nodes(tmp_path):
     document = wiring.run(SMALL, tmp_path / "wiring.json", stages=3, report=print)
     assert document["stages"] == 3
     assert list(document["wiring_ff"]) == ["n1", "n2", "n3", "vbp", "vbn", "out"]
+    assert list(document["coupling_ff"]) == ["n1", "n2", "n3"] + [f"xstage{index}_{net}" for index in (1, 2, 3)
+                                                                  for net in ("sp", "sn")]
+    assert document["coupling_ff"]["n3"]["output"] == 0.25 and document["coupling_ff"]["n1"]["input"] == 0.25
     with pytest.raises(wiring.WiringError, match="odd count"):
         wiring.run(SMALL, tmp_path / "even.json", stages=4, report=print)
     assert not (tmp_path / "even.json").exists()

@@ -22,6 +22,17 @@ Cw7 vbp VDD 35f
 Cw8 vbn VSS 1.05e-14
 Cw9 OUT VSS 1.25e-15
 Cw10 VDD VSS 4.8e-13
+* stage devices on the inner nodes
+X11 n1 n5 xstage1_sp VDD sky130_fd_pr__pfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25
+X21 n1 n5 xstage1_sn VSS sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25
+X12 n2 n1 xstage2_sp VDD sky130_fd_pr__pfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25
+X22 n2 n1 xstage2_sn VSS sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25
+X13 n3 n2 xstage3_sp VDD sky130_fd_pr__pfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25
+X23 n3 n2 xstage3_sn VSS sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25
+X14 n4 n3 xstage4_sp VDD sky130_fd_pr__pfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25
+X24 n4 n3 xstage4_sn VSS sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25
+X15 n5 n4 xstage5_sp VDD sky130_fd_pr__pfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25
+X25 n5 n4 xstage5_sn VSS sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25
 R0 VCTRL vbp 10
 .ends vco
 .end
