@@ -3,11 +3,11 @@ set vco_params [dict create]
 dict set vco_params M1 {model nfet_01v8 w 2 l 0.5 nf 1 body conventional stack 1}
 dict set vco_params M2 {model nfet_01v8 w 1 l 0.5 nf 1 body conventional stack 1}
 dict set vco_params M3 {model pfet_01v8 w 96 l 0.25 nf 96 body conventional stack 1}
-dict set vco_params M4 {model pfet_01v8 w 128 l 0.25 nf 128 body conventional stack 1}
+dict set vco_params M4 {model pfet_01v8 w 64 l 0.25 nf 64 body conventional stack 1}
 dict set vco_params M10 {model nfet_01v8 w 0.42 l 5 nf 1 body conventional stack 48}
-dict set vco_params M11 {model nfet_01v8 w 1 l 5 nf 1 body conventional stack 16}
-dict set vco_params M12 {model pfet_01v8 w 128 l 0.25 nf 128 body conventional stack 1}
-dict set vco_params M13 {model pfet_01v8 w 128 l 0.25 nf 128 body conventional stack 1}
+dict set vco_params M11 {model nfet_01v8 w 0.42 l 5 nf 1 body conventional stack 8}
+dict set vco_params M12 {model pfet_01v8 w 64 l 0.25 nf 64 body conventional stack 1}
+dict set vco_params M13 {model pfet_01v8 w 64 l 0.25 nf 64 body conventional stack 1}
 dict set vco_params M14 {model nfet_01v8 w 2 l 0.5 nf 1 body conventional stack 1}
 dict set vco_params MP1 {model pfet_01v8 w 1 l 0.15 nf 1 body conventional stack 1}
 dict set vco_params MN1 {model nfet_01v8 w 2 l 0.5 nf 1 body conventional stack 1}
