@@ -551,7 +551,8 @@ def run_bench(folder, deck, *parameters):
     lines = [title, f'.include "{CASES / "vco_standin.spice"}"', body[:-len(".end")],
              *(f".param {parameter}" for parameter in parameters), ".end"]
     (folder / deck).write_text("\n".join(lines) + "\n")
-    (folder / "probe.sp").write_text((ROOT / "benches/probe.sp").read_text())
+    for include in ("probe.sp", "point.sp"):
+        (folder / include).write_text((ROOT / "benches" / include).read_text())
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
     print(f"running {deck} in ngspice in {folder}")
