@@ -58,7 +58,7 @@ count begins where the probe saw the ring running.
 The tuning bench runs seven control points, 0 to 0.6 V in steps of 0.1 V, in one session. It sets `Vcontrol`
 with `alter` before each point. Each probe starts from a quarter of the window that served the point before, which
 saves most of the probe rounds. The start-up and prediction benches run the one control point that `signoff` gives
-in `{vctrl}`.
+in `{vctrl}`. Both take that run from `benches/point.sp` and differ only in their cycle count and file names.
 
 ## How the figures are measured
 
