@@ -59,14 +59,23 @@ and conventional M1 and M14, and tried to break it.
        inverter pair, and ``test_node_capacitance_by_hand`` holds the model's node capacitance to a sum of the fit's
        terms. ``test_first_cut_against_the_schematic_run`` holds the model within 10 % of a schematic run of the
        first cut at tt and 27 C. The sizing tool note gives the whole comparison, within 4.7 % from 0 to 0.6 V. The
-       C_tot test against an ngspice charge measurement of one stage is not built. The prediction row is not yet
-       built.
+       C_tot test against an ngspice charge measurement of one stage is not built. The wiring enters each ring
+       node by the net at the capacitor's other end, on the rise and on the fall apart (sizing tool note), and
+       ``tests/test_wiring.py`` holds that split and the model's rise and fall wiring to hand sums. The prediction
+       row of sign-off holds the whole model against the extracted block (DR-5).
    * - DR-5
      - Halving the starving pfet takes the frequency to 2/3. A clean prediction more than 16.7 % low hides that
        fault inside the 25 % prediction row.
      - high
      - The clean prediction error is held within 10 % by a project goal, so the faulted error is at least 35 %.
-     - not yet (the prediction and the planted fault)
+     - The ``predict`` bench of ``signoff/vco.toml`` holds the extracted block to the frequency that
+       ``design/vco/sizing.json`` recorded, the ``[[goal]]`` on ``spec.prediction`` holds the error under 10 %, and
+       the ``[[fault]]`` ``half_starving_pfet`` plants M4 at half its width from ``tests/faults/``. In the whole
+       ``signoff run signoff/vco.toml`` of the VCO sizing note the clean error was -2.78 to -4.36 % and +1.66 %
+       (e = -0.044 at worst), and the fault gave 33.1 to 45.8 %, which the 25 % row caught at all five points.
+       Halving M4 took the frequency to 0.697 to 0.725 of the clean block's, above the 2/3 of equal edges.
+       ``tests/test_measure.py`` holds the bench's post script at the limit, in both senses and against a hand
+       calculation.
    * - DR-6
      - A clean checkout has no ``build/``, so a step that reads the last extraction writes other files than the
        committed ones.
@@ -77,7 +86,10 @@ and conventional M1 and M14, and tried to break it.
        ``design/fit.toml`` again and compares it with the committed fit, within the tolerances of the device fit
        note. ``test_sizer_gives_the_committed_sizing`` sizes the committed target again and compares the output
        with ``design/vco/sizing.json`` byte for byte. The wiring file is committed as ``design/vco/wiring.json``, and
-       ``tests/test_wiring.py`` runs ``furlong wiring`` on netlists of ``tests/cases/``.
+       ``tests/test_wiring.py`` runs ``furlong wiring`` on netlists of ``tests/cases/``. The prediction that the
+       ``predict`` bench reads comes from the committed sizing file, so a clean checkout judges the block against
+       the same figures. The slice test compares a fit point whose window lies deep in weak inversion by its
+       current scale, because its I_S and V_th differed between two machines along a valley of equal current.
    * - DR-7
      - The period spreads about 70 times over the corners, so a run sized for one corner ends before five cycles at
        ss and -40 C, or wastes points at ff and 85 C.
