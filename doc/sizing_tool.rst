@@ -38,7 +38,7 @@ fitted terms alone, in the steps below.
    * - Charge sharing
      - takes from each edge the charge that the node inside the stage gives the output when the inverter device turns on
    * - Node capacitance
-     - sums the next stage's gate charge over the swing with its source overlap and twice its drain overlap, this stage's drain junctions over their swing and twice its drain overlap, the buffer's input and the start-up capacitor on the last node, and the wiring of each node from a wiring file
+     - sums the next stage's gate charge over the swing with its source overlap and twice its drain overlap, this stage's drain junctions over their swing and twice its drain overlap, the buffer's input and the start-up capacitor on the last node, and the wiring of each node from a wiring file, apart for the rise and the fall
    * - Power
      - sums the two bias branches, the charge of the ring nodes per cycle, the current through both chains while an input crosses, the buffer with its load, the leakage of the off chains, and the body current of any DTMOS inverter device
    * - Duty cycle
@@ -48,6 +48,15 @@ The period is the sum over the five nodes of the rise and the fall. A rise takes
 over the pull-up current, and the soft switching of the input adds its lag over the pull-down current that drives
 that input. The fall is the same with the roles turned round. With no lag, no shared charge and equal currents, the
 period is equation 7 times the five stages, and the frequency is equation 8.
+
+The wiring of a ring node counts by the net at the capacitor's other end. Wiring to a net that holds still during
+the edge (a rail, a bias net, the legs, the buffer or another stage's inner node) counts once, and so does wiring to
+the node that the stage drives and to ring nodes further on. Wiring to the stage's input counts twice, because the
+input moves the other way through the whole edge. Wiring to the stage's own pull-up node counts on the fall only,
+because the conducting M3 bridges it on the rise, and wiring to its pull-down node counts on the rise only. The
+nodes inside the stage carry their own wiring into the charge they share, but only the part to nets that hold
+still, because both ring nodes on their other capacitors move during the edge. The ring takes the charge of its
+rising edges from VDD.
 
 A stack of k equal devices in series is taken as one device of k times the length, which the EKV model gives exactly
 when the DIBL term is left out. A conventional device whose source sits off its body has its threshold raised by
@@ -209,7 +218,7 @@ emitter, with ``--sizing tests/cases/first_cut_sizing.toml``.
    * - ``--fit PATH``
      - the fit that the sizing names, or ``design/fit/sky130.json``
    * - ``--wiring PATH``
-     - a wiring file, ``{"wiring_ff": {"n1": ...}}``, or the one the sizing names
+     - a wiring file as ``furlong wiring`` writes it, or the one the sizing names
    * - ``--corner``, ``--temperature``
      - tt, ss, ff, sf or fs, and tt and 27 C by default; a corner or temperature outside the fit is an error
    * - ``--vctrl V ...``
@@ -230,8 +239,9 @@ sizing or ``--wiring`` names it. Run it from the repository root once the layout
 
 which is ``python3 -m furlong wiring build/extracted/vco.spice`` and extracts the layout first if it has changed.
 The wiring of a net is the sum of every capacitor in ``.subckt vco`` with that net on either terminal, so a
-capacitor between two ring nodes counts on both. A value may carry a SPICE suffix such as ``0.44f``, and a line may
-continue on the next with ``+``.
+capacitor between two ring nodes counts on both. The tool also splits the wiring of each ring node and of each
+stage's inner nodes by the net at the other end, which the model weighs as the section on the model describes. A
+value may carry a SPICE suffix such as ``0.44f``, and a line may continue on the next with ``+``.
 
 .. list-table::
    :header-rows: 1
@@ -262,12 +272,19 @@ continue on the next with ``+``.
      - the stage count
    * - ``wiring_ff``
      - the wiring in fF to four significant digits of each ring node ``n1`` to ``n5``, of ``vbp`` and ``vbn``, and of OUT as ``out``
+   * - ``coupling_ff``
+     - for each ring node, its wiring in fF split into ``held``, ``input`` (the ring node before it), ``output`` (the
+       one after it), ``ring`` (any other ring node), ``pull_up`` and ``pull_down`` (its own stage's inner nodes);
+       for each inner node ``xstageK_sp`` and ``xstageK_sn``, its wiring split into ``held``, ``input`` and
+       ``output`` (its stage's input and output nodes)
 
 When the netlist is missing, garbled or incomplete, the tool exits with status 1, writes nothing and leaves an
 existing wiring file as it was. A capacitor whose nodes or value cannot be read is garbled, and so is any other line
 inside the subcircuit that is not a device, resistor, comment or ``.ends``. The message names the line. A netlist
 with no ``.subckt vco`` or no ``.ends`` is incomplete, and so is one where a listed net has no capacitor and no
-device terminal. The message names the net. The output is written whole or not at all.
+device terminal, a stage's inner node among them. The message names the net. The output is written whole or not at
+all. ``furlong size`` and ``furlong predict`` refuse a wiring file for another stage count, one without the split,
+and a split that lacks a kind or holds a value that is not a capacitance.
 
 Checks of the model
 -------------------
@@ -361,6 +378,18 @@ swapped. Against the extracted first cut the model, without wiring, is 44 to 54 
 specification. The wiring is to blame. The capacitors of Magic's extracted netlist add up to 147 to 152 fF on each
 ring node. A wiring file of 148 fF on each node, written by hand for this comparison, brings the model to 1.334 kHz
 at 0 V, 13.5 % under the extracted block, and 7.14 kHz at 0.6 V, 6.0 % under it.
+
+A wiring file that adds each node's summed wiring as one capacitor to ground leaves the model about 11 % low. On
+the round 6 block of the VCO sizing note, ``signoff sim signoff/vco.toml tuning --corner tt --at temp=27 --samples 0``
+on the extracted netlist gave 1.636, 1.645 and 8.464 kHz at 0, 0.3 and 0.6 V, where the summed wiring of that layout
+gave 1.456, 1.463 and 7.864 kHz, 11.0 %, 11.1 % and 7.1 % low. Three changes to the extracted netlist, each run once
+in ngspice at 0 V, show where the sum goes wrong. Moving every capacitor between a ring node and its own stage's
+inner node to ground at both ends slowed the ring by 2.6 %, so that wiring counts less than once. Doing the same to
+the capacitors between ring nodes sped it up by 4.8 %, so they count more than once. The inner nodes carry 66 fF
+each to nets that hold still, mostly VDD, which the sum left out of the shared charge. With the split of the
+previous section the model gives 1.671, 1.679 and 8.631 kHz for that block, 2.0 to 2.1 % high. On the two changed
+netlists, through ``furlong wiring`` of each, it gives 1.611 and 1.769 kHz at 0 V against 1.594 and 1.715 kHz, 1.1 and
+3.1 % high. The committed block's prediction row in sign-off is in the VCO sizing note.
 
 The committed sizing
 --------------------
