@@ -40,19 +40,19 @@ it. Its findings are rows R3-1 to R3-10 there.
      - 96 fingers of 1 um x 0.25 um
    * - M4 (x5)
      - starving pfet
-     - 128 fingers of 1 um x 0.25 um
+     - 64 fingers of 1 um x 0.25 um
    * - M10
      - fixed leg
      - stack of 48 of 0.42 um x 5 um
    * - M11
      - control leg
-     - stack of 16 of 1 um x 5 um
+     - stack of 8 of 0.42 um x 5 um
    * - M12
      - pfet mirror diode
-     - 128 fingers of 1 um x 0.25 um
+     - 64 fingers of 1 um x 0.25 um
    * - M13
      - pfet mirror output
-     - 128 fingers of 1 um x 0.25 um
+     - 64 fingers of 1 um x 0.25 um
    * - M14
      - nfet mirror diode
      - 2 um x 0.5 um
@@ -66,8 +66,9 @@ it. Its findings are rows R3-1 to R3-10 there.
      - start-up load on n5
      - 10 um x 2 um
 
-The gate area that ``design/vco/sizing.json`` records is 555.6 um2 with every stage counted. The layout's bounding box is 3,943 um2 (the
-``vco.area_um2`` figure of ``signoff run signoff/vco.toml``), against 5,314 um2 for the hand-sized first cut.
+The gate area that ``design/vco/sizing.json`` records is 380.4 um2 with every stage counted. The layout's bounding
+box is 2,927 um2 (the ``vco.area_um2`` figure of the sign-off run below), against 3,943 um2 for the block that the
+sizer gave before the wiring was split and 5,314 um2 for the hand-sized first cut.
 
 The target
 ----------
@@ -100,7 +101,9 @@ Attempts
 
 Each attempt is one ``furlong size`` run on a copy of the target. When the sizer found no sizing, it named the
 constraint and corner of the closest design, as the table shows. The energy target started at 100 fJ and was
-doubled after each miss. The attempts started eight or 24 walks, and the sizer now starts 24.
+doubled after each miss. The attempts started eight or 24 walks, and the sizer now starts 24. The last row
+is the same target with the model whose wiring is split by the net at each capacitor's other end (sizing tool note).
+With the summed wiring, the round 6 block was predicted 6.7 to 12.2 % under its extracted frequency.
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +175,12 @@ doubled after each miss. The attempts started eight or 24 walks, and the sizer n
      - 1,600 fJ
      - 3 V_T
      - the same, round 5
-     - met, the committed sizing (wiring round 6)
+     - met (wiring round 6), the block before the wiring was split
+   * - 8 kHz
+     - 1,600 fJ
+     - 3 V_T
+     - the same, round 6 and then round 7, split
+     - met (wiring rounds 7 and 8), the committed sizing
 
 Why the saturation of M4 binds
 ------------------------------
@@ -182,8 +190,8 @@ At ss and -40 C, M3 must pass the fmax current of the stage while M4 keeps its d
 18 mV for n = 1.3. It also doubles M3's share of the charge on every ring node and the leakage of the off M3 at ff
 and 85 C, and the ring then needs more current for the same frequency, which takes back part of the gain. The wiring
 makes it worse, because M3's drain and source lines run beside the ring node and its metal grows with M3. The
-committed sizing's closest margins are M4 V_DS, 62.2 mV at ss and -40 C against 60.3 mV, the tuning ratio, 4.803 at
-sf and 27 C against 4.6, and the energy, 1,476 fJ against 1,600 fJ.
+committed sizing's closest margins are M4 V_DS, 66.3 mV at ss and -40 C against 60.3 mV, the tuning ratio, 4.975 at
+sf and 27 C against 4.6, and the energy, 1,416 fJ against 1,600 fJ.
 
 .. list-table:: Model figures of the committed sizing from ``make size``, as ``design/vco/sizing.json`` records them, worst over the corners and crossings it holds
    :header-rows: 1
@@ -192,31 +200,31 @@ sf and 27 C against 4.6, and the energy, 1,476 fJ against 1,600 fJ.
      - Worst figure
      - Where
    * - fmax
-     - 7.899 kHz
+     - 7.817 kHz
      - tt, 27 C
    * - energy at fmax
-     - 1,476 fJ
+     - 1,416 fJ
      - tt, 27 C
    * - power at fmax
-     - 36.56 nW
+     - 36.57 nW
      - ff, 85 C
    * - tuning ratio
-     - 4.803
+     - 4.975
      - sf, 27 C
    * - duty cycle
-     - 47.3 % with sigma 1.61 %
+     - 48.1 % with sigma 1.76 %
      - fs, -40 C
    * - vbp
-     - 85.2 mV
+     - 70.4 mV
      - ss, -40 C
    * - M4 V_DS
-     - 62.2 mV
+     - 66.3 mV
      - ss, -40 C
    * - balance
-     - 1.18
+     - 1.17
      - fs, 27 C
    * - off leakage at fmin
-     - 2.54 %
+     - 2.63 %
      - ff, 85 C
 
 Wiring rounds
@@ -278,66 +286,117 @@ wiring it was sized with and with the wiring of its own layout, and the move bet
      - 7.899 kHz
      - 7.864 kHz
      - -0.44 %
+   * - 7
+     - 8 kHz, 1,600 fJ, split wiring
+     - round 6, split
+     - 74.3 to 78.1 fF
+     - 8.149 kHz
+     - 7.907 kHz
+     - -3.0 %
+   * - 8
+     - 8 kHz, 1,600 fJ, split wiring
+     - round 7, split
+     - 74.0 to 77.7 fF
+     - 7.817 kHz
+     - 7.824 kHz
+     - +0.09 %
 
 At 10 kHz the loop diverges. More current needs a larger M3, whose wiring needs more current again, until no sizing
-holds M4's saturation at ss and -40 C. At 8 kHz it settles. Rounds 5 and 6 both move fmax by less than 2 %. The
-committed ``design/vco/wiring.json`` is round 5, which the committed sizing read. The committed layout is round 6's.
-Its own wiring, 74.8 to 79.5 fF on the ring nodes, would move the prediction by -0.44 %.
+holds M4's saturation at ss and -40 C. At 8 kHz it settles. Rounds 5 and 6 both move fmax by less than 2 %.
+
+Rounds 7 and 8 size the same target with the split wiring. Round 7 read the split wiring of round 6's layout. It
+halved M4, M12 and M13, took M11 as a stack of 8 of 0.42 um x 5 um and M2 of 2 um x 0.15 um. The shorter M4 rows
+carry less wiring on each inner pull-up node that holds still (34.9 against 66.5 fF), so its own layout moved fmax
+by -3.0 %. Round 8 read round 7's layout, went back to M2 of 1 um x 0.5 um, and moved by +0.09 %, under the 2 % that
+ends the loop. The committed
+``design/vco/wiring.json`` is round 7's layout, which the committed sizing read. The committed layout is round 8's.
 
 Predicted and extracted at tt and 27 C
 --------------------------------------
 
-The extracted figures come from ``signoff sim`` of a copy of ``benches/tuning.sp`` whose ``compose control_points``
-line lists the points below,
-at tt and 27 C on the merged extracted netlist (``signoff sim`` with ``--corner tt --at temp=27 --samples 0 -j 1``, control points 0, 0.15, 0.2, 0.3, 0.4,
-0.45 and 0.6 V, because the tuning post script needs 0, 0.2, 0.4 and 0.6 V). The predictions come from ``python3 -m furlong
-predict``, which reads the committed sizing and wiring.
+The ``predict`` bench of sign-off runs the extracted block at each control point of the prediction row and compares
+its frequency with the one that ``design/vco/sizing.json`` recorded when the sizer wrote it. The figures below come
+from the whole sign-off run of the next section. The power comes from the tuning bench of the same run, which runs
+0, 0.3 and 0.6 V among its points, against the power that the sizing recorded.
 
 .. list-table::
    :header-rows: 1
 
    * - VCTRL
-     - Predicted frequency
+     - Recorded frequency
      - Extracted frequency
-     - Predicted power
+     - Error
+     - Recorded power
      - Extracted power
    * - 0 V
-     - 1.462 kHz
-     - 1.636 kHz (-10.6 %)
-     - 1.921 nW
-     - 2.189 nW (-12.2 %)
+     - 1.4969 kHz
+     - 1.5396 kHz
+     - -2.78 %
+     - 1.879 nW
+     - 2.125 nW
    * - 0.15 V
-     - 1.462 kHz
-     - 1.636 kHz (-10.6 %)
-     - 1.922 nW
-     - 2.189 nW (-12.2 %)
+     - 1.4971 kHz
+     - 1.5400 kHz
+     - -2.79 %
+     -
+     -
    * - 0.3 V
-     - 1.469 kHz
-     - 1.645 kHz (-10.7 %)
-     - 1.931 nW
-     - 2.202 nW (-12.3 %)
+     - 1.5055 kHz
+     - 1.5497 kHz
+     - -2.85 %
+     - 1.890 nW
+     - 2.138 nW
    * - 0.45 V
-     - 1.771 kHz
-     - 2.016 kHz (-12.2 %)
-     - 2.338 nW
-     - 2.699 nW (-13.4 %)
+     - 1.8362 kHz
+     - 1.9198 kHz
+     - -4.36 %
+     -
+     -
    * - 0.6 V
-     - 7.899 kHz
-     - 8.464 kHz (-6.7 %)
-     - 11.66 nW
-     - 12.74 nW (-8.5 %)
+     - 7.8173 kHz
+     - 7.6896 kHz
+     - +1.66 %
+     - 11.07 nW
+     - 11.80 nW
 
-The energy per cycle at fmax on the extracted block at tt and 27 C is 1,505 fJ, 12.74 nW at 8.464 kHz in the same run, against the target's 1,600 fJ. The percentages are the
-prediction's error against the extracted figure. The model is 6.7 to 12.2 % low in frequency and 8.5 to 13.4 % low
-in power.
+The error is the prediction's, 100 (f_pred - f_ext) / f_ext. The row of the specification allows 25 %, and the
+project's goal allows 10 %, because a clean error below -16.7 % would hide the planted fault (design review DR-5).
+The power is 6 to 12 % under the extracted figure. The energy per cycle at fmax on the extracted block is
+1,535 fJ, 11.80 nW at 7.690 kHz, against the target's 1,600 fJ.
+
+The planted fault ``half_starving_pfet`` halves M4 in the sizing file and builds the schematic, the layout and the
+extraction again from it, while the recorded prediction stays. In the same sign-off run it gave these figures, and
+the prediction row failed at every point, as the fault asks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VCTRL
+     - Extracted frequency with the fault
+     - Error
+   * - 0 V
+     - 1.1155 kHz
+     - +34.19 %
+   * - 0.15 V
+     - 1.1158 kHz
+     - +34.17 %
+   * - 0.3 V
+     - 1.1225 kHz
+     - +34.12 %
+   * - 0.45 V
+     - 1.3797 kHz
+     - +33.09 %
+   * - 0.6 V
+     - 5.3612 kHz
+     - +45.81 %
 
 Sign-off figures
 ----------------
 
 ``signoff run signoff/vco.toml`` on the committed block, with the corners ``fs`` and ``ff_low_supply`` of the next
-section, ran for 6 min 3 s on 8 cores (46.7 core-minutes) and ended SIGNOFF OPEN, with lock, DRC, LVS and
-extraction passed and the specification open only on the prediction row, which waits for its bench. The table
-gives the worst figure of each binding row from that run, over every corner, temperature and mismatch sample.
+section, ran for RUNTIME on 8 cores and ended SIGNOFF OPEN. Lock, DRC, LVS, extraction, the
+specification, the goal and the fault passed, and the open items are the project's rows of ``signoff/pending``. The
+table gives the worst figure of each binding row from that run, over every corner, temperature and mismatch sample.
 
 .. list-table::
    :header-rows: 1
@@ -348,35 +407,40 @@ gives the worst figure of each binding row from that run, over every corner, tem
      - Where
    * - tuning_ratio
      - at least 4
-     - 4.673
+     - 4.863
      - ff, -40 C
    * - power_fmax
      - at most 150 nW
-     - 40.22 nW
+     - 38.74 nW
      - ff, 85 C
    * - duty
      - 40 to 60 %
-     - 54.67 % (least 48.57 %)
+     - 54.35 % (least 48.01 %)
      - ss, -40 C
    * - duty_mismatch
      - 40 to 60 %, 16 samples
-     - 55.85 % (least 46.97 %)
-     - tt, -40 C, sample 2
+     - 55.09 % (least 47.67 %)
+     - tt, -40 C, sample 4
    * - startup
      - at most 20 cycles
-     - 1.568 cycles
+     - 1.385 cycles
      - tt, -40 C, VCTRL = 0 V
+   * - prediction
+     - at most 25 %, goal 10 %
+     - 4.36 %
+     - tt, 27 C, VCTRL = 0.45 V
 
-At ff and -40 C the model gives a tuning ratio of 4.956 and the extracted block 4.673, 5.7 % less. The sizer's
-margin of 15 % over the limit of 4 absorbs that error, and the extracted ratio stays 16.8 % above the limit.
+At ff and -40 C the model gives a tuning ratio of 5.297 and the extracted block 4.863, 8.2 % less. The sizer's margin of 15 % over
+the limit of 4 absorbs that error, and the extracted ratio stays 21.6 % above the limit.
 
 Crossings
 ---------
 
-``signoff sim`` ran the tuning and start-up benches once on the extracted block at sf and fs and at ff with the
-supply 5 % low (0.57 V), each at -40, 27 and 85 C and with no mismatch sample, from a copy of ``signoff/vco.toml``
-that lists those corners (2 min 56 s with ``-j 3``). The table gives the figures of the binding rows that those
-benches measure.
+The corners ``fs`` and ``ff_low_supply`` (ff with the supply 5 % low, 0.57 V) are part of ``signoff/vco.toml``, so
+the sign-off run above holds them at -40, 27 and 85 C. sf is not, and ``signoff sim`` ran the tuning and start-up
+benches once on the extracted block at sf and -40, 27 and 85 C, with no mismatch sample, from a configuration in
+``build/`` that includes ``signoff/vco.toml`` and adds the corner (48 s with ``-j 6``). The table gives the figures
+of the binding rows that those benches measure.
 
 .. list-table::
    :header-rows: 1
@@ -389,66 +453,66 @@ benches measure.
      - Start-up
    * - sf
      - -40 C
-     - 2.613 (fmax 1.407 kHz, fmin 0.538 kHz)
-     - 3.63 nW
-     - 51.5 to 53.1 %
-     - 1.48 cycles
+     - 2.193 (fmax 1.029 kHz, fmin 0.469 kHz)
+     - 2.46 nW
+     - 52.1 to 53.1 %
+     - 1.31 cycles
    * - sf
      - 27 C
-     - 4.688
-     - 19.76 nW
-     - 53.2 to 53.5 %
-     - 0.69 cycles
+     - 4.761
+     - 19.39 nW
+     - 52.7 to 53.0 %
+     - 1.41 cycles
    * - sf
      - 85 C
-     - 5.230
-     - 35.60 nW
-     - 53.7 to 54.0 %
-     - 0.61 cycles
+     - 5.368
+     - 34.94 nW
+     - 52.9 to 53.0 %
+     - 0.45 cycles
    * - fs
      - -40 C
-     - 6.398
-     - 1.89 nW
-     - 51.6 to 52.0 %
-     - 1.47 cycles
+     - 5.057
+     - 1.51 nW
+     - 51.3 to 51.6 %
+     - 1.33 cycles
    * - fs
      - 27 C
-     - 5.983
-     - 7.77 nW
-     - 49.7 to 50.6 %
-     - 0.47 cycles
+     - 5.215
+     - 6.40 nW
+     - 48.9 to 49.6 %
+     - 0.36 cycles
    * - fs
      - 85 C
-     - 7.552
-     - 21.44 nW
-     - 48.6 to 49.1 %
-     - 0.25 cycles
+     - 6.703
+     - 18.29 nW
+     - 48.0 to 48.2 %
+     - 0.28 cycles
    * - ff, 0.57 V
      - -40 C
-     - 7.381
-     - 5.41 nW
-     - 51.6 to 51.9 %
-     - 1.51 cycles
+     - 7.375
+     - 5.37 nW
+     - 51.1 to 51.6 %
+     - 1.36 cycles
    * - ff, 0.57 V
      - 27 C
-     - 6.539
-     - 16.26 nW
-     - 50.7 to 51.2 %
-     - 0.60 cycles
+     - 6.838
+     - 16.30 nW
+     - 49.8 to 50.5 %
+     - 0.43 cycles
    * - ff, 0.57 V
      - 85 C
-     - 8.277
-     - 34.74 nW
-     - 49.2 to 50.3 %
-     - 0.39 cycles
+     - 8.310
+     - 33.61 nW
+     - 48.4 to 49.4 %
+     - 0.34 cycles
 
 The start-up column gives the worst of VCTRL = 0 and 0.6 V, against 20 cycles. fs and ff at 0.57 V hold every
-row, so ``signoff/vco.toml`` lists them as the corners ``fs`` and ``ff_low_supply``, and every later sign-off run
-holds them, with the duty cycle under mismatch still at tt alone. sf misses the tuning ratio at -40 C, 2.613 against
-4, so sf is not a corner of the configuration, and ``signoff/pending`` lists the case. At sf and -40 C the fast nfet
+row, with the duty cycle under mismatch still at tt alone. sf misses the tuning ratio at -40 C, 2.193 against 4, so
+sf is not a corner of the configuration, and ``signoff/pending`` lists the case. At sf and -40 C the fast nfet
 legs pull vbp down until the slow pfet mirror runs out of gate drive, and fmax stops rising with VCTRL, as the sizer
-found when it tried to hold that crossing. No passive crossing applies, because the block holds no resistor or
-capacitor device of the kit, and the extraction has one corner.
+found when it tried to hold that crossing. The block before the wiring was split gave 2.613 there. No passive
+crossing applies, because the block holds no resistor or capacitor device of the kit, and the extraction has one
+corner.
 
 The first cut
 -------------
@@ -465,13 +529,15 @@ no such NPN.
 What stays open
 ---------------
 
-- The step's target of 10 kHz and 100 fJ per cycle is not met. The block runs at 8.464 kHz and 1,505 fJ at fmax at
+- The step's target of 10 kHz and 100 fJ per cycle is not met. The block runs at 7.690 kHz and 1,535 fJ at fmax at
   tt and 27 C on the extracted netlist, against its own target of 8 kHz within 10 % and 1,600 fJ.
 - sf at -40 C misses the tuning ratio, and the sizer does not hold sf at -40 C or fs at 85 C.
 - The sizer holds M4 at 3 thermal voltages from its triode edge, not the 4 of the earlier target.
 - The sizer's duty spread takes the kit's Pelgrom constants without the kit's width and length factors, which are
-  large for small nfets (design review R3-1). The specification's 16 samples pass, with the duty cycle from 46.97 to
-  55.85 %, but they reach only about two sigma.
-- The prediction row waits for its bench. The model is 6.7 to 12.2 % low in frequency at tt and 27 C.
-- The block is 3,943 um2, 26 % smaller than the first cut. M3 with 96 fingers and M4 with 128 in each stage set its
+  large for small nfets (design review R3-1). The specification's 16 samples pass, with the duty cycle from 47.67 to
+  55.09 %, but they reach only about two sigma.
+- The model's power is 6 to 12 % under the extracted block at tt and 27 C, so the sizer's energy figure reads low
+  by as much.
+- The block has no DTMOS device and no deep n-well, which the first release asks for.
+- The block is 2,927 um2, 45 % smaller than the first cut. M3 with 96 fingers and M4 with 64 in each stage set its
   width, and the saturation of M4 at ss and -40 C is what keeps them that large.

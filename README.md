@@ -23,7 +23,7 @@ You need two commands.
 
 `make` writes the schematic netlist with xschem, draws the layout with Magic, takes Magic's extracted netlist from
 `signoff extract`, and merges the parallel fingers of each device into one instance with a multiplier, so that
-ngspice runs 92 devices in place of 1,456 on the committed layout. `signoff` simulates that merged netlist, with all of Magic's
+ngspice runs 84 devices in place of 1,000 on the committed layout. `signoff` simulates that merged netlist, with all of Magic's
 capacitances. `make signoff` runs `signoff run signoff/vco.toml` after `make`. `make emit` rewrites the generated schematics,
 symbols and `layout/vco_params.tcl` from `design/vco/sizing.json`. `make fit` sweeps the whole grid of
 `design/fit.toml` and rewrites `design/fit/sky130.json`. The committed fit took 2 min 57 s on 8 cores. Commit what they write.
@@ -47,7 +47,9 @@ that the sizer gave.
 | Python 3.11 with NumPy and pytest | the tool and its tests (`pip install -e ".[test]"`) |
 | SKY130A under `$PDK_ROOT` | device models, xschem symbols and the Magic technology |
 
-A block counts as signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that
+Sign-off also holds the extracted block to the frequency that the committed sizing file predicted, with the
+`predict` bench, and plants one fault, the starving pfet M4 at half its width, which that bench must catch. A block
+counts as signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, and such a block is not signed off. `.ci/run` installs the
 Python packages, runs `make`, `make test` and `signoff run signoff/vco.toml`, and prints `signoff/pending`.
 
