@@ -49,7 +49,9 @@ that the sizer gave.
 
 Sign-off also holds the extracted block to the frequency that the committed sizing file predicted, with the
 `predict` bench, and plants one fault, the starving pfet M4 at half its width, which that bench must catch. A block
-counts as signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that
+counts as signed off only when the last line of `signoff run` reads SIGNOFF PASS. The `brief:` rows of
+`signoff/pending` name parts of the plan that are not built yet, which `signoff` does not judge, and no release is
+cut while the list holds a row. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, and such a block is not signed off. `.ci/run` installs the
 Python packages, runs `make`, `make test` and `signoff run signoff/vco.toml`, and prints `signoff/pending`.
 
