@@ -95,11 +95,11 @@ def test_wiring_file_reads_back_for_the_model(tmp_path):
     rise = [25 + 1.2 + 0.25, 0.44 + 2 * 1.2, 31 + 0.25 + 0.5, 20, 27.15]
     fall = [25 + 1.2 + 0.25 + 2, 0.44 + 2 * 1.2, 31 + 0.25, 20, 27.15]
     print(f"rise {[round(value * 1e15, 3) for value in read.rise]} fF, fall {[round(value * 1e15, 3) for value in read.fall]} fF")
-    assert read.rise == pytest.approx([value * 1e-15 for value in rise], rel=1e-9)
-    assert read.fall == pytest.approx([value * 1e-15 for value in fall], rel=1e-9)
-    assert read.pull_up == pytest.approx(3 / 5 * 1e-15, rel=1e-9)
+    assert read.rise == pytest.approx([value * 1e-15 for value in rise], rel=1e-9, abs=0)
+    assert read.fall == pytest.approx([value * 1e-15 for value in fall], rel=1e-9, abs=0)
+    assert read.pull_up == pytest.approx(3 / 5 * 1e-15, rel=1e-9, abs=0)
     assert read.pull_down == 0.0
-    assert read.out == pytest.approx(1.4e-15, rel=1e-9)
+    assert read.out == pytest.approx(1.4e-15, rel=1e-9, abs=0)
 
 
 def test_wiring_file_for_another_stage_count_is_refused(tmp_path):
