@@ -511,26 +511,20 @@ def test_damaged_prediction_run_fails(tmp_path, damage, message):
     print(f"refused: {message}")
 
 
-@pytest.mark.parametrize("sizing, settings, message", [
-    ("absent.json", {}, "absent.json is missing"),
-    ("prediction_garbled.json", {}, "is not JSON"),
-    ("prediction_tt27.json", {"SIGNOFF_PROCESS": "ff"}, "at process ff"),
+@pytest.mark.parametrize("sizing, settings, run, message", [
+    ("absent.json", {}, True, "absent.json is missing"),
+    ("prediction_garbled.json", {}, True, "is not JSON"),
+    ("prediction_tt27.json", {"SIGNOFF_PROCESS": "ff"}, True, "at process ff"),
+    ("prediction_tt27.json", {}, False, "predict_points.txt is missing"),
 ])
-def test_prediction_command_fails_without_a_figure(tmp_path, sizing, settings, message):
-    write_predict_run(tmp_path)
+def test_prediction_command_fails_without_a_figure(tmp_path, sizing, settings, run, message):
+    if run:
+        write_predict_run(tmp_path)
     done = run_measure("predict", str(tmp_path), "--sizing", str(CASES / sizing), settings=settings)
     print(done.stderr)
     assert done.returncode == 1
     assert message in done.stderr
     assert len(done.stderr.strip().splitlines()) == 1
-    assert done.stdout == ""
-
-
-def test_prediction_command_fails_without_a_run(tmp_path):
-    done = run_measure("predict", str(tmp_path), "--sizing", str(CASES / "prediction_tt27.json"))
-    print(done.stderr)
-    assert done.returncode == 1
-    assert "predict_points.txt is missing" in done.stderr
     assert done.stdout == ""
 
 
