@@ -40,7 +40,8 @@ and conventional M1 and M14, and tried to break it.
      - high
      - The device model holds through moderate inversion, with a residual under 10 % up to 0.6 V.
      - ``test_control_legs_fit_at_0v6`` holds the committed fit of M10 and M11 (W = 1 and 2.5 um, L = 20 um) up to
-       0.6 V within 10 % at every temperature of tt, ss and ff. The prediction row is not yet built.
+       0.6 V within 10 % at every temperature of tt, ss and ff. The prediction row holds the whole model against the
+       extracted block at tt and 27 C (DR-5).
    * - DR-3
      - A short pfet changes its current 2.6 times between 0.08 and 0.58 V of drain voltage, so a flat model puts the
        pull-up current up to 2.5 times too high.
@@ -48,7 +49,7 @@ and conventional M1 and M14, and tried to break it.
      - A fitted DIBL term, with each mirror device taken at its own drain voltage.
      - ``test_short_pfet_fits_at_both_drain_voltages`` holds the committed fit of the pfet of W = 1 um and
        L = 0.15 um within 10 % at 0.1 and 0.6 V at every temperature of tt, ss and ff, with its DIBL term. The prediction
-       row is not yet built.
+       row holds the whole model against the extracted block at tt and 27 C (DR-5).
    * - DR-4
      - Equation 4 of the DTMOS paper already counts the output and the next gate in strong inversion. Adding the
        junction terms counts them twice, and the prediction lands at 0.5 to 0.7 of the extracted frequency.
@@ -226,7 +227,9 @@ and conventional M1 and M14, and tried to break it.
      - medium for prediction and duty, low for start-up
      - The model puts the gate charge of MC over the whole swing on the last node, so rise and fall see the same
        capacitance and the skew is not modelled.
-     - The ``startup`` row at VCTRL 0 and 0.6 V covers start-up. The prediction and the duty skew: not yet.
+     - The ``startup`` row at VCTRL 0 and 0.6 V covers start-up. The prediction row measures the extracted block,
+       MC included, at tt and 27 C (DR-5), and the duty rows measure its duty at every corner. The model itself
+       still gives rise and fall the same capacitance on node 5.
    * - R3-10
      - The buffer's crossbar current and the leakage of the off switches threaten the energy aim, not the power
        row. The crossbar current peaks at 0.26 to 1.0 nA at tt and 27 C and at 11 to 29 nA at ff and 85 C.
