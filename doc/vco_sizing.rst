@@ -396,10 +396,10 @@ Sign-off figures
 ``bash .ci/run`` on a clean clone of main at commit 9c43e3c ran ``signoff run signoff/vco.toml`` on the committed
 block, with the corners ``fs`` and ``ff_low_supply`` of the next section. It ended SIGNOFF PASS, with lock, DRC, LVS,
 extraction, the specification, the goal and the fault passed. Its spec check took 396 s, and the whole ``.ci/run``
-9 min 36 s on 8 cores. A sign-off run of the same block in the working tree, before the open prediction row was dropped, gave the same
-figures. The ``brief:`` rows of ``signoff/pending`` are parts of the plan that are not built yet, which ``signoff``
-does not judge, so the first release is not done. The table gives the worst figure of each binding row from that
-run, over every corner, temperature and mismatch sample.
+9 min 36 s on 8 cores. A sign-off run of the same block in the working tree, before the open prediction row was
+dropped, gave the same figures. The ``brief:`` rows of ``signoff/pending`` are parts of the plan that are not built
+yet, which ``signoff`` does not judge, so the first release is not done. The table gives the worst figure of each
+binding row from that run, over every corner, temperature and mismatch sample.
 
 .. list-table::
    :header-rows: 1
