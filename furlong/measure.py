@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy
 
+from .sizing import finite_number
+
 PERIOD_TOLERANCE = 0.05
 SWING_FRACTION = 0.90
 MEASURE_CYCLES = 10
@@ -272,10 +274,6 @@ def startup(folder):
     return [f"VCTRL {count.vctrl:.3f} V settles at rising edge {count.edge + 1} of {count.edges}, at {count.edge_time:.4g} s, "
             f"with a steady period of {count.period:.4g} s",
             f"cycles = {count.cycles:.6g}"]
-
-
-def finite_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def read_prediction(path, vctrl):

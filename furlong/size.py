@@ -13,7 +13,7 @@ from . import model
 from . import wiring as wiring_tool
 from .device import thermal_voltage
 from .model import ModelError
-from .sizing import ROLE_OF, Device, SizingError, read_json, read_toml, write_whole
+from .sizing import ROLE_OF, Device, SizingError, finite_number, read_json, read_toml, write_whole
 
 MODELS = {"nfet": "nfet_01v8", "pfet": "pfet_01v8"}
 BODIES = ("conventional", "dtmos")
@@ -83,7 +83,7 @@ def _numbers(table, key, where, kind=float, positive=True):
         raise SizingError(f"{where}: '{key}' must be a list of numbers")
     result = []
     for value in values:
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        if not finite_number(value):
             raise SizingError(f"{where}: '{key}' holds {value!r}, not a number")
         if kind is int and value != int(value):
             raise SizingError(f"{where}: '{key}' holds {value!r}, not a whole number")
@@ -95,7 +95,7 @@ def _numbers(table, key, where, kind=float, positive=True):
 
 def _number(table, key, where):
     value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    if not finite_number(value):
         raise SizingError(f"{where}: '{key}' must be a number, not {value!r}")
     return float(value)
 
@@ -233,7 +233,7 @@ def read_wiring(path, stages):
         raise SizingError(f"{path}: the wiring file has no 'wiring_ff' and 'coupling_ff' tables")
 
     def farads(where, value):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        if not finite_number(value) or value < 0:
             raise SizingError(f"{path}: {where} has wiring {value!r}, not a capacitance in fF")
         return value * 1e-15
 

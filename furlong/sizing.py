@@ -84,11 +84,16 @@ class Sizing:
         return self.devices[name]
 
 
+def finite_number(value):
+    """True for an int or float read from JSON or TOML that is finite, and False for a bool."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def _number(table, key, where, kind=float):
     if key not in table:
         raise SizingError(f"{where}: '{key}' is missing")
     value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    if not finite_number(value):
         raise SizingError(f"{where}: '{key}' must be a number, not {value!r}")
     if kind is int and value != int(value):
         raise SizingError(f"{where}: '{key}' must be a whole number, not {value!r}")

@@ -1,6 +1,5 @@
 """Device sweeps in ngspice"""
 
-import math
 import os
 import re
 import shutil
@@ -11,7 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from .sizing import Device, read_toml
+from .sizing import Device, finite_number, read_toml
 
 LIBRARY = "libs.tech/combined/sky130.lib.spice"
 MODELS = "libs.tech/combined/continuous/models_fet.spice"
@@ -82,7 +81,7 @@ def _numbers(table, key, where, minimum=None):
     if not isinstance(values, list) or not values:
         raise FitError(f"{where}: '{key}' must be a list of numbers")
     for value in values:
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        if not finite_number(value):
             raise FitError(f"{where}: '{key}' holds {value!r}, which is not a number")
         if minimum is not None and value <= minimum:
             raise FitError(f"{where}: '{key}' holds {value!r}, which is not above {minimum}")
