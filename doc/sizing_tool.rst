@@ -228,6 +228,29 @@ emitter, with ``--sizing tests/cases/first_cut_sizing.toml``.
    * - ``--json``
      - every model term of each point as JSON
 
+The prediction holds only where the model was fitted and written. ``furlong predict`` stops with exit status 1 and
+prints nothing but the reason when an input falls outside these ranges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Range
+   * - control voltage
+     - 0 V to the sizing's supply
+   * - load on OUT
+     - 0 fF or more
+   * - temperature
+     - one of the fit's temperatures, -40, 27 and 85 C in the committed fit
+   * - supply of the sizing
+     - the fit's drain voltages, 0.1 to 0.6 V in the committed fit
+   * - stage count of the sizing
+     - an odd whole number of at least 3
+
+``furlong emit`` reads the sizing in the same way and writes nothing when the stage count is wrong or the supply is
+not above 0 V and at most the 1.8 V rating of the kit's ``01v8`` devices. A stack or finger count must be a whole
+number for both.
+
 Wiring file
 -----------
 

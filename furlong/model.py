@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy
 
 from .device import KELVIN, interpolation, thermal_voltage
-from .sizing import diffusions
+from .sizing import diffusions, finite_number
 
 # The kit's toxe of nfet_01v8 and pfet_01v8, 4.148 nm, under silicon dioxide
 OXIDE_CAPACITANCE = 3.9 * 8.8541878128e-12 / 4.148e-9 * 1e-12
@@ -154,7 +154,18 @@ class Library:
             except (KeyError, TypeError, ValueError):
                 raise ModelError(f"{self.path}: a point lacks its device, size, body, corner or temperature") from None
             self.entries[key] = entry
+        self.drain_voltages = table.get("vds")
         self.cache = {}
+
+    def supply_range(self):
+        """The least and greatest drain voltage of the sweeps, which bound the supply that the fit serves."""
+        voltages = self.drain_voltages
+        if not isinstance(voltages, list) or not voltages or not all(finite_number(value) for value in voltages):
+            raise ModelError(f"{self.path}: the fit does not record the drain voltages of its sweeps")
+        return float(min(voltages)), float(max(voltages))
+
+    def temperatures(self):
+        return sorted({key[5] for key in self.entries})
 
     def _entry(self, device, w, l, body, corner, temperature):
         return self.entries.get((device, _size(w), _size(l), body, corner, float(temperature)))

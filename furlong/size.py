@@ -711,6 +711,8 @@ def search(target, report):
     evaluator = Evaluator(library, specification, target, wiring)
     if ("tt", 27.0) not in evaluator.corners:
         raise SizingError(f"{specification.path}: the specification has no tt corner at 27 C for the fmax target")
+    for _, temperature in evaluator.corners:
+        check_conditions(library, specification.vdd, temperature, specification.load, [0.0, specification.vdd])
 
     # Scale every core, then walk from the best few
     legs = bias_legs(library, specification, target, evaluator.corners, report)
@@ -834,8 +836,25 @@ def terms(result, index=0):
     return entry
 
 
+def check_conditions(library, vdd, temperature, load, controls):
+    """Refuse a supply, temperature, load or control voltage that the model was not fitted or written for."""
+    low, high = library.supply_range()
+    if not low <= vdd <= high:
+        raise SizingError(f"a supply of {vdd:g} V is outside the {low:g} to {high:g} V that {library.path} was fitted for")
+    temperatures = library.temperatures()
+    if temperature not in temperatures:
+        raise SizingError(f"a temperature of {temperature:g} C is not one of the {', '.join(f'{value:g}' for value in temperatures)} C "
+                          f"that {library.path} was fitted at")
+    if not finite_number(load) or load < 0:
+        raise SizingError(f"a load of {load * 1e15:g} fF is not a capacitance of 0 fF or more")
+    for vctrl in controls:
+        if not finite_number(vctrl) or not 0 <= vctrl <= vdd:
+            raise SizingError(f"VCTRL = {vctrl:g} V is outside 0 to {vdd:g} V, the block's supply")
+
+
 def predict(library, parts, stages, vdd, load, wiring, corner, temperature, controls):
     """Frequency, power and model terms of one design at some control voltages."""
+    check_conditions(library, vdd, temperature, load, controls)
     banks = model.banks(library, [parts], corner, temperature)
     ring = model.Ring(banks, vdd, temperature, stages, load, wiring)
     return [{"vctrl": _round(vctrl), **terms(ring.evaluate(vctrl))} for vctrl in controls]

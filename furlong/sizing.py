@@ -17,6 +17,7 @@ ROLES = {
 MINIMUM_WIDTH = {"n": 0.42, "p": 0.42}
 MINIMUM_LENGTH = 0.15
 MAXIMUM_LENGTH = 20.0
+RATED_SUPPLY = 1.8
 
 
 ROLE_OF = {name: role for role, names in ROLES.items() for name in names}
@@ -108,8 +109,9 @@ def _device(name, table, role):
     body = table.get("body", "conventional")
     if body not in BODIES:
         raise SizingError(f"{where}: body must be one of {', '.join(BODIES)}, not {body!r}")
+    stack = _number(table, "stack", where, int) if "stack" in table else 1
     device = Device(name, model, _number(table, "w", where), _number(table, "l", where),
-                    _number(table, "nf", where, int), body, int(table.get("stack", 1)), role)
+                    _number(table, "nf", where, int), body, stack, role)
     if device.nf < 1 or device.stack < 1:
         raise SizingError(f"{where}: nf and stack must be at least 1")
     if device.w / device.nf < MINIMUM_WIDTH[device.kind] - 1e-9:
@@ -175,4 +177,12 @@ def read(path):
     unknown = set(entries) - set(devices)
     if unknown:
         raise SizingError(f"{path}: unknown devices {', '.join(sorted(unknown))}")
-    return Sizing(block.get("name", "vco"), int(_number(block, "stages", "block")), _number(block, "vdd", "block"), devices, path)
+
+    # Check the ring and its supply
+    stages = _number(block, "stages", f"{path} [block]", int)
+    if stages < 3 or stages % 2 == 0:
+        raise SizingError(f"{path} [block]: 'stages' = {stages} must be an odd whole number of at least 3")
+    vdd = _number(block, "vdd", f"{path} [block]")
+    if not 0 < vdd <= RATED_SUPPLY:
+        raise SizingError(f"{path} [block]: 'vdd' = {vdd:g} V must lie above 0 V and at most {RATED_SUPPLY:g} V, the rating of the kit's 01v8 devices")
+    return Sizing(block.get("name", "vco"), stages, vdd, devices, path)

@@ -107,3 +107,48 @@ def test_command_line_fails_cleanly_and_writes_nothing(tmp_path):
     assert done.returncode != 0
     assert "not a TOML file" in done.stderr
     assert not any(tmp_path.iterdir())
+
+
+# Check the block table through the command line
+
+def emit_with(tmp_path, old, new):
+    text = SIZING.read_text()
+    assert old in text
+    path = tmp_path / "sizing.toml"
+    path.write_text(text.replace(old, new))
+    root = tmp_path / "root"
+    done = subprocess.run([sys.executable, "-m", "furlong", "emit", "--sizing", str(path), "--root", str(root)],
+                          capture_output=True, text=True, cwd=ROOT)
+    print(f"{new}: exit {done.returncode} {done.stderr.strip()}")
+    return done, root
+
+
+@pytest.mark.parametrize("old, new", [
+    ("stages = 5", "stages = 3"),
+    ("stages = 5", "stages = 5"),
+    ("vdd = 0.6", "vdd = 1.8"),
+])
+def test_emit_just_inside_each_range_writes_the_views(tmp_path, old, new):
+    done, root = emit_with(tmp_path, old, new)
+    assert done.returncode == 0 and (root / "xschem/vco_stage.sch").is_file()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("stages = 5", "stages = 4", "'stages' = 4 must be an odd whole number of at least 3"),
+    ("stages = 5", "stages = 1", "'stages' = 1 must be an odd whole number of at least 3"),
+    ("stages = 5", "stages = 5.5", "'stages' must be a whole number, not 5.5"),
+    ("vdd = 0.6", "vdd = 1.81", "'vdd' = 1.81 V must lie above 0 V and at most 1.8 V"),
+    ("vdd = 0.6", "vdd = 0", "'vdd' = 0 V must lie above 0 V and at most 1.8 V"),
+    ("vdd = 0.6", 'vdd = "0.6"', "'vdd' must be a number, not '0.6'"),
+])
+def test_emit_just_past_each_range_fails_and_writes_nothing(tmp_path, old, new, message):
+    done, root = emit_with(tmp_path, old, new)
+    assert done.returncode == 1 and message in done.stderr
+    assert not root.exists()
+
+
+def test_stack_must_be_a_whole_number(tmp_path):
+    with pytest.raises(sizing.SizingError, match="'stack' must be a whole number, not 2.5"):
+        sizing.read(edited(tmp_path, "M10", "stack", 2.5))
+    assert sizing.read(edited(tmp_path, "M10", "stack", 3)).device("M10").stack == 3
+    print("a stack of 3 is read, a stack of 2.5 is refused")

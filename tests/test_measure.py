@@ -131,6 +131,32 @@ def test_startup_that_settles_too_late_to_confirm_fails(tmp_path):
     print("a late jump in period leaves the start-up unmeasured")
 
 
+@pytest.mark.parametrize("short_swings, settles", [(14, True), (15, False)])
+def test_startup_needs_ten_steady_cycles_after_the_settled_edge(tmp_path, short_swings, settles):
+    highs = numpy.full(25, VDD)
+    highs[:short_swings] = 0.5 * VDD
+    rows = square_wave(steady_rises(25), highs=highs)
+    print(f"25 edges, the first {short_swings} swings short: {25 - 1 - short_swings} steady cycles follow")
+    if settles:
+        count = measure.count_startup(wave(tmp_path, rows))
+        assert count.edge == short_swings and count.cycles == pytest.approx(short_swings + 0.1, rel=1e-9)
+    else:
+        with pytest.raises(BenchError, match="had not settled 10 cycles before the end"):
+            measure.count_startup(wave(tmp_path, rows))
+
+
+@pytest.mark.parametrize("edges, settles", [(12, True), (11, False)])
+def test_startup_needs_twelve_rising_edges(tmp_path, edges, settles):
+    rows = square_wave(steady_rises(edges))
+    print(f"{edges} steady rising edges")
+    if settles:
+        count = measure.count_startup(wave(tmp_path, rows))
+        assert (count.edge, count.edges) == (0, 12) and count.cycles == pytest.approx(0.1, rel=1e-9)
+    else:
+        with pytest.raises(BenchError, match="has 11 rising edges of OUT at 0.3 V, and 12 are needed"):
+            measure.count_startup(wave(tmp_path, rows))
+
+
 def test_startup_of_a_ring_that_never_settles_fails(tmp_path):
     rises = numpy.cumsum(10 * MICRO * (1 + 0.2 * (numpy.arange(20) % 2)))
     with pytest.raises(BenchError, match="had not settled"):

@@ -261,6 +261,68 @@ def test_duty_spread_needs_the_kit_matching(library, first_cut, monkeypatch):
     assert numpy.isnan(result["duty_sigma"][0])
 
 
+def high_fraction(rises, falls):
+    """Share of a period that OUT's node spends high, from the rise and fall time of each node."""
+    high = sum(fall if index % 2 == 0 else rise for index, (rise, fall) in enumerate(zip(rises, falls)))
+    return high / (sum(rises) + sum(falls))
+
+
+def sensitivity(rises, falls, index, rising):
+    """Change of the high fraction per relative change of one node's rise or fall time, by a central difference."""
+    step = 1e-6
+    changed = []
+    for sign in (1, -1):
+        times = list(rises if rising else falls)
+        times[index] *= 1 + sign * step
+        changed.append(high_fraction(times, falls) if rising else high_fraction(rises, times))
+    return (changed[0] - changed[1]) / (2 * step)
+
+
+def test_duty_sigma_by_hand_from_the_model_terms(library):
+    committed = sizing.read(ROOT / "design/vco/sizing.json")
+    wiring = size.read_wiring(ROOT / "design/vco/wiring.json", 5)
+    banks = model.banks(library, [dict(committed.devices)], "tt", 27.0)
+    ring = model.Ring(banks, 0.6, 27.0, 5, 10e-15, wiring)
+    result = ring.evaluate(0.6)
+
+    # Take the model's own terms at VCTRL = 0.6 V
+    value = lambda term: float(numpy.ravel(term)[0])
+    vt, vdd = ring.vt, 0.6
+    up, down = [value(node) for node in result["node_rise"]], [value(node) for node in result["node_fall"]]
+    rises = [value(result["rise"]) * node / sum(up) for node in up]
+    falls = [value(result["fall"]) * node / sum(down) for node in down]
+    period = sum(rises) + sum(falls)
+    i_p, i_n, vbp, vbn = (value(result[key]) for key in ("i_p", "i_n", "vbp", "vbn"))
+    sigma = {role: value(banks[role].sigma_vth) for role in ("M1", "M2", "M3", "M4", "M13", "M14", "MP1", "MN1")}
+    pull_up = sigma["M4"] * value(banks["M4"].slope(vdd - vbp, result["vsd_m4"], vt))
+    pull_down = sigma["M1"] * value(banks["M1"].slope(vbn, result["vds_m1"], vt))
+    trip = math.hypot(sigma["M3"], sigma["M2"]) / 2
+    buffer_trip = math.hypot(sigma["MP1"], sigma["MN1"]) / 2
+    mirror = math.hypot(sigma["M13"] * value(banks["M13"].slope(vdd - vbp, vdd - vbn, vt)),
+                        sigma["M14"] * value(banks["M14"].slope(vbn, vbn, vt)))
+
+    # Add the variance of each source
+    parts = {}
+    for index in range(5):
+        by_rise = sensitivity(rises, falls, index, True) / rises[index]
+        by_fall = sensitivity(rises, falls, index, False) / falls[index]
+        parts[f"M4 of stage {index + 1}"] = (by_rise * rises[index] * pull_up) ** 2
+        parts[f"M1 of stage {index + 1}"] = (by_fall * falls[index] * pull_down) ** 2
+        parts[f"trip point after stage {index + 1}"] = ((by_rise * up[index] / i_p - by_fall * down[index] / i_n) * trip) ** 2
+    skew = up[-1] / i_p + down[-1] / i_n
+    parts["buffer trip point"] = (skew * buffer_trip / period) ** 2
+    common = sum(sensitivity(rises, falls, index, False) for index in range(5))
+    parts["M13 and M14"] = (common * mirror) ** 2
+    total = sum(parts.values())
+    for name, part in parts.items():
+        print(f"{name}: {100 * part / total:.3g} % of the variance")
+    print(f"duty sigma by hand {100 * math.sqrt(total):.6f} %, model {100 * value(result['duty_sigma']):.6f} %")
+
+    # A source taken with the wrong sign moves the sum by twice its share
+    assert min(parts.values()) / total > 1e-3
+    assert value(result["duty_sigma"]) == pytest.approx(math.sqrt(total), rel=1e-5, abs=0)
+
+
 # Duty spread of the committed sizing against the sign-off samples
 
 def mismatch_samples():

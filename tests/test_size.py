@@ -173,7 +173,74 @@ def test_predict_gives_json_with_the_model_terms():
 
 def test_predict_outside_the_fit_fails():
     result = furlong("predict", "--sizing", "tests/cases/first_cut_sizing.toml", "--corner", "tt", "--temperature", "0")
-    assert result.returncode == 1 and "absent in the fit" in result.stderr
+    assert result.returncode == 1 and "temperature of 0 C is not one of the -40, 27, 85 C" in result.stderr
+
+
+def first_cut_with(tmp_path, old, new):
+    text = (CASES / "first_cut_sizing.toml").read_text()
+    assert old in text
+    path = tmp_path / "sizing.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("option, values", [
+    ("--vctrl", ["0", "0.6"]),
+    ("--load-ff", ["0"]),
+    ("--temperature", ["-40"]),
+    ("--temperature", ["85"]),
+])
+def test_predict_just_inside_each_range_passes(option, values):
+    result = furlong("predict", "--sizing", "tests/cases/first_cut_sizing.toml", option, *values)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0 and len(result.stdout.splitlines()) == 2 + (len(values) if option == "--vctrl" else 5)
+
+
+@pytest.mark.parametrize("option, value, message", [
+    ("--vctrl", "-0.001", "VCTRL = -0.001 V is outside 0 to 0.6 V"),
+    ("--vctrl", "0.601", "VCTRL = 0.601 V is outside 0 to 0.6 V"),
+    ("--vctrl", "nan", "VCTRL = nan V is outside 0 to 0.6 V"),
+    ("--load-ff", "-1", "load of -1 fF is not a capacitance of 0 fF or more"),
+    ("--load-ff", "inf", "load of inf fF is not a capacitance of 0 fF or more"),
+    ("--temperature", "-41", "temperature of -41 C is not one of the -40, 27, 85 C"),
+    ("--temperature", "86", "temperature of 86 C is not one of the -40, 27, 85 C"),
+])
+def test_predict_just_past_each_range_fails(option, value, message):
+    result = furlong("predict", "--sizing", "tests/cases/first_cut_sizing.toml", option, value)
+    print(result.stderr.strip())
+    assert result.returncode == 1 and message in result.stderr and not result.stdout
+
+
+@pytest.mark.parametrize("stages", [3, 5])
+def test_predict_of_an_odd_ring_passes(tmp_path, stages):
+    result = furlong("predict", "--sizing", first_cut_with(tmp_path, "stages = 5", f"stages = {stages}"), "--vctrl", "0.6")
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0 and float(result.stdout.splitlines()[2].split()[1]) > 0
+
+
+@pytest.mark.parametrize("stages", [4, 1, 2.5])
+def test_predict_of_a_ring_that_cannot_oscillate_fails(tmp_path, stages):
+    result = furlong("predict", "--sizing", first_cut_with(tmp_path, "stages = 5", f"stages = {stages}"))
+    print(result.stderr.strip())
+    assert result.returncode == 1 and not result.stdout
+    assert "'stages'" in result.stderr and "whole number" in result.stderr
+
+
+@pytest.mark.parametrize("vdd", ["0.1", "0.6"])
+def test_predict_inside_the_fitted_supply_passes(tmp_path, vdd):
+    result = furlong("predict", "--sizing", first_cut_with(tmp_path, "vdd = 0.6", f"vdd = {vdd}"), "--vctrl", "0")
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0 and float(result.stdout.splitlines()[2].split()[1]) > 0
+
+
+@pytest.mark.parametrize("vdd, message", [
+    ("0.61", "supply of 0.61 V is outside the 0.1 to 0.6 V that design/fit/sky130.json was fitted for"),
+    ("0.09", "supply of 0.09 V is outside the 0.1 to 0.6 V that design/fit/sky130.json was fitted for"),
+])
+def test_predict_outside_the_fitted_supply_fails(tmp_path, vdd, message):
+    result = furlong("predict", "--sizing", first_cut_with(tmp_path, "vdd = 0.6", f"vdd = {vdd}"), "--vctrl", "0")
+    print(result.stderr.strip())
+    assert result.returncode == 1 and message in result.stderr and not result.stdout
 
 
 def test_predict_of_a_missing_sizing_fails(tmp_path):
