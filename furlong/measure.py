@@ -1,7 +1,6 @@
 """Bench figures of the ring VCO"""
 
 import argparse
-import json
 import math
 import os
 import sys
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from .sizing import finite_number
+from .sizing import finite_number, read_json
 
 PERIOD_TOLERANCE = 0.05
 SWING_FRACTION = 0.90
@@ -279,13 +278,7 @@ def startup(folder):
 def read_prediction(path, vctrl):
     """The frequency that the committed sizing file predicts at this VCTRL, and the conditions it holds for."""
     path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"the sizing file {path} is missing")
-    try:
-        sizing = json.loads(path.read_text())
-    except (UnicodeDecodeError, ValueError) as error:
-        raise BenchError(f"the sizing file {path} is not JSON: {error}") from None
-    prediction = sizing.get("prediction") if isinstance(sizing, dict) else None
+    prediction = read_json(path, "sizing", BenchError).get("prediction")
     points = prediction.get("points") if isinstance(prediction, dict) else None
     if not isinstance(points, list) or not points:
         raise BenchError(f"{path} holds no prediction with points")

@@ -13,7 +13,7 @@ from . import model
 from . import wiring as wiring_tool
 from .device import thermal_voltage
 from .model import ModelError
-from .sizing import ROLE_OF, Device, SizingError, finite_number, read_json, read_toml, write_whole
+from .sizing import ROLE_OF, Device, SizingError, finite_number, read_json, read_toml, ring_stages, write_whole
 
 MODELS = {"nfet": "nfet_01v8", "pfet": "pfet_01v8"}
 BODIES = ("conventional", "dtmos")
@@ -114,9 +114,7 @@ def read_target(path):
     block = table.get("block")
     if not isinstance(block, dict):
         raise SizingError(f"{where}: the [block] table is missing")
-    stages = _number(block, "stages", f"{where} [block]")
-    if stages != int(stages) or stages < 3 or stages % 2 == 0:
-        raise SizingError(f"{where} [block]: 'stages' must be an odd whole number of at least 3")
+    stages = ring_stages(block.get("stages"), f"{where} [block]")
     goal = table.get("goal")
     if not isinstance(goal, dict):
         raise SizingError(f"{where}: the [goal] table is missing")
@@ -172,7 +170,7 @@ def read_target(path):
             raise SizingError(f"{where} [block]: each crossing must be a process of {', '.join(PROCESSES)} and a "
                               f"temperature, not {entry!r}")
         crossings.append((entry[0], float(entry[1])))
-    return Target(path, _text(block, "name", f"{where} [block]"), int(stages),
+    return Target(path, _text(block, "name", f"{where} [block]"), stages,
                   Path(_text(block, "specification", f"{where} [block]")), Path(_text(block, "fit", f"{where} [block]")),
                   Path(wiring) if wiring else None, goals, groups, fixed, tuple(crossings))
 

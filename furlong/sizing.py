@@ -90,6 +90,13 @@ def finite_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
+def ring_stages(value, where, error=SizingError):
+    """A stage count that can oscillate, an odd whole number of at least 3."""
+    if not finite_number(value) or value != int(value) or value < 3 or value % 2 == 0:
+        raise error(f"{where}: 'stages' = {value!r} must be an odd whole number of at least 3")
+    return int(value)
+
+
 def _number(table, key, where, kind=float):
     if key not in table:
         raise SizingError(f"{where}: '{key}' is missing")
@@ -179,9 +186,7 @@ def read(path):
         raise SizingError(f"{path}: unknown devices {', '.join(sorted(unknown))}")
 
     # Check the ring and its supply
-    stages = _number(block, "stages", f"{path} [block]", int)
-    if stages < 3 or stages % 2 == 0:
-        raise SizingError(f"{path} [block]: 'stages' = {stages} must be an odd whole number of at least 3")
+    stages = ring_stages(block.get("stages"), f"{path} [block]")
     vdd = _number(block, "vdd", f"{path} [block]")
     if not 0 < vdd <= RATED_SUPPLY:
         raise SizingError(f"{path} [block]: 'vdd' = {vdd:g} V must lie above 0 V and at most {RATED_SUPPLY:g} V, the rating of the kit's 01v8 devices")

@@ -8,7 +8,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from .sizing import write_whole
+from .sizing import ring_stages, write_whole
 
 SUBCIRCUIT = "vco"
 BIAS_NETS = ("vbp", "vbn")
@@ -28,8 +28,7 @@ class WiringError(Exception):
 
 def nets_of(stages):
     """The nets that the wiring file carries, ring nodes first."""
-    if stages < 3 or stages % 2 == 0:
-        raise WiringError(f"a ring needs an odd count of at least 3 stages, not {stages}")
+    ring_stages(stages, "wiring", WiringError)
     return tuple(f"n{index}" for index in range(1, stages + 1)) + BIAS_NETS + (OUTPUT_NET,)
 
 

@@ -136,7 +136,7 @@ def test_emit_just_inside_each_range_writes_the_views(tmp_path, old, new):
 @pytest.mark.parametrize("old, new, message", [
     ("stages = 5", "stages = 4", "'stages' = 4 must be an odd whole number of at least 3"),
     ("stages = 5", "stages = 1", "'stages' = 1 must be an odd whole number of at least 3"),
-    ("stages = 5", "stages = 5.5", "'stages' must be a whole number, not 5.5"),
+    ("stages = 5", "stages = 5.5", "'stages' = 5.5 must be an odd whole number of at least 3"),
     ("vdd = 0.6", "vdd = 1.81", "'vdd' = 1.81 V must lie above 0 V and at most 1.8 V"),
     ("vdd = 0.6", "vdd = 0", "'vdd' = 0 V must lie above 0 V and at most 1.8 V"),
     ("vdd = 0.6", 'vdd = "0.6"', "'vdd' must be a number, not '0.6'"),

@@ -466,9 +466,9 @@ def test_committed_sizing_file_predicts_every_control_point_of_the_row():
 
 
 @pytest.mark.parametrize("damage, message", [
-    (lambda path: path.unlink(), "sizing.json is missing"),
-    (lambda path: path.write_text((CASES / "prediction_garbled.json").read_text()), "is not JSON"),
-    (lambda path: path.write_text("[88.0]\n"), "holds no prediction with points"),
+    (lambda path: path.unlink(), "sizing.json: no such sizing file"),
+    (lambda path: path.write_text((CASES / "prediction_garbled.json").read_text()), "not a JSON file"),
+    (lambda path: path.write_text("[88.0]\n"), "not a sizing file"),
     (lambda path: path.write_text(json.dumps({"block": "vco"})), "holds no prediction with points"),
     (lambda path: write_sizing(path, points=[]), "holds no prediction with points"),
     (lambda path: write_sizing(path, points=[(0.0, 88.0), (0.3, 88.0)]), "no frequency at VCTRL = 0.15 V"),
@@ -538,8 +538,8 @@ def test_damaged_prediction_run_fails(tmp_path, damage, message):
 
 
 @pytest.mark.parametrize("sizing, settings, run, message", [
-    ("absent.json", {}, True, "absent.json is missing"),
-    ("prediction_garbled.json", {}, True, "is not JSON"),
+    ("absent.json", {}, True, "absent.json: no such sizing file"),
+    ("prediction_garbled.json", {}, True, "not a JSON file"),
     ("prediction_tt27.json", {"SIGNOFF_PROCESS": "ff"}, True, "at process ff"),
     ("prediction_tt27.json", {}, False, "predict_points.txt is missing"),
 ])

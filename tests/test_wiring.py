@@ -140,7 +140,7 @@ def test_three_stages_carry_three_ring_nodes(tmp_path):
     assert list(document["coupling_ff"]) == ["n1", "n2", "n3"] + [f"xstage{index}_{net}" for index in (1, 2, 3)
                                                                   for net in ("sp", "sn")]
     assert document["coupling_ff"]["n3"]["output"] == 0.25 and document["coupling_ff"]["n1"]["input"] == 0.25
-    with pytest.raises(wiring.WiringError, match="odd count"):
+    with pytest.raises(wiring.WiringError, match="odd whole number of at least 3"):
         wiring.run(SMALL, tmp_path / "even.json", stages=4, report=print)
     assert not (tmp_path / "even.json").exists()
 
