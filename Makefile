@@ -4,13 +4,17 @@ PYTHON ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all fit size emit netlist layout extract wiring signoff test benchmark clean
+.PHONY: all fit npn size emit netlist layout extract wiring signoff test benchmark clean
 
 all: netlist layout extract
 
 # Sweep and fit the whole device grid, which CI leaves to its slice
 fit:
 	$(PYTHON) -m furlong fit
+
+# Sweep the kit's vertical NPN and fit its collector current
+npn:
+	$(PYTHON) -m furlong npn
 
 # Size the block for its target
 size:

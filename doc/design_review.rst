@@ -40,8 +40,10 @@ and conventional M1 and M14, and tried to break it.
      - high
      - The device model holds through moderate inversion, with a residual under 10 % up to 0.6 V.
      - ``test_control_legs_fit_at_0v6`` holds the committed fit of M10 and M11 (W = 1 and 2.5 um, L = 20 um) up to
-       0.6 V within 10 % at every temperature of tt, ss and ff. The prediction row holds the whole model against the
-       extracted block at tt and 27 C (DR-5).
+       0.6 V within 10 % at every temperature of tt, ss and ff. A leg is a stack, so the model now solves it element
+       by element with fitted stack terms (DR-13), and ``tests/test_leg.py`` holds the top current of stacks of 16 to
+       512 elements with the gate at 0.6 V against ngspice operating points within 3 % in all 32 cases. The
+       prediction row holds the whole model against the extracted block at tt and 27 C (DR-5).
    * - DR-3
      - A short pfet changes its current 2.6 times between 0.08 and 0.58 V of drain voltage, so a flat model puts the
        pull-up current up to 2.5 times too high.
@@ -59,7 +61,7 @@ and conventional M1 and M14, and tried to break it.
        ``test_equations_8_and_9_against_a_hand_calculation`` hold equations 4 and 8 by hand for the first cut's
        inverter pair, and ``test_node_capacitance_by_hand`` holds the model's node capacitance to a sum of the fit's
        terms. ``test_first_cut_against_the_schematic_run`` holds the model within 10 % of a schematic run of the
-       first cut at tt and 27 C. The sizing tool note gives the whole comparison, within 4.7 % from 0 to 0.6 V. The
+       first cut at tt and 27 C. The sizing tool note gives the whole comparison, within 3.7 % from 0 to 0.6 V. The
        C_tot test against an ngspice charge measurement of one stage is not built. The wiring enters each ring
        node by the net at the capacitor's other end, on the rise and on the fall apart (sizing tool note), and
        ``tests/test_wiring.py`` holds that split and the model's rise and fall wiring to hand sums. The prediction
@@ -86,7 +88,10 @@ and conventional M1 and M14, and tried to break it.
        with the committed copies. ``test_ci_slice_matches_the_committed_fit`` sweeps the slice ``ci`` of
        ``design/fit.toml`` again and compares it with the committed fit, within the tolerances of the device fit
        note. ``test_sizer_gives_the_committed_sizing`` sizes the committed target again and compares the output
-       with ``design/vco/sizing.json`` byte for byte. The wiring file is committed as ``design/vco/wiring.json``, and
+       with ``design/vco/sizing.json`` byte for byte. The slice test also sweeps the stacks of its leg size and the
+       junctions again and holds their terms within 0.1 % of the committed fit, and
+       ``test_fresh_sweep_gives_the_committed_point`` sweeps one point of ``design/fit/npn.json`` again. The wiring
+       file is committed as ``design/vco/wiring.json``, and
        ``tests/test_wiring.py`` runs ``furlong wiring`` on netlists of ``tests/cases/``. The prediction that the
        ``predict`` bench reads comes from the committed sizing file, so a clean checkout judges the block against
        the same figures. The slice test compares a fit point whose window lies deep in weak inversion by its
@@ -136,6 +141,41 @@ and conventional M1 and M14, and tried to break it.
        ran a single tuning point of it for several minutes, so ``make`` merges the fingers before sign-off. The
        tool-sized block runs slower, since its fmin at ss and -40 C is 0.18 kHz. Its whole ``signoff run`` with five
        corners took 6 min 3 s on 8 cores, 46.7 core-minutes, about 23 minutes on two cores (VCO sizing note).
+   * - DR-12
+     - A deep leg must fill its own channel charge from its own current after the supply rises. M10 of 256 devices
+       of 1 um x 20 um at tt and 27 C holds the ring still for about 26 ms, 77 cycles against the start-up limit of
+       20, and the delay grows as the square of the leg's length.
+     - high
+     - The sizer holds the channel charge of each leg over its current under two periods of fmin at every corner
+       and crossing, M10 at the bottom of the control range and M11 at the top, and reports the worst figure.
+     - The ``startup`` row of sign-off at every corner. ``tests/test_size.py`` puts the charge time of M10 and of
+       M11 just inside and just past two periods. The charge is the fitted channel charge of the bottom element times
+       the stack depth, a bound that ``test_channel_charge_bounds_an_ngspice_operating_point`` holds between one and
+       two times the summed ``qd`` and ``qs`` of a 48-element M10 in ngspice at tt and 27 C (165.2 fC against
+       133.9 fC).
+   * - DR-13
+     - Each inner diffusion of a stack leaks to the body, so the top of a leg, which the mirror sees, carries more
+       than the bottom. 512 devices of 1 um x 20 um lose 91 % of their top current at ss and 85 C, and a ring built
+       on them reaches a tuning ratio of 3.08 there.
+     - high
+     - The model solves each element of a stack at its own drain voltage with fitted stack terms and takes the
+       fitted reverse current of both junctions of every inner node out of the leg. The sizer holds the leaked
+       share of each leg under 5 % where it carries its current.
+     - ``tests/test_leg.py`` runs ngspice operating points of stacks of 16, 48, 192 and 512 devices of 0.42 um x 5 um
+       and 1 um x 20 um at tt 27 C, ss -40 C, ss 85 C and ff 85 C at the sign-off's gmin. The model's top current is
+       within 3 % in all 32 cases (worst +1.09 %, 192 of 0.42 um x 5 um at ss and 85 C), and its leaked share within a
+       tenth of itself or half a point (90.83 % against 90.84 % for 512 of 1 um x 20 um at ss and 85 C). ``tests/test_size.py`` puts the share just inside and just past 5 %.
+       The tuning-ratio row of sign-off runs at 85 C.
+   * - DR-14
+     - ngspice runs at its default gmin of 1e-12 S unless the sign-off's options set it, while the fit runs at
+       1e-14 S, and gmin sits across both junctions of every device, times its finger count.
+     - high
+     - ``signoff/vco.toml`` sets ``gmin=1e-14`` in its ``[spice]`` options, and the leg tests run at the gmin that it
+       sets.
+     - ``test_signoff_simulates_at_the_fit_gmin`` holds the two equal. The VCO sizing note gives a whole
+       ``signoff run`` of the committed block before and after. fmin moved by up to -5.0 % and the tuning ratio by
+       up to +4.6 %, more than the 1 % the review expected. Most of the move comes from the gmin across the 96 pfet
+       fingers on each ring node, not from the inner nodes of the legs.
    * - R2-1
      - The control leg M11 is an nfet in moderate inversion, so the frequency rises almost exponentially over the
        last 0.2 V of VCTRL. The tuning-ratio row compares only the ends, and the modulator that feeds its input to
@@ -152,9 +192,13 @@ and conventional M1 and M14, and tried to break it.
      - medium
      - The collector current is estimated with the kit's ``npn_05v5`` model and added to the sizer's power budget
        and the datasheet.
-     - For the first cut, the VCO sizing note estimates 0.4 nA, or 0.25 nW, at ff and 85 C with the kit's model.
-       The committed sizing has no DTMOS nfet and no deep n-well, so the case returns only with a sizing that
-       brings DTMOS back. The sizer's power term and the datasheet entry are not yet built.
+     - ``furlong npn`` fits the collector current per um2 of emitter from the kit's ``npn_05v5`` at every corner and
+       temperature, and the model adds it for every DTMOS M1, M14 and M2 to the supply current that the sizer holds.
+       ``test_model_meets_a_dtmos_nfet_beside_its_npn_at_ff_85`` compares the fitted current with an ngspice run of a
+       DTMOS nfet beside the kit's NPN at ff and 85 C (0.728 nA against 0.769 nA), and
+       ``test_the_npn_under_each_dtmos_nfet_enters_the_supply`` holds the first cut's term to a hand sum. The
+       committed sizing has no DTMOS nfet and no deep n-well, so its term is zero. The datasheet entry is not yet
+       built.
    * - R3-1
      - The kit multiplies the threshold mismatch of ``nfet_01v8`` by width and length factors on top of
        3.356 mV um, and that of ``pfet_01v8`` by none. A tt_mm operating point of 120 instances gave sigma(V_T) of
@@ -173,7 +217,7 @@ and conventional M1 and M14, and tried to break it.
      - high
      - The sizer takes each leg's current from the fit of its element's size, which carries the kit's width and
        length factors and bins, and holds the ratio with its margin at every corner and crossing that it holds. The
-       fit takes a stack as one device of the summed length, so the stack's own inner drain voltages are not in it.
+       model solves each stack element by element at its own drain voltage (DR-13).
      - The specification's ``tuning_ratio`` row at every corner in ``signoff run``, and the sizer's
        ``tuning_ratio`` constraint at every corner and crossing that it holds.
    * - R3-3

@@ -253,6 +253,174 @@ These limits of the fit bore on the first-cut sizing, and they still bound the s
 The first cut's control legs M10 and M11 (W = 1 and 2.5 um, L = 20 um) fit up to 0.6 V within 4.8 % at every
 temperature of tt, ss and ff, and within 6.3 % at sf and fs, where the worst is W = 2.5 um at sf and 85 C.
 
+Stacked legs
+------------
+
+The reference legs M10 and M11 are stacks of equal nfets in series from vbp to VSS. A stack does not carry the
+current of one device of the summed length. Each element above the bottom one has its source above the body, most
+of them have a drain voltage of a few millivolts, and every inner node loses the reverse current of its two
+junctions to the body. The kit's model gives these three effects other weights than the fitted channel, whose
+sweeps hold the source on the body and the drain at 0.1 or 0.6 V. The ``[legs]`` table of ``design/fit.toml``
+therefore adds two more kinds of run, and the fit adds the terms below to every fitted conventional point of a leg
+size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Where it enters
+     - Fitted from
+   * - ``body_effect``
+     - the threshold rises by this many volts per volt of source above the body
+     - the top and bottom currents of stacks of 4, 16 and 64 elements, gates at 0.3, 0.45 and 0.6 V, tops at 0.05 to 0.5 V
+   * - ``linear``
+     - the drain voltage in the reverse term is scaled from 1 in weak inversion to this factor in strong inversion, with a logistic step at the threshold
+     - the same stacks
+   * - ``scale``
+     - multiplies the current of every element of a stack
+     - the same stacks
+   * - ``channel_charge_fc``
+     - the channel charge of one element at each of the three gate voltages, with its source and drain on the body
+     - the kit's ``qd`` and ``qs`` of one element in the same deck
+   * - ``junctions``
+     - the reverse current of a drain junction, area term times AD plus perimeter term times PD, times ``1 - exp(-V / (ideality V_T))``, plus ngspice's gmin times V
+     - ``ibd`` of W = 0.42 and 10 um elements swept from 0.025 to 0.6 V, one table for each corner and temperature
+
+The stack terms come from a least-squares fit of the log of both currents of every stack point that lies 100 times
+above the gmin floor, with each element solved at its own drain voltage as the model does. A fit whose worst point
+misses by more than 10 % is out of range, and the model refuses a stack of that element there. The junction's two
+terms are solved for each ideality on a grid of 0.005 from 0.8 to 2.5, and the ideality with the least worst error
+is kept. The leg runs add 39 stack decks and 5 junction decks to the grid, and the whole fit took 4 min 1 s on the
+8-core machine (``python3 -m furlong fit --jobs 8``). The channel, body and capacitance terms of every
+point stayed byte for byte as they were.
+
+.. list-table:: Stack terms of ``design/fit/sky130.json`` over the 117 points of the 8 leg sizes
+   :header-rows: 1
+
+   * - Term
+     - Least
+     - Median
+     - Greatest
+   * - ``body_effect``
+     - 0.240
+     - 0.292
+     - 0.317
+   * - ``linear``
+     - 0.138
+     - 0.620
+     - 1.283
+   * - ``scale``
+     - 1.055
+     - 1.099
+     - 1.138
+   * - worst point
+     - 1.65 %
+     - 4.72 %
+     - 8.23 % (W = 0.42 um, L = 20 um at sf and 85 C)
+
+The body effect of 0.24 to 0.32 V/V is about half of n - 1 (0.45 to 0.58 at these points), the weight that the
+channel's subthreshold slope alone would give it. W = 0.42 um and L = 20 um at ss has no stack terms, since the kit
+refuses that size there (DR-8).
+
+The junction is the same at all five corners. At 85 C it gives 2.07e-13 A per um2 and 1.83e-13 A per um, with an
+ideality of 1.295, within 0.11 % of both widths. At 27 C the terms are about 440 times smaller, and at -40 C the
+sweep lies at gmin.
+
+The parasitic NPN
+-----------------
+
+A DTMOS nfet in a deep n-well is also a vertical NPN. Its n+ source and drain are the emitter, its p-well body, tied
+to its gate, is the base, and the deep n-well on VDD is the collector. The collector current comes from VDD and
+Magic does not extract it, so the sizer has to add it to the power budget (design review R2-2). ``furlong npn`` fits
+that current to the kit's own NPN model and writes ``design/fit/npn.json``, a generated file that you commit.
+
+It sweeps the kit's ``npn_05v5_W1p00L1p00`` and ``npn_05v5_W1p00L2p00``, of 1 and 2 um2 of emitter, at every corner
+and temperature of ``design/fit.toml``. The emitter and substrate are on ground and the collector is at 0.6 V, while
+V_BE runs from 0.1 to 0.6 V in steps of 10 mV. Each corner and temperature is one deck in a folder of its own, run
+with the start-up file and gmin of the device sweeps. One saturation current density J_S and one emission
+coefficient N_F are fitted to both sizes at once, by least squares on the logarithm of the collector current:
+
+    I_C = J_S A_E e^(V_BE / (N_F V_T))
+
+Because both sizes enter the one fit, the scaling with emitter area A_E comes from the kit and is not assumed. The
+window starts at the first V_BE from which both collector currents stay at least 100 times above their gmin floor,
+1e-14 S times 0.6 V, so at 0.6 pA, and runs to 0.6 V. It must hold at least 5 points, and it is not trimmed. A fit
+whose worst residual passes 10 % anywhere in the window stops the run with an error that names the corner,
+temperature, device and V_BE, and nothing is written.
+
+The emitter of a DTMOS nfet is its drain and source together, ``ad + as`` of the xschem symbol's areas, which is
+0.58 um2 for one finger of W = 1 um. ``furlong.npn.emitter_area`` gives it for a device of a sizing, and
+``furlong.npn.collector_current`` gives the current of any emitter areas and V_BE at a corner and temperature of
+the file. The drain is taken at the source's V_BE, which overstates its share whenever it sits above the source.
+
+Running it
+~~~~~~~~~~
+
+Run ``make npn``, which is ``python3 -m furlong npn``. Progress is printed as each run finishes. The 15 runs of the
+committed file took 9.7 s on 8 cores.
+
++--------------------+----------------------------------------------------------------------+
+| Option             | Effect                                                               |
++====================+======================================================================+
+| ``--grid PATH``    | the grid of corners and temperatures, ``design/fit.toml`` by default |
++--------------------+----------------------------------------------------------------------+
+| ``--output PATH``  | the table, ``design/fit/npn.json`` by default                        |
++--------------------+----------------------------------------------------------------------+
+| ``--work PATH``    | the folder of the runs, ``build/npn/runs`` by default                |
++--------------------+----------------------------------------------------------------------+
+| ``--jobs N``       | ngspice runs at once, one thread each, all cores by default          |
++--------------------+----------------------------------------------------------------------+
+
+The first line of the file names the generator and holds the settings of the sweep and the fit. Each further line
+is one corner and temperature, with ``j_s_a_per_um2``, ``n_f``, the window ``vbe_first_v`` to ``vbe_last_v``, the
+worst residual ``max_residual_pct`` and the worst residual of each size in ``worst_pct``. A reader refuses a
+missing file, a file that is not JSON and a file without its points, and ``collector_current`` refuses a corner or
+temperature that the file does not hold.
+
+What the fit gives
+~~~~~~~~~~~~~~~~~~
+
+The figures below are those of ``design/fit/npn.json`` as ``python3 -m furlong npn`` wrote it.
+
++------------------+----------------------+--------+-------------------+----------------+
+| Condition        | J_S (A/um2)          | N_F    | Window of V_BE    | Worst residual |
++==================+======================+========+===================+================+
+| tt, 27 C         | 2.432e-18            | 1.0406 | 0.34 to 0.6 V     | 6.20 %         |
++------------------+----------------------+--------+-------------------+----------------+
+| ff, 85 C         | 4.990e-15            | 1.0423 | 0.16 to 0.6 V     | 6.51 %         |
++------------------+----------------------+--------+-------------------+----------------+
+
+The fit is the same at all five corners. The kit's NPN takes its saturation current and gain from the resistor
+parameters, and the sections tt, ss, ff, sf and fs all load the nominal ones. Its spread lies in the resistor
+corners, which the grid does not hold. At ll, for instance, the factor 1/sw_func_rdn^2 of the kit's model raises
+the saturation current by (120/108)^2, or 1.23 times.
+
+The worst residual of the whole file, 6.78 % at -40 C, comes from the area law. The kit gives the 2 um2 NPN a
+saturation current of 7.98e-18 x 0.9095 A and the 1 um2 one 4.5584e-18 x 0.87913 A, a ratio of 1.81 and not 2,
+so the fit lies between the two sizes and misses each by about 6 %.
+
+``python3 -m pytest tests/test_npn.py -s`` holds the model against a second simulation. It takes an operating point
+at ff and 85 C of a DTMOS ``nfet_01v8`` with the kit's 1 um2 NPN beside it, the NPN's emitter on the nfet's source,
+its base on the body and its collector on VDD. The NPN's collector current is scaled by the area law to the nfet's
+emitter of 0.58 um2. The test allows 10 %, which a factor of 2 or a V_BE of the wrong sign would break.
+
++-------------------------------------------+--------------------------------------------------+
+| Quantity                                  | Value                                            |
++===========================================+==================================================+
+| nfet                                      | W = L = 1 um, one finger, the xschem junction    |
+|                                           | areas                                            |
++-------------------------------------------+--------------------------------------------------+
+| Gate and body, source, drain, VDD         | 0.4 V, 0 V, 0.3 V, 0.6 V                         |
++-------------------------------------------+--------------------------------------------------+
+| Collector current, ngspice                | 0.769 nA                                         |
++-------------------------------------------+--------------------------------------------------+
+| Collector current, model                  | 0.728 nA, 5.4 % under ngspice                    |
++-------------------------------------------+--------------------------------------------------+
+
+The tests also sweep ff and 85 C again and compare the fit with the file. On synthetic sweeps they check the
+refusal just past 10 % and the fit just inside it, the window's start at 100 times the gmin floor, and each choice
+of a worst point or a later start with its two values in both orders.
+
 Tests
 -----
 
@@ -270,3 +438,9 @@ only I_S e^(-V_th / n V_T), and I_S and V_th can move together along it. The sho
 a point (V_th 2.29 V on one machine's fit and 2.33 V on another's, with the same current). There the test compares
 that product within 0.1 % in place of I_S and V_th. The slice holds the control leg (W = 1 um, L = 20 um at tt), the broken bin (W = 0.42 um,
 L = 20 um at ss), the short pfet (W = 1 um, L = 0.15 um at ss) and the pfet at the gmin floor (W = L = 1 um at ss).
+The slice also sweeps the stacks of the control leg at tt and the junctions at tt and ss, and the test holds their
+stack and junction terms within 0.1 % of the committed fit.
+
+``tests/test_leg.py`` holds the leg model against ngspice operating points of stacks of 16, 48, 192 and 512
+elements of 0.42 um x 5 um and 1 um x 20 um, gate at 0.6 V and top at 0.241 V, at tt and 27 C, ss and -40 C, ss and
+85 C, and ff and 85 C, at the sign-off's gmin. The sizing tool note gives the figures.

@@ -24,7 +24,7 @@ fitted terms alone, in the steps below.
    * - Step
      - What the model does
    * - Reference
-     - solves vbp where M12's current and the body current of any DTMOS pfet on vbp balance M10 and M11, each device at its own drain voltage
+     - solves vbp where M12's current and the body current of any DTMOS pfet on vbp balance the top currents of the legs M10 and M11, each stack solved element by element (see "Stacked legs")
    * - Mirror
      - solves vbn where M13 balances M14 and the body current of every DTMOS nfet on vbn, the five M1 taken with both junctions forward
    * - Stage
@@ -40,7 +40,7 @@ fitted terms alone, in the steps below.
    * - Node capacitance
      - sums the next stage's gate charge over the swing with its source overlap and twice its drain overlap, this stage's drain junctions over their swing and twice its drain overlap, the buffer's input and the start-up capacitor on the last node, and the wiring of each node from a wiring file, apart for the rise and the fall
    * - Power
-     - sums the two bias branches, the charge of the ring nodes per cycle, the current through both chains while an input crosses, the buffer with its load, the leakage of the off chains, and the body current of any DTMOS inverter device
+     - sums the two bias branches, the charge of the ring nodes per cycle, the current through both chains while an input crosses, the buffer with its load, the leakage of the off chains, the body current of any DTMOS inverter device, and the collector current of the NPN under any DTMOS nfet
    * - Duty cycle
      - takes the time OUT is high from the rises and falls of the nodes, and its spread from the threshold mismatch of the devices that set them
 
@@ -58,15 +58,14 @@ nodes inside the stage carry their own wiring into the charge they share, but on
 still, because both ring nodes on their other capacitors move during the edge. The ring takes the charge of its
 rising edges from VDD.
 
-A stack of k equal devices in series is taken as one device of k times the length, which the EKV model gives exactly
-when the DIBL term is left out. A conventional device whose source sits off its body has its threshold raised by
+A stack of k equal devices in series, the legs M10 and M11, is solved element by element (see "Stacked legs"). A
+conventional device of the stage whose source sits off its body has its threshold raised by
 (n - 1) V_SB. Where a DTMOS body diode is out of range at one temperature, its saturation current is carried along
 ln I_sat = a - b / T from the two nearest fitted temperatures. With the committed fit every body diode is fitted.
 
 The model leaves some currents and capacitances out.
 
 * The gate current of M11, so the power drawn from VCTRL is taken as zero.
-* The collector current of the vertical NPN under a DTMOS nfet in the deep n-well (design review R2-2).
 * The p-well to deep n-well junction of a DTMOS island, which Magic does not extract either.
 * The wiring, unless the sizing names a wiring file, which ``furlong wiring`` writes from the extracted netlist.
 
@@ -108,9 +107,11 @@ the limits file that ``[block]`` names.
    * - Table
      - Contents
    * - ``[block]``
-     - ``name``, ``stages``, the ``specification`` limits file, the ``fit``, optionally a ``wiring`` file, and optionally ``crossings = [[process, temperature], ...]``, the extra corners to hold beside the specification's
+     - ``name``, ``stages``, the ``specification`` limits file, the ``fit``, optionally the ``npn`` fit and a ``wiring`` file, and optionally ``crossings = [[process, temperature], ...]``, the extra corners to hold beside the specification's
    * - ``[goal]``
-     - ``fmax_khz`` at tt and 27 C with its ``fmax_tolerance_pct``, ``energy_fj`` per cycle at fmax at tt and 27 C, ``power_margin_pct``, ``ratio_margin_pct``, ``balance_pct``, ``body_pct``, ``saturation_thermal_voltages``, ``duty_sigmas`` and ``off_leakage_pct``
+     - ``fmax_khz`` at tt and 27 C with its ``fmax_tolerance_pct``, ``energy_fj`` per cycle at fmax at tt and 27 C, ``power_margin_pct``, ``ratio_margin_pct``, ``balance_pct``, ``body_pct``, ``saturation_thermal_voltages``, ``duty_sigmas``, ``off_leakage_pct``, ``leg_leak_pct``, ``leg_charge_periods`` and ``signoff_core_minutes``
+   * - ``[budget]``
+     - the run time law of the sign-off: a whole ``signoff run`` of ``devices`` devices took ``core_minutes`` of user and system time, and the time grows as the device count to the power ``exponent``
    * - ``[search.NAME]``
      - for each group (``mirror`` for M4, M12 and M13, ``vbn`` for M1 and M14, ``M3``, ``M2``, ``M10``, ``M11``) the ``bodies``, finger ``widths`` and ``lengths`` to try, and the finger counts of each device, or the ``stacks`` of M10 and M11
    * - ``[fixed.NAME]``
@@ -151,11 +152,75 @@ fs with a temperature that the fit holds. The committed target names sf at 27 an
      - at fmin, each off inverter switch leaking under ``off_leakage_pct`` of the starving current that it works against
    * - ``stall``
      - each edge current above the leakage of the off chain
+   * - ``leg_leak``
+     - the share of a leg's top current that leaves through its inner junctions at most ``leg_leak_pct``, for M10 at both ends of the control range and M11 at the top, where each carries its current
+   * - ``leg_charge``
+     - the channel charge of a leg over its top current at most ``leg_charge_periods`` periods of fmin, M10 at the bottom of the control range and M11 at the top
+   * - ``signoff_budget``
+     - the core-minutes of a whole sign-off run by the ``[budget]`` law at most ``signoff_core_minutes``, for the devices of the extracted netlist once its fingers are merged, one for each role of each stage, bias branch and buffer, and one for each element of the legs
 
 Every finger that the search may use is fitted at every corner, temperature and crossing, so refused and
 out-of-range sizes never enter it. A DTMOS finger of the mirror or of vbn whose diode alone loses more than the body
 share at every drive at some corner is left out before the search, and the sizer says so. The sizer takes the least
 gate area among the designs that meet the target, with every stage counted.
+
+Stacked legs
+~~~~~~~~~~~~
+
+M10 and M11 are stacks of equal nfets. The model climbs a stack from VSS. The bottom element carries a trial
+current, each element's drain voltage is solved from its source voltage and current, and each inner node adds the
+reverse current of its two junctions, with ngspice's gmin across each, before the next element. The trial current
+is halved in log 26 times between e^-50 and e^1.5 times the current of one long device until the top node meets the
+leg's top voltage, vbp. The mirror sees the top current. The element's channel is the fitted one with the stack
+terms of the device fit note (body effect, drain factor, scale), and its junction is the fitted one at the corner
+and temperature. A single device takes the plain fitted channel, and a stack without stack terms is refused.
+
+The sizer would solve the same legs many thousand times, so each leg's top and bottom current is solved once for
+each gate voltage over 49 top voltages from 0 V to the supply and kept. Between them the model interpolates in log.
+``test_tables_follow_the_solver`` holds the interpolation within 0.2 % of the solver.
+
+.. list-table:: ``tests/test_leg.py`` at V_GS = 0.6 V and a top of 0.241 V against ngspice operating points at gmin = 1e-14 S
+   :header-rows: 1
+
+   * - Stack
+     - Top current, worst error
+     - Leaked share at ss and 85 C, model against ngspice
+   * - 16 of 0.42 um x 5 um
+     - -0.26 % (tt, 27 C and ss, -40 C)
+     - 0.140 % against 0.148 %
+   * - 48 of 0.42 um x 5 um
+     - +0.82 % (ss, 85 C)
+     - 1.289 % against 1.326 %
+   * - 192 of 0.42 um x 5 um
+     - +1.09 % (ss, 85 C)
+     - 18.06 % against 18.35 %
+   * - 512 of 0.42 um x 5 um
+     - +0.78 % (ff, 85 C)
+     - 67.40 % against 67.74 %
+   * - 16 of 1 um x 20 um
+     - -0.19 % (ss, -40 C)
+     - 0.392 % against 0.414 %
+   * - 48 of 1 um x 20 um
+     - +0.28 % (ss, 85 C)
+     - 3.551 % against 3.633 %
+   * - 192 of 1 um x 20 um
+     - +0.41 % (ff, 85 C)
+     - 40.15 % against 40.46 %
+   * - 512 of 1 um x 20 um
+     - +0.33 % (tt, 27 C)
+     - 90.83 % against 90.84 %
+
+Each case runs at tt and 27 C, ss and -40 C, ss and 85 C, and ff and 85 C, and must hold its top current within
+3 % and its leaked share within a tenth of itself or half a point, whichever is larger.
+
+The parasitic NPN
+~~~~~~~~~~~~~~~~~
+
+Each DTMOS nfet in the deep n-well is the emitter of a vertical NPN whose collector is the well on VDD (design review
+R2-2). The model adds its collector current from ``design/fit/npn.json``, which ``furlong npn`` fits to the kit's
+``npn_05v5`` (device fit note), with the nfet's source and drain areas as the emitter. M1 and M14 count at V_BE = vbn
+all the time. An M2 body follows its input, so each M2 counts at the full supply for half of the cycle. A sizing with
+a DTMOS nfet and no NPN fit is refused.
 
 The search
 ~~~~~~~~~~
@@ -175,7 +240,9 @@ one line for each constraint that the design misses, at the corner where it miss
 limit, the worst miss first. It then prints the design's devices as count, finger width over length, stack and
 body, such as ``M3 128x0.42/0.35`` or ``M10 1x1/20 stack 48``. It exits with status 1, writes nothing, and its last
 message names the constraint and corner that the closest design fails worst. The output is written whole or not at
-all.
+all. When a design meets the target, the sizer prints the three figures of its legs before it writes the file: the
+worst leaked share, the worst charge time in periods of fmin, and the device count with its core-minutes of
+sign-off.
 
 The sizing file
 ~~~~~~~~~~~~~~~
@@ -192,7 +259,9 @@ The first line of ``design/vco/sizing.json`` names its generator, target and fit
    * - ``prediction``
      - frequency, power and every model term at tt and 27 C into 10 fF at the control points of the specification's prediction row
    * - ``corners``
-     - fmax, fmin, tuning ratio, power at fmax, vbp, least V_DS, body share, balance, energy per cycle, duty cycle and its spread at the worse end of the control range, and the off leakage share at each corner, temperature and crossing
+     - fmax, fmin, tuning ratio, power at fmax, vbp, least V_DS, body share, balance, energy per cycle, duty cycle and its spread at the worse end of the control range, the off leakage share, and the leaked share and charge time of the legs at each corner, temperature and crossing
+   * - ``legs``
+     - the worst leaked share and charge time of the legs with their corners, the device count of the merged netlist and the core-minutes of sign-off that the budget gives it
    * - ``constraints``
      - the corner where each constraint comes closest, its figure and limit, and its margin as a fraction of the limit
    * - ``search``
@@ -219,6 +288,8 @@ emitter, with ``--sizing tests/cases/first_cut_sizing.toml``.
      - the fit that the sizing names, or ``design/fit/sky130.json``
    * - ``--wiring PATH``
      - a wiring file as ``furlong wiring`` writes it, or the one the sizing names
+   * - ``--npn PATH``
+     - the NPN fit that the sizing names, or ``design/fit/npn.json``
    * - ``--corner``, ``--temperature``
      - tt, ss, ff, sf or fs, and tt and 27 C by default; a corner or temperature outside the fit is an error
    * - ``--vctrl V ...``
@@ -315,8 +386,8 @@ Checks of the model
 The hand calculation
 ~~~~~~~~~~~~~~~~~~~~
 
-For the first cut at tt and 27 C with VCTRL = 0.6 V, the model gives a pull-up current of 11.35 nA and a pull-down
-current of 12.28 nA, a switching point of 0.358 V and 1,293 fF over the five nodes, 244.2 fF on each of the first
+For the first cut at tt and 27 C with VCTRL = 0.6 V, the model gives a pull-up current of 11.69 nA and a pull-down
+current of 12.63 nA, a switching point of 0.358 V and 1,293 fF over the five nodes, 244.2 fF on each of the first
 four and 315.8 fF on the last. These come from ``python3 -m furlong predict --sizing tests/cases/first_cut_sizing.toml --json``.
 The paper's equations then give, by hand:
 
@@ -326,24 +397,24 @@ The paper's equations then give, by hand:
    * - Calculation
      - Frequency
      - Note
-   * - equations 4 and 8, 11.35 nA into 1,044 fF
-     - 3.62 kHz
+   * - equations 4 and 8, 11.69 nA into 1,044 fF
+     - 3.73 kHz
      - equation 4 with 200 x 0.25 + 1 x 0.15 um2
    * - equation 8 into the fitted 258.5 fF a node
-     - 14.63 kHz
+     - 15.07 kHz
      - the fitted node capacitance
    * - equations 5 and 6 with the two currents
-     - 15.09 kHz
-     - t1 = 8.16 us and t2 = 5.09 us a stage
+     - 15.54 kHz
+     - t1 = 7.92 us and t2 = 4.95 us a stage
    * - the model, with soft switching and shared charge
-     - 11.68 kHz
-     - rise 45.68 us and fall 39.97 us a period
+     - 11.98 kHz
+     - rise 44.50 us and fall 38.95 us a period
    * - the schematic in ngspice
      - 11.56 kHz
      - below
 
-Equation 9 gives 6.81 nW for the ring alone. The model's 30.85 nW adds 3.85 nA through M10, 23.59 nA through M11,
-14.63 nA through M13 and 0.20 nA in the buffer to the ring's 9.14 nA, a supply current of 51.41 nA. The schematic run
+Equation 9 gives 7.01 nW for the ring alone. The model's 31.78 nW adds 4.04 nA through M10, 24.27 nA through M11,
+15.08 nA through M13 and 0.21 nA in the buffer to the ring's 9.38 nA, a supply current of 52.97 nA. The schematic run
 draws 31.78 nW. The test ``tests/test_model.py`` holds equations 4 to 9 against these hand values, and the node
 capacitance against a sum of the fit's terms by hand.
 
@@ -365,44 +436,47 @@ signoff/vco.toml tuning --corner tt --at temp=27 --samples 0 -j 1`` on the layou
      - Model against schematic
      - Model against extracted
    * - 0
-     - 2.228, 4.85
+     - 2.313, 5.05
      - 2.311, 5.14
      - 1.542, 5.35
-     - -3.6 %
-     - +44.4 %
+     - +0.1 %
+     - +50.0 %
    * - 0.3
-     - 2.238, 4.88
+     - 2.325, 5.08
      - 2.322, 5.17
      - 1.550, 5.38
-     - -3.6 %
-     - +44.4 %
+     - +0.1 %
+     - +50.0 %
    * - 0.4
-     - 2.366, 5.18
+     - 2.474, 5.44
      - 2.467, 5.52
      - 1.644, 5.74
-     - -4.1 %
-     - +43.9 %
+     - +0.3 %
+     - +50.5 %
    * - 0.5
-     - 3.697, 8.45
+     - 3.997, 9.21
      - 3.880, 9.14
      - 2.565, 9.41
-     - -4.7 %
-     - +44.2 %
+     - +3.0 %
+     - +55.8 %
    * - 0.6
-     - 11.68, 30.8
+     - 11.98, 31.8
      - 11.56, 31.8
      - 7.593, 32.3
-     - +1.0 %
-     - +53.8 %
+     - +3.7 %
+     - +57.8 %
 
-The model meets the schematic within 4.7 % in frequency and 7.6 % in power. ``tests/test_model.py`` holds it within
+The model meets the schematic within 3.7 % in frequency and 1.7 % in power, with the legs solved element by
+element. Before the leg model it met it within 4.7 % and 7.6 %. ``tests/test_model.py`` holds it within
 10 % of the committed post log of the schematic run at 0, 0.3 and 0.6 V, which catches a factor of two or the edges
-swapped. Against the extracted first cut the model, without wiring, is 44 to 54 % high, outside the 25 % of the
+swapped. Against the extracted first cut the model, without wiring, is 50 to 58 % high, outside the 25 % of the
 specification. The wiring is to blame. The capacitors of Magic's extracted netlist add up to 147 to 152 fF on each
-ring node. A wiring file of 148 fF on each node, written by hand for this comparison, brings the model to 1.334 kHz
-at 0 V, 13.5 % under the extracted block, and 7.14 kHz at 0.6 V, 6.0 % under it.
+ring node. A wiring file of 148 fF on each node, written by hand for this comparison, brought the model before the leg model
+to 1.334 kHz at 0 V, 13.5 % under the extracted block, and 7.14 kHz at 0.6 V, 6.0 % under it. That comparison was
+not run again.
 
-A wiring file that adds each node's summed wiring as one capacitor to ground leaves the model about 11 % low. On
+The figures of this section come from the model before the leg model, and were not run again with it. A wiring
+file that adds each node's summed wiring as one capacitor to ground leaves the model about 11 % low. On
 the round 6 block of the VCO sizing note, ``signoff sim signoff/vco.toml tuning --corner tt --at temp=27 --samples 0``
 on the extracted netlist gave 1.636, 1.645 and 8.464 kHz at 0, 0.3 and 0.6 V, where the summed wiring of that layout
 gave 1.456, 1.463 and 7.864 kHz, 11.0 %, 11.1 % and 7.1 % low. Three changes to the extracted netlist, each run once
@@ -420,8 +494,11 @@ The committed sizing
 The target of ``design/vco/target.toml`` asks for fmax = 8 kHz within 10 % at tt and 27 C, at most 1,600 fJ per
 cycle there, and a saturation margin of 3 thermal voltages, with the wiring of ``design/vco/wiring.json``. Beside the
 nine corners and temperatures of the specification it holds the crossings sf at 27 and 85 C and fs at -40 and 27 C.
-``make size`` wrote the committed ``design/vco/sizing.json`` from it. The VCO sizing note gives the attempts that led
-to this target. Every DTMOS finger that the target offers for vbn loses more than 10 % of its own
+It also holds each leg's leaked share under 5 %, its charge time under two periods of fmin, and the sign-off under
+80 core-minutes by the law of its ``[budget]`` table. ``make size`` wrote the committed ``design/vco/sizing.json``
+from it in 1 min 33 s on one core. The VCO sizing note gives the attempts that led to this target. The legs of the
+committed sizing leak at most 1.29 % (ss, 85 C), fill their channels in at most 0.332 periods of fmin (sf, 85 C),
+and give 84 devices, 50.8 core-minutes of sign-off by the budget law. Every DTMOS finger that the target offers for vbn loses more than 10 % of its own
 current to its body at 85 C, and the sizer leaves them all out, so M1 and M14 are conventional. M2 is offered
 conventional only. The sizing has no DTMOS device, and the layout of M1 and M14 has no deep n-well.
 
@@ -522,3 +599,13 @@ matching constants. ``python3 -m pytest -s tests/test_model.py -k duty`` printed
 held just inside and just past their limits, the off leakage only at fmin and the energy only at tt and 27 C. A
 garbled crossing and an energy goal of zero must fail with no output. The unreachable target's test checks the
 last message of a failure, not the lines that come before it.
+
+``tests/test_leg.py`` holds the leg model against ngspice (the table of "Stacked legs"), the channel charge of a
+48-element leg against the summed channel charge of its elements in ngspice, each element of a solved stack by hand,
+the tables against the solver, and the refusal of a stack without stack terms, of a garbled junction, of a garbled
+leg plan or run and of a fit just past its residual. ``tests/test_size.py`` puts the leaked share, the charge time and
+the sign-off budget each just inside and just past its limit, checks the budget law by hand, and checks that the
+control leg's leakage at fmin does not count. The reachable and single-design targets of ``tests/cases/`` were
+moved with the leg model. The reachable one offers wider mirror lists, and the single design has M11 as a stack of
+3 and an fmax goal of 3.8 kHz, since with legs that carry ngspice's current its old design missed the saturation of
+M4 at ss and -40 C by 0.6 mV.

@@ -31,10 +31,10 @@ it. Its findings are rows R3-1 to R3-10 there.
      - Size
    * - M1 (x5)
      - starving nfet
-     - 2 um x 0.5 um
+     - 1 um x 2 um
    * - M2 (x5)
      - inverter nfet
-     - 1 um x 0.5 um
+     - 2 um x 0.5 um
    * - M3 (x5)
      - inverter pfet
      - 96 fingers of 1 um x 0.25 um
@@ -55,7 +55,7 @@ it. Its findings are rows R3-1 to R3-10 there.
      - 64 fingers of 1 um x 0.25 um
    * - M14
      - nfet mirror diode
-     - 2 um x 0.5 um
+     - 1 um x 2 um
    * - MP1, MN1
      - first buffer inverter
      - 1 um x 0.15 um, 2 um x 0.5 um
@@ -66,7 +66,7 @@ it. Its findings are rows R3-1 to R3-10 there.
      - start-up load on n5
      - 10 um x 2 um
 
-The gate area that ``design/vco/sizing.json`` records is 380.4 um2 with every stage counted. The layout's bounding
+The gate area that ``design/vco/sizing.json`` records is 388.9 um2 with every stage counted. The layout's bounding
 box is 2,927 um2 (the ``vco.area_um2`` figure of the sign-off run below), against 3,943 um2 for the block that the
 sizer gave before the wiring was split and 5,314 um2 for the hand-sized first cut.
 
@@ -180,7 +180,12 @@ With the summed wiring, the round 6 block was predicted 6.7 to 12.2 % under its 
      - 1,600 fJ
      - 3 V_T
      - the same, round 6 and then round 7, split
-     - met (wiring rounds 7 and 8), the committed sizing
+     - met (wiring rounds 7 and 8), the sizing committed before the leg model
+   * - 8 kHz
+     - 1,600 fJ
+     - 3 V_T
+     - the same with the leg model and its three constraints, round 7, split
+     - met (wiring round 9), the committed sizing
 
 Why the saturation of M4 binds
 ------------------------------
@@ -190,8 +195,9 @@ At ss and -40 C, M3 must pass the fmax current of the stage while M4 keeps its d
 18 mV for n = 1.3. It also doubles M3's share of the charge on every ring node and the leakage of the off M3 at ff
 and 85 C, and the ring then needs more current for the same frequency, which takes back part of the gain. The wiring
 makes it worse, because M3's drain and source lines run beside the ring node and its metal grows with M3. The
-committed sizing's closest margins are M4 V_DS, 66.3 mV at ss and -40 C against 60.3 mV, the tuning ratio, 4.975 at
-sf and 27 C against 4.6, and the energy, 1,416 fJ against 1,600 fJ.
+committed sizing's closest margins are M4 V_DS, 63.3 mV at ss and -40 C against 60.3 mV, the tuning ratio, 4.889 at
+sf and 27 C against 4.6, the balance of the edges, 1.18 at fs and 27 C against 1.2, and the energy, 1,410 fJ against
+1,600 fJ.
 
 .. list-table:: Model figures of the committed sizing from ``make size``, as ``design/vco/sizing.json`` records them, worst over the corners and crossings it holds
    :header-rows: 1
@@ -200,32 +206,41 @@ sf and 27 C against 4.6, and the energy, 1,416 fJ against 1,600 fJ.
      - Worst figure
      - Where
    * - fmax
-     - 7.817 kHz
+     - 8.037 kHz
      - tt, 27 C
    * - energy at fmax
-     - 1,416 fJ
+     - 1,410 fJ
      - tt, 27 C
    * - power at fmax
-     - 36.57 nW
+     - 34.29 nW
      - ff, 85 C
    * - tuning ratio
-     - 4.975
+     - 4.889
      - sf, 27 C
    * - duty cycle
-     - 48.1 % with sigma 1.76 %
+     - 47.7 % with sigma 1.42 %
      - fs, -40 C
    * - vbp
-     - 70.4 mV
+     - 65.8 mV
      - ss, -40 C
    * - M4 V_DS
-     - 66.3 mV
+     - 63.3 mV
      - ss, -40 C
    * - balance
-     - 1.17
+     - 1.18
      - fs, 27 C
    * - off leakage at fmin
-     - 2.63 %
+     - 2.86 %
      - ff, 85 C
+   * - leaked share of a leg
+     - 1.29 %
+     - ss, 85 C
+   * - leg charge time
+     - 0.332 periods of fmin
+     - sf, 85 C
+   * - sign-off budget
+     - 84 devices, 50.8 core-minutes
+     - every corner
 
 Wiring rounds
 -------------
@@ -300,6 +315,13 @@ wiring it was sized with and with the wiring of its own layout, and the move bet
      - 7.817 kHz
      - 7.824 kHz
      - +0.09 %
+   * - 9
+     - 8 kHz, 1,600 fJ, split wiring, leg model
+     - round 7, split
+     - 74.3 to 78.1 fF
+     - 8.037 kHz
+     - 8.029 kHz
+     - -0.09 %
 
 At 10 kHz the loop diverges. More current needs a larger M3, whose wiring needs more current again, until no sizing
 holds M4's saturation at ss and -40 C. At 8 kHz it settles. Rounds 5 and 6 both move fmax by less than 2 %.
@@ -308,15 +330,23 @@ Rounds 7 and 8 size the same target with the split wiring. Round 7 read the spli
 halved M4, M12 and M13, took M11 as a stack of 8 of 0.42 um x 5 um and M2 of 2 um x 0.15 um. The shorter M4 rows
 carry less wiring on each inner pull-up node that holds still (34.9 against 66.5 fF), so its own layout moved fmax
 by -3.0 %. Round 8 read round 7's layout, went back to M2 of 1 um x 0.5 um, and moved by +0.09 %, under the 2 % that
-ends the loop. The committed
-``design/vco/wiring.json`` is round 7's layout, which the committed sizing read. The committed layout is round 8's.
+ends the loop.
+
+Round 9 sizes the same target with the leg model of the sizing tool note, which gives the legs the current that
+ngspice gives them and holds their leakage, charge time and sign-off budget. It kept M3, M4, M12, M13 and the legs
+of round 8, and took M1 and M14 of 1 um x 2 um and M2 of 2 um x 0.5 um. Its layout carries the ring-node wiring of
+round 8 within 0.03 fF, and fmax moved by -0.09 %. Under the leg model ``furlong predict`` gives the round 8
+sizing 8.010 kHz at tt and 27 C, and the sizer's constraints, judged once on it at every corner and crossing with
+the sizer's own functions, all hold, with 1,420 fJ per cycle and 8.5 um2 less gate area. The walks did not end on
+it. The committed
+``design/vco/wiring.json`` is round 7's layout, which the committed sizing read. The committed layout is round 9's.
 
 Predicted and extracted at tt and 27 C
 --------------------------------------
 
 The ``predict`` bench of sign-off runs the extracted block at each control point of the prediction row and compares
 its frequency with the one that ``design/vco/sizing.json`` recorded when the sizer wrote it. The figures below come
-from the whole sign-off run of the next section. The power comes from the tuning bench of the same run, which runs
+from the whole sign-off run of the section "Sign-off figures". The power comes from the tuning bench of the same run, which runs
 0, 0.3 and 0.6 V among its points, against the power that the sizing recorded.
 
 .. list-table::
@@ -329,40 +359,42 @@ from the whole sign-off run of the next section. The power comes from the tuning
      - Recorded power
      - Extracted power
    * - 0 V
-     - 1.4969 kHz
-     - 1.5396 kHz
-     - -2.78 %
-     - 1.879 nW
-     - 2.125 nW
+     - 1.5161 kHz
+     - 1.5096 kHz
+     - +0.43 %
+     - 1.938 nW
+     - 2.044 nW
    * - 0.15 V
-     - 1.4971 kHz
-     - 1.5400 kHz
-     - -2.79 %
+     - 1.5163 kHz
+     - 1.5098 kHz
+     - +0.43 %
      -
      -
    * - 0.3 V
-     - 1.5055 kHz
-     - 1.5497 kHz
-     - -2.85 %
-     - 1.890 nW
-     - 2.138 nW
+     - 1.5261 kHz
+     - 1.5195 kHz
+     - +0.43 %
+     - 1.951 nW
+     - 2.057 nW
    * - 0.45 V
-     - 1.8362 kHz
-     - 1.9198 kHz
-     - -4.36 %
+     - 1.9098 kHz
+     - 1.8952 kHz
+     - +0.77 %
      -
      -
    * - 0.6 V
-     - 7.8173 kHz
-     - 7.6896 kHz
-     - +1.66 %
-     - 11.07 nW
-     - 11.80 nW
+     - 8.0368 kHz
+     - 7.7713 kHz
+     - +3.42 %
+     - 11.33 nW
+     - 11.69 nW
 
 The error is the prediction's, 100 (f_pred - f_ext) / f_ext. The row of the specification allows 25 %, and the
 project's goal allows 10 %, because a clean error below -16.7 % would hide the planted fault (design review DR-5).
-The power is 6 to 12 % under the extracted figure. The energy per cycle at fmax on the extracted block is
-1,535 fJ, 11.80 nW at 7.690 kHz, against the target's 1,600 fJ.
+The power is 3 to 5 % under the extracted figure. The energy per cycle at fmax on the extracted block is
+1,504 fJ, 11.69 nW at 7.772 kHz, against the target's 1,600 fJ. Before the leg model, the round 8 block gave errors of
+-2.78, -2.79, -2.85, -4.36 and +1.66 % at the same points in its sign-off run at gmin = 1e-12 S, and -1.60, -1.60,
+-1.67, -3.44 and +1.88 % at 1e-14 S (next section).
 
 The planted fault ``half_starving_pfet`` halves M4 in the sizing file and builds the schematic, the layout and the
 extraction again from it, while the recorded prediction stays. In the same sign-off run it gave these figures, and
@@ -375,31 +407,100 @@ the prediction row failed at every point, as the fault asks.
      - Extracted frequency with the fault
      - Error
    * - 0 V
-     - 1.1155 kHz
-     - +34.19 %
+     - 1.0723 kHz
+     - +41.39 %
    * - 0.15 V
-     - 1.1158 kHz
-     - +34.17 %
+     - 1.0724 kHz
+     - +41.39 %
    * - 0.3 V
-     - 1.1225 kHz
-     - +34.12 %
+     - 1.0794 kHz
+     - +41.39 %
    * - 0.45 V
-     - 1.3797 kHz
-     - +33.09 %
+     - 1.3485 kHz
+     - +41.62 %
    * - 0.6 V
-     - 5.3612 kHz
-     - +45.81 %
+     - 5.5336 kHz
+     - +45.24 %
+
+Sign-off at the fit's gmin
+--------------------------
+
+``signoff/vco.toml`` now sets ``gmin=1e-14`` in its ``[spice]`` options, the gmin at which the device fit runs
+(design review DR-14). Two whole ``signoff run signoff/vco.toml`` runs of the round 8 block, the one committed before
+the leg model, compare the two settings. The first ran inside ``.ci/run`` on a clean clone of commit 6b47ceb at
+ngspice's default of 1e-12 S, and the second ran in the working tree with ``gmin=1e-14`` and nothing else changed.
+Both ended SIGNOFF PASS. Most rows moved by more than 1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Values that moved by more than 1 %
+     - Largest move
+     - Where
+   * - fmin
+     - 13 of 15
+     - -5.03 %, 0.8650 to 0.8215 kHz
+     - fs, 27 C
+   * - tuning_ratio
+     - 12 of 15
+     - +4.59 %, 5.215 to 5.454
+     - fs, 27 C
+   * - fmax
+     - 1 of 15
+     - -1.34 %, 0.8656 to 0.8540 kHz
+     - fs, -40 C
+   * - power_fmax
+     - 5 of 15
+     - -4.18 %, 1.510 to 1.446 nW
+     - fs, -40 C
+   * - duty
+     - 35 of 105
+     - -4.30 %, 54.33 to 52.00 %
+     - ss, -40 C
+   * - duty_mismatch
+     - 93 of 334
+     - -3.50 %, 53.92 to 52.04 %
+     - tt, -40 C, sample 1
+   * - startup
+     - 7 of 30
+     - 1.333 to 0.396 cycles
+     - fs, -40 C, VCTRL = 0 V
+   * - prediction
+     - 5 of 5
+     - 2.79 to 1.60 % error
+     - tt, 27 C, VCTRL = 0.15 V
+
+The worst figures of the binding rows moved less. The tuning ratio's least value went from 4.863 to 4.936 (ff and
+-40 C), the power at fmax from 38.74 to 38.66 nW (ff and 85 C), the duty cycle's greatest from 54.35 to 52.55 % and
+the start-up's greatest stayed at 1.385 cycles.
+
+ngspice puts gmin across the drain and source junctions of every device, times its finger count. The inner nodes of
+the legs, which the design review named, move fmin by only 0.2 to 1.0 %. Transients and operating points of the
+extracted block at both settings, with a resistor of the difference placed across each class of junction in turn,
+traced the rest at fs and 27 C with VCTRL = 0 V. They ran once from decks that are not committed. Each ring node carries 96 M3 drain fingers to VDD, 96 pS at the
+default, which leak up to 58 pA into the node while it is low, against a starving current of about 0.5 nA. That
+speeds the rising edges, +3.46 % on fmin. The 160 pfet fingers on each node between M4 and M3 add +2.55 %. On vbp,
+the 64 drain fingers of M12 take 13.5 pA of the 530 pA reference, and the mirrored current falls by 1.8 %, -2.24 %
+on fmin. On vbn, those of M13 add +1.17 %. All the resistors together reproduce the default's fmin within 0.1 % at
+fs and -40, 27 and 85 C, ss and 85 C, and tt and -40 and 27 C, the six points that were run. The power at fmax falls by a near-constant 0.06 to 0.10 nW, the gmin current
+from VDD to VSS, which passes 1 % only where the power is small.
+
+The start-up count at -40 C fell because of how the bench counts edges, not because the ring settles sooner. At
+1e-14 S, OUT makes one short low pulse about 1 ms after power-up, and the period after it is 4.2 % short, inside the
+bench's 5 % tolerance, so the count starts there. At both settings the ring is steady from the edge near 3.8 ms at
+tt and -40 C.
 
 Sign-off figures
 ----------------
 
-``bash .ci/run`` on a clean clone of main at commit 9c43e3c ran ``signoff run signoff/vco.toml`` on the committed
-block, with the corners ``fs`` and ``ff_low_supply`` of the next section. It ended SIGNOFF PASS, with lock, DRC, LVS,
-extraction, the specification, the goal and the fault passed. Its spec check took 396 s, and the whole ``.ci/run``
-9 min 36 s on 8 cores. A sign-off run of the same block in the working tree, before the open prediction row was
-dropped, gave the same figures. The ``brief:`` rows of ``signoff/pending`` are parts of the plan that are not built
-yet, which ``signoff`` does not judge, so the first release is not done. The table gives the worst figure of each
-binding row from that run, over every corner, temperature and mismatch sample.
+``signoff run signoff/vco.toml`` in the working tree of this change ran on the committed block, with the corners
+``fs`` and ``ff_low_supply`` of the next section and gmin = 1e-14 S. It ended SIGNOFF PASS, with lock, DRC, LVS,
+extraction, the specification, the goal and the fault passed. Its spec check took 333 s, and the whole run 5 min 49 s
+on 8 cores, 44.5 core-minutes of user and system time, against the 50.8 that the sizer's budget law gives its 84
+devices and the 80 of the budget. The ``brief:`` rows of ``signoff/pending`` are parts of the plan that are not
+built yet, which ``signoff`` does not judge, so the first release is not done. The table gives the worst figure of
+each binding row from that run, over every corner, temperature and mismatch sample.
 
 .. list-table::
    :header-rows: 1
@@ -410,31 +511,36 @@ binding row from that run, over every corner, temperature and mismatch sample.
      - Where
    * - tuning_ratio
      - at least 4
-     - 4.863
+     - 4.951
      - ff, -40 C
    * - power_fmax
      - at most 150 nW
-     - 38.74 nW
+     - 38.66 nW
      - ff, 85 C
    * - duty
      - 40 to 60 %
-     - 54.35 % (least 48.01 %)
-     - ss, -40 C
+     - 47.31 % (greatest 52.24 %)
+     - fs, 85 C
    * - duty_mismatch
      - 40 to 60 %, 16 samples
-     - 55.09 % (least 47.67 %)
-     - tt, -40 C, sample 4
+     - 45.08 % (greatest 54.78 %)
+     - tt, 85 C, sample 11
    * - startup
      - at most 20 cycles
-     - 1.385 cycles
-     - tt, -40 C, VCTRL = 0 V
+     - 1.388 cycles
+     - ss, -40 C, VCTRL = 0 V
    * - prediction
      - at most 25 %, goal 10 %
-     - 4.36 %
-     - tt, 27 C, VCTRL = 0.45 V
+     - 3.42 %
+     - tt, 27 C, VCTRL = 0.6 V
 
-At ff and -40 C the model gives a tuning ratio of 5.297 and the extracted block 4.863, 8.2 % less. The sizer's margin of 15 % over
-the limit of 4 absorbs that error, and the extracted ratio stays 21.6 % above the limit.
+At ff and -40 C the model gives a tuning ratio of 5.204 and the extracted block 4.951, 4.9 % less. The sizer's
+margin of 15 % over the limit of 4 absorbs that error, and the extracted ratio stays 23.8 % above the limit.
+
+The leg model moved the model's fmin at -40 C to the extracted block's. With the round 8 block, the model before
+it gave 0.3013 kHz at tt and -40 C and 0.1524 kHz at ss and -40 C, 15.2 and 15.9 % under that block's 0.3552 and
+0.1812 kHz at gmin = 1e-14 S. With the leg model ``furlong predict`` gives the committed block 0.3495 and
+0.1799 kHz there, 1.2 % and 0.8 % under its extracted 0.3538 and 0.1813 kHz.
 
 Crossings
 ---------
@@ -442,7 +548,7 @@ Crossings
 The corners ``fs`` and ``ff_low_supply`` (ff with the supply 5 % low, 0.57 V) are part of ``signoff/vco.toml``, so
 the sign-off run above holds them at -40, 27 and 85 C. sf is not, and ``signoff sim`` ran the tuning and start-up
 benches once on the extracted block at sf and -40, 27 and 85 C, with no mismatch sample, from a configuration in
-``build/`` that includes ``signoff/vco.toml`` and adds the corner (48 s with ``-j 6``). The table gives the figures
+``build/`` that includes ``signoff/vco.toml`` and adds the corner (1 min 21 s for both benches with ``-j 6``). The table gives the figures
 of the binding rows that those benches measure.
 
 .. list-table::
@@ -456,66 +562,66 @@ of the binding rows that those benches measure.
      - Start-up
    * - sf
      - -40 C
-     - 2.193 (fmax 1.029 kHz, fmin 0.469 kHz)
-     - 2.46 nW
-     - 52.1 to 53.1 %
+     - 2.221 (fmax 1.000 kHz, fmin 0.450 kHz)
+     - 2.35 nW
+     - 51.4 to 52.0 %
      - 1.31 cycles
    * - sf
      - 27 C
-     - 4.761
-     - 19.39 nW
-     - 52.7 to 53.0 %
-     - 1.41 cycles
+     - 4.810
+     - 19.14 nW
+     - 52.4 to 52.5 %
+     - 1.42 cycles
    * - sf
      - 85 C
-     - 5.368
-     - 34.94 nW
-     - 52.9 to 53.0 %
+     - 5.621
+     - 34.71 nW
+     - 52.4 to 52.4 %
      - 0.45 cycles
    * - fs
      - -40 C
-     - 5.057
-     - 1.51 nW
-     - 51.3 to 51.6 %
-     - 1.33 cycles
+     - 5.205
+     - 1.44 nW
+     - 49.4 to 50.4 %
+     - 0.41 cycles
    * - fs
      - 27 C
-     - 5.215
-     - 6.40 nW
-     - 48.9 to 49.6 %
+     - 5.744
+     - 6.37 nW
+     - 47.6 to 48.6 %
      - 0.36 cycles
    * - fs
      - 85 C
-     - 6.703
-     - 18.29 nW
-     - 48.0 to 48.2 %
-     - 0.28 cycles
+     - 7.198
+     - 18.32 nW
+     - 47.3 to 47.5 %
+     - 0.30 cycles
    * - ff, 0.57 V
      - -40 C
-     - 7.375
-     - 5.37 nW
-     - 51.1 to 51.6 %
-     - 1.36 cycles
+     - 7.575
+     - 5.26 nW
+     - 50.0 to 51.2 %
+     - 1.35 cycles
    * - ff, 0.57 V
      - 27 C
-     - 6.838
-     - 16.30 nW
-     - 49.8 to 50.5 %
+     - 7.105
+     - 16.12 nW
+     - 49.0 to 50.1 %
      - 0.43 cycles
    * - ff, 0.57 V
      - 85 C
-     - 8.310
-     - 33.61 nW
-     - 48.4 to 49.4 %
+     - 8.924
+     - 33.58 nW
+     - 47.9 to 48.6 %
      - 0.34 cycles
 
 The start-up column gives the worst of VCTRL = 0 and 0.6 V, against 20 cycles. fs and ff at 0.57 V hold every
-row, with the duty cycle under mismatch still at tt alone. sf misses the tuning ratio at -40 C, 2.193 against 4, so
+row, with the duty cycle under mismatch still at tt alone. sf misses the tuning ratio at -40 C, 2.221 against 4, so
 sf is not a corner of the configuration, and ``signoff/pending`` lists the case. At sf and -40 C the fast nfet
 legs pull vbp down until the slow pfet mirror runs out of gate drive, and fmax stops rising with VCTRL, as the sizer
-found when it tried to hold that crossing. The block before the wiring was split gave 2.613 there. No passive
-crossing applies, because the block holds no resistor or capacitor device of the kit, and the extraction has one
-corner.
+found when it tried to hold that crossing. The round 8 block gave 2.193 there at gmin = 1e-12 S, and the block
+before the wiring was split 2.613. No passive crossing applies, because the block holds no resistor or capacitor device of the kit, and
+the extraction has one corner.
 
 The first cut
 -------------
@@ -525,22 +631,25 @@ Three of its facts still bear on the design review. Its DTMOS M1 and M14 did not
 mirror current on the summed body current at ss and ff and 85 C. Its sizes were run once without ``ng_nomodcheck``
 at ss, tt and ff and at -40 and 85 C, and none printed a fatal model error. The committed sizing uses fitted sizes
 only, and the fit runs its own check without ``ng_nomodcheck`` at all five corners and refuses a size that fails it
-(device fit note). The parasitic NPN under its DTMOS nfets (n+ source, p-well at vbn, deep n-well at VDD) drew an
-estimated 0.4 nA, or 0.25 nW, at ff and 85 C at VCTRL = 0.6 V. The committed block has no DTMOS device, so it has
-no such NPN.
+(device fit note). The parasitic NPN under its DTMOS nfets (n+ source, p-well at vbn, deep n-well at VDD) was
+first estimated at 0.4 nA at ff and 85 C at VCTRL = 0.6 V. The model now carries it from the fit of the kit's NPN
+and gives 0.309 nA, 0.185 nW, there, with vbn at 0.292 V (``test_the_npn_under_each_dtmos_nfet_enters_the_supply``).
+The committed block has no DTMOS device, so it has no such NPN.
 
 What stays open
 ---------------
 
-- The step's target of 10 kHz and 100 fJ per cycle is not met. The block runs at 7.690 kHz and 1,535 fJ at fmax at
+- The step's target of 10 kHz and 100 fJ per cycle is not met. The block runs at 7.772 kHz and 1,504 fJ at fmax at
   tt and 27 C on the extracted netlist, against its own target of 8 kHz within 10 % and 1,600 fJ.
-- sf at -40 C misses the tuning ratio, and the sizer does not hold sf at -40 C or fs at 85 C.
+- sf at -40 C misses the tuning ratio, 2.221 against 4, and the sizer does not hold sf at -40 C or fs at 85 C.
 - The sizer holds M4 at 3 thermal voltages from its triode edge, not the 4 of the earlier target.
 - The sizer's duty spread takes the kit's Pelgrom constants without the kit's width and length factors, which are
-  large for small nfets (design review R3-1). The specification's 16 samples pass, with the duty cycle from 47.67 to
-  55.09 %, but they reach only about two sigma.
-- The model's power is 6 to 12 % under the extracted block at tt and 27 C, so the sizer's energy figure reads low
+  large for small nfets (design review R3-1). The specification's 16 samples pass, with the duty cycle from 45.08 to
+  54.78 %, but they reach only about two sigma.
+- The model's power is 3 to 5 % under the extracted block at tt and 27 C, so the sizer's energy figure reads low
   by as much.
+- The sizer's walks ended on 8.5 um2 more gate area than the round 8 sizing, which still meets every constraint
+  under the leg model, so the search does not reach every feasible sizing.
 - The block has no DTMOS device and no deep n-well, which the first release asks for.
 - The block is 2,927 um2, 45 % smaller than the first cut. M3 with 96 fingers and M4 with 64 in each stage set its
   width, and the saturation of M4 at ss and -40 C is what keeps them that large.

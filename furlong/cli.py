@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import emit, fit, model, size, sizing, wiring
+from . import emit, fit, model, npn, size, sizing, wiring
 from .sweep import FitError
 
 COLUMNS = (("vctrl", "VCTRL (V)", 1), ("frequency_khz", "frequency (kHz)", 1), ("power_nw", "power (nW)", 1),
@@ -27,6 +27,10 @@ def _fit(arguments):
     fit.run(arguments.grid, output, arguments.work, arguments.jobs, arguments.slice)
 
 
+def _npn(arguments):
+    npn.run(arguments.grid, arguments.output, arguments.work, arguments.jobs)
+
+
 def _size(arguments):
     size.run(arguments.target, arguments.output)
 
@@ -38,12 +42,16 @@ def _predict(arguments):
         recorded = sizing.read_json(arguments.sizing, "sizing", sizing.SizingError)
     fit_path = arguments.fit or Path(recorded.get("fit") or "design/fit/sky130.json")
     wiring_path = arguments.wiring or (Path(recorded["wiring"]) if recorded.get("wiring") else None)
+    npn_path = arguments.npn or Path(recorded.get("npn") or "design/fit/npn.json")
     library = model.Library(fit_path)
+    collectors = npn.read_table(npn_path)
     points = size.predict(library, model.parts_of(design), design.stages, design.vdd, arguments.load_ff * 1e-15,
-                          size.read_wiring(wiring_path, design.stages), arguments.corner, arguments.temperature, arguments.vctrl)
+                          size.read_wiring(wiring_path, design.stages), arguments.corner, arguments.temperature, arguments.vctrl,
+                          collectors)
     if arguments.json:
         print(json.dumps({"sizing": arguments.sizing.as_posix(), "fit": fit_path.as_posix(),
-                          "wiring": wiring_path.as_posix() if wiring_path else None, "corner": arguments.corner,
+                          "wiring": wiring_path.as_posix() if wiring_path else None,
+                          "npn": npn_path.as_posix(), "corner": arguments.corner,
                           "temperature": arguments.temperature, "load_ff": arguments.load_ff, "points": points},
                          indent=1))
         return
@@ -72,6 +80,13 @@ def main(argv=None):
     fitting.add_argument("--output", type=Path, help="default design/fit/sky130.json, or build/fit/SLICE.json")
     fitting.add_argument("--work", default="build/fit/runs", type=Path, help="folder for the ngspice runs")
     fitting.set_defaults(run=_fit)
+    bipolar = commands.add_parser("npn", help="sweep the kit's vertical NPN in ngspice and fit its collector current")
+    bipolar.add_argument("--grid", default="design/fit.toml", type=Path,
+                         help="the grid whose corners and temperatures are swept")
+    bipolar.add_argument("--output", default="design/fit/npn.json", type=Path)
+    bipolar.add_argument("--work", default="build/npn/runs", type=Path, help="folder for the ngspice runs")
+    bipolar.add_argument("--jobs", default=os.cpu_count() or 1, type=int, help="ngspice runs at once")
+    bipolar.set_defaults(run=_npn)
     sizer = commands.add_parser("size", help="size the block for a target")
     sizer.add_argument("target", nargs="?", default="design/vco/target.toml", type=Path)
     sizer.add_argument("--output", default="design/vco/sizing.json", type=Path)
@@ -80,6 +95,7 @@ def main(argv=None):
     predictor.add_argument("--sizing", default="design/vco/sizing.json", type=Path)
     predictor.add_argument("--fit", type=Path, help="the fit the sizing names, or design/fit/sky130.json")
     predictor.add_argument("--wiring", type=Path, help="the wiring the sizing names, or none")
+    predictor.add_argument("--npn", type=Path, help="the NPN fit the sizing names, or design/fit/npn.json")
     predictor.add_argument("--corner", default="tt", choices=("tt", "ss", "ff", "sf", "fs"))
     predictor.add_argument("--temperature", default=27.0, type=float)
     predictor.add_argument("--vctrl", default=[0.0, 0.15, 0.3, 0.45, 0.6], type=float, nargs="+")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from . import sweep
+from . import leg, sweep
 from .device import Channel, Diode, thermal_voltage
 from .sizing import write_whole
 from .sweep import GMIN, FitError
@@ -259,7 +259,32 @@ def counts(entries):
     return {status: sum(entry["status"] == status for entry in entries) for status in ("refused", "out_of_range", "fitted")}
 
 
-def document(grid, entries, slice_name=None):
+def fit_legs(grid, runs, entries, work, jobs, report):
+    """The junction of each corner and temperature, and the stack terms of each leg size among the runs."""
+    plan = grid.legs
+    fitted = {(sweep.Size(entry["device"], entry["w"], entry["l"]), entry["corner"]) for entry in entries
+              if entry["body"] == "conventional" and entry["status"] == "fitted"}
+    leg_runs = [(size, corner) for size, corner in runs if size in plan.sizes() and (size, corner) in fitted]
+    corners = sorted({corner for _, corner in runs})
+    tasks = [(f"swept the junctions at {corner}", lambda c=corner: ("junction", c, leg.sweep_junctions(
+        Path(work, f"junctions_{c}"), plan, c, grid.temperatures, grid.library))) for corner in corners]
+    tasks += [(f"swept the stacks of {size} at {corner}", lambda s=size, c=corner: ("stack", (s, c), leg.sweep_stacks(
+        Path(work, f"legs_{s.device}_w{s.w:g}_l{s.l:g}_{c}"), plan, s, c, grid.temperatures, grid.library)))
+        for size, corner in leg_runs]
+    junctions, stacks = {}, {}
+    for kind, key, measured in sweep._parallel(tasks, jobs, report):
+        if kind == "stack":
+            stacks[key] = measured
+            continue
+        for temperature, (voltages, currents) in measured.items():
+            junctions[(key, temperature)] = leg.fit_junction(voltages, currents, plan.junction_widths, temperature)
+    leg.fit_legs(plan, entries, stacks, junctions, jobs, report)
+    table = [{"corner": corner, "temperature": temperature, **junction}
+             for (corner, temperature), junction in sorted(junctions.items())]
+    return table
+
+
+def document(grid, entries, slice_name=None, junctions=None):
     """The fit as JSON text, one entry a line, with the generator named on the first line."""
     source = grid.path.as_posix()
     head = {
@@ -268,6 +293,12 @@ def document(grid, entries, slice_name=None):
         "decades": DECADES, "residual_pct": RESIDUAL_PCT, "vds": grid.vds, "vgs_step": grid.vgs_step,
         "report_vds": grid.vds[-1], "report_vgs": list(REPORT_VGS), "capacitance_vgs": list(CAPACITANCE_VGS),
         "junction_vgs": list(JUNCTION_VGS), "matching_v_um": grid.matching, **counts(entries)}
+    if grid.legs is not None:
+        plan = grid.legs
+        head["legs"] = {"device": plan.device, "w": list(plan.widths), "l": list(plan.lengths), "stacks": list(plan.stacks),
+                        "gates": list(plan.gates), "tops": list(plan.tops), "junction_widths": list(plan.junction_widths),
+                        "junction_length": leg.JUNCTION_LENGTH, "residual_pct": leg.RESIDUAL_PCT}
+        head["junctions"] = junctions or []
     lines = [json.dumps(head)[:-1] + ', "points": [']
     lines += [json.dumps(entry) + ("," if index < len(entries) - 1 else "") for index, entry in enumerate(entries)]
     return "\n".join(lines + ["]}"]) + "\n"
@@ -280,7 +311,8 @@ def run(grid_path, output, work, jobs, slice_name=None, report=None):
     report(f"furlong fit: {len(runs)} sizes and corners of {grid.path}, {jobs} jobs")
     measured, refused = sweep.run_all(grid, runs, work, jobs, report)
     entries = fit_all(measured, refused, grid.bodies, grid.temperatures)
-    text = document(grid, entries, slice_name)
+    junctions = fit_legs(grid, runs, entries, work, jobs, report) if grid.legs is not None else None
+    text = document(grid, entries, slice_name, junctions)
 
     write_whole(output, text)
     number = counts(entries)

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy
 
+from . import leg, npn
 from .device import KELVIN, interpolation, thermal_voltage
 from .sizing import diffusions, finite_number
 
@@ -117,6 +118,15 @@ class Point:
     cgdo: float
     drain_junction: float
     source_junction: float
+    body_effect: float = math.nan
+    linear: float = math.nan
+    scale: float = math.nan
+    leak_area: float = math.nan
+    leak_perimeter: float = math.nan
+    leak_ideality: float = math.nan
+    gmin: float = math.nan
+    charge_gates: tuple = ()
+    channel_charge: tuple = ()
 
 
 def _size(value):
@@ -155,6 +165,14 @@ class Library:
                 raise ModelError(f"{self.path}: a point lacks its device, size, body, corner or temperature") from None
             self.entries[key] = entry
         self.drain_voltages = table.get("vds")
+        self.gmin = table["gmin_s"]
+        self.junctions = {}
+        for entry in table.get("junctions", []):
+            try:
+                self.junctions[(entry["corner"], float(entry["temperature"]))] = (
+                    float(entry["area_a_per_um2"]), float(entry["perimeter_a_per_um"]), float(entry["ideality"]))
+            except (KeyError, TypeError, ValueError):
+                raise ModelError(f"{self.path}: a junction lacks its corner, temperature or terms") from None
         self.cache = {}
 
     def supply_range(self):
@@ -177,6 +195,15 @@ class Library:
             return "absent", "not in the fit's grid"
         return entry["status"], entry.get("reason", "")
 
+    def stack_status(self, device, w, l, body, corner, temperature):
+        """'fitted', 'out_of_range' or 'absent' for the stack terms of an element, and the reason."""
+        entry = self._entry(device, w, l, body, corner, temperature)
+        if entry is None or "stack" not in entry:
+            return "absent", "the fit has no stack terms for it"
+        if (corner, float(temperature)) not in self.junctions:
+            return "absent", "the fit has no junction at its corner and temperature"
+        return entry["stack"]["status"], entry["stack"].get("reason", "")
+
     def point(self, device, w, l, body, corner, temperature):
         key = (device, _size(w), _size(l), body, corner, float(temperature))
         if key not in self.cache:
@@ -197,11 +224,19 @@ class Library:
         i_sat, ideality, diode = 0.0, 1.0, "none"
         if body == "dtmos":
             i_sat, ideality, diode = self._diode(device, w, l, corner, temperature, where)
+        stack = {}
+        if self.stack_status(device, w, l, body, corner, temperature)[0] == "fitted":
+            terms = entry["stack"]
+            area, perimeter, leak_ideality = self.junctions[(corner, float(temperature))]
+            stack = dict(body_effect=terms["body_effect"], linear=terms["linear"], scale=terms["scale"], leak_area=area,
+                         leak_perimeter=perimeter, leak_ideality=leak_ideality, gmin=self.gmin,
+                         charge_gates=tuple(terms["gates"]),
+                         channel_charge=tuple(value * 1e-15 for value in terms["channel_charge_fc"]))
         return Point(device, float(w), float(l), body, corner, float(temperature), channel["i_s_a"], channel["n"],
                      channel["vth_v"], channel["dibl"], channel["vgs_first"], channel["vgs_last"], i_sat, ideality,
                      diode, capacitance["gate_charge_fc"] * 1e-15, capacitance["cgso_ff"] * 1e-15,
                      capacitance["cgdo_ff"] * 1e-15, _simpson(junctions["capbd_ff"]) * 1e-15,
-                     _simpson(junctions["capbs_ff"]) * 1e-15)
+                     _simpson(junctions["capbs_ff"]) * 1e-15, **stack)
 
     def _diode(self, device, w, l, corner, temperature, where):
         """The fitted body diode, or one carried over in temperature from the two nearest fitted ones."""
@@ -245,6 +280,13 @@ class Bank:
         self.dtmos = numpy.array([part.body == "dtmos" for part in parts])
         self.drains = numpy.array([part.drains for part in parts], dtype=float)
         self.sources = numpy.array([part.sources for part in parts], dtype=float)
+        self.stack = numpy.array([part.stack for part in parts], dtype=float)
+        self.legs = [_leg_key(point, part) if part.stack > 1 else None for point, part in zip(points, parts)]
+        self.leg_parts = {key: (point, part) for key, point, part in zip(self.legs, points, parts) if key}
+        self.leg_terms = {}
+        self.leg_rows = {}
+        self.emitter_area = numpy.array([npn.emitter_area(part) if part.kind == "n" and part.body == "dtmos" else 0.0
+                                         for part in parts])
 
     def with_count(self, count):
         """The same fingers in another count."""
@@ -260,6 +302,48 @@ class Bank:
         shift = numpy.where(self.dtmos, 0.0, (self.n - 1) * vsb)
         forward = (vgs - self.vth + self.dibl * vds - shift) / (self.n * vt)
         return self.count * self.i_s * self.aspect * (interpolation(forward) - interpolation(forward - vds / vt))
+
+    def leg(self, gate, top, vt, vdd):
+        """Current into the top and out of the bottom of each device, a stack solved element by element."""
+        plain = self.current(gate, top, vt)
+        stacked = [index for index, key in enumerate(self.legs) if key]
+        if not stacked:
+            return plain, plain
+        memo = (float(gate), vdd)
+        for key, (point, part) in self.leg_parts.items():
+            if key not in self.leg_terms:
+                self.leg_terms[key] = _leg_terms(point, part)
+        if memo not in self.leg_rows:
+            try:
+                self.leg_rows[memo] = leg.rows([self.legs[index] for index in stacked], self.leg_terms, gate, vdd, vt)
+            except leg.LegError as error:
+                raise ModelError(f"at a gate of {float(gate):g} V, {error}") from None
+        rows = self.leg_rows[memo]
+        voltage = numpy.broadcast_to(numpy.asarray(top, dtype=float), plain.shape)[stacked]
+        top_current, bottom_current = leg.lookup(rows, voltage, vdd)
+        upper, lower = plain.copy(), plain.copy()
+        upper[stacked], lower[stacked] = top_current, bottom_current
+        return upper, lower
+
+    def leg_charge(self, gate):
+        """Channel charge of each stack with every element holding the charge of the bottom one, whose source sits on
+        the body, zero for a single device. The elements above hold less, so this bounds the charge from above."""
+        return numpy.where(self.stack > 1, self.stack * self.element_charge(gate), 0.0)
+
+    def element_charge(self, gate):
+        """Channel charge of one element at a gate voltage, linear in log between the fitted gates and held at the
+        end values outside them."""
+        charges = []
+        for key in self.legs:
+            if key is None:
+                charges.append(0.0)
+                continue
+            point, part = self.leg_parts[key]
+            if not point.channel_charge:
+                _leg_terms(point, part)
+            charge = numpy.interp(gate, point.charge_gates, numpy.log(point.channel_charge))
+            charges.append(part.nf * math.exp(charge))
+        return numpy.array(charges)
 
     def body_current(self, vbs, vds, vt):
         """Body current of the DTMOS fingers, zero for a conventional body."""
@@ -280,6 +364,26 @@ class Bank:
     def drain_load(self):
         """Drain junction over its swing and the overlap to a gate that swings the other way."""
         return self.drains * self.drain_junction + 2 * self.count * self.cgdo
+
+
+def _leg_key(point, part):
+    """The identity of a stack, by which its current tables are kept."""
+    return (point.device, point.w, point.l, point.body, point.corner, point.temperature, part.nf, part.stack)
+
+
+def _leg_terms(point, part):
+    """The chain terms of one stack from its fitted element."""
+    if math.isnan(point.scale):
+        raise ModelError(f"{part.name}: {point.device} W = {point.w:g} um, L = {point.l:g} um, {point.body}, "
+                         f"{point.corner}, {point.temperature:g} C has no fitted stack terms, which a stack of "
+                         f"{part.stack} needs")
+    junctions = part.junctions()
+    leak = (point.leak_area * (junctions["ad"] + junctions["as"])
+            + point.leak_perimeter * (junctions["pd"] + junctions["ps"]))
+    values = (part.nf * point.i_s * point.w / point.l * point.scale, point.n, point.vth, point.dibl, point.body_effect,
+              point.linear, leak, point.leak_ideality, part.stack)
+    return leg.Terms(*(numpy.array([value], dtype=float) for value in values[:8]), point.gmin,
+                     numpy.array([values[8]], dtype=float))
 
 
 def bisect(function, low, high, rising):
@@ -313,13 +417,16 @@ def integral(values, levels, end, at_end):
 class Ring:
     """The block's model at one corner and temperature, for many sizings at once."""
 
-    def __init__(self, banks, vdd, temperature, stages, load, wiring):
+    def __init__(self, banks, vdd, temperature, stages, load, wiring, collectors=None, corner=None):
         self.banks = banks
         self.vdd = vdd
+        self.temperature = temperature
         self.vt = thermal_voltage(temperature)
         self.stages = stages
         self.load = load
         self.wiring = wiring
+        self.collectors = collectors
+        self.corner = corner
 
     # Bias branch
 
@@ -330,9 +437,13 @@ class Ring:
         def balance(vbp):
             drive = vdd - vbp
             into = bank["M12"].current(drive, drive, vt) + self.pfet_bodies(vbp)
-            return into - bank["M10"].current(vdd, vbp, vt) - bank["M11"].current(vctrl, vbp, vt)
+            return into - self.leg("M10", vdd, vbp)[0] - self.leg("M11", vctrl, vbp)[0]
 
         return bisect(balance, 0.0, vdd, rising=False)
+
+    def leg(self, role, gate, top):
+        """Current into the top and out of the bottom of a reference leg."""
+        return self.banks[role].leg(gate, top, self.vt, self.vdd)
 
     def pfet_bodies(self, vbp):
         """Body current that the DTMOS pfets on vbp take from VDD into vbp.
@@ -360,6 +471,22 @@ class Ring:
                     - self.nfet_bodies(vbn))
 
         return bisect(balance, 0.0, vdd, rising=False)
+
+    def collector_current(self, vbn):
+        """Collector current from VDD of the vertical NPN under each DTMOS nfet in the deep n-well (design review R2-2).
+
+        M1 and M14 hold their bodies at vbn over a source on VSS. An M2 body follows its input, so M2 counts at the
+        full supply for half of each cycle, with its source taken at VSS, which is its worst case."""
+        bank = self.banks
+        total = 0.0 * vbn
+        for role, count, vbe in (("M1", self.stages, vbn), ("M14", 1, vbn), ("M2", self.stages / 2, self.vdd + 0.0 * vbn)):
+            area = bank[role].emitter_area
+            if not numpy.any(area > 0):
+                continue
+            if self.collectors is None:
+                raise ModelError(f"{role} is a DTMOS nfet, whose NPN needs the NPN fit, and none was given")
+            total = total + count * npn.collector_current(self.collectors, area, vbe, self.corner, self.temperature)
+        return total
 
     # Stage
 
@@ -423,9 +550,14 @@ class Ring:
         # Solve the bias branch
         vbp = self.reference(vctrl)
         vbn = self.mirror(vbp)
-        i10 = bank["M10"].current(vdd, vbp, vt)
-        i11 = bank["M11"].current(vctrl, vbp, vt)
+        i10, bottom10 = self.leg("M10", vdd, vbp)
+        i11, bottom11 = self.leg("M11", vctrl, vbp)
         i13 = bank["M13"].current(vdd - vbp, vdd - vbn, vt)
+        with numpy.errstate(divide="ignore", invalid="ignore"):
+            leaked10 = numpy.nan_to_num((i10 - bottom10) / i10, nan=0.0)
+            leaked11 = numpy.nan_to_num((i11 - bottom11) / i11, nan=0.0)
+        result.update(leaked10=leaked10, leaked11=leaked11, charge10=bank["M10"].leg_charge(vdd),
+                      charge11=bank["M11"].leg_charge(vctrl))
         result.update(vbp=vbp, vbn=vbn, i10=i10, i11=i11, i12=bank["M12"].current(vdd - vbp, vdd - vbp, vt),
                       i13=i13, i14=bank["M14"].current(vbn, vbn, vt), body_vbn=self.nfet_bodies(vbn),
                       body_vbp=self.pfet_bodies(vbp))
@@ -491,8 +623,10 @@ class Ring:
                       clamp_current=clamp[2])
         leakage = self.stages * (leak_p + leak_n) / 2
         result.update(leakage_current=leakage)
-        supply = i10 + i11 + i13 + ring + buffer + clamp[2] + leakage
-        result.update(supply_current=supply, control_current=0.0 * supply, power=vdd * supply)
+        collector = self.collector_current(vbn)
+        supply = i10 + i11 + i13 + ring + buffer + clamp[2] + leakage + collector
+        result.update(collector_current=collector, supply_current=supply, control_current=0.0 * supply,
+                      power=vdd * supply)
         result.update(zip(("duty", "duty_sigma", "buffer_threshold"), self.duty(result)))
         return result
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from . import model
+from . import model, npn
 from . import wiring as wiring_tool
 from .device import thermal_voltage
 from .model import ModelError
@@ -28,7 +28,9 @@ GROUPS = {
 }
 FIXED = model.BUFFER_ROLES
 GOALS = ("fmax_khz", "fmax_tolerance_pct", "energy_fj", "power_margin_pct", "ratio_margin_pct", "balance_pct",
-         "body_pct", "saturation_thermal_voltages", "duty_sigmas", "off_leakage_pct")
+         "body_pct", "saturation_thermal_voltages", "duty_sigmas", "off_leakage_pct", "leg_leak_pct",
+         "leg_charge_periods", "signoff_core_minutes")
+BUDGET = ("devices", "core_minutes", "exponent")
 BATCH = 4000
 WINDOW_SCALE = 0.01
 
@@ -59,6 +61,8 @@ class Target:
     groups: dict
     fixed: dict
     crossings: tuple = ()
+    budget: dict = None
+    npn: Path = None
 
 
 @dataclass
@@ -120,7 +124,8 @@ def read_target(path):
         raise SizingError(f"{where}: the [goal] table is missing")
     goals = {key: _number(goal, key, f"{where} [goal]") for key in GOALS}
     for key, value in goals.items():
-        if value < 0 or (key in ("fmax_khz", "energy_fj", "saturation_thermal_voltages", "off_leakage_pct") and value <= 0):
+        if value < 0 or (key in ("fmax_khz", "energy_fj", "saturation_thermal_voltages", "off_leakage_pct",
+                                 "leg_leak_pct", "leg_charge_periods", "signoff_core_minutes") and value <= 0):
             raise SizingError(f"{where} [goal]: '{key}' = {value:g} is out of range")
     unknown = set(goal) - set(GOALS)
     if unknown:
@@ -162,6 +167,17 @@ def read_target(path):
             raise SizingError(f"{inside}: 'nf' must be a whole number of at least 1")
         fixed[role] = Device(role, device, _number(entry, "w", inside), _number(entry, "l", inside), int(nf),
                              "conventional", 1, ROLE_OF[role])
+    # Read the run time law of the sign-off
+    entry = table.get("budget")
+    if not isinstance(entry, dict):
+        raise SizingError(f"{where}: the [budget] table is missing")
+    budget = {key: _number(entry, key, f"{where} [budget]") for key in BUDGET}
+    if any(value <= 0 for value in budget.values()) or budget["devices"] != int(budget["devices"]):
+        raise SizingError(f"{where} [budget]: 'devices' must be a whole number and every figure positive")
+    unknown = set(entry) - set(BUDGET)
+    if unknown:
+        raise SizingError(f"{where} [budget]: unknown keys {', '.join(sorted(unknown))}")
+
     wiring = block.get("wiring")
     crossings = []
     for entry in block.get("crossings", []):
@@ -172,7 +188,8 @@ def read_target(path):
         crossings.append((entry[0], float(entry[1])))
     return Target(path, _text(block, "name", f"{where} [block]"), stages,
                   Path(_text(block, "specification", f"{where} [block]")), Path(_text(block, "fit", f"{where} [block]")),
-                  Path(wiring) if wiring else None, goals, groups, fixed, tuple(crossings))
+                  Path(wiring) if wiring else None, goals, groups, fixed, tuple(crossings), budget,
+                  Path(_text(block, "npn", f"{where} [block]")) if "npn" in block else None)
 
 
 def _row(table, name, path):
@@ -303,11 +320,12 @@ def design_area(design, stages):
 class Evaluator:
     """The model of many designs at every corner, in batches."""
 
-    def __init__(self, library, specification, target, wiring):
+    def __init__(self, library, specification, target, wiring, collectors=None):
         self.library = library
         self.specification = specification
         self.target = target
         self.wiring = wiring
+        self.collectors = collectors
         self.corners = [(process, temperature) for process in specification.processes
                         for temperature in specification.temperatures]
         self.corners += [corner for corner in target.crossings if corner not in self.corners]
@@ -317,7 +335,7 @@ class Evaluator:
         for start in range(0, len(designs), BATCH):
             banks = model.banks(self.library, designs[start:start + BATCH], *corner)
             yield banks, model.Ring(banks, self.specification.vdd, corner[1], self.target.stages,
-                                    self.specification.load, self.wiring)
+                                    self.specification.load, self.wiring, self.collectors, corner[0])
 
     def run(self, designs, corner, vctrl):
         results = [ring.evaluate(vctrl) for _, ring in self.batches(designs, corner)]
@@ -350,7 +368,19 @@ def windows(banks_of, result, vdd, control_leg):
 
 
 CONSTRAINTS = ("fmax", "energy", "power_fmax", "tuning_ratio", "duty", "headroom", "saturation", "body_current",
-               "clamp", "balance", "off_leakage", "fit_window", "stall")
+               "clamp", "balance", "off_leakage", "fit_window", "stall", "leg_leak", "leg_charge", "signoff_budget")
+
+
+def signoff_devices(banks, stages):
+    """Devices of the extracted netlist once its fingers are merged: one for each role of each stage, of the bias
+    branch and of the buffer, and one for each element of the two legs."""
+    fixed = stages * len(model.RING_ROLES) + len(model.BIAS_ROLES) - 2 + len(model.BUFFER_ROLES)
+    return fixed + banks["M10"].stack + banks["M11"].stack
+
+
+def core_minutes(devices, budget):
+    """User and system time of a whole sign-off run, scaled from a recorded run by a power of the device count."""
+    return budget["core_minutes"] * (devices / budget["devices"]) ** budget["exponent"]
 
 
 def judge(specification, target, corner, low, high, banks):
@@ -409,6 +439,16 @@ def _judge(specification, target, corner, low, high, banks):
     # Hold each off switch's leakage under a share of the starving current at fmin
     figures["off_leakage"] = numpy.where(fast, _off_share(low), _off_share(high))
     violation["off_leakage"] = figures["off_leakage"] * 100 / goals["off_leakage_pct"] - 1
+    # Hold what a deep leg costs: leakage, charge time after supply rise and sign-off time
+    # Each leg is judged where it carries its current, M10 at both ends and M11 at the top of the control range.
+    leaked = numpy.maximum.reduce([high["leaked10"], low["leaked10"], high["leaked11"]])
+    charge = numpy.maximum(low["charge10"] / low["i10"], high["charge11"] / high["i11"]) * fmin
+    devices = signoff_devices(banks, target.stages)
+    minutes = core_minutes(devices, target.budget)
+    figures.update(leg_leak=leaked, leg_charge=charge, signoff_devices=devices, core_minutes=minutes)
+    violation["leg_leak"] = leaked * 100 / goals["leg_leak_pct"] - 1
+    violation["leg_charge"] = charge / goals["leg_charge_periods"] - 1
+    violation["signoff_budget"] = minutes / goals["signoff_core_minutes"] - 1
     outside = [windows(banks, high, vdd, True), windows(banks, low, vdd, False)]
     roles = sorted(outside[0])
     stacked = numpy.array([numpy.maximum(outside[0][role], outside[1].get(role, -numpy.inf)) for role in roles])
@@ -440,7 +480,10 @@ def _limits(specification, target):
                     f"{specification.duty_limits[1] * 100:g} %",
             "off_leakage": f"each off switch under {goals['off_leakage_pct']:g} % of the starving current at fmin",
             "fit_window": "every biased device inside its fitted window",
-            "stall": "each edge's current above the off chain's leakage"}
+            "stall": "each edge's current above the off chain's leakage",
+            "leg_leak": f"at most {goals['leg_leak_pct']:g} % of a leg's top current leaked",
+            "leg_charge": f"at most {goals['leg_charge_periods']:g} periods of fmin",
+            "signoff_budget": f"at most {goals['signoff_core_minutes']:g} core-minutes"}
 
 
 def judge_corner(evaluator, designs, corner):
@@ -480,16 +523,20 @@ def bias_legs(library, specification, target, corners, report):
     for name in ("M10", "M11"):
         group = target.groups[name]
         options[name] = [Device(name, MODELS[group.kind], w, l, 1, body, stack, "bias")
-                         for w, l, body in fingers(library, group, corners) for stack in group.stacks]
+                         for w, l, body in fingers(library, group, corners) for stack in group.stacks
+                         if stack == 1 or all(library.stack_status(MODELS[group.kind], w, l, body, *corner)[0] == "fitted"
+                                              for corner in corners)]
+        if not options[name]:
+            raise SizingError(f"no leg of group {name} has fitted stack terms at every corner")
     fixed = numpy.zeros(len(options["M10"])), numpy.zeros(len(options["M11"]))
     ratio = numpy.full((len(options["M10"]), len(options["M11"])), numpy.inf)
     reference = None
     for corner in corners:
         vt = thermal_voltage(corner[1])
-        fixed_leg = _option_bank(library, options["M10"], corner).current(vdd, vdd / 3, vt)
+        fixed_leg = _option_bank(library, options["M10"], corner).leg(vdd, vdd / 3, vt, vdd)[0]
         control_leg = _option_bank(library, options["M11"], corner)
-        high = control_leg.current(high_control, vdd / 3, vt)
-        low = control_leg.current(low_control, vdd / 3, vt)
+        high = control_leg.leg(high_control, vdd / 3, vt, vdd)[0]
+        low = control_leg.leg(low_control, vdd / 3, vt, vdd)[0]
         ratio = numpy.minimum(ratio, (fixed_leg[:, None] + high[None, :]) / (fixed_leg[:, None] + low[None, :]))
         if corner == ("tt", 27.0):
             reference = fixed_leg[:, None] + high[None, :]
@@ -706,7 +753,8 @@ def search(target, report):
     specification = read_specification(target.specification)
     library = model.Library(target.fit)
     wiring = read_wiring(target.wiring, target.stages)
-    evaluator = Evaluator(library, specification, target, wiring)
+    collectors = npn.read_table(target.npn) if target.npn else None
+    evaluator = Evaluator(library, specification, target, wiring, collectors)
     if ("tt", 27.0) not in evaluator.corners:
         raise SizingError(f"{specification.path}: the specification has no tt corner at 27 C for the fmax target")
     for _, temperature in evaluator.corners:
@@ -801,7 +849,11 @@ def _describe(name, figures, index, specification, target):
              "off_leakage": f"off leakage {figures['off_leakage'][index] * 100:.3g} % of the starving current",
              "fit_window": f"{figures['window_role'][index]} {abs(figures['window_v'][index]) * 1e3:.3g} mV "
                            f"{'outside' if figures['window_v'][index] > 0 else 'inside'} the edge of its fitted window",
-             "stall": f"least edge current {figures['edge_over_leakage'][index]:.3g} times the off chain's leakage"}[name]
+             "stall": f"least edge current {figures['edge_over_leakage'][index]:.3g} times the off chain's leakage",
+             "leg_leak": f"{figures['leg_leak'][index] * 100:.3g} % of a leg's top current leaked",
+             "leg_charge": f"leg charge time {figures['leg_charge'][index]:.3g} periods of fmin",
+             "signoff_budget": f"{figures['signoff_devices'][index]:.0f} devices, about "
+                               f"{figures['core_minutes'][index]:.3g} core-minutes of sign-off"}[name]
     return f"{value} against {_limits(specification, target)[name]}"
 
 
@@ -820,7 +872,8 @@ TERMS = {"vbp": ("vbp_v", 1), "vbn": ("vbn_v", 1), "i10": ("i10_na", 1e9), "i11"
          "capacitance_fall": ("ring_fall_ff", 1e15),
          "rise": ("rise_us", 1e6), "fall": ("fall_us", 1e6), "ring_current": ("ring_na", 1e9),
          "buffer_current": ("buffer_na", 1e9), "leakage_current": ("leakage_na", 1e9),
-         "clamp_current": ("clamp_na", 1e9), "supply_current": ("supply_na", 1e9),
+         "clamp_current": ("clamp_na", 1e9), "collector_current": ("collector_na", 1e9),
+         "supply_current": ("supply_na", 1e9),
          "control_current": ("control_na", 1e9)}
 
 
@@ -850,11 +903,11 @@ def check_conditions(library, vdd, temperature, load, controls):
             raise SizingError(f"VCTRL = {vctrl:g} V is outside 0 to {vdd:g} V, the block's supply")
 
 
-def predict(library, parts, stages, vdd, load, wiring, corner, temperature, controls):
+def predict(library, parts, stages, vdd, load, wiring, corner, temperature, controls, collectors=None):
     """Frequency, power and model terms of one design at some control voltages."""
     check_conditions(library, vdd, temperature, load, controls)
     banks = model.banks(library, [parts], corner, temperature)
-    ring = model.Ring(banks, vdd, temperature, stages, load, wiring)
+    ring = model.Ring(banks, vdd, temperature, stages, load, wiring, collectors, corner)
     return [{"vctrl": _round(vctrl), **terms(ring.evaluate(vctrl))} for vctrl in controls]
 
 
@@ -892,22 +945,32 @@ def document(target, design, statistics, evaluator):
                         "body_pct": _round(figures["body_fraction"][0] * 100), "balance": _round(figures["balance"][0]),
                         "energy_fj": _round(figures["energy_j"][0] * 1e15), "duty_pct": _round(figures["duty"][0] * 100),
                         "duty_sigma_pct": _round(figures["duty_sigma"][0] * 100),
-                        "off_leakage_pct": _round(figures["off_leakage"][0] * 100)})
+                        "off_leakage_pct": _round(figures["off_leakage"][0] * 100),
+                        "leg_leak_pct": _round(figures["leg_leak"][0] * 100),
+                        "leg_charge_periods": _round(figures["leg_charge"][0])})
         records.append((corner, {name: float(values[0]) for name, values in violation.items()},
                         {name: _describe(name, figures, 0, specification, target) for name in violation}))
     constraints = worst_by_constraint(records)
+    leak = max(corners, key=lambda entry: entry["leg_leak_pct"])
+    charge = max(corners, key=lambda entry: entry["leg_charge_periods"])
+    legs = {"leaked_pct": leak["leg_leak_pct"], "leaked_corner": leak["corner"], "leaked_temperature": leak["temperature"],
+            "charge_periods": charge["leg_charge_periods"], "charge_corner": charge["corner"],
+            "charge_temperature": charge["temperature"], "signoff_devices": int(figures["signoff_devices"][0]),
+            "core_minutes": _round(figures["core_minutes"][0], 3)}
     points = predict(library, design, target.stages, specification.vdd, specification.load, evaluator.wiring, "tt", 27.0,
-                     specification.prediction_control)
+                     specification.prediction_control, evaluator.collectors)
     sources = f"{target.path.as_posix()} with {target.fit.as_posix()}"
     table = {
         "generated": f"Generated by furlong size from {sources}. Do not edit.",
         "target": target.path.as_posix(), "fit": target.fit.as_posix(), "specification": specification.path.as_posix(),
         "wiring": target.wiring.as_posix() if target.wiring else None,
+        "npn": target.npn.as_posix() if target.npn else None,
         "block": {"name": target.name, "stages": target.stages, "vdd": specification.vdd},
         "area_um2": _round(design_area(design, target.stages)),
         "devices": device_table(design),
         "prediction": {"corner": "tt", "temperature": 27.0, "load_ff": _round(specification.load * 1e15), "points": points},
         "corners": corners,
+        "legs": legs,
         "constraints": {name: {"worst": entry["worst"], "corner": entry["corner"], "temperature": entry["temperature"],
                                "margin": _round(-entry["margin"], 3)}
                         for name, entry in sorted(constraints.items(), key=lambda item: CONSTRAINTS.index(item[0]))},
@@ -925,6 +988,11 @@ def run(target_path, output, report=None):
     except ModelError as error:
         raise SizingError(str(error)) from None
 
+    legs = json.loads(text)["legs"]
+    report(f"furlong size: the legs leak at most {legs['leaked_pct']:.3g} % ({legs['leaked_corner']}, "
+           f"{legs['leaked_temperature']:g} C), fill their channels in at most {legs['charge_periods']:.3g} periods of "
+           f"fmin ({legs['charge_corner']}, {legs['charge_temperature']:g} C), and give {legs['signoff_devices']} "
+           f"devices, about {legs['core_minutes']:g} core-minutes of sign-off")
     write_whole(output, text)
     report(f"furlong size: wrote {output}")
     return json.loads(text)

@@ -65,6 +65,7 @@ class Grid:
     sizes: list
     slices: dict = field(default_factory=dict)
     matching: dict = field(default_factory=dict)
+    legs: object = None
 
     def runs(self, slice_name=None):
         """(size, corner) pairs of the whole grid or of one slice."""
@@ -185,7 +186,18 @@ def read_grid(path):
             raise FitError(f"{path}: slice {name} lists no runs")
         slices[name] = runs
     matching = kit_matching(Path(root, kit, MATCHING), sorted({size.device for size in sizes}))
-    return Grid(path, kit, library, corners, temperatures, bodies, vds, vgs_stop, vgs_step, sizes, slices, matching)
+
+    # Read the leg runs, whose element sizes the grid must hold
+    from .leg import read_plan
+    legs = read_plan(table, path)
+    if legs is not None:
+        for size in legs.sizes():
+            if size not in sizes:
+                raise FitError(f"{path} [legs]: {size} is not in the grid")
+        if "conventional" not in bodies:
+            raise FitError(f"{path} [legs]: the grid sweeps no conventional body, which the legs take")
+    return Grid(path, kit, library, corners, temperatures, bodies, vds, vgs_stop, vgs_step, sizes, slices, matching,
+                legs)
 
 
 def kit_matching(path, devices):

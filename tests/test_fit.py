@@ -572,6 +572,15 @@ def close(new, old, where):
             for key in ("worst_pct", "last_pct"):
                 for vds, value in b[key].items():
                     assert a[key][vds] == pytest.approx(value, abs=RESIDUAL_PCT), f"{where} {part} {key} {vds}"
+    if "stack" in old:
+        a, b = new["stack"], old["stack"]
+        assert a["status"] == b["status"] and a.get("reason") == b.get("reason"), where
+        for key in ("body_effect", "linear", "scale"):
+            assert a[key] == pytest.approx(b[key], rel=RELATIVE, abs=0), f"{where} stack {key}"
+        assert numpy.allclose(a["channel_charge_fc"], b["channel_charge_fc"], rtol=RELATIVE, atol=0), where
+        assert a["worst_pct"] == pytest.approx(b["worst_pct"], abs=RESIDUAL_PCT), where
+    else:
+        assert "stack" not in new, where
     for part, floor in (("report", CURRENT_FLOOR), ("capacitance", 0.0)):
         if part in old:
             for key, value in old[part].items():
@@ -588,7 +597,14 @@ def test_ci_slice_matches_the_committed_fit(tmp_path):
         where = f"{entry['device']} {entry['w']}/{entry['l']} {entry['body']} {entry['corner']} {entry['temperature']} C"
         close(entry, point(old, entry["device"], entry["w"], entry["l"], entry["body"], entry["corner"],
                            entry["temperature"]), where)
-    print(f"{len(new['points'])} points of slice ci match the committed fit")
+    junctions = {(entry["corner"], entry["temperature"]): entry for entry in old["junctions"]}
+    assert new["junctions"], "the slice fits no junction"
+    for entry in new["junctions"]:
+        committed_entry = junctions[(entry["corner"], entry["temperature"])]
+        for key in ("area_a_per_um2", "perimeter_a_per_um", "ideality"):
+            assert entry[key] == pytest.approx(committed_entry[key], rel=RELATIVE, abs=0), f"junction {key}"
+    assert any("stack" in entry for entry in new["points"]), "the slice fits no stack terms"
+    print(f"{len(new['points'])} points and {len(new['junctions'])} junctions of slice ci match the committed fit")
 
 
 def test_matching_constants_come_from_the_kit(tmp_path):

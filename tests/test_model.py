@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from furlong import model, size, sizing, sweep
+from furlong import model, npn, size, sizing, sweep
 from furlong.device import Channel, thermal_voltage
 from furlong.model import ModelError
 
@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 FIT = ROOT / "design/fit/sky130.json"
 FIRST_CUT = ROOT / "tests/cases/first_cut_sizing.toml"
+COLLECTORS = npn.read_table(ROOT / "design/fit/npn.json")
 
 
 @pytest.fixture(scope="module")
@@ -30,7 +31,7 @@ def first_cut():
 
 def evaluate(library, design, corner, temperature, vctrl):
     banks = model.banks(library, [design], corner, temperature)
-    return model.Ring(banks, 0.6, temperature, 5, 10e-15, model.Wiring.none(5)).evaluate(vctrl)
+    return model.Ring(banks, 0.6, temperature, 5, 10e-15, model.Wiring.none(5), COLLECTORS, corner).evaluate(vctrl)
 
 
 # Check the paper's equations by hand
@@ -125,7 +126,7 @@ def test_model_terms_add_up(library, first_cut):
     frequency = result["frequency"][0]
     assert frequency == pytest.approx(1 / (result["rise"][0] + result["fall"][0]), rel=1e-12)
     parts = sum(result[key][0] for key in ("i10", "i11", "i13", "ring_current", "buffer_current", "clamp_current",
-                                           "leakage_current"))
+                                           "leakage_current", "collector_current"))
     assert result["supply_current"][0] == pytest.approx(parts, rel=1e-12, abs=0)
     assert result["power"][0] == pytest.approx(0.6 * parts, rel=1e-12, abs=0)
 
@@ -370,3 +371,25 @@ def test_off_pfet_leakage_against_an_operating_point(library, tmp_path):
     simulated = float(re.search(r"i\(vout\) = (\S+)", text)[1])
     print(f"off leakage at ff, 85 C: model {leakage * 1e12:.4g} pA, ngspice {simulated * 1e12:.4g} pA")
     assert 1 / 1.5 < leakage / simulated < 1.5
+
+
+# Parasitic NPN of the DTMOS nfets (design review R2-2)
+
+def test_the_npn_under_each_dtmos_nfet_enters_the_supply(library, first_cut):
+    result = evaluate(library, first_cut, "ff", 85.0, 0.6)
+    vbn = result["vbn"]
+    by_hand = (5 * npn.collector_current(COLLECTORS, npn.emitter_area(first_cut["M1"]), vbn, "ff", 85.0)
+               + npn.collector_current(COLLECTORS, npn.emitter_area(first_cut["M14"]), vbn, "ff", 85.0))
+    rest = sum(result[key] for key in ("i10", "i11", "i13", "ring_current", "buffer_current", "clamp_current",
+                                       "leakage_current"))
+    print(f"first cut at ff, 85 C: vbn {vbn[0]:.4f} V, collector current {result['collector_current'][0] * 1e9:.4g} nA "
+          f"of {result['supply_current'][0] * 1e9:.4g} nA")
+    assert result["collector_current"] == pytest.approx(by_hand, rel=1e-12)
+    assert result["collector_current"][0] > 0
+    assert result["supply_current"] - rest == pytest.approx(result["collector_current"], rel=1e-9)
+
+
+def test_a_dtmos_nfet_without_the_npn_fit_is_refused(library, first_cut):
+    banks = model.banks(library, [first_cut], "tt", 27.0)
+    with pytest.raises(ModelError, match="M1 is a DTMOS nfet, whose NPN needs the NPN fit"):
+        model.Ring(banks, 0.6, 27.0, 5, 10e-15, model.Wiring.none(5)).evaluate(0.6)

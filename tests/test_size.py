@@ -84,7 +84,7 @@ def test_power_just_past_its_limit_fails(tmp_path, single):
 
 def test_fmax_just_past_its_tolerance_fails(tmp_path, single):
     fmax = single["prediction"]["points"][-1]["frequency_khz"]
-    off = 100 * abs(fmax / 5.0 - 1)
+    off = 100 * abs(fmax / 3.8 - 1)
     for factor, passes in ((1.01, True), (0.99, False)):
         target = retarget(tmp_path, "target_single.toml", {"fmax_tolerance_pct = 10": f"fmax_tolerance_pct = {off * factor:.6f}"})
         if passes:
@@ -132,7 +132,7 @@ def test_missing_target_fails(tmp_path):
     ("[goal]", "[goal", "not a TOML file"),
     ("fmax_khz = 5.0", "fmax_khz = \"fast\"", "'fmax_khz' must be a number"),
     ("stages = 5", "stages = 4", "odd whole number"),
-    ("M4 = [8, 16]", "M4 = [8, 0]", "not positive"),
+    ("M4 = [8, 16, 32]", "M4 = [8, 0, 32]", "not positive"),
     ("lengths = [0.25]\nM4", "lengths = []\nM4", "must be a list of numbers"),
     ('bodies = ["conventional"]\nwidths = [1]\nlengths = [0.25]\nM4', 'bodies = ["floating"]\nwidths = [1]\nlengths = [0.25]\nM4',
      "'bodies' must list"),
@@ -142,6 +142,10 @@ def test_missing_target_fails(tmp_path):
     ('fit = "design/fit/sky130.json"', 'fit = "design/fit/sky130.json"\ncrossings = [["sf"]]', "each crossing must be"),
     ('fit = "design/fit/sky130.json"', 'fit = "design/fit/sky130.json"\ncrossings = [["hot", 85]]', "each crossing must be"),
     ("energy_fj = 100000", "energy_fj = 0", "'energy_fj' = 0 is out of range"),
+    ("leg_leak_pct = 5", "leg_leak_pct = 0", "'leg_leak_pct' = 0 is out of range"),
+    ("[budget]", "[spare]", "the [budget] table is missing"),
+    ("devices = 84", "devices = 84.5", "'devices' must be a whole number"),
+    ("exponent = 1.37", "exponent = 1.37\nslope = 2", "unknown keys slope"),
 ])
 def test_garbled_target_fails_with_no_output(tmp_path, old, new, message):
     target = retarget(tmp_path, "target_reachable.toml", {old: new})
@@ -269,7 +273,10 @@ def test_sizer_gives_the_committed_sizing(tmp_path):
 # Each constraint just inside and just past its limit
 
 GOALS = {"fmax_khz": 5.0, "fmax_tolerance_pct": 10, "energy_fj": 30000, "power_margin_pct": 20, "ratio_margin_pct": 15,
-         "balance_pct": 20, "body_pct": 10, "saturation_thermal_voltages": 4, "duty_sigmas": 3, "off_leakage_pct": 10}
+         "balance_pct": 20, "body_pct": 10, "saturation_thermal_voltages": 4, "duty_sigmas": 3, "off_leakage_pct": 10,
+         "leg_leak_pct": 5, "leg_charge_periods": 2, "signoff_core_minutes": 80}
+# A budget whose limit falls on 100 devices, 72 of them in the two legs of a 5-stage ring
+BUDGET = {"devices": 100, "core_minutes": 80, "exponent": 1.37}
 SPECIFICATION = SimpleNamespace(vdd=0.6, power_limit=150e-9, ratio_limit=4.0, duty_limits=(0.4, 0.6))
 FLOOR = 4 * thermal_voltage(27)
 EDGE = 1e-3
@@ -281,6 +288,11 @@ class Window:
     def __init__(self, count):
         self.first = numpy.full(count, 0.1)
         self.last = numpy.full(count, 0.6)
+        self.stack = numpy.full(count, 8.0)
+
+
+def target_of(goals=GOALS):
+    return SimpleNamespace(goals=goals, stages=5, budget=BUDGET)
 
 
 def operating_points():
@@ -290,7 +302,8 @@ def operating_points():
             "vds_m1": 0.2 * ones, "vbn": 0.35 * ones, "body_vbn": 0 * ones, "i13": 1e-9 * ones, "body_vbp": 0 * ones,
             "i10": 1e-9 * ones, "i11": 1e-9 * ones, "clamp_high": 0.6 * ones, "clamp_low": 0 * ones, "i_p": 1e-9 * ones,
             "i_n": 1e-9 * ones, "stalled": numpy.zeros(2, dtype=bool), "leak_n": 1e-12 * ones, "leak_p": 1e-12 * ones,
-            "vsg_m3": 0.5 * ones, "vgs_m2": 0.5 * ones, "duty": 0.5 * ones, "duty_sigma": 0.01 * ones}
+            "vsg_m3": 0.5 * ones, "vgs_m2": 0.5 * ones, "duty": 0.5 * ones, "duty_sigma": 0.01 * ones,
+            "leaked10": 0.01 * ones, "leaked11": 0.01 * ones, "charge10": 0.1e-12 * ones, "charge11": 0.1e-12 * ones}
     low = {key: (value.copy() if isinstance(value, numpy.ndarray) else value) for key, value in high.items()}
     low.update(vctrl=0.0, frequency=1e3 * ones, power=10e-9 * ones)
     return high, low
@@ -317,6 +330,11 @@ LIMITS = {
     "balance": ("balance", "low", "i_p", 1.2e-9 * (1 - EDGE), 1.2e-9 * (1 + EDGE)),
     "fit_window": ("fit_window", "high", "vsg_m3", 0.6 - EDGE, 0.6 + EDGE),
     "stall": ("stall", "high", "stalled", False, True),
+    "leaked share of M10 at fmax": ("leg_leak", "high", "leaked10", 0.05 * (1 - EDGE), 0.05 * (1 + EDGE)),
+    "leaked share of M10 at fmin": ("leg_leak", "low", "leaked10", 0.05 * (1 - EDGE), 0.05 * (1 + EDGE)),
+    "leaked share of M11 at fmax": ("leg_leak", "high", "leaked11", 0.05 * (1 - EDGE), 0.05 * (1 + EDGE)),
+    "charge time of M10 at fmin": ("leg_charge", "low", "charge10", 2e-12 * (1 - EDGE), 2e-12 * (1 + EDGE)),
+    "charge time of M11 at fmax": ("leg_charge", "high", "charge11", 2e-12 * (1 - EDGE), 2e-12 * (1 + EDGE)),
 }
 
 
@@ -326,7 +344,7 @@ def test_constraint_just_inside_and_just_past_its_limit(case):
     high, low = operating_points()
     (high if which == "high" else low)[key] = numpy.array([inside, past])
     specification = SPECIFICATION
-    target = SimpleNamespace(goals=GOALS | (changes[0] if changes else {}))
+    target = target_of(GOALS | (changes[0] if changes else {}))
     banks = {role: Window(2) for role in ("M1", "M2", "M3", "M4", "M10", "M11", "M12", "M13", "M14")}
     violation, figures = size.judge(specification, target, ("tt", 27.0), low, high, banks)
     print(f"{name}: just inside {violation[name][0]:.4g}, just past {violation[name][1]:.4g}")
@@ -340,7 +358,7 @@ def test_the_control_leg_counts_only_at_the_top_of_the_range():
     specification = SPECIFICATION
     banks = {role: Window(2) for role in ("M1", "M2", "M3", "M4", "M10", "M11", "M12", "M13", "M14")}
     banks["M11"].first = numpy.array([0.5, 0.6 + EDGE])
-    violation, figures = size.judge(specification, SimpleNamespace(goals=GOALS), ("tt", 27.0), low, high, banks)
+    violation, figures = size.judge(specification, target_of(), ("tt", 27.0), low, high, banks)
     assert violation["fit_window"][0] <= 0 < violation["fit_window"][1]
     assert figures["window_role"][1] == "M11"
 
@@ -349,7 +367,7 @@ def test_off_leakage_counts_only_at_fmin():
     high, low = operating_points()
     high["leak_n"] = numpy.array([1e-12, 0.5e-9])
     banks = {role: Window(2) for role in ("M1", "M2", "M3", "M4", "M10", "M11", "M12", "M13", "M14")}
-    violation, figures = size.judge(SPECIFICATION, SimpleNamespace(goals=GOALS), ("tt", 27.0), low, high, banks)
+    violation, figures = size.judge(SPECIFICATION, target_of(), ("tt", 27.0), low, high, banks)
     print(f"off leakage at fmin with a leaky fmax: {violation['off_leakage']}")
     assert numpy.all(violation["off_leakage"] <= 0)
 
@@ -358,6 +376,35 @@ def test_energy_counts_only_at_the_typical_corner():
     high, low = operating_points()
     high["power"] = numpy.array([50e-9, 100e-9])
     banks = {role: Window(2) for role in ("M1", "M2", "M3", "M4", "M10", "M11", "M12", "M13", "M14")}
-    violation, figures = size.judge(SPECIFICATION, SimpleNamespace(goals=GOALS), ("ff", 85.0), low, high, banks)
+    violation, figures = size.judge(SPECIFICATION, target_of(), ("ff", 85.0), low, high, banks)
     assert "energy" not in violation and "fmax" not in violation
     assert figures["energy_j"][1] == pytest.approx(100e-9 / 5e3, rel=1e-12, abs=0)
+
+
+def test_signoff_budget_just_inside_and_just_past_its_limit():
+    high, low = operating_points()
+    banks = {role: Window(2) for role in ("M1", "M2", "M3", "M4", "M10", "M11", "M12", "M13", "M14")}
+    banks["M10"].stack = numpy.array([64.0, 65.0])
+    violation, figures = size.judge(SPECIFICATION, target_of(), ("tt", 27.0), low, high, banks)
+    print(f"devices {figures['signoff_devices']}, core-minutes {figures['core_minutes']}, "
+          f"violation {violation['signoff_budget']}")
+    assert list(figures["signoff_devices"]) == [100, 101]
+    assert violation["signoff_budget"][0] <= 0 < violation["signoff_budget"][1]
+
+
+def test_signoff_time_by_hand():
+    # 84 devices took 50.8 core-minutes, so 168 devices take 50.8 * 2^1.37 = 50.8 * 2.5847 = 131.30 core-minutes
+    budget = {"devices": 84, "core_minutes": 50.8, "exponent": 1.37}
+    assert size.core_minutes(168, budget) == pytest.approx(131.30, abs=0.01)
+    banks = {"M10": SimpleNamespace(stack=48), "M11": SimpleNamespace(stack=8)}
+    assert size.signoff_devices(banks, 5) == 84
+
+
+def test_the_control_leg_leaks_freely_at_fmin():
+    # With VCTRL at 0 V the control leg carries only its own junction current, which is all leaked
+    high, low = operating_points()
+    low["leaked11"] = numpy.array([0.01, 0.99])
+    low["charge11"] = numpy.array([0.1e-12, 1e-9])
+    banks = {role: Window(2) for role in ("M1", "M2", "M3", "M4", "M10", "M11", "M12", "M13", "M14")}
+    violation, figures = size.judge(SPECIFICATION, target_of(), ("tt", 27.0), low, high, banks)
+    assert numpy.all(violation["leg_leak"] <= 0) and numpy.all(violation["leg_charge"] <= 0)

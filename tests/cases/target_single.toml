@@ -5,9 +5,10 @@ name = "vco"
 stages = 5
 specification = "signoff/vco.limits.toml"
 fit = "design/fit/sky130.json"
+npn = "design/fit/npn.json"
 
 [goal]
-fmax_khz = 5.0
+fmax_khz = 3.8
 fmax_tolerance_pct = 10
 energy_fj = 100000
 power_margin_pct = 20
@@ -17,6 +18,14 @@ body_pct = 10
 saturation_thermal_voltages = 4
 duty_sigmas = 0.5
 off_leakage_pct = 10
+leg_leak_pct = 5
+leg_charge_periods = 2
+signoff_core_minutes = 80
+
+[budget]
+devices = 84
+core_minutes = 50.8
+exponent = 1.37
 
 [search.mirror]
 bodies = ["conventional"]
@@ -55,7 +64,7 @@ stacks = [16]
 bodies = ["conventional"]
 widths = [0.42]
 lengths = [5]
-stacks = [2]
+stacks = [3]
 
 # The buffer and the start-up capacitor of the first cut
 [fixed.MP1]

@@ -5,6 +5,7 @@ name = "vco"
 stages = 5
 specification = "signoff/vco.limits.toml"
 fit = "design/fit/sky130.json"
+npn = "design/fit/npn.json"
 
 [goal]
 fmax_khz = 10.0
@@ -17,6 +18,14 @@ body_pct = 10
 saturation_thermal_voltages = 4
 duty_sigmas = 3
 off_leakage_pct = 10
+leg_leak_pct = 5
+leg_charge_periods = 2
+signoff_core_minutes = 80
+
+[budget]
+devices = 84
+core_minutes = 50.8
+exponent = 1.37
 
 [search.mirror]
 bodies = ["conventional"]

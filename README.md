@@ -6,9 +6,10 @@ and the block that the tool sized has conventional ones. A first-order VCO-quant
 around it follows in the next release.
 
 The Python package `furlong` holds the tool. It fits a subthreshold model to ngspice sweeps of the kit's
-`nfet_01v8` and `pfet_01v8`, sizes the ring for a target at every corner of the specification and at the process
-crossings that the target names, predicts the frequency, power and duty cycle of a sizing, and emits the xschem
-schematics, symbols and layout parameters from a sizing file. The block that is laid out is the one that
+`nfet_01v8` and `pfet_01v8`, with the terms that a stacked reference leg needs, sizes the ring for a target at
+every corner of the specification and at the process crossings that the target names, predicts the frequency,
+power and duty cycle of a sizing, and emits the xschem schematics, symbols and layout parameters from a sizing
+file. The block that is laid out is the one that
 `furlong size` sized from `design/vco/target.toml`. The hand-sized first cut is now a test input of the model and
 the emitter, in `tests/cases/first_cut_sizing.toml`.
 
@@ -26,7 +27,10 @@ You need two commands.
 ngspice runs 84 devices in place of 1,000 on the committed layout. `signoff` simulates that merged netlist, with all of Magic's
 capacitances. `make signoff` runs `signoff run signoff/vco.toml` after `make`. `make emit` rewrites the generated schematics,
 symbols and `layout/vco_params.tcl` from `design/vco/sizing.json`. `make fit` sweeps the whole grid of
-`design/fit.toml` and rewrites `design/fit/sky130.json`. The committed fit took 2 min 57 s on 8 cores. Commit what they write.
+`design/fit.toml`, with the stacks of the reference legs and their junctions, and rewrites `design/fit/sky130.json`.
+The committed fit took 4 min 1 s on 8 cores. Commit what they write.
+`make npn` sweeps the kit's vertical NPN at the grid's corners and temperatures and rewrites `design/fit/npn.json`,
+the collector current of the NPN under a DTMOS nfet.
 `make test` sweeps only the slice `ci` of the grid again and compares it with the committed fit. The device fit note
 in `doc/` describes the model and its window. `make size` sizes the block for `design/vco/target.toml` and rewrites
 `design/vco/sizing.json`, and `python3 -m furlong predict` prints the frequency and power of a sizing at a corner.
