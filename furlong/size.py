@@ -167,6 +167,7 @@ def read_target(path):
             raise SizingError(f"{inside}: 'nf' must be a whole number of at least 1")
         fixed[role] = Device(role, device, _number(entry, "w", inside), _number(entry, "l", inside), int(nf),
                              "conventional", 1, ROLE_OF[role])
+
     # Read the run time law of the sign-off
     entry = table.get("budget")
     if not isinstance(entry, dict):
@@ -439,6 +440,7 @@ def _judge(specification, target, corner, low, high, banks):
     # Hold each off switch's leakage under a share of the starving current at fmin
     figures["off_leakage"] = numpy.where(fast, _off_share(low), _off_share(high))
     violation["off_leakage"] = figures["off_leakage"] * 100 / goals["off_leakage_pct"] - 1
+
     # Hold what a deep leg costs: leakage, charge time after supply rise and sign-off time
     # Each leg is judged where it carries its current, M10 at both ends and M11 at the top of the control range.
     leaked = numpy.maximum.reduce([high["leaked10"], low["leaked10"], high["leaked11"]])
@@ -951,12 +953,17 @@ def document(target, design, statistics, evaluator):
         records.append((corner, {name: float(values[0]) for name, values in violation.items()},
                         {name: _describe(name, figures, 0, specification, target) for name in violation}))
     constraints = worst_by_constraint(records)
-    leak = max(corners, key=lambda entry: entry["leg_leak_pct"])
-    charge = max(corners, key=lambda entry: entry["leg_charge_periods"])
-    legs = {"leaked_pct": leak["leg_leak_pct"], "leaked_corner": leak["corner"], "leaked_temperature": leak["temperature"],
-            "charge_periods": charge["leg_charge_periods"], "charge_corner": charge["corner"],
-            "charge_temperature": charge["temperature"], "signoff_devices": int(figures["signoff_devices"][0]),
-            "core_minutes": _round(figures["core_minutes"][0], 3)}
+
+    # Take each leg figure at the corner where its constraint comes closest
+    worst = {name: next(entry for entry in corners if (entry["corner"], entry["temperature"]) ==
+                        (constraints[name]["corner"], constraints[name]["temperature"]))
+             for name in ("leg_leak", "leg_charge")}
+    legs = {"leaked_pct": worst["leg_leak"]["leg_leak_pct"], "leaked_corner": constraints["leg_leak"]["corner"],
+            "leaked_temperature": constraints["leg_leak"]["temperature"],
+            "charge_periods": worst["leg_charge"]["leg_charge_periods"],
+            "charge_corner": constraints["leg_charge"]["corner"],
+            "charge_temperature": constraints["leg_charge"]["temperature"],
+            "signoff_devices": int(figures["signoff_devices"][0]), "core_minutes": _round(figures["core_minutes"][0], 3)}
     points = predict(library, design, target.stages, specification.vdd, specification.load, evaluator.wiring, "tt", 27.0,
                      specification.prediction_control, evaluator.collectors)
     sources = f"{target.path.as_posix()} with {target.fit.as_posix()}"
@@ -988,11 +995,12 @@ def run(target_path, output, report=None):
     except ModelError as error:
         raise SizingError(str(error)) from None
 
-    legs = json.loads(text)["legs"]
+    written = json.loads(text)
+    legs = written["legs"]
     report(f"furlong size: the legs leak at most {legs['leaked_pct']:.3g} % ({legs['leaked_corner']}, "
            f"{legs['leaked_temperature']:g} C), fill their channels in at most {legs['charge_periods']:.3g} periods of "
            f"fmin ({legs['charge_corner']}, {legs['charge_temperature']:g} C), and give {legs['signoff_devices']} "
            f"devices, about {legs['core_minutes']:g} core-minutes of sign-off")
     write_whole(output, text)
     report(f"furlong size: wrote {output}")
-    return json.loads(text)
+    return written
