@@ -1,6 +1,5 @@
 """Fit of the subthreshold device model"""
 
-import json
 import math
 import sys
 from dataclasses import dataclass
@@ -10,7 +9,7 @@ import numpy
 
 from . import leg, sweep
 from .device import Channel, Diode, thermal_voltage
-from .sizing import write_whole
+from .sizing import points_text, write_whole
 from .sweep import GMIN, FitError
 
 FLOOR_FACTOR = 100
@@ -299,9 +298,7 @@ def document(grid, entries, slice_name=None, junctions=None):
                         "gates": list(plan.gates), "tops": list(plan.tops), "junction_widths": list(plan.junction_widths),
                         "junction_length": leg.JUNCTION_LENGTH, "residual_pct": leg.RESIDUAL_PCT}
         head["junctions"] = junctions or []
-    lines = [json.dumps(head)[:-1] + ', "points": [']
-    lines += [json.dumps(entry) + ("," if index < len(entries) - 1 else "") for index, entry in enumerate(entries)]
-    return "\n".join(lines + ["]}"]) + "\n"
+    return points_text(head, entries)
 
 
 def run(grid_path, output, work, jobs, slice_name=None, report=None):

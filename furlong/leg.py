@@ -48,6 +48,9 @@ class Terms:
     stack: numpy.ndarray
 
 
+ARRAYS = ("current", "n", "vth", "dibl", "body_effect", "linear", "leak", "ideality", "stack")
+
+
 def inverse(value):
     """The normalised voltage u at which the interpolation ln(1 + e^(u/2))^2 takes a value."""
     return 2 * numpy.log(numpy.expm1(numpy.sqrt(value)))
@@ -130,8 +133,7 @@ TABLES = {}
 def _stacked(terms):
     """Many terms of one leg each joined into one Terms."""
     return Terms(gmin=terms[0].gmin, **{name: numpy.concatenate([getattr(term, name) for term in terms])
-                                         for name in ("current", "n", "vth", "dibl", "body_effect", "linear", "leak",
-                                                      "ideality", "stack")})
+                                         for name in ARRAYS})
 
 
 def rows(keys, terms, gate, vdd, vt):
@@ -144,8 +146,7 @@ def rows(keys, terms, gate, vdd, vt):
         tops = numpy.linspace(0.0, vdd, TOP_STEPS + 1)
         joined = _stacked([terms[key] for key in missing])
         expanded = Terms(gmin=joined.gmin, **{name: numpy.repeat(getattr(joined, name)[:, None], len(tops), axis=1)
-                                              for name in ("current", "n", "vth", "dibl", "body_effect", "linear",
-                                                           "leak", "ideality", "stack")})
+                                              for name in ARRAYS})
         top, bottom = solve(expanded, gate, numpy.broadcast_to(tops, expanded.stack.shape), vt)
         for index, key in enumerate(missing):
             TABLES[(key, gate, vdd)] = (numpy.log(numpy.maximum(top[index], 1e-300)),

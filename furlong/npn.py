@@ -1,10 +1,8 @@
 """Parasitic NPN of a DTMOS nfet"""
 
-import json
 import math
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,7 +10,7 @@ import numpy
 
 from . import sweep
 from .device import thermal_voltage
-from .sizing import finite_number, read_json, write_whole
+from .sizing import finite_number, points_text, read_json, write_whole
 from .sweep import GMIN, FitError
 
 DEVICES = ("npn_05v5_W1p00L1p00", "npn_05v5_W1p00L2p00")
@@ -172,9 +170,7 @@ def document(grid, entries):
             "library": sweep.LIBRARY, "devices": {device: kit_emitter_area(device) for device in DEVICES},
             "collector_v": COLLECTOR_V, "vbe_v": [VBE_START, VBE_STOP, VBE_STEP], "gmin_s": GMIN,
             "floor_factor": FLOOR_FACTOR, "residual_pct": RESIDUAL_PCT}
-    lines = [json.dumps(head)[:-1] + ', "points": [']
-    lines += [json.dumps(item) + ("," if index < len(entries) - 1 else "") for index, item in enumerate(entries)]
-    return "\n".join(lines + ["]}"]) + "\n"
+    return points_text(head, entries)
 
 
 @dataclass(frozen=True)
@@ -234,23 +230,6 @@ def check_kit(grid):
             raise NpnError(f"{path} has no sky130_fd_pr__{device}")
 
 
-def _parallel(tasks, jobs, report):
-    """Run (label, task) pairs on jobs workers and return the results in order, reporting each as it finishes."""
-    results = [None] * len(tasks)
-    with ThreadPoolExecutor(max(1, jobs)) as pool:
-        futures = {pool.submit(task): (index, label) for index, (label, task) in enumerate(tasks)}
-        try:
-            for done, future in enumerate(as_completed(futures), 1):
-                index, label = futures[future]
-                results[index] = future.result()
-                report(f"furlong npn: {label} ({done} of {len(tasks)})")
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
-    return results
-
-
 def fit_condition(folder, library, corner, temperature):
     vbe, sweeps = sweep_point(folder, library, corner, temperature)
     return entry(corner, temperature, vbe, fit_point(vbe, sweeps, temperature, f"NPN at {corner}, {temperature:g} C"))
@@ -266,7 +245,7 @@ def run(grid_path, output, work, jobs, report=None):
               lambda f=Path(work, f"npn_{corner}_{temperature:g}"), c=corner, t=temperature:
               fit_condition(f, grid.library, c, t))
              for corner, temperature in conditions]
-    entries = _parallel(tasks, jobs, report)
+    entries = sweep._parallel(tasks, jobs, report, "furlong npn")
 
     write_whole(output, document(grid, entries))
     worst = max(item["max_residual_pct"] for item in entries)

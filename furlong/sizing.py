@@ -140,6 +140,13 @@ def write_whole(path, text):
         partial.unlink(missing_ok=True)
 
 
+def points_text(head, points):
+    """JSON text of a table of points, its head on the first line and one point a line."""
+    lines = [json.dumps(head)[:-1] + ', "points": [']
+    lines += [json.dumps(point) + ("," if index < len(points) - 1 else "") for index, point in enumerate(points)]
+    return "\n".join(lines + ["]}"]) + "\n"
+
+
 def read_toml(path, kind, error):
     """The table of a TOML file, or error with a message that names the file as a kind of file."""
     try:

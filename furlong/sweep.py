@@ -506,15 +506,22 @@ def collect(folder, deck):
     return measured
 
 
-def _parallel(tasks, jobs, report):
-    """Run (label, task) pairs on jobs workers and return the results in order, reporting each as it finishes."""
+def _parallel(tasks, jobs, report, command="furlong fit"):
+    """Run (label, task) pairs on jobs workers and return the results in order, reporting each as it finishes.
+
+    The first task that fails cancels those not yet started."""
+    results = [None] * len(tasks)
     with ThreadPoolExecutor(max(1, jobs)) as pool:
         futures = {pool.submit(task): (index, label) for index, (label, task) in enumerate(tasks)}
-        results = [None] * len(tasks)
-        for done, future in enumerate(as_completed(futures), 1):
-            index, label = futures[future]
-            results[index] = future.result()
-            report(f"furlong fit: {label} ({done} of {len(tasks)})")
+        try:
+            for done, future in enumerate(as_completed(futures), 1):
+                index, label = futures[future]
+                results[index] = future.result()
+                report(f"{command}: {label} ({done} of {len(tasks)})")
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
     return results
 
 
