@@ -444,3 +444,7 @@ stack and junction terms within 0.1 % of the committed fit.
 ``tests/test_leg.py`` holds the leg model against ngspice operating points of stacks of 16, 48, 192 and 512
 elements of 0.42 um x 5 um and 1 um x 20 um, gate at 0.6 V and top at 0.241 V, at tt and 27 C, ss and -40 C, ss and
 85 C, and ff and 85 C, at the sign-off's gmin. The sizing tool note gives the figures.
+
+``tests/test_legfit.py`` fits the junction and stack sweeps of nfet_01v8 W = 0.42 um, L = 5 um at ss and 85 C
+(``tests/cases/leg_fit_sweep``, written by ``tests/cases/make_leg_fit_sweep.py``) and holds the junction and stack
+terms within 1 % of the committed fit. It needs no ngspice.

@@ -34,13 +34,15 @@ fitted terms alone, in the steps below.
    * - Switching point
      - finds the input at which the two chains carry equal currents
    * - Soft switching
-     - adds to each edge the time the input takes to turn one chain fully on, as the integral of the missing fraction of the edge current over the input's swing
+     - adds to each edge the time the input takes to turn one chain fully on, as the integral of the missing fraction of the edge current over the input's swing, where the input slows as it nears its rail
    * - Charge sharing
-     - takes from each edge the charge that the node inside the stage gives the output when the inverter device turns on
+     - takes from each edge the charge that the node inside the stage gives the output from the time the input crosses the switching point to the time the output does, and counts what it gives up before then as supply current
    * - Node capacitance
      - sums the next stage's gate charge over the swing with its source overlap and twice its drain overlap, this stage's drain junctions over their swing and twice its drain overlap, the buffer's input and the start-up capacitor on the last node, and the wiring of each node from a wiring file, apart for the rise and the fall
    * - Power
      - sums the two bias branches, the charge of the ring nodes per cycle, the current through both chains while an input crosses, the buffer with its load, the leakage of the off chains, the body current of any DTMOS inverter device, and the collector current of the NPN under any DTMOS nfet
+   * - Buffer
+     - follows the last node through a period, rising for half of it and falling for the other half at its chain's current at each level, and takes the current through both inverters on their transfer curves at each level
    * - Duty cycle
      - takes the time OUT is high from the rises and falls of the nodes, and its spread from the threshold mismatch of the devices that set them
 
@@ -68,6 +70,17 @@ The model leaves some currents and capacitances out.
 * The gate current of M11, so the power drawn from VCTRL is taken as zero.
 * The p-well to deep n-well junction of a DTMOS island, which Magic does not extract either.
 * The wiring, unless the sizing names a wiring file, which ``furlong wiring`` writes from the extracted netlist.
+* The junction leakage of the drains and sources of the ring, the buffer and the mirrors, under 0.1 nA in all at
+  85 C in the branch split of "The model at the hot corners".
+
+Three terms of the model matter at 85 C and hardly show at 27 C. The short buffer pfets leak a few nA when they are
+off, and the last ring node moves so slowly that both buffer inverters sit on their transfer curves through each
+edge. At fs and 85 C the buffer then draws nearly as much current as the five stages. The inverter device of a
+stage starts to conduct before its input reaches the switching point, while the other chain still holds the output,
+so the charge that the node inside the stage gives up before then flows to the rail. The output gets only the charge
+between the inner node's level when the input crosses the switching point and its level when the output does, and
+the supply refills the rest. An input that nears its rail slows, because its own chain runs out of drain voltage,
+and that lengthens the soft switching of the stage it drives.
 
 The duty cycle at OUT
 ~~~~~~~~~~~~~~~~~~~~~
@@ -407,14 +420,14 @@ The paper's equations then give, by hand:
      - 15.54 kHz
      - t1 = 7.92 us and t2 = 4.95 us a stage
    * - the model, with soft switching and shared charge
-     - 11.98 kHz
-     - rise 44.50 us and fall 38.95 us a period
+     - 11.82 kHz
+     - rise 44.86 us and fall 39.72 us a period
    * - the schematic in ngspice
      - 11.56 kHz
      - below
 
 Equation 9 gives 7.01 nW for the ring alone. The model's 31.78 nW adds 4.04 nA through M10, 24.27 nA through M11,
-15.08 nA through M13 and 0.21 nA in the buffer to the ring's 9.38 nA, a supply current of 52.97 nA. The schematic run
+15.08 nA through M13 and 0.33 nA in the buffer to the ring's 9.26 nA, a supply current of 52.98 nA. The schematic run
 draws 31.78 nW. The test ``tests/test_model.py`` holds equations 4 to 9 against these hand values, and the node
 capacitance against a sum of the fit's terms by hand.
 
@@ -436,40 +449,41 @@ signoff/vco.toml tuning --corner tt --at temp=27 --samples 0 -j 1`` on the layou
      - Model against schematic
      - Model against extracted
    * - 0
-     - 2.313, 5.05
+     - 2.264, 5.12
      - 2.311, 5.14
      - 1.542, 5.35
-     - +0.1 %
-     - +50.0 %
+     - -2.1 %
+     - +46.8 %
    * - 0.3
-     - 2.325, 5.08
+     - 2.276, 5.15
      - 2.322, 5.17
      - 1.550, 5.38
-     - +0.1 %
-     - +50.0 %
+     - -2.0 %
+     - +46.8 %
    * - 0.4
-     - 2.474, 5.44
+     - 2.423, 5.50
      - 2.467, 5.52
      - 1.644, 5.74
-     - +0.3 %
-     - +50.5 %
+     - -1.8 %
+     - +47.4 %
    * - 0.5
-     - 3.997, 9.21
+     - 3.931, 9.27
      - 3.880, 9.14
      - 2.565, 9.41
-     - +3.0 %
-     - +55.8 %
+     - +1.3 %
+     - +53.3 %
    * - 0.6
-     - 11.98, 31.8
+     - 11.82, 31.8
      - 11.56, 31.8
      - 7.593, 32.3
-     - +3.7 %
-     - +57.8 %
+     - +2.3 %
+     - +55.7 %
 
-The model meets the schematic within 3.7 % in frequency and 1.7 % in power, with the legs solved element by
-element. Before the leg model it met it within 4.7 % and 7.6 %. ``tests/test_model.py`` holds it within
+The model meets the schematic within 2.3 % in frequency and 1.4 % in power, with the terms of "The model at the
+hot corners". With the legs solved element by element and none of those terms it met it within 3.7 % and 1.7 %, and
+before the leg model within 4.7 % and 7.6 %. ``tests/test_model.py`` holds it within
 10 % of the committed post log of the schematic run at 0, 0.3 and 0.6 V, which catches a factor of two or the edges
-swapped. Against the extracted first cut the model, without wiring, is 50 to 58 % high, outside the 25 % of the
+swapped. Against the extracted first cut the model, without wiring, is 47 to 56 % high, outside the 25 % of the
 specification. The wiring is to blame. The capacitors of Magic's extracted netlist add up to 147 to 152 fF on each
 ring node. A wiring file of 148 fF on each node, written by hand for this comparison, brought the model before the leg model
 to 1.334 kHz at 0 V, 13.5 % under the extracted block, and 7.14 kHz at 0.6 V, 6.0 % under it. That comparison was
@@ -488,6 +502,188 @@ previous section the model gives 1.671, 1.679 and 8.631 kHz for that block, 2.0 
 netlists, through ``furlong wiring`` of each, it gives 1.611 and 1.769 kHz at 0 V against 1.594 and 1.715 kHz, 1.1 and
 3.1 % high. The committed block's prediction row in sign-off is in the VCO sizing note.
 
+The model at the hot corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Until the terms of this section came in, the model held the extracted block within a few percent at 27 C and fell
+behind it at 85 C. On the block of wiring round 9 in the VCO sizing note, it predicted fmin 18.1 % and fmax 12.7 %
+high at fs and 85 C, and power at fmax 17.7 % low, against a whole sign-off run of that block.
+
+You can split the supply current of the extracted block by branch with
+
+    signoff sim design/vco/branches.toml branches --corner fs --at temp=85 --samples 0
+
+The configuration includes ``signoff/vco.toml`` and adds a bench whose command, ``python3 -m furlong.branches``,
+rewrites the extracted netlist with a zero-volt source in each device terminal on VDD, VSS or VCTRL and at the top
+of each leg. It runs VCTRL = 0 and 0.6 V, each with the probe of the benches and 20 steady periods, and prints the
+mean current of each source over the last whole cycles. A source on VDD, VCTRL or a leg's top reads the current into
+the block, and one on VSS the current back out. The command refuses a run whose branches on VDD or on VCTRL miss the
+current of their source by more than 0.1 % of the supply current. The four runs below each took about 20 s.
+
+The tables hold the round 9 block at tt and 27 C and at tt, fs and ff at 85 C. Each cell gives the extracted
+current, then the model's from ``furlong predict --json`` of that block's sizing, and for the branches that moved,
+the model's before this section's terms. M4 carries the charge of the ring nodes, the short-circuit current of the
+stages and the leakage of the off chains. The bodies and wiring are every body terminal and the wiring capacitors on
+VDD, VSS and VCTRL.
+
+.. list-table:: Extracted / model / model before, at VCTRL = 0.6 V
+   :header-rows: 1
+
+   * - Branch (nA)
+     - tt, 27 C
+     - tt, 85 C
+     - fs, 85 C
+     - ff, 85 C
+   * - frequency (kHz)
+     - 7.771 / 7.986 / 8.037
+     - 16.64 / 16.57 / 17.35
+     - 9.353 / 9.397 / 10.54
+     - 24.15 / 23.89 / 25.38
+   * - M10 leg, at its top
+     - 1.106 / 1.107
+     - 1.783 / 1.802
+     - 1.004 / 1.016
+     - 2.599 / 2.621
+   * - M11 leg, at its top
+     - 6.539 / 6.508
+     - 10.6 / 10.52
+     - 5.923 / 5.883
+     - 15.52 / 15.37
+   * - M12
+     - 7.645 / 7.615
+     - 12.38 / 12.32
+     - 6.922 / 6.899
+     - 18.12 / 18
+   * - M13 into M14
+     - 6.173 / 6.214
+     - 11.64 / 11.66
+     - 7.069 / 7.04
+     - 17.22 / 17.21
+   * - M4 of the five stages
+     - 5.43 / 4.865 / 4.881
+     - 13.5 / 12.43 / 12.76
+     - 9.659 / 8.719 / 9.446
+     - 20.6 / 18.76 / 19.47
+   * - MP1 and MP2
+     - 0.236 / 0.305 / 0.1749
+     - 2.947 / 3.202 / 1.209
+     - 6.831 / 6.329 / 1.737
+     - 8.436 / 7.851 / 2.481
+   * - bodies and wiring
+     - 0.0024 / 0
+     - 0.073 / 0
+     - 0.075 / 0
+     - 0.074 / 0
+   * - supply
+     - 19.48 / 19 / 18.88
+     - 40.53 / 39.61 / 37.95
+     - 30.54 / 28.99 / 25.12
+     - 64.43 / 61.82 / 57.16
+
+.. list-table:: Extracted / model / model before, at VCTRL = 0 V
+   :header-rows: 1
+
+   * - Branch (nA)
+     - tt, 27 C
+     - tt, 85 C
+     - fs, 85 C
+     - ff, 85 C
+   * - frequency (kHz)
+     - 1.51 / 1.489 / 1.516
+     - 2.52 / 2.475 / 2.713
+     - 1.3 / 1.337 / 1.536
+     - 3.631 / 3.57 / 3.962
+   * - M10 leg, at its top
+     - 1.107 / 1.108
+     - 1.784 / 1.802
+     - 1.005 / 1.016
+     - 2.6 / 2.621
+   * - M12
+     - 1.107 / 1.108
+     - 1.779 / 1.802
+     - 1.001 / 1.017
+     - 2.595 / 2.622
+   * - M13 into M14
+     - 1.02 / 1.019
+     - 1.93 / 1.94
+     - 1.214 / 1.25
+     - 2.952 / 2.951
+   * - M4 of the five stages
+     - 1.093 / 1.001 / 1.005
+     - 2.748 / 2.5 / 2.622
+     - 2.193 / 2.051 / 2.195
+     - 4.333 / 3.853 / 4.067
+   * - MP1 and MP2
+     - 0.186 / 0.24 / 0.0975
+     - 2.736 / 2.858 / 0.963
+     - 6.398 / 5.894 / 1.452
+     - 7.96 / 7.198 / 2.049
+   * - bodies and wiring
+     - 0.0023 / 0
+     - 0.078 / 0
+     - 0.083 / 0
+     - 0.08 / 0
+   * - supply
+     - 3.407 / 3.367 / 3.229
+     - 9.256 / 9.101 / 7.327
+     - 10.87 / 10.21 / 5.913
+     - 17.91 / 16.62 / 11.69
+
+The bias branches were right all along, within 1.1 % at VCTRL = 0.6 V. The buffer carried the missing current. At
+fs and 85 C its two inverters drew 6.83 nA at 0.6 V and 6.40 nA at 0 V, about 22 % and 59 % of the supply, where the
+model had 1.74 and 1.45 nA. The buffer pfets of 1 um x 0.15 um leak 3.6 nA each when off at fs and 85 C, and the
+first inverter passes up to 23 nA near its threshold, where the slow last node spends a good part of each edge. The
+frequency came right with the charge-sharing and slow-input terms of the model's table. A run of the branch deck at
+fs, 85 C and VCTRL = 0 V that also saved the nodes of stage 2 showed its inner pull-up node already 0.1 V below VDD
+when the input crossed the switching point. That is about 10 fC that the pull-down, still on, takes to VSS, and the
+old model had given it to the output.
+
+What stays open is the current of the stages. With the frequency within 3 % at 85 C, M4 of the five stages still
+carries 7 to 13 % more in the extracted block than in the model, at 27 C as well as at 85 C.
+
+The extracted corners
+~~~~~~~~~~~~~~~~~~~~~
+
+``tests/cases/extracted_corner_figures.csv`` holds fmin, fmax and power at fmax of the committed block at the 15
+corners and temperatures of ``signoff/vco.toml``. ``tests/cases/make_extracted_corner_figures.py`` writes it from the
+``spec/values.csv`` of a finished ``signoff run``, since ``report.json`` keeps only the worst figure of each row.
+``tests/test_corners.py`` runs ``furlong predict`` of the committed sizing over the tuning bench's control points and
+holds each figure within 5 % of the table. A figure that misses stays in as a listed miss with its error, and does
+not fail CI. Write the table again whenever the committed block changes.
+
+The committed block of wiring round 10 gives these worst errors at each temperature, with the table written from
+the final ``signoff run`` of the VCO sizing note. The model before is the one of commit 5e20b68, run on the same
+sizing with its refusal of VCTRL above the supply lifted for ``ff_low_supply``.
+
+.. list-table:: Worst error of ``furlong predict`` against the extracted block, before and after the hot-corner terms
+   :header-rows: 1
+
+   * - Temperature
+     - fmin
+     - fmax
+     - Power at fmax
+   * - -40 C
+     - -5.76 % (ff, 0.57 V) to -5.97 % (ff, 0.57 V)
+     - +1.42 % (fs) to -2.49 % (ff, 0.57 V)
+     - -3.44 % (fs) to -3.43 % (fs)
+   * - 27 C
+     - -5.41 % (ff, 0.57 V) to -7.75 % (ff, 0.57 V)
+     - +5.13 % (fs) to -2.97 % (ff, 0.57 V)
+     - -5.12 % (fs) to -3.61 % (ss)
+   * - 85 C
+     - +16.72 % (fs) to -5.83 % (ff, 0.57 V)
+     - +10.29 % (fs) to -8.00 % (ff, 0.57 V)
+     - -18.67 % (fs) to -6.38 % (fs)
+
+Nine of the 45 figures miss the 5 % and are listed in the test, all of them low and all at ff, at ff with the low
+supply, or in the power at fs and 85 C. The model now reads slow at ff where it read fast at fs before. On the round 9
+block, whose M1 is 1 um x 2 um and M2 2 um x 0.5 um, the same terms leave one figure out of 5 %, the power at fs and
+85 C at -5.0 %, and the worst fmin and fmax errors are within 3.6 %. The committed block's M1 of 2 um x 0.5 um and
+M2 of 2 um x 0.15 um gave -5.8 % and -5.4 % in fmin at ff with the low supply before these terms as well, so part of
+that error lies in how the model takes the short devices at ff. On the committed block the branch split at tt and
+27 C, at ff with the low supply and 27 C, and at ff and 85 C agrees with the model's bias branches within 2 %, and
+finds the current of the five stages 12 to 17 % over the model's.
+
 The committed sizing
 --------------------
 
@@ -496,8 +692,8 @@ cycle there, and a saturation margin of 3 thermal voltages, with the wiring of `
 nine corners and temperatures of the specification it holds the crossings sf at 27 and 85 C and fs at -40 and 27 C.
 It also holds each leg's leaked share under 5 %, its charge time under two periods of fmin, and the sign-off under
 80 core-minutes by the law of its ``[budget]`` table. ``make size`` wrote the committed ``design/vco/sizing.json``
-from it in 1 min 33 s on one core. The VCO sizing note gives the attempts that led to this target. The legs of the
-committed sizing leak at most 1.29 % (ss, 85 C), fill their channels in at most 0.332 periods of fmin (sf, 85 C),
+from it in 5 min 25 s on one core. The VCO sizing note gives the attempts that led to this target. The legs of the
+committed sizing leak at most 1.29 % (ss, 85 C), fill their channels in at most 0.326 periods of fmin (sf, 85 C),
 and give 84 devices, 50.8 core-minutes of sign-off by the budget law. Every DTMOS finger that the target offers for vbn loses more than 10 % of its own
 current to its body at 85 C, and the sizer leaves them all out, so M1 and M14 are conventional. M2 is offered
 conventional only. The sizing has no DTMOS device, and the layout of M1 and M14 has no deep n-well.
@@ -602,8 +798,12 @@ last message of a failure, not the lines that come before it.
 
 ``tests/test_leg.py`` holds the leg model against ngspice (the table of "Stacked legs"), the channel charge of a
 48-element leg against the summed channel charge of its elements in ngspice, each element of a solved stack by hand,
-the tables against the solver, and the refusal of a stack without stack terms, of a garbled junction, of a garbled
-leg plan or run and of a fit just past its residual. ``tests/test_size.py`` puts the leaked share, the charge time and
+the tables against the solver, and the refusal of a stack without stack terms and of a garbled junction.
+``tests/test_legfit.py`` holds the refusal of a garbled leg plan or run, of a junction sweep off the plan's drain
+voltages, of a fit just past its residual, and of a stack fit with fewer than 6 points above the gmin floor. It also
+fits the committed junction and stack sweeps of 0.42 um x 5 um at ss and 85 C again and holds their terms within 1 %
+of ``design/fit/sky130.json``. ``tests/test_imports.py`` fails on a circle of imports among the modules of
+``furlong``. ``tests/test_size.py`` puts the leaked share, the charge time and
 the sign-off budget each just inside and just past its limit, checks the budget law by hand, and checks that the
 control leg's leakage at fmin does not count. The reachable and single-design targets of ``tests/cases/`` were
 moved with the leg model. The reachable one offers wider mirror lists, and the single design has M11 as a stack of

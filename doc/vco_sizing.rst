@@ -31,10 +31,10 @@ it. Its findings are rows R3-1 to R3-10 there.
      - Size
    * - M1 (x5)
      - starving nfet
-     - 1 um x 2 um
+     - 2 um x 0.5 um
    * - M2 (x5)
      - inverter nfet
-     - 2 um x 0.5 um
+     - 2 um x 0.15 um
    * - M3 (x5)
      - inverter pfet
      - 96 fingers of 1 um x 0.25 um
@@ -55,7 +55,7 @@ it. Its findings are rows R3-1 to R3-10 there.
      - 64 fingers of 1 um x 0.25 um
    * - M14
      - nfet mirror diode
-     - 1 um x 2 um
+     - 2 um x 0.5 um
    * - MP1, MN1
      - first buffer inverter
      - 1 um x 0.15 um, 2 um x 0.5 um
@@ -66,7 +66,7 @@ it. Its findings are rows R3-1 to R3-10 there.
      - start-up load on n5
      - 10 um x 2 um
 
-The gate area that ``design/vco/sizing.json`` records is 388.9 um2 with every stage counted. The layout's bounding
+The gate area that ``design/vco/sizing.json`` records is 379.4 um2 with every stage counted. The layout's bounding
 box is 2,927 um2 (the ``vco.area_um2`` figure of the sign-off run below), against 3,943 um2 for the block that the
 sizer gave before the wiring was split and 5,314 um2 for the hand-sized first cut.
 
@@ -185,7 +185,12 @@ With the summed wiring, the round 6 block was predicted 6.7 to 12.2 % under its 
      - 1,600 fJ
      - 3 V_T
      - the same with the leg model and its three constraints, round 7, split
-     - met (wiring round 9), the committed sizing
+     - met (wiring round 9), the sizing committed before the hot-corner terms
+   * - 8 kHz
+     - 1,600 fJ
+     - 3 V_T
+     - the same with the hot-corner terms of the model, round 7, split
+     - met (wiring round 10), the committed sizing
 
 Why the saturation of M4 binds
 ------------------------------
@@ -195,8 +200,8 @@ At ss and -40 C, M3 must pass the fmax current of the stage while M4 keeps its d
 18 mV for n = 1.3. It also doubles M3's share of the charge on every ring node and the leakage of the off M3 at ff
 and 85 C, and the ring then needs more current for the same frequency, which takes back part of the gain. The wiring
 makes it worse, because M3's drain and source lines run beside the ring node and its metal grows with M3. The
-committed sizing's closest margins are M4 V_DS, 63.3 mV at ss and -40 C against 60.3 mV, the tuning ratio, 4.889 at
-sf and 27 C against 4.6, the balance of the edges, 1.18 at fs and 27 C against 1.2, and the energy, 1,410 fJ against
+committed sizing's closest margins are the balance of the edges, 1.17 at fs and -40 C against 1.2, M4 V_DS, 63.3 mV
+at ss and -40 C against 60.3 mV, the tuning ratio, 4.882 at sf and 27 C against 4.6, and the energy, 1,429 fJ against
 1,600 fJ.
 
 .. list-table:: Model figures of the committed sizing from ``make size``, as ``design/vco/sizing.json`` records them, worst over the corners and crossings it holds
@@ -206,19 +211,19 @@ sf and 27 C against 4.6, the balance of the edges, 1.18 at fs and 27 C against 1
      - Worst figure
      - Where
    * - fmax
-     - 8.037 kHz
+     - 8.050 kHz
      - tt, 27 C
    * - energy at fmax
-     - 1,410 fJ
+     - 1,429 fJ
      - tt, 27 C
    * - power at fmax
-     - 34.29 nW
+     - 37.93 nW
      - ff, 85 C
    * - tuning ratio
-     - 4.889
+     - 4.882
      - sf, 27 C
    * - duty cycle
-     - 47.7 % with sigma 1.42 %
+     - 48.3 % with sigma 1.74 %
      - fs, -40 C
    * - vbp
      - 65.8 mV
@@ -227,16 +232,16 @@ sf and 27 C against 4.6, the balance of the edges, 1.18 at fs and 27 C against 1
      - 63.3 mV
      - ss, -40 C
    * - balance
-     - 1.18
-     - fs, 27 C
+     - 1.17
+     - fs, -40 C
    * - off leakage at fmin
-     - 2.86 %
+     - 2.74 %
      - ff, 85 C
    * - leaked share of a leg
      - 1.29 %
      - ss, 85 C
    * - leg charge time
-     - 0.332 periods of fmin
+     - 0.326 periods of fmin
      - sf, 85 C
    * - sign-off budget
      - 84 devices, 50.8 core-minutes
@@ -322,6 +327,13 @@ wiring it was sized with and with the wiring of its own layout, and the move bet
      - 8.037 kHz
      - 8.029 kHz
      - -0.09 %
+   * - 10
+     - 8 kHz, 1,600 fJ, split wiring, hot-corner terms
+     - round 7, split
+     - 74.3 to 78.1 fF
+     - 8.050 kHz
+     - 8.050 kHz
+     - 0 %
 
 At 10 kHz the loop diverges. More current needs a larger M3, whose wiring needs more current again, until no sizing
 holds M4's saturation at ss and -40 C. At 8 kHz it settles. Rounds 5 and 6 both move fmax by less than 2 %.
@@ -338,8 +350,13 @@ of round 8, and took M1 and M14 of 1 um x 2 um and M2 of 2 um x 0.5 um. Its layo
 round 8 within 0.03 fF, and fmax moved by -0.09 %. Under the leg model ``furlong predict`` gives the round 8
 sizing 8.010 kHz at tt and 27 C, and the sizer's constraints, judged once on it at every corner and crossing with
 the sizer's own functions, all hold, with 1,420 fJ per cycle and 8.5 um2 less gate area. The walks did not end on
-it. The committed
-``design/vco/wiring.json`` is round 7's layout, which the committed sizing read. The committed layout is round 9's.
+it.
+
+Round 10 sizes the same target with the terms of the sizing tool note's section "The model at the hot corners". It
+took M1 and M14 of 2 um x 0.5 um and M2 of 2 um x 0.15 um and kept the rest, which is the sizing of round 7. Its
+layout is round 7's layout. The extracted netlist has the SHA-256 that ``design/vco/wiring.json`` records, so the
+wiring that the sizing read is its own and fmax did not move. The committed ``design/vco/wiring.json`` and the
+committed layout are both round 7's.
 
 Predicted and extracted at tt and 27 C
 --------------------------------------
@@ -359,42 +376,43 @@ from the whole sign-off run of the section "Sign-off figures". The power comes f
      - Recorded power
      - Extracted power
    * - 0 V
-     - 1.5161 kHz
-     - 1.5096 kHz
-     - +0.43 %
-     - 1.938 nW
-     - 2.044 nW
+     - 1.5211 kHz
+     - 1.5783 kHz
+     - -3.62 %
+     - 2.041 nW
+     - 2.088 nW
    * - 0.15 V
-     - 1.5163 kHz
-     - 1.5098 kHz
-     - +0.43 %
+     - 1.5213 kHz
+     - 1.5785 kHz
+     - -3.62 %
      -
      -
    * - 0.3 V
-     - 1.5261 kHz
-     - 1.5195 kHz
-     - +0.43 %
-     - 1.951 nW
-     - 2.057 nW
+     - 1.5312 kHz
+     - 1.5885 kHz
+     - -3.60 %
+     - 2.054 nW
+     - 2.101 nW
    * - 0.45 V
-     - 1.9098 kHz
-     - 1.8952 kHz
-     - +0.77 %
+     - 1.9171 kHz
+     - 1.9776 kHz
+     - -3.06 %
      -
      -
    * - 0.6 V
-     - 8.0368 kHz
-     - 7.7713 kHz
-     - +3.42 %
-     - 11.33 nW
-     - 11.69 nW
+     - 8.0505 kHz
+     - 8.0472 kHz
+     - +0.04 %
+     - 11.50 nW
+     - 11.92 nW
 
 The error is the prediction's, 100 (f_pred - f_ext) / f_ext. The row of the specification allows 25 %, and the
 project's goal allows 10 %, because a clean error below -16.7 % would hide the planted fault (design review DR-5).
-The power is 3 to 5 % under the extracted figure. The energy per cycle at fmax on the extracted block is
-1,504 fJ, 11.69 nW at 7.772 kHz, against the target's 1,600 fJ. Before the leg model, the round 8 block gave errors of
--2.78, -2.79, -2.85, -4.36 and +1.66 % at the same points in its sign-off run at gmin = 1e-12 S, and -1.60, -1.60,
--1.67, -3.44 and +1.88 % at 1e-14 S (next section).
+The power is 2 to 4 % under the extracted figure. The energy per cycle at fmax on the extracted block is
+1,481 fJ, 11.92 nW at 8.047 kHz, against the target's 1,600 fJ. The round 9 block, committed before the hot-corner
+terms, gave errors of +0.43, +0.43, +0.43, +0.77 and +3.42 % at the same points. Before the leg model, the round 8
+block gave -2.78, -2.79, -2.85, -4.36 and +1.66 % in its sign-off run at gmin = 1e-12 S, and -1.60, -1.60, -1.67,
+-3.44 and +1.88 % at 1e-14 S (next section).
 
 The planted fault ``half_starving_pfet`` halves M4 in the sizing file and builds the schematic, the layout and the
 extraction again from it, while the recorded prediction stays. In the same sign-off run it gave these figures, and
@@ -407,20 +425,20 @@ the prediction row failed at every point, as the fault asks.
      - Extracted frequency with the fault
      - Error
    * - 0 V
-     - 1.0723 kHz
-     - +41.39 %
+     - 1.1179 kHz
+     - +36.07 %
    * - 0.15 V
-     - 1.0724 kHz
-     - +41.39 %
+     - 1.1180 kHz
+     - +36.08 %
    * - 0.3 V
-     - 1.0794 kHz
-     - +41.39 %
+     - 1.1251 kHz
+     - +36.10 %
    * - 0.45 V
-     - 1.3485 kHz
-     - +41.62 %
+     - 1.4011 kHz
+     - +36.83 %
    * - 0.6 V
-     - 5.5336 kHz
-     - +45.24 %
+     - 5.6597 kHz
+     - +42.24 %
 
 Sign-off at the fit's gmin
 --------------------------
@@ -496,8 +514,8 @@ Sign-off figures
 
 ``signoff run signoff/vco.toml`` in the working tree of this change ran on the committed block, with the corners
 ``fs`` and ``ff_low_supply`` of the next section and gmin = 1e-14 S. It ended SIGNOFF PASS, with lock, DRC, LVS,
-extraction, the specification, the goal and the fault passed. Its spec check took 333 s, and the whole run 5 min 49 s
-on 8 cores, 44.5 core-minutes of user and system time, against the 50.8 that the sizer's budget law gives its 84
+extraction, the specification, the goal and the fault passed. Its spec check took 376 s, and the whole run 6 min 30 s
+on 8 cores, 49.6 core-minutes of user and system time, against the 50.8 that the sizer's budget law gives its 84
 devices and the 80 of the budget. The ``brief:`` rows of ``signoff/pending`` are parts of the plan that are not
 built yet, which ``signoff`` does not judge, so the first release is not done. The table gives the worst figure of
 each binding row from that run, over every corner, temperature and mismatch sample.
@@ -511,36 +529,37 @@ each binding row from that run, over every corner, temperature and mismatch samp
      - Where
    * - tuning_ratio
      - at least 4
-     - 4.951
+     - 4.916
      - ff, -40 C
    * - power_fmax
      - at most 150 nW
-     - 38.66 nW
+     - 40.43 nW
      - ff, 85 C
    * - duty
      - 40 to 60 %
-     - 47.31 % (greatest 52.24 %)
-     - fs, 85 C
+     - 47.20 % (greatest 52.50 %)
+     - ff at 0.57 V, 85 C
    * - duty_mismatch
      - 40 to 60 %, 16 samples
-     - 45.08 % (greatest 54.78 %)
-     - tt, 85 C, sample 11
+     - 54.39 % (least 46.86 %)
+     - tt, -40 C, sample 3
    * - startup
      - at most 20 cycles
-     - 1.388 cycles
-     - ss, -40 C, VCTRL = 0 V
+     - 1.393 cycles
+     - ss, -40 C, VCTRL = 0.6 V
    * - prediction
      - at most 25 %, goal 10 %
-     - 3.42 %
-     - tt, 27 C, VCTRL = 0.6 V
+     - 3.62 %
+     - tt, 27 C, VCTRL = 0.15 V
 
-At ff and -40 C the model gives a tuning ratio of 5.204 and the extracted block 4.951, 4.9 % less. The sizer's
-margin of 15 % over the limit of 4 absorbs that error, and the extracted ratio stays 23.8 % above the limit.
+At ff and -40 C the model gives a tuning ratio of 5.146 and the extracted block 4.916, 4.5 % less. The sizer's
+margin of 15 % over the limit of 4 absorbs that error, and the extracted ratio stays 22.9 % above the limit.
 
 The leg model moved the model's fmin at -40 C to the extracted block's. With the round 8 block, the model before
 it gave 0.3013 kHz at tt and -40 C and 0.1524 kHz at ss and -40 C, 15.2 and 15.9 % under that block's 0.3552 and
-0.1812 kHz at gmin = 1e-14 S. With the leg model ``furlong predict`` gives the committed block 0.3495 and
-0.1799 kHz there, 1.2 % and 0.8 % under its extracted 0.3538 and 0.1813 kHz.
+0.1812 kHz at gmin = 1e-14 S. With the leg model ``furlong predict`` gave the round 9 block 0.3495 and 0.1799 kHz
+there, 1.2 % and 0.8 % under its extracted 0.3538 and 0.1813 kHz. With the hot-corner terms it gives the committed
+block 0.3476 and 0.1751 kHz, 3.3 % and 1.9 % under its extracted 0.3594 and 0.1785 kHz.
 
 Crossings
 ---------
@@ -548,7 +567,7 @@ Crossings
 The corners ``fs`` and ``ff_low_supply`` (ff with the supply 5 % low, 0.57 V) are part of ``signoff/vco.toml``, so
 the sign-off run above holds them at -40, 27 and 85 C. sf is not, and ``signoff sim`` ran the tuning and start-up
 benches once on the extracted block at sf and -40, 27 and 85 C, with no mismatch sample, from a configuration in
-``build/`` that includes ``signoff/vco.toml`` and adds the corner (1 min 21 s for both benches with ``-j 6``). The table gives the figures
+``build/`` that includes ``signoff/vco.toml`` and adds the corner (52 s for both benches with ``-j 6``). The table gives the figures
 of the binding rows that those benches measure.
 
 .. list-table::
@@ -562,65 +581,65 @@ of the binding rows that those benches measure.
      - Start-up
    * - sf
      - -40 C
-     - 2.221 (fmax 1.000 kHz, fmin 0.450 kHz)
-     - 2.35 nW
-     - 51.4 to 52.0 %
-     - 1.31 cycles
+     - 2.216 (fmax 1.034 kHz, fmin 0.467 kHz)
+     - 2.38 nW
+     - 51.2 to 51.7 %
+     - 1.32 cycles
    * - sf
      - 27 C
-     - 4.810
-     - 19.14 nW
-     - 52.4 to 52.5 %
-     - 1.42 cycles
+     - 4.787
+     - 19.59 nW
+     - 51.9 to 52.0 %
+     - 1.43 cycles
    * - sf
      - 85 C
-     - 5.621
-     - 34.71 nW
-     - 52.4 to 52.4 %
-     - 0.45 cycles
+     - 5.697
+     - 35.93 nW
+     - 51.7 to 52.0 %
+     - 1.41 cycles
    * - fs
      - -40 C
-     - 5.205
-     - 1.44 nW
-     - 49.4 to 50.4 %
+     - 5.166
+     - 1.45 nW
+     - 49.6 to 50.6 %
      - 0.41 cycles
    * - fs
      - 27 C
-     - 5.744
-     - 6.37 nW
-     - 47.6 to 48.6 %
+     - 5.541
+     - 6.43 nW
+     - 47.9 to 48.8 %
      - 0.36 cycles
    * - fs
      - 85 C
-     - 7.198
-     - 18.32 nW
-     - 47.3 to 47.5 %
-     - 0.30 cycles
+     - 7.133
+     - 18.70 nW
+     - 47.4 to 47.4 %
+     - 0.31 cycles
    * - ff, 0.57 V
      - -40 C
-     - 7.575
-     - 5.26 nW
-     - 50.0 to 51.2 %
-     - 1.35 cycles
+     - 7.500
+     - 5.36 nW
+     - 49.5 to 50.7 %
+     - 1.38 cycles
    * - ff, 0.57 V
      - 27 C
-     - 7.105
-     - 16.12 nW
-     - 49.0 to 50.1 %
-     - 0.43 cycles
+     - 7.148
+     - 16.65 nW
+     - 48.3 to 49.2 %
+     - 0.45 cycles
    * - ff, 0.57 V
      - 85 C
-     - 8.924
-     - 33.58 nW
-     - 47.9 to 48.6 %
-     - 0.34 cycles
+     - 9.226
+     - 35.16 nW
+     - 47.2 to 47.6 %
+     - 1.32 cycles
 
 The start-up column gives the worst of VCTRL = 0 and 0.6 V, against 20 cycles. fs and ff at 0.57 V hold every
-row, with the duty cycle under mismatch still at tt alone. sf misses the tuning ratio at -40 C, 2.221 against 4, so
+row, with the duty cycle under mismatch still at tt alone. sf misses the tuning ratio at -40 C, 2.216 against 4, so
 sf is not a corner of the configuration, and ``signoff/pending`` lists the case. At sf and -40 C the fast nfet
 legs pull vbp down until the slow pfet mirror runs out of gate drive, and fmax stops rising with VCTRL, as the sizer
-found when it tried to hold that crossing. The round 8 block gave 2.193 there at gmin = 1e-12 S, and the block
-before the wiring was split 2.613. No passive crossing applies, because the block holds no resistor or capacitor device of the kit, and
+found when it tried to hold that crossing. The round 9 block gave 2.221 there, the round 8 block 2.193 at
+gmin = 1e-12 S, and the block before the wiring was split 2.613. No passive crossing applies, because the block holds no resistor or capacitor device of the kit, and
 the extraction has one corner.
 
 The first cut
@@ -639,17 +658,16 @@ The committed block has no DTMOS device, so it has no such NPN.
 What stays open
 ---------------
 
-- The step's target of 10 kHz and 100 fJ per cycle is not met. The block runs at 7.772 kHz and 1,504 fJ at fmax at
+- The step's target of 10 kHz and 100 fJ per cycle is not met. The block runs at 8.047 kHz and 1,481 fJ at fmax at
   tt and 27 C on the extracted netlist, against its own target of 8 kHz within 10 % and 1,600 fJ.
-- sf at -40 C misses the tuning ratio, 2.221 against 4, and the sizer does not hold sf at -40 C or fs at 85 C.
+- sf at -40 C misses the tuning ratio, 2.216 against 4, and the sizer does not hold sf at -40 C or fs at 85 C.
 - The sizer holds M4 at 3 thermal voltages from its triode edge, not the 4 of the earlier target.
 - The sizer's duty spread takes the kit's Pelgrom constants without the kit's width and length factors, which are
-  large for small nfets (design review R3-1). The specification's 16 samples pass, with the duty cycle from 45.08 to
-  54.78 %, but they reach only about two sigma.
-- The model's power is 3 to 5 % under the extracted block at tt and 27 C, so the sizer's energy figure reads low
-  by as much.
-- The sizer's walks ended on 8.5 um2 more gate area than the round 8 sizing, which still meets every constraint
-  under the leg model, so the search does not reach every feasible sizing.
+  large for small nfets (design review R3-1). The specification's 16 samples pass, with the duty cycle from 46.86 to
+  54.39 %, but they reach only about two sigma.
+- The model's power is 2 to 4 % under the extracted block at tt and 27 C and up to 6.4 % under it at 85 C, so the
+  sizer's energy figure reads low by as much. Its fmin and fmax read up to 8 % low at ff with the low supply (sizing
+  tool note, section "The extracted corners").
 - The block has no DTMOS device and no deep n-well, which the first release asks for.
 - The block is 2,927 um2, 45 % smaller than the first cut. M3 with 96 fingers and M4 with 64 in each stage set its
   width, and the saturation of M4 at ss and -40 C is what keeps them that large.

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from . import emit, fit, model, npn, size, sizing, wiring
-from .sweep import FitError
+from .spice import FitError
 
 COLUMNS = (("vctrl", "VCTRL (V)", 1), ("frequency_khz", "frequency (kHz)", 1), ("power_nw", "power (nW)", 1),
            ("pull_up_na", "pull-up (nA)", 1), ("pull_down_na", "pull-down (nA)", 1), ("vbp_v", "vbp (V)", 1),

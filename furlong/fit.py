@@ -7,10 +7,10 @@ from pathlib import Path
 
 import numpy
 
-from . import leg, sweep
+from . import legfit, sweep
 from .device import Channel, Diode, thermal_voltage
 from .sizing import points_text, write_whole
-from .sweep import GMIN, FitError
+from .spice import GMIN, FitError, Size
 
 FLOOR_FACTOR = 100
 DECADES = 1.5
@@ -261,13 +261,13 @@ def counts(entries):
 def fit_legs(grid, runs, entries, work, jobs, report):
     """The junction of each corner and temperature, and the stack terms of each leg size among the runs."""
     plan = grid.legs
-    fitted = {(sweep.Size(entry["device"], entry["w"], entry["l"]), entry["corner"]) for entry in entries
+    fitted = {(Size(entry["device"], entry["w"], entry["l"]), entry["corner"]) for entry in entries
               if entry["body"] == "conventional" and entry["status"] == "fitted"}
     leg_runs = [(size, corner) for size, corner in runs if size in plan.sizes() and (size, corner) in fitted]
     corners = sorted({corner for _, corner in runs})
-    tasks = [(f"swept the junctions at {corner}", lambda c=corner: ("junction", c, leg.sweep_junctions(
+    tasks = [(f"swept the junctions at {corner}", lambda c=corner: ("junction", c, legfit.sweep_junctions(
         Path(work, f"junctions_{c}"), plan, c, grid.temperatures, grid.library))) for corner in corners]
-    tasks += [(f"swept the stacks of {size} at {corner}", lambda s=size, c=corner: ("stack", (s, c), leg.sweep_stacks(
+    tasks += [(f"swept the stacks of {size} at {corner}", lambda s=size, c=corner: ("stack", (s, c), legfit.sweep_stacks(
         Path(work, f"legs_{s.device}_w{s.w:g}_l{s.l:g}_{c}"), plan, s, c, grid.temperatures, grid.library)))
         for size, corner in leg_runs]
     junctions, stacks = {}, {}
@@ -276,8 +276,8 @@ def fit_legs(grid, runs, entries, work, jobs, report):
             stacks[key] = measured
             continue
         for temperature, (voltages, currents) in measured.items():
-            junctions[(key, temperature)] = leg.fit_junction(voltages, currents, plan.junction_widths, temperature)
-    leg.fit_legs(plan, entries, stacks, junctions, jobs, report)
+            junctions[(key, temperature)] = legfit.fit_junction(voltages, currents, plan.junction_widths, temperature)
+    legfit.fit_legs(plan, entries, stacks, junctions, jobs, report)
     table = [{"corner": corner, "temperature": temperature, **junction}
              for (corner, temperature), junction in sorted(junctions.items())]
     return table
@@ -296,7 +296,7 @@ def document(grid, entries, slice_name=None, junctions=None):
         plan = grid.legs
         head["legs"] = {"device": plan.device, "w": list(plan.widths), "l": list(plan.lengths), "stacks": list(plan.stacks),
                         "gates": list(plan.gates), "tops": list(plan.tops), "junction_widths": list(plan.junction_widths),
-                        "junction_length": leg.JUNCTION_LENGTH, "residual_pct": leg.RESIDUAL_PCT}
+                        "junction_length": legfit.JUNCTION_LENGTH, "residual_pct": legfit.RESIDUAL_PCT}
         head["junctions"] = junctions or []
     return points_text(head, entries)
 

@@ -17,6 +17,7 @@ OXIDE_CAPACITANCE = 3.9 * 8.8541878128e-12 / 4.148e-9 * 1e-12
 BISECTIONS = 26
 SWING_POINTS = 16
 CLAMP_FRACTION = 0.9
+TAIL_FLOOR = 1e-3
 RING_ROLES = ("M1", "M2", "M3", "M4")
 BIAS_ROLES = ("M10", "M11", "M12", "M13", "M14")
 BUFFER_ROLES = ("MP1", "MN1", "MP2", "MN2", "MC")
@@ -377,9 +378,7 @@ def _leg_terms(point, part):
         raise ModelError(f"{part.name}: {point.device} W = {point.w:g} um, L = {point.l:g} um, {point.body}, "
                          f"{point.corner}, {point.temperature:g} C has no fitted stack terms, which a stack of "
                          f"{part.stack} needs")
-    junctions = part.junctions()
-    leak = (point.leak_area * (junctions["ad"] + junctions["as"])
-            + point.leak_perimeter * (junctions["pd"] + junctions["ps"]))
+    leak = leg.junction_leak(point.leak_area, point.leak_perimeter, part.junctions())
     values = (part.nf * point.i_s * point.w / point.l * point.scale, point.n, point.vth, point.dibl, point.body_effect,
               point.linear, leak, point.leak_ideality, part.stack)
     return leg.Terms(*(numpy.array([value], dtype=float) for value in values[:8]), point.gmin,
@@ -412,6 +411,25 @@ def integral(values, levels, end, at_end):
     part = end - levels[index]
     value = low + (high - low) * part / step if at_end is None else at_end
     return numpy.take_along_axis(cumulative, index[None], 0)[0] + part * (low + value) / 2
+
+
+def _spent(flows, density, levels, budget):
+    """Charge that a current takes from a node that moves on from the first level, spending density seconds per
+    volt at each level, until a time budget runs out. A node that arrives early rests at the last level."""
+    step = abs(float(levels[1, 0] - levels[0, 0]))
+    start = numpy.zeros((1,) + density.shape[1:])
+    times = numpy.concatenate([start, numpy.cumsum((density[1:] + density[:-1]) / 2 * step, axis=0)])
+    weighted = flows * density
+    charges = numpy.concatenate([start, numpy.cumsum((weighted[1:] + weighted[:-1]) / 2 * step, axis=0)])
+    budget = numpy.broadcast_to(budget, times.shape[1:])
+
+    # Interpolate the charge at the level where the budget runs out
+    index = numpy.clip(numpy.sum(times < budget, axis=0) - 1, 0, len(times) - 2)[None]
+    low, high = numpy.take_along_axis(times, index, 0)[0], numpy.take_along_axis(times, index + 1, 0)[0]
+    before, after = numpy.take_along_axis(charges, index, 0)[0], numpy.take_along_axis(charges, index + 1, 0)[0]
+    part = numpy.clip((numpy.minimum(budget, high) - low) / (high - low), 0.0, 1.0)
+    resting = numpy.where(numpy.isfinite(budget), numpy.maximum(budget - times[-1], 0.0), 0.0) * flows[-1]
+    return before + part * (after - before) + resting
 
 
 class Ring:
@@ -511,6 +529,36 @@ class Ring:
         node = bisect(excess, 0.0, out, rising=True)
         return bank["M1"].current(vbn, node, vt), node
 
+    def inner_start(self, vbp, vbn, switching, slopes):
+        """Level of the node between M4 and M3, and of the node between M2 and M1, when the input reaches the
+        switching point, the input falling at the first slope and rising at the second.
+
+        Each inner node starts where its inverter device is off and follows the input by implicit steps in time,
+        its capacitance fed by the starving device and drained by the inverter device into an output that still
+        sits on the other rail. A slow input leaves the node near its steady level, a fast one leaves it behind."""
+        bank, vdd, vt = self.banks, self.vdd, self.vt
+        inner_p, inner_n = self.inner_capacitance()
+        steps = SWING_POINTS - 1
+        upper = self.pull_up(vbp, vdd + 0.0 * vbp, 0.0 * vbp)[1]
+        lower = self.pull_down(vbn, 0.0 * vbn, vdd + 0.0 * vbn)[1]
+        for step in range(1, steps + 1):
+            falling = vdd - (vdd - switching) * step / steps
+            rising = switching * step / steps
+            interval_p = (vdd - switching) / steps / slopes[0]
+            interval_n = switching / steps / slopes[1]
+
+            def excess_p(node, previous=upper, gate=falling, interval=interval_p):
+                return (inner_p * (node - previous) / interval - bank["M4"].current(vdd - vbp, vdd - node, vt)
+                        + bank["M3"].current(node - gate, node, vt, vsb=vdd - node))
+
+            def excess_n(node, previous=lower, gate=rising, interval=interval_n):
+                return (inner_n * (node - previous) / interval + bank["M1"].current(vbn, node, vt)
+                        - bank["M2"].current(gate - node, vdd - node, vt, vsb=node))
+
+            upper = bisect(excess_p, 0.0 * vbp, vdd + 0.0 * vbp, rising=True)
+            lower = bisect(excess_n, 0.0 * vbn, vdd + 0.0 * vbn, rising=True)
+        return upper, lower
+
     def node_capacitance(self, edge):
         """Capacitance of each ring node on a rise or a fall: the next gates, this stage's drains, the buffer on the
         last, wiring."""
@@ -532,16 +580,41 @@ class Ring:
 
     # Output buffer
 
-    def crossing_charge(self, pfet, nfet, slopes):
-        """Charge that flows through both devices of an inverter while its input crosses the supply."""
-        levels = numpy.linspace(0.0, self.vdd, 2 * SWING_POINTS - 1)
-        flows = []
-        for level in levels:
-            up = pfet.current(self.vdd - level, self.vdd / 2, self.vt)
-            down = nfet.current(level, self.vdd / 2, self.vt)
-            flows.append(up * down / (up + down))
-        integral = numpy.trapezoid(numpy.array(flows), levels, axis=0)
-        return integral * sum(1 / slope for slope in slopes)
+    def transfer(self, pfet, nfet, level):
+        """Output level of an unloaded inverter held at an input level, and the current through both devices."""
+        vdd, vt = self.vdd, self.vt
+
+        def excess(out):
+            return pfet.current(vdd - level, vdd - out, vt) - nfet.current(level, out, vt)
+
+        out = bisect(excess, 0.0 * level, vdd + 0.0 * level, rising=False)
+        return out, nfet.current(level, out, vt)
+
+    def buffer_through(self, vbp, vbn, leaks, frequency):
+        """Mean current through both buffer inverters over a period of the last ring node.
+
+        The node moves far slower than either inverter switches, so each inverter sits on its transfer curve and
+        the second follows the first's output. The node spends half the period rising from VSS and half falling
+        from VDD, at the current that its stage's chain gives at each level, so it lingers near the rail that it
+        approaches, where the off device of each buffer inverter leaks. At 85 C that leakage of the short buffer
+        pfets is a few nA. The inner node of the conducting chain follows the node once the edge is under way, so
+        it moves with the node's own capacitance."""
+        bank, vdd = self.banks, self.vdd
+        levels = numpy.linspace(0.0, vdd, 2 * SWING_POINTS - 1)[:, None] + 0.0 * frequency
+        middle, first = self.transfer(bank["MP1"], bank["MN1"], levels)
+        flows = first + self.transfer(bank["MP2"], bank["MN2"], middle)[1]
+
+        # Time the node spends at each level of its rise and of its fall
+        rising = self.pull_up(vbp, 0.0 * levels, levels)[0] - leaks[0]
+        falling = self.pull_down(vbn, vdd + 0.0 * levels, levels)[0] - leaks[1]
+        inner_p, inner_n = self.inner_capacitance()
+        rise = (self.node_capacitance("rise")[-1] + inner_p) / numpy.maximum(rising, rising[0] * TAIL_FLOOR)
+        fall = (self.node_capacitance("fall")[-1] + inner_n) / numpy.maximum(falling, falling[-1] * TAIL_FLOOR)
+        with numpy.errstate(divide="ignore"):
+            half = numpy.where(frequency > 0, 0.5 / frequency, numpy.inf)
+        charge = _spent(flows, rise, levels, half) + _spent(flows[::-1], fall[::-1], levels, half)
+        resting = (flows[0] + flows[-1]) / 2
+        return numpy.where(frequency > 0, charge * frequency, resting)
 
     def evaluate(self, vctrl):
         bank, vdd, vt = self.banks, self.vdd, self.vt
@@ -588,18 +661,29 @@ class Ring:
         # Integrate the soft switching on each side of the switching point
         rise_short = 1 - numpy.clip((up - down) / i_p, 0, 1)
         fall_short = 1 - numpy.clip((down - up) / i_n, 0, 1)
-        rise_lag = integral(rise_short, levels, switching, 1.0)
-        fall_lag = integral(fall_short, levels, vdd + 0.0 * switching, 0.0) - integral(fall_short, levels, switching, 1.0)
+
+        # Slow the input where its own chain runs out of drain voltage near the rail it approaches
+        input_fall = self.pull_down(vbn, vdd + 0.0 * gates, gates)[0] - leak_p
+        input_rise = self.pull_up(vbp, 0.0 * gates, gates)[0] - leak_n
+        rise_short = rise_short * i_n / numpy.maximum(input_fall, i_n * TAIL_FLOOR)
+        fall_short = fall_short * i_p / numpy.maximum(input_rise, i_p * TAIL_FLOOR)
+        rise_lag = integral(rise_short, levels, switching, None)
+        fall_lag = integral(fall_short, levels, vdd + 0.0 * switching, None) - integral(fall_short, levels, switching, None)
         crossing = (integral(down, levels, switching, None)
                     + integral(up, levels, vdd + 0.0 * switching, 0.0) - integral(up, levels, switching, None))
-        node_p, node_n = inner_up[0], inner_down[-1]
 
-        # Share the charge of the nodes inside the stage at the start of each edge
+        # Share the charge of the nodes inside the stage between the input's and the output's switching
+        # The inner device already conducts while the input nears the switching point, and what the inner node
+        # gives up before then flows through the other chain, which is still on.
         rising, falling = self.node_capacitance("rise"), self.node_capacitance("fall")
         total_rise, total_fall = sum(rising), sum(falling)
         inner_p, inner_n = self.inner_capacitance()
-        shared_p = numpy.minimum(inner_p * (vdd - node_p), total_rise / self.stages * switching)
-        shared_n = numpy.minimum(inner_n * node_n, total_fall / self.stages * (vdd - switching))
+        start_p, start_n = self.inner_start(vbp, vbn, switching, (i_n * self.stages / total_fall,
+                                                                  i_p * self.stages / total_rise))
+        node_p = self.pull_up(vbp, 0.0 * vbp, switching)[1]
+        node_n = self.pull_down(vbn, vdd + 0.0 * vbn, switching)[1]
+        shared_p = numpy.minimum(inner_p * numpy.maximum(start_p - node_p, 0.0), total_rise / self.stages * switching)
+        shared_n = numpy.minimum(inner_n * numpy.maximum(node_n - start_n, 0.0), total_fall / self.stages * (vdd - switching))
 
         # Sum the delays around the ring
         rise = (total_rise * switching - self.stages * shared_p) / i_p + total_rise * rise_lag / i_n
@@ -610,14 +694,14 @@ class Ring:
                       fall_lag=fall_lag, rise=rise, fall=fall, frequency=frequency)
 
         # Add up the supply current
-        # Each node takes its charge from VDD on its rise.
-        ring = frequency * total_rise * (vdd + crossing * (1 / i_p + 1 / i_n))
+        # Each node takes its charge from VDD on its rise. The inner nodes also lose to VSS, through the chain
+        # that is still on, what they give up before the input reaches the switching point.
+        lost = self.stages * (inner_p * (vdd - start_p) + inner_n * start_n)
+        ring = frequency * (total_rise * (vdd + crossing * (1 / i_p + 1 / i_n)) + lost)
         middle = bank["MP2"].gate_load(vdd) + bank["MN2"].gate_load(vdd) + bank["MP1"].drain_load() + bank["MN1"].drain_load()
         output = self.load + bank["MP2"].drain_load() + bank["MN2"].drain_load() + self.wiring.out
-        first = self.crossing_charge(bank["MP1"], bank["MN1"], (i_p / rising[-1], i_n / falling[-1]))
-        edge = (bank["MP1"].current(vdd, vdd / 2, vt) / middle, bank["MN1"].current(vdd, vdd / 2, vt) / middle)
-        second = self.crossing_charge(bank["MP2"], bank["MN2"], edge)
-        buffer = frequency * ((middle + output) * vdd + first + second)
+        through = self.buffer_through(vbp, vbn, (leak_n, leak_p), frequency)
+        buffer = frequency * (middle + output) * vdd + through
         clamp = self.clamps(vbp, vbn)
         result.update(ring_current=ring, buffer_current=buffer, clamp_high=clamp[0], clamp_low=clamp[1],
                       clamp_current=clamp[2])

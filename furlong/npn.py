@@ -11,7 +11,7 @@ import numpy
 from . import sweep
 from .device import thermal_voltage
 from .sizing import finite_number, points_text, read_json, write_whole
-from .sweep import GMIN, FitError
+from .spice import GMIN, FitError, errors, run_ngspice
 
 DEVICES = ("npn_05v5_W1p00L1p00", "npn_05v5_W1p00L2p00")
 MODELS = "continuous/models_bjt.spice"
@@ -91,8 +91,8 @@ def read_sweep(path):
 
 
 def sweep_point(folder, library, corner, temperature):
-    text = sweep.run_ngspice(folder, sweep_deck(corner, temperature), library)
-    found = sweep.errors(text)
+    text = run_ngspice(folder, sweep_deck(corner, temperature), library)
+    found = errors(text)
     if found:
         raise NpnError(f"ngspice reported errors in {folder}: {found[:2]}")
     return read_sweep(Path(folder, "sweep.txt"))

@@ -900,9 +900,11 @@ def check_conditions(library, vdd, temperature, load, controls):
                           f"that {library.path} was fitted at")
     if not finite_number(load) or load < 0:
         raise SizingError(f"a load of {load * 1e15:g} fF is not a capacitance of 0 fF or more")
+    # The tuning bench drives VCTRL to 0.6 V at the low supply too, which the fitted gates cover
     for vctrl in controls:
-        if not finite_number(vctrl) or not 0 <= vctrl <= vdd:
-            raise SizingError(f"VCTRL = {vctrl:g} V is outside 0 to {vdd:g} V, the block's supply")
+        if not finite_number(vctrl) or not 0 <= vctrl <= high:
+            raise SizingError(f"VCTRL = {vctrl:g} V is outside 0 to {high:g} V, the greatest voltage that "
+                              f"{library.path} was swept to")
 
 
 def predict(library, parts, stages, vdd, load, wiring, corner, temperature, controls, collectors=None):

@@ -12,9 +12,9 @@ from pathlib import Path
 import numpy
 import pytest
 
-from furlong import fit, sweep
+from furlong import fit, spice, sweep
 from furlong.device import Channel, Diode, interpolation, subthreshold_current, thermal_voltage, transconductance
-from furlong.sweep import FitError, Size
+from furlong.spice import FitError, Size
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -236,7 +236,7 @@ VGS = numpy.round(numpy.arange(61) * 0.01, 9)
 VT = thermal_voltage(27)
 SIZE = Size("nfet_01v8", 1.0, 1.0)
 TRUE = Channel(2e-7, 1.35, 0.5, 0.02)
-UNDER_FLOOR = fit.FLOOR_FACTOR * sweep.GMIN * 0.1 / 10
+UNDER_FLOOR = fit.FLOOR_FACTOR * spice.GMIN * 0.1 / 10
 
 
 def synthetic(scale_low=None, scale_high=None):
@@ -256,7 +256,7 @@ def test_clean_data_gives_back_its_parameters():
 
 
 def test_window_starts_just_above_a_hundred_times_the_floor():
-    floor = fit.FLOOR_FACTOR * sweep.GMIN * 0.6
+    floor = fit.FLOOR_FACTOR * spice.GMIN * 0.6
     current = numpy.linspace(1, 2, 61) * 1e-9
     current[:10] = floor * 0.999
     current[10] = floor * 1.001
@@ -274,7 +274,7 @@ def test_window_start_takes_the_later_sweep_in_both_orders():
 
 
 def test_current_under_the_floor_everywhere_is_out_of_range():
-    floor = fit.FLOOR_FACTOR * sweep.GMIN * 0.6
+    floor = fit.FLOOR_FACTOR * spice.GMIN * 0.6
     message = (f"at |V_DS| = 0.6 V the current is {0.98 * floor:.3g} A at |V_GS| = 0.6 V, "
                f"under the window's start of {floor:.3g} A")
     with pytest.raises(fit.OutOfRange, match=re.escape(message)):
@@ -395,10 +395,10 @@ def test_garbled_output_fails(tmp_path, damage):
 
 
 def test_deck_with_another_gmin_fails():
-    line = f".option gmin={sweep.GMIN:g}"
+    line = f".option gmin={spice.GMIN:g}"
     text = (CASE / "deck.sp").read_text()
     assert line in text
-    with pytest.raises(FitError, match=f"gmin = 1e-12 S, but the fitting window stands on {sweep.GMIN:g} S"):
+    with pytest.raises(FitError, match=f"gmin = 1e-12 S, but the fitting window stands on {spice.GMIN:g} S"):
         sweep.read_deck(text.replace(line, ".option gmin=1e-12"))
 
 

@@ -1,7 +1,6 @@
 """Stacked leg tests"""
 
 import json
-import math
 import re
 import tomllib
 from pathlib import Path
@@ -9,11 +8,11 @@ from pathlib import Path
 import numpy
 import pytest
 
-from furlong import leg, model, sweep
+from furlong import leg, model, spice, sweep
 from furlong.device import thermal_voltage
 from furlong.model import ModelError
 from furlong.sizing import Device
-from furlong.sweep import FitError, Size
+from furlong.spice import Size
 
 ROOT = Path(__file__).resolve().parents[1]
 FIT = ROOT / "design/fit/sky130.json"
@@ -88,8 +87,8 @@ def operating_points(tmp_path_factory):
                 lines += stack_lines(w, l, depth, name)
         lines += [".control", "op"] + [f"print i(vh{name}) i(vl{name})" for name, _ in names] + [".endc", ".end"]
         folder = tmp_path_factory.mktemp(f"stacks_{corner}_{temperature:g}")
-        text = sweep.run_ngspice(folder, "\n".join(lines) + "\n", library_path)
-        assert not sweep.errors(text), sweep.errors(text)[:2]
+        text = spice.run_ngspice(folder, "\n".join(lines) + "\n", library_path)
+        assert not spice.errors(text), spice.errors(text)[:2]
         values = dict(re.findall(r"^i\((v[hl]s\d+)\)\s*=\s*(\S+)", text, re.M))
         for name, key in names:
             measured[key + (corner, temperature)] = (float(values[f"vh{name}"]), float(values[f"vl{name}"]))
@@ -126,7 +125,7 @@ def test_channel_charge_bounds_an_ngspice_operating_point(library, tmp_path):
     charges = [f"@m.xs_{index}.msky130_fd_pr__nfet_01v8[{terminal}]" for index in range(1, depth + 1)
                for terminal in ("qd", "qs")]
     lines += [".control", "op"] + [f"print {name}" for name in charges] + [".endc", ".end"]
-    text = sweep.run_ngspice(tmp_path / "charge", "* charge\n" + "\n".join(lines) + "\n",
+    text = spice.run_ngspice(tmp_path / "charge", "* charge\n" + "\n".join(lines) + "\n",
                              sweep.read_grid(ROOT / "design/fit.toml").library)
     values = [float(value) for value in re.findall(r"^@m\.xs_\d+\.\S+\[q[ds]\]\s*=\s*(\S+)", text, re.M)]
     assert len(values) == 2 * depth
@@ -212,52 +211,3 @@ def test_a_garbled_junction_entry_is_refused(tmp_path):
     path.write_text(json.dumps(table))
     with pytest.raises(ModelError, match="a junction lacks its corner, temperature or terms"):
         model.Library(path)
-
-
-@pytest.mark.parametrize("worst, refused", [(10.0, False), (10.001, True), (math.nan, True)])
-def test_a_fit_just_past_its_residual_is_refused(worst, refused):
-    reason = leg.beyond_residual(worst, "the stack fit")
-    print(f"worst {worst} %: {reason}")
-    assert (reason is not None) == refused
-
-
-PLAN = {"device": "nfet_01v8", "w": [1], "l": [20], "stacks": [4, 16], "gates": [0.6], "tops": [0.05, 0.2, 0.35],
-        "junction_widths": [0.42, 10]}
-
-
-@pytest.mark.parametrize("change, message", [
-    ({"device": "pfet_01v8"}, "'device' must be nfet_01v8"),
-    ({"stacks": [1, 16]}, "whole stack depths of at least 2"),
-    ({"stacks": [4.5]}, "whole stack depths of at least 2"),
-    ({"tops": [0.05, 0.2, 0.4]}, "'tops' must rise in equal steps"),
-    ({"tops": [0.2, 0.05]}, "'tops' must rise in equal steps"),
-    ({"gates": []}, "'gates' must be a list of positive numbers"),
-    ({"junction_widths": ["wide"]}, "'junction_widths' must be a list of positive numbers"),
-])
-def test_a_garbled_leg_plan_fails(change, message):
-    assert leg.read_plan({"legs": PLAN}, "grid") is not None
-    with pytest.raises(FitError, match=message):
-        leg.read_plan({"legs": PLAN | change}, "grid")
-
-
-def test_missing_and_garbled_leg_outputs_fail(tmp_path):
-    with pytest.raises(FitError, match="is missing, so the run did not finish"):
-        leg.read_columns(tmp_path / "absent.txt", ["i(vh1_4)"], 3)
-    path = tmp_path / "legs_27.txt"
-    path.write_text(" v-sweep i(vh1_4)\n 0.05 1e-9\n 0.2 oops\n 0.35 2e-9\n")
-    with pytest.raises(FitError, match="garbled"):
-        leg.read_columns(path, ["i(vh1_4)"], 3)
-    path.write_text(" v-sweep i(vh1_4)\n 0.05 1e-9\n 0.2 2e-9\n")
-    with pytest.raises(FitError, match="holds 2 rows"):
-        leg.read_columns(path, ["i(vh1_4)"], 3)
-    path.write_text(" v-sweep i(vh1_4)\n 0.05 1e-9\n 0.2 2e-9\n 0.35 2e-9\n")
-    with pytest.raises(FitError, match="has no column i\\(vl1_4\\)"):
-        leg.read_columns(path, ["i(vl1_4)"], 3)
-
-
-def test_a_stack_fit_under_the_gmin_floor_is_refused():
-    plan = leg.Plan("nfet_01v8", (1.0,), (20.0,), (4,), (0.6,), (0.05, 0.2, 0.35, 0.5), (0.42, 10.0))
-    floor = numpy.full(4, 1e-16)
-    measured = {(27.0, 0.6, 4): (floor, floor), (27.0, 0.6, "charge"): 1e-15}
-    with pytest.raises(FitError, match="has 0 stack points above the gmin floor, under 6"):
-        leg.fit_stack(plan, Size("nfet_01v8", 1.0, 20.0), {}, {}, measured, 27.0)

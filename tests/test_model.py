@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from furlong import model, npn, size, sizing, sweep
+from furlong import model, npn, size, sizing, spice, sweep
 from furlong.device import Channel, thermal_voltage
 from furlong.model import ModelError
 
@@ -17,6 +17,9 @@ CASES = ROOT / "tests/cases"
 FIT = ROOT / "design/fit/sky130.json"
 FIRST_CUT = ROOT / "tests/cases/first_cut_sizing.toml"
 COLLECTORS = npn.read_table(ROOT / "design/fit/npn.json")
+
+# Bound on the buffer inverter's through current against ngspice
+BUFFER_PCT = 8.0
 
 
 @pytest.fixture(scope="module")
@@ -367,7 +370,7 @@ def test_off_pfet_leakage_against_an_operating_point(library, tmp_path):
         lines.append(f"X{name} {drain} {gate} {source} vdd sky130_fd_pr__{device.model} w={device.w:g} l={device.l:g} "
                      f"nf={device.nf} {areas}")
     lines += [".control", "op", "print i(Vout)", ".endc", ".end"]
-    text = sweep.run_ngspice(tmp_path / "leakage", "\n".join(lines) + "\n", sweep.read_grid(ROOT / "design/fit.toml").library)
+    text = spice.run_ngspice(tmp_path / "leakage", "\n".join(lines) + "\n", sweep.read_grid(ROOT / "design/fit.toml").library)
     simulated = float(re.search(r"i\(vout\) = (\S+)", text)[1])
     print(f"off leakage at ff, 85 C: model {leakage * 1e12:.4g} pA, ngspice {simulated * 1e12:.4g} pA")
     assert 1 / 1.5 < leakage / simulated < 1.5
@@ -393,3 +396,68 @@ def test_a_dtmos_nfet_without_the_npn_fit_is_refused(library, first_cut):
     banks = model.banks(library, [first_cut], "tt", 27.0)
     with pytest.raises(ModelError, match="M1 is a DTMOS nfet, whose NPN needs the NPN fit"):
         model.Ring(banks, 0.6, 27.0, 5, 10e-15, model.Wiring.none(5)).evaluate(0.6)
+
+
+# Check the buffer's through current
+
+def test_time_budget_against_a_hand_calculation():
+    # A node crosses 1 V at 2 s per volt while 3 A flows. In 1.5 s it reaches 0.75 V and takes 4.5 C. In 5 s it
+    # crosses in 2 s, taking 6 C, and rests for 3 s at the last level, where 3 A flows, so 15 C in all.
+    levels = numpy.linspace(0.0, 1.0, 11)[:, None]
+    flows = numpy.full((11, 1), 3.0)
+    density = numpy.full((11, 1), 2.0)
+    assert model._spent(flows, density, levels, numpy.array([1.5]))[0] == pytest.approx(4.5)
+    assert model._spent(flows, density, levels, numpy.array([5.0]))[0] == pytest.approx(15.0)
+    assert model._spent(flows, density, levels, numpy.array([numpy.inf]))[0] == pytest.approx(6.0)
+
+
+def test_time_budget_follows_the_levels_in_order():
+    # The node spends its 1 s on the first half of the levels, so only their current counts
+    levels = numpy.linspace(0.0, 1.0, 11)[:, None]
+    density = numpy.full((11, 1), 2.0)
+    rising = numpy.linspace(0.0, 10.0, 11)[:, None]
+    first = model._spent(rising, density, levels, numpy.array([1.0]))[0]
+    last = model._spent(rising[::-1], density, levels, numpy.array([1.0]))[0]
+    print(f"rising current gives {first:.4g} C, falling current {last:.4g} C")
+    assert first == pytest.approx(2.5)
+    assert last == pytest.approx(7.5)
+
+
+def test_buffer_transfer_against_an_ngspice_operating_point(library, tmp_path):
+    # The first buffer inverter of the committed sizing, unloaded, at fs and 85 C, where its pfet leaks most
+    committed = model.parts_of(sizing.read(ROOT / "design/vco/sizing.json"))
+    banks = model.banks(library, [committed], "fs", 85.0)
+    ring = model.Ring(banks, 0.6, 85.0, 5, 10e-15, model.Wiring.none(5), COLLECTORS, "fs")
+    # At 0 V the nfet's drain junction outweighs its 2 pA of channel, which the model leaves out
+    levels = (0.3, 0.45, 0.6)
+    pfet, nfet = committed["MP1"], committed["MN1"]
+    lines = ["* buffer inverter", ".lib kit/sky130.lib.spice fs", f".option gmin={library.gmin:g}", ".temp 85",
+             "vdd vdd 0 0.6"]
+    for index, level in enumerate(levels):
+        lines += [f"vin{index} in{index} 0 {level:g}", f"vp{index} vdd top{index} 0",
+                  spice.Size("pfet_01v8", pfet.finger, pfet.l).instance(f"p{index}", f"out{index}", f"in{index}", f"top{index}", "vdd"),
+                  spice.Size("nfet_01v8", nfet.finger, nfet.l).instance(f"n{index}", f"out{index}", f"in{index}", "0", "0")]
+    lines += [".control", "op"] + [f"print i(vp{index})" for index in range(len(levels))] + [".endc", ".end"]
+    text = spice.run_ngspice(tmp_path / "buffer", "\n".join(lines) + "\n", sweep.read_grid(ROOT / "design/fit.toml").library)
+    assert not spice.errors(text), spice.errors(text)[:2]
+    simulated = [float(value) for value in re.findall(r"^i\(vp\d+\)\s*=\s*(\S+)", text, re.M)]
+    assert len(simulated) == len(levels)
+    for level, current in zip(levels, simulated):
+        out, through = ring.transfer(banks["MP1"], banks["MN1"], numpy.array([[level]]))
+        error = (through[0, 0] / current - 1) * 100
+        print(f"input {level:g} V: output {out[0, 0]:.3f} V, {through[0, 0] * 1e9:.4g} nA against ngspice "
+              f"{current * 1e9:.4g} nA ({error:+.2f} %)")
+        assert abs(error) <= BUFFER_PCT
+
+
+def test_buffer_takes_the_leakage_of_its_off_pfets_at_85_c(library):
+    # At fs and 85 C the buffer draws more than its load's charge, by the leakage of whichever pfet is off
+    committed = model.parts_of(sizing.read(ROOT / "design/vco/sizing.json"))
+    hot = evaluate(library, committed, "fs", 85.0, 0.6)
+    cold = evaluate(library, committed, "fs", -40.0, 0.6)
+    banks = model.banks(library, [committed], "fs", 85.0)
+    leak = banks["MP1"].current(0.0, 0.6, thermal_voltage(85.0))[0]
+    print(f"buffer at 85 C {hot['buffer_current'][0] * 1e9:.4g} nA, at -40 C {cold['buffer_current'][0] * 1e9:.4g} nA, "
+          f"off pfet {leak * 1e9:.4g} nA")
+    assert hot["buffer_current"][0] > leak
+    assert cold["buffer_current"][0] < 0.1 * hot["buffer_current"][0]

@@ -8,11 +8,11 @@ from pathlib import Path
 import numpy
 import pytest
 
-from furlong import cli, npn, sweep
+from furlong import cli, npn, spice, sweep
 from furlong.device import thermal_voltage
 from furlong.npn import DEVICES, NpnError
 from furlong.sizing import Device
-from furlong.sweep import GMIN, Size
+from furlong.spice import GMIN, Size
 
 ROOT = Path(__file__).resolve().parents[1]
 GRID = ROOT / "design/fit.toml"
@@ -50,8 +50,8 @@ def test_model_meets_a_dtmos_nfet_beside_its_npn_at_ff_85(tmp_path, table):
         Size("nfet_01v8", 1, 1).instance(1, "d", "g", "s", "g"),
         f"x2 vdd g s 0 sky130_fd_pr__{DEVICES[0]}",
         ".control", "op", "print v(g) v(s) i(vdd)", ".endc", ".end"]) + "\n"
-    text = sweep.run_ngspice(tmp_path / "comparison", deck, library)
-    assert not sweep.errors(text), sweep.errors(text)
+    text = spice.run_ngspice(tmp_path / "comparison", deck, library)
+    assert not spice.errors(text), spice.errors(text)
     values = {name: float(value) for name, value in re.findall(r"(?m)^(\S+) = (\S+)$", text)}
     vbe = values["v(g)"] - values["v(s)"]
     area = npn.emitter_area(DTMOS)

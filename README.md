@@ -35,7 +35,7 @@ the collector current of the NPN under a DTMOS nfet.
 in `doc/` describes the model and its window. `make size` sizes the block for `design/vco/target.toml` and rewrites
 `design/vco/sizing.json`, and `python3 -m furlong predict` prints the frequency and power of a sizing at a corner.
 `make wiring` extracts the layout if it has changed and rewrites `design/vco/wiring.json`, the wiring capacitance of
-each ring node, bias net and OUT. `make benchmark` times one sizing against one extracted tuning run. The sizing
+each ring node, bias net and OUT. `make benchmark` times one sizing against one extracted tuning run. `signoff sim design/vco/branches.toml branches --corner fs --at temp=85 --samples 0` splits the supply current of the extracted block by branch. The sizing
 tool note in `doc/` describes the model, the sizer and their checks, and the VCO sizing note describes the block
 that the sizer gave.
 
