@@ -529,15 +529,16 @@ class Ring:
         node = bisect(excess, 0.0, out, rising=True)
         return bank["M1"].current(vbn, node, vt), node
 
-    def inner_start(self, vbp, vbn, switching, slopes):
+    def inner_start(self, vbp, vbn, switching, slopes, inner):
         """Level of the node between M4 and M3, and of the node between M2 and M1, when the input reaches the
-        switching point, the input falling at the first slope and rising at the second.
+        switching point, the input falling at the first slope and rising at the second, with the capacitances
+        of the two nodes.
 
         Each inner node starts where its inverter device is off and follows the input by implicit steps in time,
         its capacitance fed by the starving device and drained by the inverter device into an output that still
         sits on the other rail. A slow input leaves the node near its steady level, a fast one leaves it behind."""
         bank, vdd, vt = self.banks, self.vdd, self.vt
-        inner_p, inner_n = self.inner_capacitance()
+        inner_p, inner_n = inner
         steps = SWING_POINTS - 1
         upper = self.pull_up(vbp, vdd + 0.0 * vbp, 0.0 * vbp)[1]
         lower = self.pull_down(vbn, 0.0 * vbn, vdd + 0.0 * vbn)[1]
@@ -590,8 +591,9 @@ class Ring:
         out = bisect(excess, 0.0 * level, vdd + 0.0 * level, rising=False)
         return out, nfet.current(level, out, vt)
 
-    def buffer_through(self, vbp, vbn, leaks, frequency):
-        """Mean current through both buffer inverters over a period of the last ring node.
+    def buffer_through(self, vbp, vbn, leaks, capacitances, frequency):
+        """Mean current through both buffer inverters over a period of the last ring node, whose rise and fall
+        charge the capacitances given.
 
         The node moves far slower than either inverter switches, so each inverter sits on its transfer curve and
         the second follows the first's output. The node spends half the period rising from VSS and half falling
@@ -607,9 +609,8 @@ class Ring:
         # Time the node spends at each level of its rise and of its fall
         rising = self.pull_up(vbp, 0.0 * levels, levels)[0] - leaks[0]
         falling = self.pull_down(vbn, vdd + 0.0 * levels, levels)[0] - leaks[1]
-        inner_p, inner_n = self.inner_capacitance()
-        rise = (self.node_capacitance("rise")[-1] + inner_p) / numpy.maximum(rising, rising[0] * TAIL_FLOOR)
-        fall = (self.node_capacitance("fall")[-1] + inner_n) / numpy.maximum(falling, falling[-1] * TAIL_FLOOR)
+        rise = capacitances[0] / numpy.maximum(rising, rising[0] * TAIL_FLOOR)
+        fall = capacitances[1] / numpy.maximum(falling, falling[-1] * TAIL_FLOOR)
         with numpy.errstate(divide="ignore"):
             half = numpy.where(frequency > 0, 0.5 / frequency, numpy.inf)
         charge = _spent(flows, rise, levels, half) + _spent(flows[::-1], fall[::-1], levels, half)
@@ -679,7 +680,7 @@ class Ring:
         total_rise, total_fall = sum(rising), sum(falling)
         inner_p, inner_n = self.inner_capacitance()
         start_p, start_n = self.inner_start(vbp, vbn, switching, (i_n * self.stages / total_fall,
-                                                                  i_p * self.stages / total_rise))
+                                                                  i_p * self.stages / total_rise), (inner_p, inner_n))
         node_p = self.pull_up(vbp, 0.0 * vbp, switching)[1]
         node_n = self.pull_down(vbn, vdd + 0.0 * vbn, switching)[1]
         shared_p = numpy.minimum(inner_p * numpy.maximum(start_p - node_p, 0.0), total_rise / self.stages * switching)
@@ -700,7 +701,8 @@ class Ring:
         ring = frequency * (total_rise * (vdd + crossing * (1 / i_p + 1 / i_n)) + lost)
         middle = bank["MP2"].gate_load(vdd) + bank["MN2"].gate_load(vdd) + bank["MP1"].drain_load() + bank["MN1"].drain_load()
         output = self.load + bank["MP2"].drain_load() + bank["MN2"].drain_load() + self.wiring.out
-        through = self.buffer_through(vbp, vbn, (leak_n, leak_p), frequency)
+        through = self.buffer_through(vbp, vbn, (leak_n, leak_p), (rising[-1] + inner_p, falling[-1] + inner_n),
+                                      frequency)
         buffer = frequency * (middle + output) * vdd + through
         clamp = self.clamps(vbp, vbn)
         result.update(ring_current=ring, buffer_current=buffer, clamp_high=clamp[0], clamp_low=clamp[1],
