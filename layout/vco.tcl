@@ -255,6 +255,7 @@ foreach name $nfets {
     if {![string match nfet* [size $name model]]} {error "vco: $name must be an nfet"}
 }
 foreach name {M1 M2 M10 M11 M14 MP1 MN1 MP2 MN2} {
+    if {$name in {M1 M14} && [size $name body] eq "dtmos"} {continue}
     if {[size $name nf] != 1} {
         error "vco: the floorplan draws $name with one finger, not [size $name nf]"
     }
@@ -415,11 +416,13 @@ proc fold_pair {upper lower} {
 # Plan the columns of a stage and its pitch from its devices
 #
 # Out takes an inner drain column of M3 and in a line beside it, and M2
-# and M1 hang from them. The pitch is that of the pfet rows, or of the
-# n-channel part where that is wider. Stages share guard ring sides only
-# where the pitch is the width of both pfet rows, and their rings stand at
-# least 0.5 um apart otherwise.
+# and M1 hang from them. DTMOS rows of M1 stand centred under the stage
+# instead, and M2 ties its guard ring to VSS below its out column. The
+# pitch is that of the pfet rows, or of the n-channel part where that is
+# wider. Stages share guard ring sides only where the pitch is the width of
+# both pfet rows, and their rings stand at least 0.5 um apart otherwise.
 proc stage_plan {m4 m3 m2 m1} {
+    global dtmos
     set columns [lmap column [dict get $m3 columns] {lindex $column 0}]
     set x_out ""
     for {set index 1} {$index < [llength $columns]} {incr index 2} {
@@ -429,8 +432,13 @@ proc stage_plan {m4 m3 m2 m1} {
     set x_in [expr {max(-$x_out, $x_out + 180)}]
     set x_m2 [expr {$x_out - [lindex [dict get $m2 columns] 0 0]}]
     set x_sn [expr {$x_m2 + [lindex [dict get $m2 columns] 1 0]}]
-    set x_m1 [expr {$x_sn - [lindex [dict get $m1 columns] 1 0]}]
-    set x_vss_stub [expr {$x_m1 + [lindex [dict get $m1 columns] 0 0]}]
+    if {$dtmos} {
+        set x_m1 0
+        set x_vss_stub $x_out
+    } else {
+        set x_m1 [expr {$x_sn - [lindex [dict get $m1 columns] 1 0]}]
+        set x_vss_stub [expr {$x_m1 + [lindex [dict get $m1 columns] 0 0]}]
+    }
     set ring2 [dict get $m2 fixed]
     set ring1 [dict get $m1 fixed]
     set left [expr {min($x_m2 + [lindex $ring2 0], $x_m1 + [lindex $ring1 0], $x_out, $x_vss_stub) - 40}]
@@ -448,17 +456,26 @@ proc stage_plan {m4 m3 m2 m1} {
 #
 # The estimate adds the pfet rows, the n-channel rows with the tracks and
 # any deep n-well, and the stacks, or the buffer nfets and MC where they
-# reach lower. The buffer and the lanes beside the stacks add their widths.
+# reach lower. The buffer and the lanes beside the stacks add their widths,
+# and so does M14 where it is wider than half the bias column.
 set m1_options [expr {$dtmos ? {guard 1 topc 0} : {guard 1 topc 0 gtc 0}}]
-set m1_sample [device_of M1 1 $m1_options]
 set m2_sample [device_of M2 1 {guard 1 botc 0}]
-set m1_height [height_of [dict get $m1_sample fixed]]
 set m2_height [height_of [dict get $m2_sample fixed]]
-if {$dtmos} {
-    set channel_height [expr {900 + $m1_height + 690}]
-} else {
-    set channel_height [expr {512 + $m2_height + $m1_height - 300}]
+
+# List the ways to fold M1 or M14 into rows, each {fingers width height}
+#
+# DTMOS rows stack on shared guard ring lines. A conventional device has
+# its one finger.
+proc nfet_rows {name options} {
+    set found {}
+    foreach fingers [divisors [size $name nf]] {
+        set ring [dict get [device_of $name $fingers $options] fixed]
+        lappend found [list $fingers [width_of $ring] [expr {[size $name nf] / $fingers * [height_of $ring]}]]
+    }
+    return $found
 }
+set m1_folds [nfet_rows M1 $m1_options]
+set m14_folds [nfet_rows M14 {guard 1 topc 0}]
 foreach name {MN1 MN2} {set buffer_sample($name) [dict get [device_of $name 1 {guard 1 botc 0 viagb 100}] fixed]}
 set buffer_width [expr {[width_of $buffer_sample(MN1)] + [width_of $buffer_sample(MN2)] + 400}]
 set load_depth 0
@@ -468,26 +485,40 @@ if {$load_cap} {
 }
 set lane_width [expr {6 * 130 + 4 * 17}]
 set options [stack_options]
+set bias_folds [fold_pair M12 M13]
 set best ""
 foreach stage [fold_pair M4 M3] {
     lassign $stage f4 f3 stage_width stage_height
-    set stage_width [dict get [stage_plan [device_of M4 $f4 {guard 1}] [device_of M3 $f3 {guard 1}] $m2_sample $m1_sample] pitch]
-    foreach bias [fold_pair M12 M13] {
-        lassign $bias f12 f13 bias_width bias_height
-        set row_width_total [expr {5 * $stage_width + $bias_width + $buffer_width + $lane_width}]
-        foreach option $options {
-            lassign $option per10 per11 stack_width stack_height
-            set stack_width [expr {$stack_width + $lane_width}]
-            set area [expr {max($row_width_total, $stack_width) \
-                * (max($stage_height, $bias_height) + max($channel_height + $stack_height, $load_depth))}]
-            if {$best eq "" || $area < [lindex $best 0]} {
-                set best [list $area $f4 $f3 $f12 $f13 $per10 $per11]
+    foreach m1_fold $m1_folds {
+        lassign $m1_fold f1 m1_width m1_height
+        set m1_sample [device_of M1 $f1 $m1_options]
+        set stage_width [dict get [stage_plan [device_of M4 $f4 {guard 1}] [device_of M3 $f3 {guard 1}] $m2_sample $m1_sample] pitch]
+        foreach m14_fold $m14_folds {
+            lassign $m14_fold f14 m14_width m14_height
+            if {$dtmos} {
+                set channel_height [expr {900 + max($m1_height, $m14_height) + 690}]
+            } else {
+                set channel_height [expr {512 + $m2_height + $m1_height - 300}]
+            }
+            foreach bias $bias_folds {
+                lassign $bias f12 f13 bias_width bias_height
+                set bias_width [expr {max($bias_width, [half $bias_width] + $m14_width)}]
+                set row_width_total [expr {5 * $stage_width + $bias_width + $buffer_width + $lane_width}]
+                foreach option $options {
+                    lassign $option per10 per11 stack_width stack_height
+                    set stack_width [expr {$stack_width + $lane_width}]
+                    set area [expr {max($row_width_total, $stack_width) \
+                        * (max($stage_height, $bias_height) + max($channel_height + $stack_height, $load_depth))}]
+                    if {$best eq "" || $area < [lindex $best 0]} {
+                        set best [list $area $f4 $f3 $f1 $f14 $f12 $f13 $per10 $per11]
+                    }
+                }
             }
         }
     }
 }
-lassign $best estimate f(M4) f(M3) f(M12) f(M13) per_row(M10) per_row(M11)
-puts "  fingers a row: M4 $f(M4), M3 $f(M3), M12 $f(M12), M13 $f(M13)"
+lassign $best estimate f(M4) f(M3) f(M1) f(M14) f(M12) f(M13) per_row(M10) per_row(M11)
+puts "  fingers a row: M4 $f(M4), M3 $f(M3), M1 $f(M1), M14 $f(M14), M12 $f(M12), M13 $f(M13)"
 puts "  stack elements a row: M10 $per_row(M10), M11 $per_row(M11)"
 puts "  about [format %.0f [expr {$estimate / 40000.0}]] um2"
 
@@ -500,8 +531,8 @@ proc generate {name fingers options} {
 }
 foreach name {M4 M3 M12 M13} {generate $name $f($name) {guard 1}}
 generate M2 1 {guard 1 botc 0}
-generate M1 1 $m1_options
-generate M14 1 {guard 1 topc 0}
+generate M1 $f(M1) $m1_options
+generate M14 $f(M14) {guard 1 topc 0}
 generate M10 1 {guard 0 botc 0}
 generate M11 1 {guard 0 botc 0}
 generate MP1 1 {guard 1 topc 0}
@@ -511,7 +542,7 @@ generate MN2 1 {guard 1 botc 0 viagb 100}
 if {$load_cap} {
     generate MC [size MC nf] {guard 1 botc 0 viagt 100 viagb 100}
 }
-foreach name {M4 M3 M12 M13} {set rows($name) [expr {[size $name nf] / $f($name)}]}
+foreach name {M4 M3 M12 M13 M1 M14} {set rows($name) [expr {[size $name nf] / $f($name)}]}
 
 # Fix the floorplan
 #
@@ -718,19 +749,31 @@ foreach {name y} [list M2 $y_m2 MN1 [buffer_y MN1] MN2 [buffer_y MN2]] {
 
 # Put the DTMOS nfets in the isolated p-well
 #
-# Conventional ones hang from the VSS line instead, and M1 shares it with
-# M2 as its upper guard ring side.
+# The rows of M1 and M14 hang from the top of the p-well on shared guard
+# ring lines. Conventional ones hang from the VSS line instead, and M1
+# shares it with M2 as its upper guard ring side.
+#
+# With DTMOS devices the vbn track runs along the lowest gate strap, or
+# lower where narrow fingers bring the metal 3 source lines of M1 within
+# 0.3 um of it.
 if {$dtmos} {
     set y_dnwell_top [expr {$y_m2 - $m2_clearance}]
     set y_island_top [expr {$y_dnwell_top - 206}]
-    set y_m1 [expr {$y_island_top - 17 - $tap_clearance - [lindex [ring_of M1] 3]}]
-    set y_m14 [expr {$y_island_top - 17 - $tap_clearance - [lindex [ring_of M14] 3]}]
+    foreach name {M1 M14} {
+        set centres($name) [row_centres $name $rows($name) [expr {$y_island_top - 17 - $tap_clearance}]]
+    }
 } else {
-    set y_m1 [expr {$y_vss - [lindex [ring_of M1] 3]}]
-    set y_m14 [expr {$y_vss - [lindex [ring_of M14] 3]}]
+    set centres(M1) [list [expr {$y_vss - [lindex [ring_of M1] 3]}]]
+    set centres(M14) [list [expr {$y_vss - [lindex [ring_of M14] 3]}]]
 }
+set y_m1 [lindex $centres(M1) end]
+set y_m14 [lindex $centres(M14) end]
 set y_m1_gate [expr {$y_m1 + [pad_offset M1 bottom]}]
-set y_vbn [expr {min($y_m1_gate, $y_m1 + [column_middle M1] - 110)}]
+if {$dtmos} {
+    set y_vbn [expr {min($y_m1_gate, $y_m14 + [pad_offset M14 bottom], $y_m1 + [column_middle M1] - 127)}]
+} else {
+    set y_vbn [expr {min($y_m1_gate, $y_m1 + [column_middle M1] - 110)}]
+}
 set y_channel_bottom [expr {min($y_m1 + [lindex [ring_of M1] 1], $y_m14 + [lindex [ring_of M14] 1], $y_vbn - 40) - 17}]
 if {$dtmos} {
     set y_dnwell_bottom [expr {$y_channel_bottom - $tap_clearance - 206}]
@@ -875,10 +918,13 @@ proc rail_ties {lines y} {
 
 # Tie a DTMOS body to its gate with local interconnect
 #
-# The strip runs from the lower gate contact to the guard ring.
+# The strip runs from the lower gate contact of the first finger of a row
+# at (x, y) down to its guard ring.
 proc body_tie {name x y} {
-    set pad [expr {$y + [pad_offset $name bottom]}]
-    paint_box li [expr {$x - 17}] [expr {$y + [lindex [ring_of $name] 1]}] [expr {$x + 17}] $pad
+    global device
+    lassign [lindex [dict get $device($name) bottom] 0] x_pad y_pad
+    set x_pad [expr {$x + $x_pad}]
+    paint_box li [expr {$x_pad - 17}] [expr {$y + [lindex [ring_of $name] 1]}] [expr {$x_pad + 17}] [expr {$y + $y_pad}]
 }
 
 # Give a cell the outline that placing it goes by
@@ -903,7 +949,11 @@ load vco_stage
 place_rows M4 0 $centres(M4)
 place_rows M3 0 $centres(M3)
 place $device(M2) M2 $x_m2 $y_m2
-place $device(M1) M1 $x_m1 $y_m1
+if {$dtmos} {
+    place_rows M1 $x_m1 $centres(M1)
+} else {
+    place $device(M1) M1 $x_m1 $y_m1
+}
 
 # Join M4 to the supply rail and to M3 at the middle bus sp
 set vdd_lines [column_lines M4 0 $centres(M4) 0 [lindex $centres(M4) end] 0]
@@ -938,23 +988,46 @@ via1 $x_in $y_m2_gate h v
 paint_box m1 $x_m2 [expr {$y_m2_gate - 23}] $x_in [expr {$y_m2_gate + 23}]
 
 # Take sn down to the drain of M1, and the source of M1 up to VSS
+#
+# DTMOS rows collect their drains on a bus along the upper guard ring line,
+# where sn arrives. Their sources rise in metal 3 over that bus to the VSS
+# track.
 set y_m1_contact [expr {$y_m1 + [column_middle M1]}]
-paint_box m2 [expr {$x_sn - 28}] $y_m1_contact [expr {$x_sn + 28}] $y_m2_drain
-via1 $x_sn $y_m2_drain
-via1 $x_sn $y_m1_contact
-paint_box m2 [expr {$x_vss_stub - 28}] $y_m1_contact [expr {$x_vss_stub + 28}] $y_vss
-via1 $x_vss_stub $y_m1_contact
+if {$dtmos} {
+    set y_m1_top [expr {[lindex $centres(M1) 0] + [lindex [ring_of M1] 3]}]
+    set drain_lines [column_lines M1 $x_m1 $centres(M1) 1 $y_m1_contact $y_m1_top]
+    paint_box m2 [expr {min([lindex $drain_lines 0], $x_sn) - 28}] [expr {$y_m1_top - 28}] \
+        [expr {max([lindex $drain_lines end], $x_sn) + 28}] [expr {$y_m1_top + 28}]
+    paint_box m2 [expr {$x_sn - 28}] $y_m1_top [expr {$x_sn + 28}] $y_m2_drain
+    via1 $x_sn $y_m2_drain
+    column_lines M1 $x_m1 $centres(M1) 0 $y_m1_contact $y_vss m3
+} else {
+    paint_box m2 [expr {$x_sn - 28}] $y_m1_contact [expr {$x_sn + 28}] $y_m2_drain
+    via1 $x_sn $y_m2_drain
+    via1 $x_sn $y_m1_contact
+    paint_box m2 [expr {$x_vss_stub - 28}] $y_m1_contact [expr {$x_vss_stub + 28}] $y_vss
+    via1 $x_vss_stub $y_m1_contact
+}
 
-# Tie the guard ring of M2 to VSS where the source of M1 arrives
+# Tie the guard ring of M2 to VSS
 paint_box li [expr {min($x_m2, $x_vss_stub) - 17}] [expr {$y_vss - 17}] \
     [expr {max($x_m2, $x_vss_stub) + 17}] [expr {$y_vss + 17}]
 paint_around mcon $x_vss_stub $y_vss 17 17
 via12 $x_vss_stub $y_vss
 
 # Tie the gate of M1 to vbn, and a DTMOS body with it
-if {$dtmos} {body_tie M1 $x_m1 $y_m1}
-paint_box m1 [expr {$x_m1 - 23}] [expr {$y_vbn - 23}] [expr {$x_m1 + 23}] $y_m1_gate
-via12 $x_m1 $y_vbn h
+#
+# DTMOS rows strap their gates to a link on the left guard ring side, which
+# vbn reaches at its lower end.
+if {$dtmos} {
+    set x_link [expr {$x_m1 + [lindex [ring_of M1] 0]}]
+    link $x_link [concat [gate_straps M1 $x_m1 $centres(M1) $x_link ""] $y_vbn]
+    foreach centre $centres(M1) {body_tie M1 $x_m1 $centre}
+    via12 $x_link $y_vbn h
+} else {
+    paint_box m1 [expr {$x_m1 - 23}] [expr {$y_vbn - 23}] [expr {$x_m1 + 23}] $y_m1_gate
+    via12 $x_m1 $y_vbn h
+}
 
 finish_cell vco_stage [list -[half $pitch] $y_channel_bottom [half $pitch] 0]
 
@@ -1074,27 +1147,35 @@ set y_vbn_bus [expr {[lindex $centres(M13) end] + [lindex [ring_of M13] 1]}]
 set vbn_lines [column_lines M13 $x_bias $centres(M13) 1 $y_vbn_bus [lindex $centres(M13) 0]]
 paint_box m2 [expr {[lindex $vbn_lines 0] - 28}] [expr {$y_vbn_bus - 28}] \
     [expr {max([lindex $vbn_lines end], $x_vbn) + 28}] [expr {$y_vbn_bus + 28}]
-place $device(M14) M14 $x_m14 $y_m14
 set y_m14_contact [expr {$y_m14 + [column_middle M14]}]
+set y_m14_gate [expr {$y_m14 + [pad_offset M14 bottom]}]
 paint_box m2 [expr {$x_vbn - 28}] [expr {min($y_vbn, $y_m14_contact) - 38}] [expr {$x_vbn + 28}] $y_vbn_bus
-via1 $x_vbn $y_m14_contact
 via2 $x_vbn $y_vbn
 
 # Tie the gate of M14 to its drain, and its source to VSS
 #
-# A DTMOS body follows the gate. A conventional guard ring sits on the VSS
-# line and is tied where the source reaches it.
-set y_m14_gate [expr {$y_m14 + [pad_offset M14 bottom]}]
-set y_m14_drain_bottom [expr {$y_m14 + [lindex [dict get $device(M14) columns] 0 1]}]
-paint_box m1 [expr {$x_vbn - 23}] [expr {$y_m14_gate - 23}] [expr {$x_m14 + 23}] [expr {$y_m14_gate + 23}]
-paint_box m1 [expr {$x_vbn - 23}] [expr {$y_m14_gate - 23}] [expr {$x_vbn + 23}] $y_m14_drain_bottom
-set x_m14_source [expr {$x_m14 + [column_x M14 1]}]
-paint_box m2 [expr {$x_m14_source - 28}] $y_m14_contact [expr {$x_m14_source + 28}] $y_vss
-via1 $x_m14_source $y_m14_contact
+# DTMOS rows join their drains on a bus along the upper guard ring line and
+# tie every gate strap to the vbn line, and the body follows the gate. Their
+# sources rise in metal 3 to the VSS track. A conventional guard ring sits
+# on the VSS line and is tied where the source reaches it.
 if {$dtmos} {
-    body_tie M14 $x_m14 $y_m14
-    via2 $x_m14_source $y_vss
+    place_rows M14 $x_m14 $centres(M14)
+    set y_m14_top [expr {[lindex $centres(M14) 0] + [lindex [ring_of M14] 3]}]
+    set drain_lines [column_lines M14 $x_m14 $centres(M14) 0 $y_m14_contact $y_m14_top]
+    paint_box m2 [expr {[lindex $drain_lines 0] - 28}] [expr {$y_m14_top - 28}] \
+        [expr {[lindex $drain_lines end] + 28}] [expr {$y_m14_top + 28}]
+    foreach y [gate_straps M14 $x_m14 $centres(M14) $x_vbn ""] {via1 $x_vbn $y h v}
+    foreach centre $centres(M14) {body_tie M14 $x_m14 $centre}
+    column_lines M14 $x_m14 $centres(M14) 1 $y_m14_contact $y_vss m3
 } else {
+    place $device(M14) M14 $x_m14 $y_m14
+    via1 $x_vbn $y_m14_contact
+    set y_m14_drain_bottom [expr {$y_m14 + [lindex [dict get $device(M14) columns] 0 1]}]
+    paint_box m1 [expr {$x_vbn - 23}] [expr {$y_m14_gate - 23}] [expr {$x_m14 + 23}] [expr {$y_m14_gate + 23}]
+    paint_box m1 [expr {$x_vbn - 23}] [expr {$y_m14_gate - 23}] [expr {$x_vbn + 23}] $y_m14_drain_bottom
+    set x_m14_source [expr {$x_m14 + [column_x M14 1]}]
+    paint_box m2 [expr {$x_m14_source - 28}] $y_m14_contact [expr {$x_m14_source + 28}] $y_vss
+    via1 $x_m14_source $y_m14_contact
     paint_around mcon $x_m14_source $y_vss 17 17
     via12 $x_m14_source $y_vss
 }
@@ -1240,7 +1321,8 @@ set x_vss_left [expr {$x_buffer_second + $shift(MP2) + [column_x MN2 0] - 38}]
 if {$load_cap} {set x_vss_left [expr {min($x_vss_left, $x_mc_tie - 38)}]}
 paint_box m3 $x_vss_left [expr {$y_vss - 34}] [expr {$x_vss_riser + 38}] [expr {$y_vss + 34}]
 via2 $x_vss_riser $y_vss
-paint_box m3 [expr {$x_m1 - 38}] [expr {$y_vbn - 34}] [expr {$x_vbn + 38}] [expr {$y_vbn + 34}]
+set x_vbn_left [expr {$dtmos ? $x_m1 + [lindex [ring_of M1] 0] : $x_m1}]
+paint_box m3 [expr {$x_vbn_left - 38}] [expr {$y_vbn - 34}] [expr {$x_vbn + 38}] [expr {$y_vbn + 34}]
 
 # Run the ring tracks
 for {set stage 1} {$stage <= 5} {incr stage} {

@@ -39,8 +39,14 @@ that guard ring is the VSS line. Where M1 and M14 are conventional, they hang fr
 and M1 shares it as the upper side of its own guard ring. The block then has no deep n-well.
 
 Where M1 and M14 are DTMOS, one deep n-well holds the isolated p-well of the vbn net, with M1 of every stage and M14.
-It keeps 4.5 um from the pfet wells, so M2 sits low enough to leave that room. Each DTMOS device has its guard ring
-tied to its gate, and the n-well ring and n-taps of the deep n-well are tied to VDD.
+It keeps 4.5 um from the pfet wells, so M2 sits low enough to leave that room. The n-well ring and n-taps of the deep
+n-well are tied to VDD, and M2 ties its own guard ring to VSS below its out column.
+
+Each DTMOS device is folded into rows of fingers that share their guard ring lines and hang from the top of the
+p-well. M1 stands centred in its stage, and M14 under its vbn column of M13. Every row ties its guard ring to its
+gate, so these rings tap the p-well to vbn. The drains of a device meet on a metal 2 bus along its upper guard ring
+line, and its sources rise in metal 3 over that bus to the VSS track. M1 straps its gates to a link on its left guard
+ring side, and M14 ties each gate strap to its first drain column. The vbn track runs under the lowest gate strap.
 
 The M10 and M11 stacks fill the bottom of the block inside one p-tap ring, wired as serpentines from vbp down to
 VSS. M10 and M11 may differ in W and L, and each takes as many elements a row as fit one common width. Their rows
@@ -51,10 +57,10 @@ MC hangs under the buffer, left of the stacks.
 ## Following the parameters
 
 The script reads W, L, nf, the body and the stack count of every device from `vco_params.tcl` on each run. It picks
-the fingers per row of the four large pfets, and the stack elements per row of M10 and M11, for the smallest block
-that it can estimate. The estimate takes the stage pitch from the devices themselves, so small devices give a
-small block. The schematic's W is the total over nf fingers, so a device folded into several rows keeps its finger
-width.
+the fingers per row of the four large pfets and of DTMOS M1 and M14, and the stack elements per row of M10 and M11,
+for the smallest block that it can estimate. The estimate takes the stage pitch from the devices themselves, so
+small devices give a small block. The schematic's W is the total over nf fingers, so a device folded into several
+rows keeps its finger width.
 
 The floorplan takes some sizes as given. It stops with a message naming the device when a parameter breaks one
 of these.
@@ -63,7 +69,8 @@ of these.
 |---------------------------------|---------------------------------------------------------------|
 | M3, M4, M12, M13, MP1, MP2      | pfet                                                          |
 | M1, M2, M10, M11, M14, MN1, MN2, MC | nfet                                                      |
-| M1, M2, M14, MP1, MN1, MP2, MN2 | one finger                                                    |
+| M2, MP1, MN1, MP2, MN2          | one finger                                                    |
+| M1, M14                         | one finger where conventional, any count where DTMOS          |
 | M10, M11                        | one finger each element                                       |
 | all but M10 and M11             | a single device, not a stack                                  |
 | M1, M14                         | one body for both, DTMOS or conventional                      |
