@@ -23,17 +23,20 @@ and conventional M1 and M14, and tried to break it.
        body. With the layout's areas it loses 1.1 pA, and the worst case moves to ff at 85 C.
      - high
      - Every sweep, netlist and bench carries the layout's junction areas. The summed body current on vbn is held
-       under 10 % of the mirror current. The plan kept DTMOS on the low-gate devices M1 and M14, but every DTMOS
-       finger that the committed target offers for vbn loses more than 10 % of its own current to its body at
-       85 C. The default design therefore has conventional M1 and M14, no DTMOS device and no deep n-well.
+       under 10 % of the mirror current. The plan kept DTMOS on the low-gate devices M1 and M14, but a DTMOS nfet on
+       vbn loses about 10 % of its own current to its body at ss and 85 C even with several fingers, so the diode
+       M14 takes most of the limit alone. No DTMOS sizing holds the sum within the power limit. The default design
+       therefore has conventional M1 and M14, no DTMOS device and no deep n-well.
      - ``tests/test_emit.py`` checks that every emitted device carries nonzero areas. The tuning bench runs at ff
        and 85 C in sign-off. In ``tests/test_fit.py``, ``test_a_deck_without_junction_areas_is_refused`` and
        ``test_a_deck_with_zero_areas_is_refused`` hold the fit's refusal, and
        ``test_body_over_channel_current_at_ff_85_by_hand`` compares the fitted body over channel current of a DTMOS
        nfet (W = L = 1 um, 0.4 V, ff, 85 C) with the swept 6.2 %. The first cut does not meet the 10 % sum (VCO
        sizing note). ``furlong size`` holds the sum at every corner and crossing, and leaves out before the search
-       every DTMOS finger whose diode alone loses more than 10 %. For the committed target that is every DTMOS
-       finger of vbn (sizing tool note, section "The committed sizing").
+       every DTMOS finger whose diode alone, with the most fingers that its group offers, loses more than 10 %.
+       ``test_dtmos_body_share_against_ngspice`` compares the body share of one and four fingers of 2 um by 0.5 um
+       at ss and 85 C with ngspice (10.29 % against 9.83 % for four). The runs of the DTMOS target and their figures
+       are in the VCO sizing note, section "DTMOS M1 and M14".
    * - DR-2
      - M10 and M11 run with their gates at 0.6 V, where a pure subthreshold fit over-predicts the current 1.6 to
        2.6 times.
@@ -197,8 +200,8 @@ and conventional M1 and M14, and tried to break it.
        ``test_model_meets_a_dtmos_nfet_beside_its_npn_at_ff_85`` compares the fitted current with an ngspice run of a
        DTMOS nfet beside the kit's NPN at ff and 85 C (0.728 nA against 0.769 nA), and
        ``test_the_npn_under_each_dtmos_nfet_enters_the_supply`` holds the first cut's term to a hand sum. The
-       committed sizing has no DTMOS nfet and no deep n-well, so its term is zero. The datasheet entry is not yet
-       built.
+       committed sizing has no DTMOS nfet and no deep n-well, so its term is zero. The sizings of the DTMOS target
+       carry it in the power at fmax that they hold. The datasheet entry is not yet built.
    * - R3-1
      - The kit multiplies the threshold mismatch of ``nfet_01v8`` by width and length factors on top of
        3.356 mV um, and that of ``pfet_01v8`` by none. A tt_mm operating point of 120 instances gave sigma(V_T) of
@@ -255,9 +258,10 @@ and conventional M1 and M14, and tried to break it.
        variant now repeat the main rows. Losing DTMOS costs no headroom of M13, with vbn from 0.38 to 0.49 V at ss
        and -40 C.
      - low for function, high for documentation
-     - The sizing tool note says that the block has no DTMOS device, and why, and the README says that its
+     - The VCO sizing note says that the block has no DTMOS device, and why, and the README says that its
        starving nfets are conventional. The specification and its stretch rows are unchanged.
-     - not yet
+     - The VCO sizing note, section "DTMOS M1 and M14", records the DTMOS target and each of its runs.
+       ``brief:dtmos`` stays in ``signoff/pending`` with the best figure, so no release is cut without DTMOS.
    * - R3-8
      - Without the deep n-well, M1, M14 and the stacks sit in the one p-substrate that VSS ties. A disturbance of
        the body moves a weak-inversion current about 1.4 % per mV at tt and 27 C, and no bench models substrate

@@ -122,13 +122,13 @@ the limits file that ``[block]`` names.
    * - ``[block]``
      - ``name``, ``stages``, the ``specification`` limits file, the ``fit``, optionally the ``npn`` fit and a ``wiring`` file, and optionally ``crossings = [[process, temperature], ...]``, the extra corners to hold beside the specification's
    * - ``[goal]``
-     - ``fmax_khz`` at tt and 27 C with its ``fmax_tolerance_pct``, ``energy_fj`` per cycle at fmax at tt and 27 C, ``power_margin_pct``, ``ratio_margin_pct``, ``balance_pct``, ``body_pct``, ``saturation_thermal_voltages``, ``duty_sigmas``, ``off_leakage_pct``, ``leg_leak_pct``, ``leg_charge_periods`` and ``signoff_core_minutes``
+     - ``fmax_khz`` at tt and 27 C with its ``fmax_tolerance_pct``, ``energy_fj`` per cycle at fmax at tt and 27 C, ``power_margin_pct``, ``ratio_margin_pct``, ``balance_pct``, ``body_pct``, ``saturation_thermal_voltages``, ``duty_sigmas``, ``off_leakage_pct``, ``leg_leak_pct``, ``leg_charge_periods``, ``signoff_core_minutes`` and ``start_asymmetry_pct``
    * - ``[budget]``
      - the run time law of the sign-off: a whole ``signoff run`` of ``devices`` devices took ``core_minutes`` of user and system time, and the time grows as the device count to the power ``exponent``
    * - ``[search.NAME]``
-     - for each group (``mirror`` for M4, M12 and M13, ``vbn`` for M1 and M14, ``M3``, ``M2``, ``M10``, ``M11``) the ``bodies``, finger ``widths`` and ``lengths`` to try, and the finger counts of each device, or the ``stacks`` of M10 and M11
+     - for each group (``mirror`` for M4, M12 and M13, ``vbn`` for M1 and M14, ``M3``, ``M2``, ``M10``, ``M11``) the ``bodies``, finger ``widths`` and ``lengths`` to try, and the finger counts of each device, or the ``stacks`` of M10 and M11. A buffer device or MC may have a group of its own, named after it, with its counts under its name
    * - ``[fixed.NAME]``
-     - the buffer MP1, MN1, MP2, MN2 and the start-up capacitor MC, taken as they are
+     - each of the buffer MP1, MN1, MP2, MN2 and the start-up capacitor MC that has no search group, taken as it is
 
 A design meets the target when every constraint below holds at every corner and temperature of the specification
 and at each crossing of the target, at both ends of the control range. A crossing is a process of tt, ss, ff, sf or
@@ -171,10 +171,14 @@ fs with a temperature that the fit holds. The committed target names sf at 27 an
      - the channel charge of a leg over its top current at most ``leg_charge_periods`` periods of fmin, M10 at the bottom of the control range and M11 at the top
    * - ``signoff_budget``
      - the core-minutes of a whole sign-off run by the ``[budget]`` law at most ``signoff_core_minutes``, for the devices of the extracted netlist once its fingers are merged, one for each role of each stage, bias branch and buffer, and one for each element of the legs
+   * - ``start_asymmetry``
+     - the capacitance of the last ring node at least ``start_asymmetry_pct`` above the mean of the other nodes on both edges, so that the ring starts from its own asymmetry after the supply ramp (architecture, section 1.4). The figure comes from the model's node capacitances, and no start-up bench stands behind the 20 % of the committed target
 
 Every finger that the search may use is fitted at every corner, temperature and crossing, so refused and
 out-of-range sizes never enter it. A DTMOS finger of the mirror or of vbn whose diode alone loses more than the body
-share at every drive at some corner is left out before the search, and the sizer says so. The sizer takes the least
+share at every drive at some corner is left out before the search, and the sizer says so. The diode is judged with
+the most fingers that its group offers it, since fingers that share their diffusions lose a little less than one
+finger alone. The sizer takes the least
 gate area among the designs that meet the target, with every stage counted.
 
 Stacked legs
@@ -241,8 +245,10 @@ The search
 The sizer first pairs M10 and M11 and keeps the pairs whose current ratio reaches the tuning ratio with margin at
 every corner. In each step of 1 % in reference current it keeps the pairs that no other pair beats on both area and
 ratio. It then builds every choice of finger and
-count of the stage and mirror devices, every second count where a list is long, and scales each one three times at
-tt and 27 C: the pair of M10 and M11 is picked for the fmax target and M13 for balanced edges. The 200 best at
+count of the stage and mirror devices, every second count where a list is long, with M14 at two and at 32 times
+the count of M1 and each searched buffer device at the first size of its lists. It scales each one three times at
+tt and 27 C: the pair of M10 and M11 is picked for the fmax target and M13 for balanced edges. The scaling passes
+need only the edges, so they leave out the supply current and the duty cycle. The 200 best at
 tt and 27 C are judged at every corner, and the best 24 start walks. Each step of a walk tries every other finger, each
 count one, four and sixteen places along its list, and the whole pfet mirror at twice and half its size, each scaled
 again, and moves to the one with the least summed violation, or once a walk meets the target, the least area. The
@@ -255,7 +261,8 @@ body, such as ``M3 128x0.42/0.35`` or ``M10 1x1/20 stack 48``. It exits with sta
 message names the constraint and corner that the closest design fails worst. The output is written whole or not at
 all. When a design meets the target, the sizer prints the three figures of its legs before it writes the file: the
 worst leaked share, the worst charge time in periods of fmin, and the device count with its core-minutes of
-sign-off.
+sign-off. A last line gives the gate area of the design, the part of it in the legs, and the energy per cycle at
+fmax at tt and 27 C.
 
 The sizing file
 ~~~~~~~~~~~~~~~
@@ -274,7 +281,7 @@ The first line of ``design/vco/sizing.json`` names its generator, target and fit
    * - ``corners``
      - fmax, fmin, tuning ratio, power at fmax, vbp, least V_DS, body share, balance, energy per cycle, duty cycle and its spread at the worse end of the control range, the off leakage share, and the leaked share and charge time of the legs at each corner, temperature and crossing
    * - ``legs``
-     - the worst leaked share and charge time of the legs with their corners, the device count of the merged netlist and the core-minutes of sign-off that the budget gives it
+     - the worst leaked share and charge time of the legs with their corners, the device count of the merged netlist, the core-minutes of sign-off that the budget gives it, and the legs' gate area
    * - ``constraints``
      - the corner where each constraint comes closest, its figure and limit, and its margin as a fraction of the limit
    * - ``search``

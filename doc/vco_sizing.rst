@@ -16,10 +16,9 @@ M14. Two inverters, MP1 and MN1 into MP2 and MN2, drive OUT from the last ring n
 for start-up.
 
 The block departs from the plan in its bodies. Every device is conventional, with its body on its rail. The plan had
-M1 and M14 as DTMOS nfets in a deep n-well, but every DTMOS finger that the target offers for vbn loses more than
-10 % of its own current to its body at 85 C at ss or tt, so the diode M14 alone breaks the limit of 10 % on the
-summed body current of vbn. The sizer leaves them out (its log names each finger and its loss), and the layout has
-no deep n-well. The sizer offers M2 as conventional only, because a DTMOS M2 would need a p-well island in every
+M1 and M14 as DTMOS nfets in a deep n-well, but a DTMOS nfet on vbn loses about 10 % of its own current to its body
+at ss and 85 C however many fingers it has, so no sizing holds the summed body current of vbn under its limit of
+10 % (section "DTMOS M1 and M14" below). The layout has no deep n-well. The sizer offers M2 as conventional only, because a DTMOS M2 would need a p-well island in every
 stage. The third review in the design review table read the requirements and this changed plan and tried to break
 it. Its findings are rows R3-1 to R3-10 there.
 
@@ -78,8 +77,9 @@ at fmax there, with the wiring of ``design/vco/wiring.json``. It holds, at the n
 specification and at the crossings sf at 27 and 85 C and fs at -40 and 27 C, a tuning ratio of at least 4.6, power
 at fmax of at most 120 nW, a duty cycle at OUT inside 40 to 60 % with three sigma of its mismatch spread, every off
 switch leaking under 10 % of the starving current at fmin, a summed DTMOS body current under 10 % of the mirror
-current, the starving and mirror devices at least 3 thermal voltages from their triode edge, and pull-up and
-pull-down currents within 20 % of each other.
+current, the starving and mirror devices at least 3 thermal voltages from their triode edge, pull-up and
+pull-down currents within 20 % of each other, and the last ring node loaded at least 20 % above the others. The
+committed sizing holds that last constraint with 33.1 % at ss and -40 C.
 
 The step asked for 10 kHz and 100 fJ. The sizer reached neither once the layout's wiring was in the model, and the
 next sections show how the target moved. No row of the specification was relaxed. Three of the sizer's own choices
@@ -655,6 +655,111 @@ first estimated at 0.4 nA at ff and 85 C at VCTRL = 0.6 V. The model now carries
 and gives 0.309 nA, 0.185 nW, there, with vbn at 0.292 V (``test_the_npn_under_each_dtmos_nfet_enters_the_supply``).
 The committed block has no DTMOS device, so it has no such NPN.
 
+DTMOS M1 and M14
+----------------
+
+``design/vco/target_dtmos.toml`` asks for the plan's block with DTMOS M1 and M14 in the deep n-well. It keeps every
+constraint of the committed target, the limit of 10 % on the summed body current of vbn among them, and asks for
+fmax = 10 kHz within 10 % at tt and 27 C into 10 fF and at most 400 fJ per cycle at fmax there. It offers vbn only
+DTMOS fingers of 2 and 10 um by 0.5 and 1 um, up to 32 of them for M1 and up to 128 for M14, counted apart. M12, M13
+and M4 are counted apart too, M13 up to 2,048 fingers, M10 and M11 take stacks of up to 64 with W = 1 um and
+L = 20 um among the elements, and the buffer and MC are searched sizes. Run it with
+
+    python3 -m furlong size design/vco/target_dtmos.toml --output build/sizing_dtmos.json
+
+which takes about 10 minutes on one core. No sizing meets it, so nothing of it is laid out. The layout script draws
+DTMOS M1 and M14 in one p-well island inside the deep n-well (layout guide). Builds of up to 32 fingers each, of
+0.42 to 2 um, passed DRC, LVS and extraction in ``signoff run``, and no build with fingers of 10 um or with more
+than 32 was run.
+
+The body current binds. Sharing diffusions lowers a DTMOS finger's body share far less than the plan expected. Its
+section 1.3 gives 3.2 % for four fingers of 2 um by 0.5 um at ss and 85 C and 5 nA, and the project's model and
+ngspice give about three times that. ``test_dtmos_body_share_against_ngspice`` runs those fingers at ss and 85 C
+with V_DS = 0.3 V at the gate voltage that carries 5 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fingers
+     - Gate
+     - Body share, model
+     - Body share, ngspice
+   * - 1
+     - 0.265 V
+     - 14.76 %
+     - 13.95 %
+   * - 4
+     - 0.215 V
+     - 10.29 %
+     - 9.83 %
+
+The diode M14 thus takes most of the 10 % by itself, and the five M1 add their own share scaled by their current
+over that of M14. Holding the sum under 10 % takes an M14 that carries tens of times the current of M1, and M13 must
+supply it.
+
+Each attempt below is one run of the DTMOS target with only its energy goal changed. The energy target started at
+400 fJ and was doubled after each miss. The columns give the closest sizing's summed body current on vbn at ss and
+85 C, its energy per cycle at fmax at tt and 27 C, and the constraint that the sizer's last message names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Energy target
+     - Body current, ss, 85 C
+     - Energy, tt, 27 C
+     - Binding constraint of the closest sizing
+   * - 400 fJ
+     - 32 %
+     - 1,591 fJ
+     - M1 30 mV outside its fitted window at fs and -40 C
+   * - 800 fJ
+     - 29.1 %
+     - 2,214 fJ
+     - body current at ss and 85 C
+   * - 1,600 fJ
+     - 21.5 %
+     - 3,660 fJ
+     - energy at tt and 27 C
+   * - 3,200 fJ
+     - 19.7 %
+     - 5,391 fJ
+     - body current at ss and 85 C
+   * - 6,400 fJ
+     - 16.8 %
+     - 6,571 fJ
+     - body current at ss and 85 C
+   * - 12,800 fJ
+     - 16.8 %
+     - under the target
+     - body current at ss and 85 C, with power at fmax 157.6 nW at sf and 85 C
+
+The walks stop at M14 of 4 to 16 times M1. From 3,200 fJ up, the closest sizing also draws more than the sizer's
+120 nW at fmax at ff or sf and 85 C. Four more runs fix M1 at one finger of 10 um and M14 at a count of the same
+finger, with an energy goal of 25,600 fJ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M14 over M1
+     - Body current, ss, 85 C
+     - Power at fmax, worst
+   * - 16
+     - 16.3 %
+     - 178.7 nW, ff, 85 C
+   * - 32
+     - 12.6 %
+     - 306.4 nW, sf, 85 C
+   * - 64
+     - 10.8 %
+     - 355.5 nW, ff, 85 C
+   * - 128
+     - under 10 %
+     - 581.3 nW, ff, 85 C
+
+Only M14 at 128 times M1 holds the body current, and it draws nearly four times the specification's 150 nW at fmax
+at ff and 85 C. The block therefore keeps conventional M1 and M14, and the DTMOS row stays open in
+``signoff/pending`` with the best figure, 10.8 % at M14 of 64 times M1.
+
 What stays open
 ---------------
 
@@ -668,6 +773,8 @@ What stays open
 - The model's power is 2 to 4 % under the extracted block at tt and 27 C and up to 6.4 % under it at 85 C, so the
   sizer's energy figure reads low by as much. Its fmin and fmax read up to 8 % low at ff with the low supply (sizing
   tool note, section "The extracted corners").
-- The block has no DTMOS device and no deep n-well, which the first release asks for.
+- The block has no DTMOS device and no deep n-well, which the first release asks for. No sizing with DTMOS M1 and
+  M14 holds the summed body current of vbn under 10 % at ss and 85 C within the power limit (section "DTMOS M1
+  and M14").
 - The block is 2,927 um2, 45 % smaller than the first cut. M3 with 96 fingers and M4 with 64 in each stage set its
   width, and the saturation of M4 at ss and -40 C is what keeps them that large.

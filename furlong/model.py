@@ -617,7 +617,9 @@ class Ring:
         resting = (flows[0] + flows[-1]) / 2
         return numpy.where(frequency > 0, charge * frequency, resting)
 
-    def evaluate(self, vctrl):
+    def evaluate(self, vctrl, supply=True):
+        """Bias, edges, frequency and, unless supply is false, the supply current and duty cycle at a control
+        voltage."""
         bank, vdd, vt = self.banks, self.vdd, self.vt
         result = {"vctrl": vctrl}
 
@@ -693,6 +695,8 @@ class Ring:
         result.update(node_rise=rising, node_fall=falling, capacitance_rise=total_rise, capacitance_fall=total_fall,
                       inner_p=inner_p, inner_n=inner_n, shared_p=shared_p, shared_n=shared_n, rise_lag=rise_lag,
                       fall_lag=fall_lag, rise=rise, fall=fall, frequency=frequency)
+        if not supply:
+            return result
 
         # Add up the supply current
         # Each node takes its charge from VDD on its rise. The inner nodes also lose to VSS, through the chain

@@ -26,10 +26,10 @@ GROUPS = {
     "M10": ("nfet", ("M10",)),
     "M11": ("nfet", ("M11",)),
 }
-FIXED = model.BUFFER_ROLES
+BUFFER = {"MP1": "pfet", "MN1": "nfet", "MP2": "pfet", "MN2": "nfet", "MC": "nfet"}
 GOALS = ("fmax_khz", "fmax_tolerance_pct", "energy_fj", "power_margin_pct", "ratio_margin_pct", "balance_pct",
          "body_pct", "saturation_thermal_voltages", "duty_sigmas", "off_leakage_pct", "leg_leak_pct",
-         "leg_charge_periods", "signoff_core_minutes")
+         "leg_charge_periods", "signoff_core_minutes", "start_asymmetry_pct")
 BUDGET = ("devices", "core_minutes", "exponent")
 BATCH = 4000
 WINDOW_SCALE = 0.01
@@ -63,6 +63,7 @@ class Target:
     crossings: tuple = ()
     budget: dict = None
     npn: Path = None
+    buffer: dict = None
 
 
 @dataclass
@@ -125,7 +126,8 @@ def read_target(path):
     goals = {key: _number(goal, key, f"{where} [goal]") for key in GOALS}
     for key, value in goals.items():
         if value < 0 or (key in ("fmax_khz", "energy_fj", "saturation_thermal_voltages", "off_leakage_pct",
-                                 "leg_leak_pct", "leg_charge_periods", "signoff_core_minutes") and value <= 0):
+                                 "leg_leak_pct", "leg_charge_periods", "signoff_core_minutes",
+                                 "start_asymmetry_pct") and value <= 0):
             raise SizingError(f"{where} [goal]: '{key}' = {value:g} is out of range")
     unknown = set(goal) - set(GOALS)
     if unknown:
@@ -137,28 +139,25 @@ def read_target(path):
         raise SizingError(f"{where}: the [search] tables are missing")
     groups = {}
     for name, (kind, roles) in GROUPS.items():
-        entry = search.get(name)
-        if not isinstance(entry, dict):
+        if not isinstance(search.get(name), dict):
             raise SizingError(f"{where}: [search.{name}] is missing")
-        inside = f"{where} [search.{name}]"
-        bodies = entry.get("bodies")
-        if not isinstance(bodies, list) or not bodies or any(body not in BODIES for body in bodies):
-            raise SizingError(f"{inside}: 'bodies' must list some of {', '.join(BODIES)}")
-        counts = {role: _numbers(entry, role, inside, int) for role in roles if name not in ("M10", "M11")}
-        stacks = _numbers(entry, "stacks", inside, int) if name in ("M10", "M11") else (1,)
-        groups[name] = Group(name, kind, roles, tuple(bodies), _numbers(entry, "widths", inside),
-                             _numbers(entry, "lengths", inside), counts, stacks)
-    unknown = set(search) - set(GROUPS)
+        groups[name] = _group(search[name], name, kind, roles, f"{where} [search.{name}]")
+    unknown = set(search) - set(GROUPS) - set(BUFFER)
     if unknown:
         raise SizingError(f"{where}: unknown search groups {', '.join(sorted(unknown))}")
 
-    # Read the devices the sizer takes as they are
-    fixed = {}
-    for role in FIXED:
+    # Read the buffer devices, each searched or taken as it is
+    fixed, buffer = {}, {}
+    for role, kind in BUFFER.items():
         entry = table.get("fixed", {}).get(role)
         inside = f"{where} [fixed.{role}]"
+        if isinstance(search.get(role), dict):
+            if entry is not None:
+                raise SizingError(f"{where}: {role} is both in [search.{role}] and in [fixed.{role}]")
+            buffer[role] = _group(search[role], role, kind, (role,), f"{where} [search.{role}]")
+            continue
         if not isinstance(entry, dict):
-            raise SizingError(f"{inside} is missing")
+            raise SizingError(f"{where}: {role} is in neither [search.{role}] nor [fixed.{role}]")
         device = entry.get("model")
         if device not in MODELS.values():
             raise SizingError(f"{inside}: unknown device '{device}' (known: {', '.join(MODELS.values())})")
@@ -190,7 +189,17 @@ def read_target(path):
     return Target(path, _text(block, "name", f"{where} [block]"), stages,
                   Path(_text(block, "specification", f"{where} [block]")), Path(_text(block, "fit", f"{where} [block]")),
                   Path(wiring) if wiring else None, goals, groups, fixed, tuple(crossings), budget,
-                  Path(_text(block, "npn", f"{where} [block]")) if "npn" in block else None)
+                  Path(_text(block, "npn", f"{where} [block]")) if "npn" in block else None, buffer)
+
+
+def _group(entry, name, kind, roles, inside):
+    bodies = entry.get("bodies")
+    if not isinstance(bodies, list) or not bodies or any(body not in BODIES for body in bodies):
+        raise SizingError(f"{inside}: 'bodies' must list some of {', '.join(BODIES)}")
+    counts = {role: _numbers(entry, role, inside, int) for role in roles if name not in ("M10", "M11")}
+    stacks = _numbers(entry, "stacks", inside, int) if name in ("M10", "M11") else (1,)
+    return Group(name, kind, roles, tuple(bodies), _numbers(entry, "widths", inside),
+                 _numbers(entry, "lengths", inside), counts, stacks)
 
 
 def _row(table, name, path):
@@ -292,15 +301,17 @@ def fingers(library, group, corners):
 def body_bound(library, group, finger, corners, limit_pct):
     """A corner where a DTMOS diode device alone loses more than the limit to its body at every drive, or None.
 
-    The diode of each mirror (M12 on vbp, M14 on vbn) has one forward junction and carries the node's current,
-    so its own body share is a floor under the node's summed share."""
+    The diode of each mirror (M12 on vbp, M14 on vbn) carries the node's current, so its own body share is a floor
+    under the node's summed share. Fingers that share their diffusions lose less than one finger alone, so the
+    diode is taken with the most fingers that the group offers it."""
     w, l, body = finger
     if body != "dtmos":
         return None
+    diode = {"mirror": "M12", "vbn": "M14"}[group.name]
+    count = max(group.counts[diode])
     for corner in corners:
         point = library.point(MODELS[group.kind], w, l, body, *corner)
-        diode = {"mirror": "M12", "vbn": "M14"}[group.name]
-        bank = model.Bank([point], [Device(diode, point.device, w, l, 1, body, 1, "bias")])
+        bank = model.Bank([point], [Device(diode, point.device, w * count, l, count, body, 1, "bias")])
         vt = thermal_voltage(corner[1])
         drives = numpy.linspace(point.first, point.last, 25)
         channel = bank.current(drives, drives, vt)
@@ -338,8 +349,8 @@ class Evaluator:
             yield banks, model.Ring(banks, self.specification.vdd, corner[1], self.target.stages,
                                     self.specification.load, self.wiring, self.collectors, corner[0])
 
-    def run(self, designs, corner, vctrl):
-        results = [ring.evaluate(vctrl) for _, ring in self.batches(designs, corner)]
+    def run(self, designs, corner, vctrl, supply=True):
+        results = [ring.evaluate(vctrl, supply) for _, ring in self.batches(designs, corner)]
         return {key: _join([result[key] for result in results]) for key in results[0]}
 
 
@@ -369,7 +380,8 @@ def windows(banks_of, result, vdd, control_leg):
 
 
 CONSTRAINTS = ("fmax", "energy", "power_fmax", "tuning_ratio", "duty", "headroom", "saturation", "body_current",
-               "clamp", "balance", "off_leakage", "fit_window", "stall", "leg_leak", "leg_charge", "signoff_budget")
+               "clamp", "balance", "off_leakage", "fit_window", "stall", "leg_leak", "leg_charge", "signoff_budget",
+               "start_asymmetry")
 
 
 def signoff_devices(banks, stages):
@@ -451,6 +463,12 @@ def _judge(specification, target, corner, low, high, banks):
     violation["leg_leak"] = leaked * 100 / goals["leg_leak_pct"] - 1
     violation["leg_charge"] = charge / goals["leg_charge_periods"] - 1
     violation["signoff_budget"] = minutes / goals["signoff_core_minutes"] - 1
+
+    # Load the last ring node more than the others, so that the ring starts from its own asymmetry
+    asymmetry = numpy.minimum.reduce([nodes[-1] / (sum(nodes[:-1]) / (len(nodes) - 1)) - 1
+                                      for nodes in (high["node_rise"], high["node_fall"])])
+    figures["start_asymmetry"] = asymmetry
+    violation["start_asymmetry"] = 1 - asymmetry * 100 / goals["start_asymmetry_pct"]
     outside = [windows(banks, high, vdd, True), windows(banks, low, vdd, False)]
     roles = sorted(outside[0])
     stacked = numpy.array([numpy.maximum(outside[0][role], outside[1].get(role, -numpy.inf)) for role in roles])
@@ -485,7 +503,8 @@ def _limits(specification, target):
             "stall": "each edge's current above the off chain's leakage",
             "leg_leak": f"at most {goals['leg_leak_pct']:g} % of a leg's top current leaked",
             "leg_charge": f"at most {goals['leg_charge_periods']:g} periods of fmin",
-            "signoff_budget": f"at most {goals['signoff_core_minutes']:g} core-minutes"}
+            "signoff_budget": f"at most {goals['signoff_core_minutes']:g} core-minutes",
+            "start_asymmetry": f"at least {goals['start_asymmetry_pct']:g} %"}
 
 
 def judge_corner(evaluator, designs, corner):
@@ -599,15 +618,27 @@ class Space:
                         "vbn": choices["vbn"], "M1": groups["vbn"].counts["M1"], "M14": groups["vbn"].counts["M14"],
                         "M3": choices["M3"], "M3_count": groups["M3"].counts["M3"], "M2": choices["M2"],
                         "M2_count": groups["M2"].counts["M2"], "leg": legs}
-        self.sizes = tuple(len(self.options[name]) for name in self.VARIABLES)
+
+        # Search the buffer devices after the core, from the first size that each lists
+        self.buffer = tuple(target.buffer or {})
+        self.variables = self.VARIABLES
+        for role in self.buffer:
+            group = target.buffer[role]
+            self.options[role] = fingers(library, group, corners)
+            self.options[role + "_count"] = group.counts[role]
+            self.variables += (role, role + "_count")
+        self.fingers = FINGERS + self.buffer
+        self.sizes = tuple(len(self.options[name]) for name in self.variables)
 
     def design(self, genome):
-        pick = {name: self.options[name][index] for name, index in zip(self.VARIABLES, genome)}
+        pick = {name: self.options[name][index] for name, index in zip(self.variables, genome)}
         leg = pick["leg"]
+        searched = {role: part(role, pick[role], pick[role + "_count"]) for role in self.buffer}
         return {"M4": part("M4", pick["mirror"], pick["M4"]), "M12": part("M12", pick["mirror"], pick["M12"]),
                 "M13": part("M13", pick["mirror"], pick["M13"]), "M1": part("M1", pick["vbn"], pick["M1"]),
                 "M14": part("M14", pick["vbn"], pick["M14"]), "M3": part("M3", pick["M3"], pick["M3_count"]),
-                "M2": part("M2", pick["M2"], pick["M2_count"]), "M10": leg[0], "M11": leg[1]} | self.target.fixed
+                "M2": part("M2", pick["M2"], pick["M2_count"]), "M10": leg[0], "M11": leg[1]} | self.target.fixed \
+            | searched
 
     def nearest(self, name, wanted):
         """Index of the count of a variable nearest a wanted count."""
@@ -615,26 +646,29 @@ class Space:
         return counts.index(nearest_count(counts, wanted))
 
     def cores(self):
-        """Every design over the fingers and the counts of M4, M1, M14, M3 and M2, every second one of a long list,
-        with M12 and M13 as M4 and the middle leg, for the funnel to scale."""
-        names = ("mirror", "M4", "vbn", "M1", "M14", "M3", "M3_count", "M2", "M2_count")
+        """Every design over the fingers and the counts of M4, M1, M3 and M2, every second one of a long list,
+        with M14 at two and at thirty-two times M1, M12 as M4, M13 as M4 in the ratio of M14 to M1 and the middle leg,
+        for the funnel to scale. The wide M14 keeps the summed body current of vbn small where DTMOS fingers lose
+        several percent of their own current to their bodies."""
+        names = ("mirror", "M4", "vbn", "M1", "M3", "M3_count", "M2", "M2_count")
         genomes = []
         ranges = [range(0, len(self.options[name]), FUNNEL_STRIDE if len(self.options[name]) > SHORT_LIST else 1)
                   if name not in FINGERS else range(len(self.options[name])) for name in names]
-        for values in itertools.product(*ranges):
+        for *values, diode_ratio in itertools.product(*ranges, DIODE_RATIOS):
             genome = dict(zip(names, values))
             n4 = self.options["M4"][genome["M4"]]
+            genome["M14"] = self.nearest("M14", diode_ratio * self.options["M1"][genome["M1"]])
             ratio = self.options["M14"][genome["M14"]] / self.options["M1"][genome["M1"]]
             genome.update(M12=self.nearest("M12", n4), M13=self.nearest("M13", n4 * ratio), leg=len(self.legs) // 2)
-            genomes.append(tuple(genome[name] for name in self.VARIABLES))
-        return genomes
+            genomes.append(tuple(genome.get(name, 0) for name in self.variables))
+        return list(dict.fromkeys(genomes))
 
     def neighbours(self, genome):
         """Every design one step away: another finger, a count one or more places along its list, or the whole
         pfet mirror scaled."""
         result = []
         for position, size in enumerate(self.sizes):
-            if self.VARIABLES[position] in FINGERS:
+            if self.variables[position] in self.fingers:
                 result += [genome[:position] + (value,) + genome[position + 1:] for value in range(size)
                            if value != genome[position]]
                 continue
@@ -650,7 +684,7 @@ class Space:
         for factor in MIRROR_FACTORS:
             moved = list(genome)
             for name in ("M4", "M12", "M13"):
-                position = self.VARIABLES.index(name)
+                position = self.variables.index(name)
                 moved[position] = self.nearest(name, self.options[name][genome[position]] * factor)
             if tuple(moved) != genome:
                 result.append(tuple(moved))
@@ -660,7 +694,7 @@ class Space:
 def part(role, finger, count):
     """A device of a role built from a count of one finger."""
     w, l, body = finger
-    device = "pfet_01v8" if role in ("M3", "M4", "M12", "M13") else "nfet_01v8"
+    device = "pfet_01v8" if role in ("M3", "M4", "M12", "M13") or BUFFER.get(role) == "pfet" else "nfet_01v8"
     return Device(role, device, w * count, l, count, body, 1, ROLE_OF[role])
 
 
@@ -689,6 +723,7 @@ STEPS = (1, 4, 16)
 MIRROR_FACTORS = (0.5, 2.0)
 FINGERS = ("mirror", "vbn", "M3", "M2")
 FUNNEL_STRIDE = 2
+DIODE_RATIOS = (2, 32)
 SHORT_LIST = 4
 ROUNDS = 60
 
@@ -705,8 +740,8 @@ def scale(evaluator, space, genomes, passes):
     leg_position, m13_position = Space.VARIABLES.index("leg"), Space.VARIABLES.index("M13")
     for _ in range(passes):
         designs = [space.design(genome) for genome in genomes]
-        high = evaluator.run(designs, typical, specification.control[1])
-        low = evaluator.run(designs, typical, specification.control[0])
+        high = evaluator.run(designs, typical, specification.control[1], supply=False)
+        low = evaluator.run(designs, typical, specification.control[0], supply=False)
         frequency = numpy.maximum(high["frequency"], 1e-3)
         wanted = numpy.array([space.legs[genome[leg_position]][2] for genome in genomes]) * goal / frequency
         compression = (frequency / numpy.maximum(low["frequency"], 1e-3)) / \
@@ -714,7 +749,7 @@ def scale(evaluator, space, genomes, passes):
         picks = _nearest(space.legs, wanted, required * (1 + RATIO_SPREAD) / numpy.maximum(compression, 1e-3))
         balance = high["i_p"] / high["i_n"]
         genomes = [genome[:m13_position] + (space.nearest("M13", space.options["M13"][genome[m13_position]] * ratio),)
-                   + genome[m13_position + 1:leg_position] + (int(pick),)
+                   + genome[m13_position + 1:leg_position] + (int(pick),) + genome[leg_position + 1:]
                    for genome, ratio, pick in zip(genomes, balance, picks)]
     return genomes
 
@@ -855,7 +890,9 @@ def _describe(name, figures, index, specification, target):
              "leg_leak": f"{figures['leg_leak'][index] * 100:.3g} % of a leg's top current leaked",
              "leg_charge": f"leg charge time {figures['leg_charge'][index]:.3g} periods of fmin",
              "signoff_budget": f"{figures['signoff_devices'][index]:.0f} devices, about "
-                               f"{figures['core_minutes'][index]:.3g} core-minutes of sign-off"}[name]
+                               f"{figures['core_minutes'][index]:.3g} core-minutes of sign-off",
+             "start_asymmetry": f"last ring node {figures['start_asymmetry'][index] * 100:.3g} % above the mean of the "
+                                f"others"}[name]
     return f"{value} against {_limits(specification, target)[name]}"
 
 
@@ -965,7 +1002,8 @@ def document(target, design, statistics, evaluator):
             "charge_periods": worst["leg_charge"]["leg_charge_periods"],
             "charge_corner": constraints["leg_charge"]["corner"],
             "charge_temperature": constraints["leg_charge"]["temperature"],
-            "signoff_devices": int(figures["signoff_devices"][0]), "core_minutes": _round(figures["core_minutes"][0], 3)}
+            "signoff_devices": int(figures["signoff_devices"][0]), "core_minutes": _round(figures["core_minutes"][0], 3),
+            "area_um2": _round(design["M10"].area() + design["M11"].area())}
     points = predict(library, design, target.stages, specification.vdd, specification.load, evaluator.wiring, "tt", 27.0,
                      specification.prediction_control, evaluator.collectors)
     sources = f"{target.path.as_posix()} with {target.fit.as_posix()}"
@@ -1003,6 +1041,9 @@ def run(target_path, output, report=None):
            f"{legs['leaked_temperature']:g} C), fill their channels in at most {legs['charge_periods']:.3g} periods of "
            f"fmin ({legs['charge_corner']}, {legs['charge_temperature']:g} C), and give {legs['signoff_devices']} "
            f"devices, about {legs['core_minutes']:g} core-minutes of sign-off")
+    typical = next(entry for entry in written["corners"] if (entry["corner"], entry["temperature"]) == ("tt", 27.0))
+    report(f"furlong size: the sizing takes {written['area_um2']:g} um2 of gate, {legs['area_um2']:g} um2 of it in "
+           f"the legs, and spends {typical['energy_fj']:g} fJ per cycle at fmax ({typical['fmax_khz']:g} kHz, tt, 27 C)")
     write_whole(output, text)
     report(f"furlong size: wrote {output}")
     return written

@@ -376,6 +376,35 @@ def test_off_pfet_leakage_against_an_operating_point(library, tmp_path):
     assert 1 / 1.5 < leakage / simulated < 1.5
 
 
+# Body share of DTMOS nfets with shared diffusions against ngspice
+
+@pytest.mark.parametrize("fingers", [1, 4])
+def test_dtmos_body_share_against_ngspice(library, tmp_path, fingers):
+    # Fingers of 2 um x 0.5 um at ss and 85 C, V_DS = 0.3 V, at the gate voltage that carries 5 nA. Sharing the
+    # diffusions lowers the share only from about 14 % to about 10 %, since the gate falls by about 50 mV and
+    # the number of source junctions rises from one to three.
+    part = sizing.Device("M14", "nfet_01v8", 2.0 * fingers, 0.5, fingers, "dtmos", 1, "bias")
+    bank = model.Bank([library.point("nfet_01v8", 2.0, 0.5, "dtmos", "ss", 85.0)], [part])
+    vt = thermal_voltage(85.0)
+    gates = numpy.linspace(0.1, 0.45, 351)
+    channel = bank.current(gates, 0.3 + 0.0 * gates, vt)
+    gate = float(gates[numpy.argmin(numpy.abs(numpy.log(channel / 5e-9)))])
+    share = float(bank.body_current(numpy.array([gate]), 0.3, vt)[0] / bank.current(numpy.array([gate]), 0.3, vt)[0])
+
+    # Measure the same device at the same gate
+    areas = " ".join(f"{key}={value:.6g}" for key, value in part.junctions().items())
+    lines = ["* body share of a DTMOS nfet", ".lib kit/sky130.lib.spice ss", f".option gmin={library.gmin:g}",
+             ".temp 85", "vd d 0 0.3", f"vg g 0 {gate:.4f}", "vb g b 0",
+             f"X1 d g 0 b sky130_fd_pr__nfet_01v8 w={part.w:g} l={part.l:g} nf={fingers} {areas}",
+             ".control", "op", "print i(vd) i(vb)", ".endc", ".end"]
+    text = spice.run_ngspice(tmp_path / "share", "\n".join(lines) + "\n", sweep.read_grid(ROOT / "design/fit.toml").library)
+    drain = float(re.search(r"i\(vd\) = (\S+)", text)[1])
+    body = float(re.search(r"i\(vb\) = (\S+)", text)[1])
+    measured = body / -drain
+    print(f"{fingers} fingers at {gate:.3f} V: model {share * 100:.2f} %, ngspice {measured * 100:.2f} %")
+    assert share == pytest.approx(measured, rel=0.15)
+
+
 # Parasitic NPN of the DTMOS nfets (design review R2-2)
 
 def test_the_npn_under_each_dtmos_nfet_enters_the_supply(library, first_cut):

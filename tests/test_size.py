@@ -3,13 +3,14 @@
 import json
 import subprocess
 import sys
+from contextlib import chdir
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy
 import pytest
 
-from furlong import size
+from furlong import model, npn, size, sizing
 from furlong.device import thermal_voltage
 from furlong.sizing import SizingError
 
@@ -33,6 +34,14 @@ def retarget(tmp_path, source, changes):
     path = tmp_path / source
     path.write_text(text)
     return path
+
+
+SEARCHED_MC = """[search.MC]
+bodies = ["conventional"]
+widths = [10, 2]
+lengths = [2, 0.5]
+MC = [1]
+"""
 
 
 @pytest.fixture(scope="module")
@@ -146,6 +155,9 @@ def test_missing_target_fails(tmp_path):
     ("[budget]", "[spare]", "the [budget] table is missing"),
     ("devices = 84", "devices = 84.5", "'devices' must be a whole number"),
     ("exponent = 1.37", "exponent = 1.37\nslope = 2", "unknown keys slope"),
+    ("[fixed.MC]", "[spare.MC]", "MC is in neither [search.MC] nor [fixed.MC]"),
+    ("[fixed.MC]", SEARCHED_MC + "\n[fixed.MC]", "MC is both in [search.MC] and in [fixed.MC]"),
+    ("start_asymmetry_pct = 20", "start_asymmetry_pct = 0", "'start_asymmetry_pct' = 0 is out of range"),
 ])
 def test_garbled_target_fails_with_no_output(tmp_path, old, new, message):
     target = retarget(tmp_path, "target_reachable.toml", {old: new})
@@ -274,7 +286,7 @@ def test_sizer_gives_the_committed_sizing(tmp_path):
 
 GOALS = {"fmax_khz": 5.0, "fmax_tolerance_pct": 10, "energy_fj": 30000, "power_margin_pct": 20, "ratio_margin_pct": 15,
          "balance_pct": 20, "body_pct": 10, "saturation_thermal_voltages": 4, "duty_sigmas": 3, "off_leakage_pct": 10,
-         "leg_leak_pct": 5, "leg_charge_periods": 2, "signoff_core_minutes": 80}
+         "leg_leak_pct": 5, "leg_charge_periods": 2, "signoff_core_minutes": 80, "start_asymmetry_pct": 20}
 # A budget whose limit falls on 100 devices, 72 of them in the two legs of a 5-stage ring
 BUDGET = {"devices": 100, "core_minutes": 80, "exponent": 1.37}
 SPECIFICATION = SimpleNamespace(vdd=0.6, power_limit=150e-9, ratio_limit=4.0, duty_limits=(0.4, 0.6))
@@ -303,7 +315,8 @@ def operating_points():
             "i10": 1e-9 * ones, "i11": 1e-9 * ones, "clamp_high": 0.6 * ones, "clamp_low": 0 * ones, "i_p": 1e-9 * ones,
             "i_n": 1e-9 * ones, "stalled": numpy.zeros(2, dtype=bool), "leak_n": 1e-12 * ones, "leak_p": 1e-12 * ones,
             "vsg_m3": 0.5 * ones, "vgs_m2": 0.5 * ones, "duty": 0.5 * ones, "duty_sigma": 0.01 * ones,
-            "leaked10": 0.01 * ones, "leaked11": 0.01 * ones, "charge10": 0.1e-12 * ones, "charge11": 0.1e-12 * ones}
+            "leaked10": 0.01 * ones, "leaked11": 0.01 * ones, "charge10": 0.1e-12 * ones, "charge11": 0.1e-12 * ones,
+            "node_rise": [100e-15 * ones] * 4 + [150e-15 * ones], "node_fall": [100e-15 * ones] * 4 + [150e-15 * ones]}
     low = {key: (value.copy() if isinstance(value, numpy.ndarray) else value) for key, value in high.items()}
     low.update(vctrl=0.0, frequency=1e3 * ones, power=10e-9 * ones)
     return high, low
@@ -392,6 +405,19 @@ def test_signoff_budget_just_inside_and_just_past_its_limit():
     assert violation["signoff_budget"][0] <= 0 < violation["signoff_budget"][1]
 
 
+@pytest.mark.parametrize("edge, other", [("node_rise", "node_fall"), ("node_fall", "node_rise")])
+def test_start_asymmetry_just_inside_and_just_past_its_limit(edge, other):
+    # The other nodes hold 100 fF, so the goal of 20 % falls on 120 fF at the last node on the lesser edge
+    high, low = operating_points()
+    high[edge] = [numpy.full(2, 100e-15)] * 4 + [numpy.array([120e-15 * (1 + EDGE), 120e-15 * (1 - EDGE)])]
+    high[other] = [numpy.full(2, 100e-15)] * 4 + [numpy.full(2, 130e-15)]
+    banks = {role: Window(2) for role in ("M1", "M2", "M3", "M4", "M10", "M11", "M12", "M13", "M14")}
+    violation, figures = size.judge(SPECIFICATION, target_of(), ("tt", 27.0), low, high, banks)
+    print(f"asymmetry {figures['start_asymmetry']}, violation {violation['start_asymmetry']}")
+    assert violation["start_asymmetry"][0] <= 0 < violation["start_asymmetry"][1]
+    assert figures["start_asymmetry"][0] == pytest.approx(0.2 * (1 + EDGE) + EDGE, rel=1e-9)
+
+
 def test_signoff_time_by_hand():
     # 84 devices took 50.8 core-minutes, so 168 devices take 50.8 * 2^1.37 = 50.8 * 2.5847 = 131.30 core-minutes
     budget = {"devices": 84, "core_minutes": 50.8, "exponent": 1.37}
@@ -408,3 +434,73 @@ def test_the_control_leg_leaks_freely_at_fmin():
     banks = {role: Window(2) for role in ("M1", "M2", "M3", "M4", "M10", "M11", "M12", "M13", "M14")}
     violation, figures = size.judge(SPECIFICATION, target_of(), ("tt", 27.0), low, high, banks)
     assert numpy.all(violation["leg_leak"] <= 0) and numpy.all(violation["leg_charge"] <= 0)
+
+
+# Searched buffer devices and DTMOS fingers of vbn
+
+@pytest.fixture(scope="module")
+def library():
+    return model.Library(ROOT / "design/fit/sky130.json")
+
+
+def space_of(target, library):
+    specification = size.read_specification(ROOT / target.specification)
+    evaluator = size.Evaluator(library, specification, target, model.Wiring.none(target.stages))
+    legs = size.bias_legs(library, specification, target, evaluator.corners, print)
+    return size.Space(library, target, evaluator.corners, legs, print)
+
+
+def test_searched_buffer_devices_enter_each_design(tmp_path, library):
+    text = (CASES / "target_reachable.toml").read_text()
+    start = text.index("[fixed.MP1]")
+    end = text.index("[fixed.MN1]")
+    searched = '[search.MP1]\nbodies = ["conventional"]\nwidths = [1, 0.42]\nlengths = [0.15]\nMP1 = [1, 2]\n\n'
+    path = tmp_path / "target.toml"
+    path.write_text(text[:start] + searched + text[end:])
+    with chdir(ROOT):
+        space = space_of(size.read_target(path), library)
+    assert space.variables[-2:] == ("MP1", "MP1_count")
+    first = space.cores()[0]
+    assert space.design(first)["MP1"] == sizing.Device("MP1", "pfet_01v8", 1.0, 0.15, 1, "conventional", 1, "buffer")
+    moved = {(part.w, part.nf) for genome in space.neighbours(first) for part in [space.design(genome)["MP1"]]}
+    print(f"MP1 of the neighbours: {sorted(moved)}")
+    assert {(1.0, 1), (0.42, 1), (2.0, 2)} <= moved
+
+
+@pytest.mark.parametrize("counts, kept", [((1,), False), ((1, 32), True)])
+def test_dtmos_diode_is_judged_with_its_most_fingers(library, counts, kept):
+    # One finger of 2 um x 0.5 um loses at least 12.8 % to its body at ss and 85 C, and 32 fingers less than 10 %
+    group = size.Group("vbn", "nfet", ("M1", "M14"), ("dtmos",), (2.0,), (0.5,), {"M1": (1,), "M14": counts}, (1,))
+    bound = size.body_bound(library, group, (2.0, 0.5, "dtmos"), [("tt", 27.0), ("ss", 85.0)], 10)
+    print(f"M14 counts {counts}: {bound}")
+    assert (bound is None) == kept
+    if not kept:
+        assert bound[0] == ("ss", 85.0) and bound[1] > 0.1
+
+
+def test_cores_hold_m14_at_two_and_thirty_two_times_m1(library):
+    with chdir(ROOT):
+        space = space_of(size.read_target(ROOT / "design/vco/target_dtmos.toml"), library)
+    ratios = {}
+    for genome in space.cores():
+        design = space.design(genome)
+        ratios.setdefault(design["M1"].nf, set()).add(design["M14"].nf / design["M1"].nf)
+    print(f"M14 over M1 by the count of M1: {ratios}")
+    assert ratios[1] == {2.0, 32.0}
+    assert len(space.cores()) == len(set(space.cores()))
+
+
+def test_dtmos_target_offers_only_dtmos_fingers_to_vbn():
+    target = size.read_target(ROOT / "design/vco/target_dtmos.toml")
+    assert target.groups["vbn"].bodies == ("dtmos",)
+    assert set(target.buffer) == set(model.BUFFER_ROLES) and not target.fixed
+
+
+def test_frequency_without_the_supply_terms_is_the_same(library):
+    parts = model.parts_of(sizing.read(COMMITTED))
+    banks = model.banks(library, [parts], "tt", 27.0)
+    wiring = size.read_wiring(ROOT / "design/vco/wiring.json", 5)
+    ring = model.Ring(banks, 0.6, 27.0, 5, 10e-15, wiring, npn.read_table(ROOT / "design/fit/npn.json"), "tt")
+    whole, bare = ring.evaluate(0.6), ring.evaluate(0.6, supply=False)
+    assert bare["frequency"][0] == whole["frequency"][0] and bare["i_p"][0] == whole["i_p"][0]
+    assert "power" in whole and "power" not in bare

@@ -21,6 +21,7 @@ off_leakage_pct = 10
 leg_leak_pct = 5
 leg_charge_periods = 2
 signoff_core_minutes = 80
+start_asymmetry_pct = 20
 
 [budget]
 devices = 84

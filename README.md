@@ -2,8 +2,9 @@
 
 furlong-tune is a sizing tool for nanowatt current-starved ring VCOs on SKY130, together with the blocks that
 prove it. The first block is a 0.6 V five-stage current-starved ring VCO. The plan gave it DTMOS starving nfets,
-and the block that the tool sized has conventional ones. A first-order VCO-quantised delta-sigma modulator built
-around it follows in the next release.
+and the block that the tool sized has conventional ones, because a DTMOS nfet on vbn loses about 10 % of its
+current to its body at ss and 85 C and no DTMOS sizing held the summed body current under 10 % within the power
+limit. A first-order VCO-quantised delta-sigma modulator built around it follows in the next release.
 
 The Python package `furlong` holds the tool. It fits a subthreshold model to ngspice sweeps of the kit's
 `nfet_01v8` and `pfet_01v8`, with the terms that a stacked reference leg needs, sizes the ring for a target at
