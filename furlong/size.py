@@ -27,6 +27,7 @@ GROUPS = {
     "M11": ("nfet", ("M11",)),
 }
 BUFFER = {"MP1": "pfet", "MN1": "nfet", "MP2": "pfet", "MN2": "nfet", "MC": "nfet"}
+KINDS = {role: kind for kind, roles in GROUPS.values() for role in roles} | BUFFER
 GOALS = ("fmax_khz", "fmax_tolerance_pct", "energy_fj", "power_margin_pct", "ratio_margin_pct", "balance_pct",
          "body_pct", "saturation_thermal_voltages", "duty_sigmas", "off_leakage_pct", "leg_leak_pct",
          "leg_charge_periods", "signoff_core_minutes", "start_asymmetry_pct")
@@ -694,8 +695,7 @@ class Space:
 def part(role, finger, count):
     """A device of a role built from a count of one finger."""
     w, l, body = finger
-    device = "pfet_01v8" if role in ("M3", "M4", "M12", "M13") or BUFFER.get(role) == "pfet" else "nfet_01v8"
-    return Device(role, device, w * count, l, count, body, 1, ROLE_OF[role])
+    return Device(role, MODELS[KINDS[role]], w * count, l, count, body, 1, ROLE_OF[role])
 
 
 def nearest_count(counts, wanted):
