@@ -3,6 +3,8 @@
 PYTHON ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym)
+# The signed-off block and its two body variants from the same sizing
+CELLS = vco vco_conventional vco_dtmos
 
 .PHONY: all fit npn size emit netlist layout extract wiring signoff test benchmark clean
 
@@ -20,33 +22,35 @@ npn:
 size:
 	$(PYTHON) -m furlong size design/vco/target.toml
 
-# Write schematics, symbols and layout parameters from the sizing
+# Write schematics, symbols and layout parameters from the sizing, for the block and each body variant
 emit:
 	$(PYTHON) -m furlong emit
+	$(PYTHON) -m furlong emit --body conventional
+	$(PYTHON) -m furlong emit --body dtmos
 
-netlist: build/vco.spice
+netlist: $(CELLS:%=build/%.spice)
 
 # xschem wants a ~/.xschem folder, so it gets a home of its own under build/
-build/vco.spice: $(SCHEMATICS) xschem/xschemrc
+build/%.spice: $(SCHEMATICS) xschem/xschemrc
 	mkdir -p build/xschem_home/.xschem
 	HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
-		-o build -N vco.spice xschem/vco.sch
-	grep -q '^\.subckt vco ' $@
+		-o build -N $*.spice xschem/$*.sch
+	grep -q '^\.subckt $* ' $@
 
-layout: build/gds/vco.gds
+layout: $(CELLS:%=build/gds/%.gds)
 
 # Magic keeps a zero exit status when the script stops on an error, so the rule checks that the GDS was written
-build/gds/vco.gds: layout/vco.tcl layout/vco_params.tcl
+build/gds/%.gds: layout/vco.tcl layout/%_params.tcl
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl < /dev/null
+	VCO_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl < /dev/null
 	test -s $@
 
-# Magic's netlist comes from signoff extract, with the merged netlist left out of the configuration for that call
-extract: build/extracted/vco_merged.spice
+# Magic's netlist comes from signoff extract, with the merged netlists left out of the configuration for that call
+extract: $(CELLS:%=build/extracted/%_merged.spice)
 
-build/extracted/vco_merged.spice: build/gds/vco.gds build/vco.spice furlong/merge.py
-	signoff extract signoff/vco.toml vco -D extracted=
-	$(PYTHON) -m furlong.merge build/extracted/vco.spice $@
+build/extracted/%_merged.spice: build/gds/%.gds build/%.spice furlong/merge.py
+	signoff extract signoff/vco.toml $* -D extracted= -D conventional_extracted= -D dtmos_extracted=
+	$(PYTHON) -m furlong.merge build/extracted/$*.spice $@
 
 # Sum the wiring of each ring node, bias net and OUT from Magic's netlist
 wiring: extract

@@ -23,6 +23,15 @@ SUBCIRCUIT = "vco"
 PORTS = ["vdd", "vss", "vctrl", "out"]
 NGSPICE = "ngspice"
 POINT = Path(__file__).resolve().parent.parent / "benches" / "point.sp"
+# The probe and run counts of the predict bench, for decks that run one control point with benches/point.sp
+COUNTS = """let probe_first = 10e-6
+let probe_growth = 4
+let probe_rounds = 9
+let probe_edges = 6
+let probe_samples = 400
+let run_cycles = 20
+let cycle_samples = 200
+let half = bench_vdd / 2"""
 
 
 class BranchError(Exception):
@@ -192,14 +201,7 @@ option noinit
 save out vdd vctrl vsupply#branch vcontrol#branch {saves}
 
 * Set the counts of the predict bench
-let probe_first = 10e-6
-let probe_growth = 4
-let probe_rounds = 9
-let probe_edges = 6
-let probe_samples = 400
-let run_cycles = 20
-let cycle_samples = 200
-let half = bench_vdd / 2
+{COUNTS}
 
 * Run the point and write the branches from its run
 set points = "branch_points.txt"

@@ -9,13 +9,15 @@ from pathlib import Path
 from . import emit, fit, model, npn, size, sizing, wiring
 from .spice import FitError
 
+BODY_CHOICES = ("sized", *sizing.VARIANT_BODIES)
+
 COLUMNS = (("vctrl", "VCTRL (V)", 1), ("frequency_khz", "frequency (kHz)", 1), ("power_nw", "power (nW)", 1),
            ("pull_up_na", "pull-up (nA)", 1), ("pull_down_na", "pull-down (nA)", 1), ("vbp_v", "vbp (V)", 1),
            ("vbn_v", "vbn (V)", 1))
 
 
 def _emit(arguments):
-    design = sizing.read(arguments.sizing)
+    design = sizing.variant(sizing.read(arguments.sizing), arguments.body)
     for path in emit.write(design, arguments.root):
         print(f"furlong emit: wrote {path}")
 
@@ -36,7 +38,7 @@ def _size(arguments):
 
 
 def _predict(arguments):
-    design = sizing.read(arguments.sizing)
+    design = sizing.variant(sizing.read(arguments.sizing), arguments.body)
     recorded = {}
     if arguments.sizing.suffix == ".json":
         recorded = sizing.read_json(arguments.sizing, "sizing", sizing.SizingError)
@@ -49,13 +51,14 @@ def _predict(arguments):
                           size.read_wiring(wiring_path, design.stages), arguments.corner, arguments.temperature, arguments.vctrl,
                           collectors)
     if arguments.json:
-        print(json.dumps({"sizing": arguments.sizing.as_posix(), "fit": fit_path.as_posix(),
+        print(json.dumps({"sizing": arguments.sizing.as_posix(), "body": arguments.body, "fit": fit_path.as_posix(),
                           "wiring": wiring_path.as_posix() if wiring_path else None,
                           "npn": npn_path.as_posix(), "corner": arguments.corner,
                           "temperature": arguments.temperature, "load_ff": arguments.load_ff, "points": points},
                          indent=1))
         return
-    print(f"{arguments.sizing} at {arguments.corner}, {arguments.temperature:g} C into {arguments.load_ff:g} fF, "
+    variant = "" if arguments.body == "sized" else f" with body {arguments.body}"
+    print(f"{arguments.sizing}{variant} at {arguments.corner}, {arguments.temperature:g} C into {arguments.load_ff:g} fF, "
           f"fit {fit_path}, wiring {wiring_path or 'none'}")
     print("  ".join(f"{title:>15}" for _, title, _ in COLUMNS))
     for point in points:
@@ -72,6 +75,8 @@ def main(argv=None):
     emitting = commands.add_parser("emit", help="write the xschem schematics and symbols and the layout parameters")
     emitting.add_argument("--sizing", default="design/vco/sizing.json", type=Path)
     emitting.add_argument("--root", default=".", type=Path, help="repository root to write into")
+    emitting.add_argument("--body", default="sized", choices=BODY_CHOICES,
+                          help="the bodies of the sizing, or a variant's cell with every body on its rail or DTMOS M1 and M14")
     emitting.set_defaults(run=_emit)
     fitting = commands.add_parser("fit", help="sweep the kit's devices in ngspice and fit the subthreshold model")
     fitting.add_argument("--grid", default="design/fit.toml", type=Path)
@@ -93,6 +98,8 @@ def main(argv=None):
     sizer.set_defaults(run=_size)
     predictor = commands.add_parser("predict", help="frequency and power of a sizing at a corner")
     predictor.add_argument("--sizing", default="design/vco/sizing.json", type=Path)
+    predictor.add_argument("--body", default="sized", choices=BODY_CHOICES,
+                           help="the bodies of the sizing, or those of a variant")
     predictor.add_argument("--fit", type=Path, help="the fit the sizing names, or design/fit/sky130.json")
     predictor.add_argument("--wiring", type=Path, help="the wiring the sizing names, or none")
     predictor.add_argument("--npn", type=Path, help="the NPN fit the sizing names, or design/fit/npn.json")

@@ -4,7 +4,7 @@ import json
 import math
 import os
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 MODELS = {"nfet_01v8": "n", "pfet_01v8": "p"}
@@ -18,6 +18,13 @@ MINIMUM_WIDTH = {"n": 0.42, "p": 0.42}
 MINIMUM_LENGTH = 0.15
 MAXIMUM_LENGTH = 20.0
 RATED_SUPPLY = 1.8
+
+# Bodies of the variants that furlong emit and furlong predict take from one sizing. The plan's default design has
+# DTMOS starving nfets M1 and the vbn diode M14, and conventional devices elsewhere.
+VARIANT_BODIES = {
+    "conventional": {},
+    "dtmos": {"M1": "dtmos", "M14": "dtmos"},
+}
 
 
 ROLE_OF = {name: role for role, names in ROLES.items() for name in names}
@@ -80,6 +87,7 @@ class Sizing:
     vdd: float
     devices: dict
     source: Path
+    body: str = "sized"
 
     def device(self, name):
         return self.devices[name]
@@ -198,3 +206,14 @@ def read(path):
     if not 0 < vdd <= RATED_SUPPLY:
         raise SizingError(f"{path} [block]: 'vdd' = {vdd:g} V must lie above 0 V and at most {RATED_SUPPLY:g} V, the rating of the kit's 01v8 devices")
     return Sizing(block.get("name", "vco"), stages, vdd, devices, path)
+
+
+def variant(design, body):
+    """The same sizing with the bodies of a variant, named after it, or the sizing itself for body 'sized'."""
+    if body == "sized":
+        return design
+    if body not in VARIANT_BODIES:
+        raise SizingError(f"unknown body variant {body!r} (known: sized, {', '.join(VARIANT_BODIES)})")
+    bodies = VARIANT_BODIES[body]
+    devices = {name: replace(device, body=bodies.get(name, "conventional")) for name, device in design.devices.items()}
+    return replace(design, name=f"{design.name}_{body}", devices=devices, body=body)

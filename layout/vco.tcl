@@ -1,9 +1,12 @@
 # Ring VCO layout
 
+# Draw the cell that VCO_CELL names, vco by default, from its own parameters
 set root [pwd]
-source [file join $root layout vco_params.tcl]
-set mag_folder [file join $root build layout]
-set gds_file [file join $root build gds vco.gds]
+set top [expr {[info exists env(VCO_CELL)] ? $env(VCO_CELL) : "vco"}]
+set params_file [file join layout ${top}_params.tcl]
+source [file join $root $params_file]
+set mag_folder [file join $root build layout $top]
+set gds_file [file join $root build gds $top.gds]
 file mkdir $mag_folder [file dirname $gds_file]
 
 # Work in Magic's internal unit of 5 nm throughout
@@ -205,7 +208,7 @@ proc make_device {model parameters} {
 proc size {name key} {
     global vco_params
     if {![dict exists $vco_params $name]} {
-        error "vco: layout/vco_params.tcl has no device $name"
+        error "vco: $params_file has no device $name"
     }
     return [dict get $vco_params $name $key]
 }
@@ -236,7 +239,7 @@ proc divisors {number} {
 }
 
 # Check the parameters against what the floorplan draws
-puts "vco: parameters from layout/vco_params.tcl"
+puts "vco: parameters from $params_file"
 set pfets {M3 M4 M12 M13 MP1 MP2}
 set nfets {M1 M2 M10 M11 M14 MN1 MN2}
 set load_cap [dict exists $vco_params MC]
@@ -942,8 +945,8 @@ proc place_cell {cell name dx dy} {
 }
 
 # Draw the stage
-cellname create vco_stage
-load vco_stage
+cellname create ${top}_stage
+load ${top}_stage
 
 # Place the devices
 place_rows M4 0 $centres(M4)
@@ -1029,11 +1032,11 @@ if {$dtmos} {
     via12 $x_m1 $y_vbn h
 }
 
-finish_cell vco_stage [list -[half $pitch] $y_channel_bottom [half $pitch] 0]
+finish_cell ${top}_stage [list -[half $pitch] $y_channel_bottom [half $pitch] 0]
 
 # Draw the buffer
-cellname create vco_buffer
-load vco_buffer
+cellname create ${top}_buffer
+load ${top}_buffer
 
 proc inverter {p n x gate_track} {
     global device y_vss shift
@@ -1111,11 +1114,11 @@ if {$load_cap} {
     set x_buffer_left [expr {min($x_buffer_left, $x_mc + [lindex [ring_of MC] 0] - 17)}]
     set y_buffer_bottom [expr {$y_mc_bottom - 17}]
 }
-finish_cell vco_buffer [list $x_buffer_left $y_buffer_bottom [expr {$x_buffer + $reach_right(MP1) + 17}] 0]
+finish_cell ${top}_buffer [list $x_buffer_left $y_buffer_bottom [expr {$x_buffer + $reach_right(MP1) + 17}] 0]
 
 # Draw the bias
-cellname create vco_bias
-load vco_bias
+cellname create ${top}_bias
+load ${top}_bias
 
 # Place the pfets
 place_rows M12 $x_bias $centres(M12)
@@ -1280,17 +1283,17 @@ paint_box m2 [expr {$x_vdd_riser - 28}] [expr {$y_vdd_end - 36}] [expr {$x_vdd_r
 paint_box m2 [expr {$x_vss_riser - 28}] $y_stack_top [expr {$x_vss_riser + 28}] $y_vss
 via1 $x_vss_riser $y_stack_top h v
 
-finish_cell vco_bias [list [expr {min($x_stack_left, $x_bias - [half $bias_pitch]) - 17}] [expr {$y_stack_bottom - 17}] \
+finish_cell ${top}_bias [list [expr {min($x_stack_left, $x_bias - [half $bias_pitch]) - 17}] [expr {$y_stack_bottom - 17}] \
     [expr {$x_stack_right + 17}] 0]
 
 # Draw the top cell
-cellname create vco
-load vco
-place_cell vco_buffer xbuffer 0 0
+cellname create $top
+load $top
+place_cell ${top}_buffer xbuffer 0 0
 for {set stage 1} {$stage <= 5} {incr stage} {
-    place_cell vco_stage xstage$stage [expr {$position_of($stage) * $pitch}] 0
+    place_cell ${top}_stage xstage$stage [expr {$position_of($stage) * $pitch}] 0
 }
-place_cell vco_bias xbias 0 0
+place_cell ${top}_bias xbias 0 0
 
 # Draw one n-well over all pfets
 set x_well_left [expr {min($x_buffer_second + [lindex [dict get $device(MP2) well] 0], \
@@ -1350,10 +1353,10 @@ cellname delete vco_scratch
 select top cell
 set outline [box values]
 puts "vco: block [expr {[width_of $outline] / 200.0}] by [expr {[height_of $outline] / 200.0}] um, box [lmap value $outline {expr {$value / 200.0}}] um"
-foreach cell {vco vco_stage vco_buffer vco_bias} {
+foreach cell [list $top ${top}_stage ${top}_buffer ${top}_bias] {
     cellname filepath $cell $mag_folder
 }
-writeall force vco vco_stage vco_buffer vco_bias
+writeall force $top ${top}_stage ${top}_buffer ${top}_bias
 gds datestamp 0
 gds write $gds_file
 

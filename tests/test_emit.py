@@ -23,10 +23,11 @@ def edited(tmp_path, device, key, value):
     return path
 
 
-def test_emitted_files_match_the_committed_ones(monkeypatch):
+@pytest.mark.parametrize("body", ["sized", *sizing.VARIANT_BODIES])
+def test_emitted_files_match_the_committed_ones(monkeypatch, body):
     monkeypatch.chdir(ROOT)
-    files = emit.views(sizing.read("design/vco/sizing.json"))
-    print(f"comparing {len(files)} emitted files")
+    files = emit.views(sizing.variant(sizing.read("design/vco/sizing.json"), body))
+    print(f"comparing {len(files)} emitted files of body {body}")
     for path, text in files.items():
         assert (ROOT / path).read_text() == text, f"{path} differs from furlong emit; run make emit"
 
@@ -61,6 +62,45 @@ def test_dtmos_body_is_wired_to_the_gate(monkeypatch):
     x, y = float(m1[1]), float(m1[2])
     nets = {(float(lx) - x, float(ly) - y): net for lx, ly, net in labels}
     assert nets[(-20, 0)] == "vbn" and nets[(20, 0)] == "vbn"
+
+
+def body_labels(text, device):
+    """The net on the body pin of one device of an emitted schematic."""
+    match = re.search(rf"C \{{sky130_fd_pr/[np]fet_01v8\.sym\}} (\S+) (\S+) .*name={device} ", text)
+    x, y = float(match[1]), float(match[2])
+    labels = re.findall(r"C \{lab_pin\.sym\} (\S+) (\S+) .*lab=(\w+)\}", text)
+    return {(float(lx) - x, float(ly) - y): net for lx, ly, net in labels}[(20, 0)]
+
+
+def test_conventional_variant_puts_every_body_on_its_rail(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    design = sizing.read("tests/cases/first_cut_sizing.toml")
+    assert design.device("M1").body == "dtmos"
+    files = emit.views(sizing.variant(design, "conventional"))
+    print("\n".join(sorted(files)))
+    assert sorted(files) == sorted(path.replace("vco", "vco_conventional") for path in emit.views(design))
+    stage, bias = files["xschem/vco_conventional_stage.sch"], files["xschem/vco_conventional_bias.sch"]
+    assert [body_labels(stage, name) for name in ("M1", "M2", "M3", "M4")] == ["VSS", "VSS", "VDD", "VDD"]
+    assert [body_labels(bias, name) for name in ("M12", "M13", "M14")] == ["VDD", "VDD", "VSS"]
+    assert "C {vco_conventional_stage.sym}" in files["xschem/vco_conventional.sch"]
+    assert "with --body conventional" in files["layout/vco_conventional_params.tcl"].splitlines()[0]
+
+
+def test_dtmos_variant_wires_m1_and_m14_to_vbn(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    files = emit.views(sizing.variant(sizing.read("design/vco/sizing.json"), "dtmos"))
+    stage, bias = files["xschem/vco_dtmos_stage.sch"], files["xschem/vco_dtmos_bias.sch"]
+    assert [body_labels(stage, name) for name in ("M1", "M2", "M3", "M4")] == ["vbn", "VSS", "VDD", "VDD"]
+    assert [body_labels(bias, name) for name in ("M12", "M13", "M14")] == ["VDD", "VDD", "vbn"]
+    assert "M1 {model nfet_01v8 w 2 l 0.5 nf 1 body dtmos stack 1}" in files["layout/vco_dtmos_params.tcl"]
+
+
+def test_unknown_body_variant_is_refused():
+    with pytest.raises(sizing.SizingError, match="unknown body variant 'swapped'"):
+        sizing.variant(sizing.read(SIZING), "swapped")
+    done = subprocess.run([sys.executable, "-m", "furlong", "emit", "--body", "swapped", "--root", "/nonexistent"],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 2 and "invalid choice" in done.stderr
 
 
 def test_stack_repeats_instances_without_multiplier(monkeypatch):

@@ -571,7 +571,7 @@ def run_bench(folder, deck, *parameters):
     lines = [title, f'.include "{CASES / "vco_standin.spice"}"', body[:-len(".end")],
              *(f".param {parameter}" for parameter in parameters), ".end"]
     (folder / deck).write_text("\n".join(lines) + "\n")
-    for include in ("probe.sp", "point.sp"):
+    for include in ("probe.sp", "point.sp", "tuning_control.sp"):
         (folder / include).write_text((ROOT / "benches" / include).read_text())
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
@@ -596,6 +596,17 @@ def test_tuning_bench_on_the_stand_in(tmp_path):
     assert figures["fmin_khz"] == pytest.approx([100], rel=1e-3)
     assert figures["ratio"] == pytest.approx([1.4], rel=1e-3)
     assert figures["power_fmax_nw"] == pytest.approx([0.6 ** 2 / 6e6 * 1e9 + 0.4 ** 2 / 100e6 * 1e9], rel=1e-3)
+
+
+@pytest.mark.parametrize("deck, cell", [("conventional.sp", "vco_conventional"), ("dtmos.sp", "vco_dtmos")])
+def test_variant_decks_are_the_tuning_deck_on_their_cell(deck, cell):
+    tuning = (ROOT / "benches/tuning.sp").read_text().splitlines()
+    variant = (ROOT / "benches" / deck).read_text().splitlines()
+    differ = [(old, new) for old, new in zip(tuning, variant) if old != new]
+    print(differ)
+    assert len(variant) == len(tuning)
+    assert differ[1:] == [("Xdut VDD 0 VCTRL OUT vco", f"Xdut VDD 0 VCTRL OUT {cell}")]
+    assert differ[0][0] == tuning[0]
 
 
 def test_startup_bench_on_the_stand_in(tmp_path):

@@ -187,6 +187,21 @@ def test_predict_gives_json_with_the_model_terms():
     assert {"frequency_khz", "power_nw", "pull_up_na", "pull_down_na", "node_rise_ff", "node_fall_ff"} <= set(point)
 
 
+@pytest.mark.parametrize("sizing_file, body, has_body_current", [
+    ("tests/cases/first_cut_sizing.toml", "sized", True),
+    ("tests/cases/first_cut_sizing.toml", "conventional", False),
+    ("design/vco/sizing.json", "sized", False),
+    ("design/vco/sizing.json", "dtmos", True),
+])
+def test_predict_takes_the_bodies_of_a_variant(sizing_file, body, has_body_current):
+    result = furlong("predict", "--sizing", sizing_file, "--body", body, "--corner", "ss", "--temperature", "85",
+                     "--vctrl", "0.6", "--json")
+    assert result.returncode == 0, result.stderr
+    point = json.loads(result.stdout)["points"][0]
+    print(f"{sizing_file} with body {body}: {point['body_vbn_na']} nA into the bodies on vbn")
+    assert (point["body_vbn_na"] > 0) == has_body_current
+
+
 def test_predict_outside_the_fit_fails():
     result = furlong("predict", "--sizing", "tests/cases/first_cut_sizing.toml", "--corner", "tt", "--temperature", "0")
     assert result.returncode == 1 and "temperature of 0 C is not one of the -40, 27, 85 C" in result.stderr

@@ -26,15 +26,18 @@ You need two commands.
 `make` writes the schematic netlist with xschem, draws the layout with Magic, takes Magic's extracted netlist from
 `signoff extract`, and merges the parallel fingers of each device into one instance with a multiplier, so that
 ngspice runs 84 devices in place of 1,000 on the committed layout. `signoff` simulates that merged netlist, with all of Magic's
-capacitances. `make signoff` runs `signoff run signoff/vco.toml` after `make`. `make emit` rewrites the generated schematics,
-symbols and `layout/vco_params.tcl` from `design/vco/sizing.json`. `make fit` sweeps the whole grid of
+capacitances. `make` builds the two body variants of the same sizing as well, `vco_conventional` with every body on
+its rail and `vco_dtmos` with DTMOS M1 and M14 in a deep n-well, which the stretch rows and the comparison of bodies
+in the VCO sizing note measure. `make signoff` runs `signoff run signoff/vco.toml` after `make`. `make emit` rewrites the generated schematics,
+symbols and layout parameters of the block and of both variants from `design/vco/sizing.json`, the variants with
+`furlong emit --body conventional` and `--body dtmos`. `make fit` sweeps the whole grid of
 `design/fit.toml`, with the stacks of the reference legs and their junctions, and rewrites `design/fit/sky130.json`.
 The committed fit took 4 min 1 s on 8 cores. Commit what they write.
 `make npn` sweeps the kit's vertical NPN at the grid's corners and temperatures and rewrites `design/fit/npn.json`,
 the collector current of the NPN under a DTMOS nfet.
 `make test` sweeps only the slice `ci` of the grid again and compares it with the committed fit. The device fit note
 in `doc/` describes the model and its window. `make size` sizes the block for `design/vco/target.toml` and rewrites
-`design/vco/sizing.json`, and `python3 -m furlong predict` prints the frequency and power of a sizing at a corner.
+`design/vco/sizing.json`, and `python3 -m furlong predict` prints the frequency and power of a sizing at a corner, of a variant with `--body`. After a whole sign-off run, `python3 -m furlong.comparison --run WORDS` writes the tables of the comparison of bodies into `doc/body_comparison.rst`.
 `make wiring` extracts the layout if it has changed and rewrites `design/vco/wiring.json`, the wiring capacitance of
 each ring node, bias net and OUT. `make benchmark` times one sizing against one extracted tuning run. `signoff sim design/vco/branches.toml branches --corner fs --at temp=85 --samples 0` splits the supply current of the extracted block by branch. The sizing
 tool note in `doc/` describes the model, the sizer and their checks, and the VCO sizing note describes the block

@@ -1,15 +1,21 @@
 # Benches of the ring VCO
 
-The benches measure the block `vco` for sign-off. Each bench is a plain ngspice deck that `signoff` runs at every
-corner, temperature and mismatch sample of the specification, on the schematic or the extracted layout. The deck
-writes its waveforms into the run folder, and `furlong.measure` reads them and prints the figures that the rows of
-`signoff/vco.limits.toml` judge.
+The benches measure the block `vco` for sign-off, and its two body variants `vco_conventional` and `vco_dtmos` for
+the stretch rows. Each bench is a plain ngspice deck that `signoff` runs at every corner, temperature and mismatch
+sample of the specification, on the schematic or the extracted layout. The deck writes its waveforms into the run
+folder, and `furlong.measure` reads them and prints the figures that the rows of `signoff/vco.limits.toml` judge.
 
 | Bench | Deck | Post script | Prints |
 |---|---|---|---|
 | tuning | `benches/tuning.sp` | `python3 -m furlong.measure tuning` | `duty_pct` once for each control point, `fmax_khz`, `fmin_khz`, `ratio`, `power_fmax_nw` |
 | startup | `benches/startup.sp` | `python3 -m furlong.measure startup` | `cycles` |
 | predict | `benches/predict.sp` | `python3 -m furlong.measure predict` | `predicted_khz`, `measured_khz`, `signed_error_pct`, `error_pct` |
+| conventional | `benches/conventional.sp` | `python3 -m furlong.measure tuning` | as tuning, on `vco_conventional` |
+| dtmos | `benches/dtmos.sp` | `python3 -m furlong.measure tuning` | as tuning, on `vco_dtmos` |
+| dtmos_body | none, the command `python3 -m furlong.body` | | `body_na`, `mirror_na`, `body_pct` |
+
+The three tuning decks differ only in their title and the cell of `Xdut`, and take their control script from
+`benches/tuning_control.sp`.
 
 ## The circuit around the block
 
@@ -85,6 +91,25 @@ and every swing exceeds 90 % of VDD.
 In the tuning and prediction benches the steady period is the mean of the last 5 periods of the run. In the
 start-up bench it is the mean of the last 10, and the settled edge must come before them.
 
+## The body current of the DTMOS variant
+
+In `vco_dtmos` the bodies of M1 and M14 sit on vbn, so part of the current that M13 feeds into vbn flows into the
+bodies and out through their junctions to VSS. Neither current reaches a port, so the bench `dtmos_body` is a
+command that builds its own deck. It copies the extracted netlist that `signoff` gives it and moves every nfet
+body on vbn onto a net `vbn_bodies`, and the vbn terminal of every pfet onto a net `vbn_mirror`. Two 0 V sources
+inside the cell join them to vbn again, `Vbodies` from vbn to the bodies and `Vmirror` from the pfets to vbn, so
+that both currents read positive. The deck then runs one control point at VCTRL = 0.6 V, where vbn and so the
+body current are highest, with the probe and the fixed count of cycles of `benches/point.sp`.
+
+| Figure | Definition |
+|---|---|
+| `body_na` | mean current through `Vbodies` over the measured cycles of the tuning bench's definition |
+| `mirror_na` | mean current through `Vmirror` over the same cycles |
+| `body_pct` | `body_na` over `mirror_na`, the share of the mirror current that the bodies take |
+
+The command fails when the netlist holds no cell `vco_dtmos`, no nfet with its body on vbn or no pfet that feeds
+vbn, when ngspice prints an error, and on a missing or garbled file, as the post script does.
+
 ## Where the prediction comes from
 
 The prediction bench compares the block with the frequency that the sizing tool promised for it. `signoff` runs it
@@ -134,4 +159,5 @@ Run the tests of the post-processing from the project root:
 
 They check synthetic waveforms against hand calculations and each limit of the definitions, and run the three decks
 in ngspice on the stand-in block `tests/cases/vco_standin.spice`, whose frequency, duty cycle and power are known in
-closed form.
+closed form. `tests/test_body.py` checks the body bench on synthetic files and runs it once on the extracted DTMOS
+variant at tt and 27 C, where it must agree with the sizing tool's model of the same bodies within 30 %.

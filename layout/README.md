@@ -2,16 +2,24 @@
 
 `vco.tcl` draws the whole `vco` block in Magic from the sizes in `vco_params.tcl`. Every transistor comes from the
 kit's device generators, and everything else is drawn by the script. It writes `build/gds/vco.gds`, and the Magic
-views of the block's cells go to `build/layout/`.
+views of the block's cells go to `build/layout/vco/`.
+
+The same script draws the two body variants of the sizing, `vco_conventional` and `vco_dtmos`, from
+`vco_conventional_params.tcl` and `vco_dtmos_params.tcl`, which `furlong emit --body conventional` and
+`furlong emit --body dtmos` write. The variable `VCO_CELL` in the environment names the cell, and the script then
+reads `layout/CELL_params.tcl`, names the subcells `CELL_stage`, `CELL_buffer` and `CELL_bias`, and writes
+`build/gds/CELL.gds` and `build/layout/CELL/`. The DTMOS variant has M1 and M14 in the p-well island of vbn, inside
+its deep n-well, and the conventional one has none.
 
 ## Building
 
 Run `make layout` from the repository root, or, without make:
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vco.tcl
+    VCO_CELL=vco_dtmos magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vco.tcl
 
 A build takes a second or two and gives the same GDS every time. `signoff run signoff/vco.toml --only drc,lvs,pex` then
-runs the layout checks alone. You can open `build/layout/vco.mag` in Magic to look at the
+runs the layout checks of all three cells alone. You can open `build/layout/vco/vco.mag` in Magic to look at the
 result.
 
 ## Ports
@@ -56,7 +64,7 @@ MC hangs under the buffer, left of the stacks.
 
 ## Following the parameters
 
-The script reads W, L, nf, the body and the stack count of every device from `vco_params.tcl` on each run. It picks
+The script reads W, L, nf, the body and the stack count of every device from the cell's parameters on each run. It picks
 the fingers per row of the four large pfets and of DTMOS M1 and M14, and the stack elements per row of M10 and M11,
 for the smallest block that it can estimate. The estimate takes the stage pitch from the devices themselves, so
 small devices give a small block. The schematic's W is the total over nf fingers, so a device folded into several
