@@ -304,6 +304,9 @@ emitter, with ``--sizing tests/cases/first_cut_sizing.toml``.
      - Effect
    * - ``--sizing PATH``
      - the sizing, ``design/vco/sizing.json`` by default
+   * - ``--body``
+     - ``sized`` by default, the bodies that the sizing gives, or the bodies of a variant, ``conventional`` with
+       every body on its rail or ``dtmos`` with DTMOS M1 and M14 and every other body on its rail
    * - ``--fit PATH``
      - the fit that the sizing names, or ``design/fit/sky130.json``
    * - ``--wiring PATH``
@@ -340,7 +343,9 @@ prints nothing but the reason when an input falls outside these ranges.
 
 ``furlong emit`` reads the sizing in the same way and writes nothing when the stage count is wrong or the supply is
 not above 0 V and at most the 1.8 V rating of the kit's ``01v8`` devices. A stack or finger count must be a whole
-number for both.
+number for both. With ``--body conventional`` or ``--body dtmos`` it writes the views of a variant of the same
+sizing, the cell ``vco_conventional`` or ``vco_dtmos`` with its subcells, symbols and layout parameters named after
+it, and a first line that names the option. The VCO sizing note compares the two variants of the committed sizing.
 
 Wiring file
 -----------

@@ -760,6 +760,61 @@ Only M14 at 128 times M1 holds the body current, and it draws nearly four times 
 at ff and 85 C. The block therefore keeps conventional M1 and M14, and the DTMOS row stays open in
 ``signoff/pending`` with the best figure, 10.8 % at M14 of 64 times M1.
 
+Conventional and DTMOS bodies
+-----------------------------
+
+You can build the committed sizing with two sets of bodies. ``vco_conventional`` has every body on its rail, which
+is the signed-off block under another name, and ``vco_dtmos`` has M1 and M14 as DTMOS nfets in the p-well island of
+vbn inside a deep n-well, as the plan's default design had them. ``furlong emit --body conventional`` and
+``--body dtmos`` write their views from ``design/vco/sizing.json``, the layout script draws both, and every sign-off
+run checks both in DRC and LVS and extracts them. The DTMOS variant is 3,178.5 um2, against 2,927.2 um2 for the
+block.
+
+The benches ``conventional`` and ``dtmos`` run the tuning bench on each extracted variant at every corner and
+temperature, and ``dtmos_body`` reads the current that vbn feeds into the DTMOS bodies at VCTRL = 0.6 V, where vbn
+is highest. In a whole ``signoff run`` of the same benches on 2026-12-26, the rows ``conventional_ratio`` and
+``conventional_power`` equalled ``tuning_ratio`` and ``power_fmax`` to the last printed digit at all 15 corners and
+temperatures. The tables below come from ``signoff sim signoff/vco.toml conventional dtmos
+dtmos_body --samples 0`` on commit 4c0332e, written by ``python3 -m furlong.comparison``. Energy is per cycle at
+fmax, the duty cycle spans the seven control points, and the body share is the body current over the current that
+M13 feeds into vbn.
+
+.. include:: body_comparison.rst
+
+What DTMOS changes
+~~~~~~~~~~~~~~~~~~
+
+At -40 and 27 C the bodies take little, under 0.05 % of the mirror current at -40 C and 2.6 to 6.3 % at 27 C. There
+the DTMOS variant runs 2 to 10 % faster than the conventional one at an energy per cycle within 3 % of it. The
+DTMOS devices need less gate voltage for the same current, so vbn sits lower (0.355 against 0.458 V at tt and
+-40 C in ``furlong predict --body dtmos``), and the short pfet M13, whose drain is vbn, carries about 11 % more
+current with the larger drain voltage. The ring follows the mirror's current.
+
+At 85 C the bodies take 37 to 57 % of the mirror current, and M14 and the five M1 share what remains. The
+pull-down current falls, so fmax drops by 17 to 35 % and the energy per cycle rises by 17 to 40 %. The duty cycle
+moves up by 2.6 to 5.4 points, because the falling edges slow while the rising ones keep their pfet current. The
+body current grows about twentyfold from 27 to 85 C at each corner.
+
+So at 0.6 V on SKY130, DTMOS on the starving devices buys no speed or energy per cycle. The frequency of a
+current-starved ring is set by its mirror current, not by the threshold of its devices, so a lower threshold only
+moves vbn, while the body current that it costs grows far beyond the plan's 10 % at 85 C.
+
+The paper "Ultra Low Power Sub-Threshold Ring Oscillator" compares five-stage inverter rings in 45 nm. Its Table 2
+gives swapped-body (SBB) and dynamic-threshold (DT) delay cells at 0.3 to 0.5 V. DT draws 3 to 5 % less power than
+SBB at each supply and runs 16 to 58 % slower, so its energy per cycle is higher, as in the hot rows here. Its
+Table 3 reports reductions of 5 to 77 %, but from 0.35 V up its SBB column repeats the SBB frequencies of Table 2 in
+MHz, so those percentages compare unlike figures and are not used here. Its Table 1 gives the conventional ring at
+0.66 to 1 V only, at GHz and microwatts, which has no counterpart at 0.6 V here.
+
+SKY130 at 0.6 V differs from those 45 nm figures in two ways.
+
+- In the paper every inverter device is DTMOS, so the devices that switch gain drive, and their body junctions load
+  the ring nodes, which slows the ring. Here the DTMOS devices sit on the DC node vbn, so the ring nodes carry no
+  body junction and the current is the mirror's.
+- The paper gives neither a temperature nor a body current, so it can't show the loss that dominates here at
+  85 C. A SKY130 nfet junction forward biased by vbn at 0.25 to 0.36 V passes nanoamperes at 85 C, the same order
+  as the currents of this ring.
+
 What stays open
 ---------------
 
