@@ -22,6 +22,8 @@ SCHEMATIC = "build/vco.spice"
 BLOCK = "vco"
 STAGE = "vco_stage"
 STAGE_PORTS = ["in", "out", "vbp", "vbn", "vdd", "vss"]
+BIAS = "vco_bias"
+BIAS_PORTS = ["vctrl", "vbp", "vbn", "vdd", "vss"]
 POINT = Path(__file__).resolve().parent.parent / "benches" / "point.sp"
 NGSPICE = "ngspice"
 KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -38,7 +40,7 @@ PART_FLOOR = 1e-6
 
 # Run the ring
 SAMPLE_TIME = 2e-6
-RUN_CYCLES = 2000
+RUN_CYCLES = 4000
 SETTLE_CYCLES = 20
 PROBE_SLACK = 0.01
 CYCLE_SAMPLES = 50
@@ -50,6 +52,7 @@ LEAST_SEGMENTS = 8
 LEAST_BAND_BINS = 4
 
 PATHS = {"pullup": "0", "pulldown": "{vdd}"}
+MIRROR_NODES = {"vbp": ("VDD", "vbp"), "vbn": ("vbn", "VSS")}
 PLACEMENTS = ("starving", "node")
 KINDS = ("trnoise", "trrandom", "none")
 
@@ -102,6 +105,7 @@ class Options:
     kind: str = "trnoise"
     white_only: bool = False
     sample_time: float = SAMPLE_TIME
+    mirror: bool = True
 
 
 def decibels(value):
@@ -182,8 +186,8 @@ def source_line(name, plus, minus, density, options):
     return f"{name} {plus} {minus} dc 0 {value}"
 
 
-def source_lines(pullup, pulldown, options):
-    """The noise sources of every stage, across its starving devices or at its ring node."""
+def source_lines(pullup, pulldown, options, mirror=None):
+    """The noise sources of every stage, across its starving devices or at its ring node, and those of the mirror."""
     if options.placement not in PLACEMENTS:
         raise NoiseError(f"placement {options.placement} is not one of {', '.join(PLACEMENTS)}")
     if options.kind not in KINDS:
@@ -198,6 +202,11 @@ def source_lines(pullup, pulldown, options):
         else:
             lines.append(source_line(f"inoise_pullup_{stage}", f"n{stage}", "VSS", pullup.scaled(0.5), options))
             lines.append(source_line(f"inoise_pulldown_{stage}", f"n{stage}", "VSS", pulldown.scaled(0.5), options))
+    if options.mirror:
+        if mirror is None:
+            raise NoiseError("the mirror's sources need the densities of vbp and vbn")
+        for node, (plus, minus) in MIRROR_NODES.items():
+            lines.append(source_line(f"inoise_{node}", plus, minus, mirror[node], options))
     return lines
 
 
@@ -291,15 +300,15 @@ print v(xdut.vbp) v(xdut.vbn)
     return values["v(xdut.vbp)"], values["v(xdut.vbn)"]
 
 
-def stage_devices(text):
-    """The instance names and kit models inside the stage's subcircuit of the schematic netlist."""
+def subcircuit_devices(text, cell=STAGE, ports=STAGE_PORTS):
+    """The instance names and kit models inside a subcircuit of the schematic netlist."""
     rows = text.replace("\n+", " ").splitlines()
-    heads = [index for index, row in enumerate(rows) if row.lower().split()[:2] == [".subckt", STAGE]]
+    heads = [index for index, row in enumerate(rows) if row.lower().split()[:2] == [".subckt", cell]]
     if len(heads) != 1:
-        raise NoiseError(f"the schematic netlist holds {len(heads)} subcircuits named {STAGE}, not one")
-    ports = [word.lower() for word in rows[heads[0]].split()[2:]]
-    if ports != STAGE_PORTS:
-        raise NoiseError(f"{STAGE} has the ports {' '.join(ports)}, not {' '.join(STAGE_PORTS)}")
+        raise NoiseError(f"the schematic netlist holds {len(heads)} subcircuits named {cell}, not one")
+    found = [word.lower() for word in rows[heads[0]].split()[2:]]
+    if found != ports:
+        raise NoiseError(f"{cell} has the ports {' '.join(found)}, not {' '.join(ports)}")
     devices = {}
     for row in rows[heads[0] + 1:]:
         if row.lower().startswith(".ends"):
@@ -308,10 +317,14 @@ def stage_devices(text):
         if row[:1] in "xX" and models:
             devices[row.split()[0].lower()] = models[0].lower()
     else:
-        raise NoiseError(f"{STAGE} has no .ends")
+        raise NoiseError(f"{cell} has no .ends")
     if not devices:
-        raise NoiseError(f"{STAGE} holds no kit device")
+        raise NoiseError(f"{cell} holds no kit device")
     return devices
+
+
+def stage_devices(text):
+    return subcircuit_devices(text, STAGE, STAGE_PORTS)
 
 
 def stage_noise(header, schematic, vbp, vbn, folder, name):
@@ -368,6 +381,54 @@ def read_stage_noise(path, vectors):
     if data.shape[0] < LEAST_FIT_POINTS or data.shape[1] != len(expected) or not numpy.all(numpy.isfinite(data)):
         raise NoiseError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, or a value that is not a number")
     return data[:, 0], data[:, 1] ** 2, {vector: data[:, 2 + index] ** 2 for index, vector in enumerate(vectors)}
+
+
+def mirror_noise(header, schematic, folder, node):
+    """The noise current that the bias cell drives into vbp, or that M13 and M14 drive into vbn.
+
+    A test current into the node makes ngspice refer the node's noise to a current there, which is what a source on
+    that node of the extracted block must carry. vbn keeps only the parts of M13 and M14, because the transient
+    carries the noise of vbp into vbn through M13 itself."""
+    devices = subcircuit_devices(Path(schematic).read_text(), BIAS, BIAS_PORTS)
+    vectors = {device: f"onoise.m.xbias.{device}.m{model}" for device, model in devices.items()}
+    reference = "xm12" if node == "vbp" else "xm14"
+    if reference not in devices:
+        raise NoiseError(f"{BIAS} has no {reference[1:].upper()}")
+    plus, minus = MIRROR_NODES[node]
+    deck = f"""Mirror noise of the ring VCO
+.include {header}
+.include {Path(schematic).resolve()}
+
+Vsupply VDD 0 {{vdd}}
+Vcontrol VCTRL 0 {CONTROL:g}
+Itest {plus.replace("VSS", "0")} {minus.replace("VSS", "0")} dc 0 ac 1
+Xbias VCTRL vbp vbn VDD 0 {BIAS}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option noinit
+op
+print @{vectors[reference][len("onoise."):]}[id]
+noise v({node}) Itest dec {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g} 1
+setplot noise1
+wrdata mirror_noise.txt onoise_spectrum inoise_spectrum {' '.join(vectors.values())}
+.endc
+.end
+"""
+    name = f"@{vectors[reference][len('onoise.'):]}[id]"
+    current = abs(printed(simulate(folder, "mirror", deck), [name])[name])
+    frequency, output, parts = read_stage_noise(Path(folder) / "mirror_noise.txt", ["inoise_spectrum"] + list(vectors.values()))
+    transfer = output / parts.pop("inoise_spectrum")
+
+    # Sum each stack of legs as one device
+    kept = {}
+    for device, vector in vectors.items():
+        group = device.split("_")[0]
+        if node == "vbp" or group in ("xm13", "xm14"):
+            kept[group] = kept.get(group, 0) + parts[vector] / transfer
+    density = sum(kept.values())
+    return StageNoise(node, current, frequency, density, kept, fit_density(frequency, density))
 
 
 def transient_deck(header, netlist, sample_time, cycles, load=LOAD, control=CONTROL):
@@ -529,10 +590,11 @@ def path_lines(path):
              f"{path.name}_flicker_1khz_fa2_hz = {path.fit.flicker * OFFSET ** -path.fit.exponent * 1e30:.6g}",
              f"{path.name}_flicker_exponent = {path.fit.exponent:.6g}",
              f"{path.name}_white_over_2qi = {path.fit.white / shot:.6g}"]
+    target = "the held output" if path.name in PATHS else path.name
     for device, density in path.devices.items():
         low = numpy.interp(math.log(OFFSET), numpy.log(path.frequency), density)
         high = numpy.interp(math.log(FIT_SPAN[1]), numpy.log(path.frequency), density)
-        lines.append(f"{path.name} {device[1:].upper()} gives the held output {low * 1e30:.4g} fA2/Hz at {OFFSET:g} Hz "
+        lines.append(f"{path.name} {device[1:].upper()} gives {target} {low * 1e30:.4g} fA2/Hz at {OFFSET:g} Hz "
                      f"and {high * 1e30:.4g} fA2/Hz at {FIT_SPAN[1]:g} Hz")
     return lines
 
@@ -543,11 +605,13 @@ def run(header, netlist, folder, schematic=SCHEMATIC, options=Options(), load=LO
     vbp, vbn = operating_point(header, netlist, folder / "bias")
     lines = [f"VCTRL {CONTROL:g} V sets vbp to {vbp:.6g} V and vbn to {vbn:.6g} V"]
     paths = {name: stage_noise(header, schematic, vbp, vbn, folder / name, name) for name in PATHS}
-    for path in paths.values():
+    mirror = {node: mirror_noise(header, schematic, folder / node, node) for node in MIRROR_NODES} if options.mirror else {}
+    for path in list(paths.values()) + list(mirror.values()):
         lines += path_lines(path)
 
     # Add the sources to a copy of the block
-    sources = source_lines(paths["pullup"].fit, paths["pulldown"].fit, options)
+    sources = source_lines(paths["pullup"].fit, paths["pulldown"].fit, options,
+                           {node: path.fit for node, path in mirror.items()})
     lines += [f"source {line}" for line in sources]
     noisy = folder / "noisy.spice"
     noisy.write_text(insert_sources(Path(netlist).read_text(), sources))
@@ -569,6 +633,7 @@ def main(argv=None):
     parser.add_argument("--placement", choices=PLACEMENTS, default="starving")
     parser.add_argument("--sources", choices=KINDS, default="trnoise")
     parser.add_argument("--white-only", action="store_true", help="leave the flicker part out of the sources")
+    parser.add_argument("--without-mirror", action="store_true", help="leave out the sources on vbp and vbn")
     parser.add_argument("--sample-time", type=float, default=SAMPLE_TIME, help=f"NT in s, by default {SAMPLE_TIME:g}")
     parser.add_argument("--measure", metavar="RUN_FOLDER", help="measure the ring run in this folder again")
     arguments = parser.parse_args(argv)
@@ -586,7 +651,8 @@ def main(argv=None):
             return 2
         if not arguments.sample_time > 0:
             raise NoiseError(f"the sample time {arguments.sample_time:g} s is not positive")
-        options = Options(arguments.placement, arguments.sources, arguments.white_only, arguments.sample_time)
+        options = Options(arguments.placement, arguments.sources, arguments.white_only, arguments.sample_time,
+                          not arguments.without_mirror)
         load = measure.environment_number(os.environ, "SIGNOFF_CLOAD")
         lines = run(Path(arguments.header).resolve(), Path(arguments.netlist).resolve(), arguments.folder,
                     arguments.schematic, options, LOAD if load is None else load)

@@ -31,6 +31,7 @@ COLUMNS = "time v(out) v(vdd) i(vsupply) v(vctrl) i(vcontrol)"
 MANIFEST = "file vctrl probe_edges probe_window"
 # A density a decade either side of the bench's own, with the pull-down path's flicker
 DENSITY = Density(3e-27, 4e-24, 0.84)
+MIRROR = {"vbp": Density(4e-27, 7e-25, 0.88), "vbn": Density(5e-27, 2e-23, 0.84)}
 
 
 def jittered_edges(count, jitter=JITTER, carrier=CARRIER, seed=1, start=1e-3):
@@ -324,15 +325,15 @@ def test_source_values_give_back_the_density():
 
 
 def test_sources_go_across_the_starving_devices_of_every_stage():
-    lines = noise.source_lines(DENSITY, DENSITY.scaled(2), Options())
+    lines = noise.source_lines(DENSITY, DENSITY.scaled(2), Options(), MIRROR)
     ends = [line.split()[1:3] for line in lines]
-    assert ends == [pair for stage in range(1, 6) for pair in (["VDD", f"xstage{stage}_sp"], [f"xstage{stage}_sn", "VSS"])]
+    assert ends[:-2] == [pair for stage in range(1, 6) for pair in (["VDD", f"xstage{stage}_sp"], [f"xstage{stage}_sn", "VSS"])]
     white, exponent, flicker = noise.source_values(DENSITY, noise.SAMPLE_TIME)
     assert lines[0].endswith(f"dc 0 trnoise({white:.6g} {noise.SAMPLE_TIME:.6g} {exponent:.6g} {flicker:.6g})")
 
 
 def test_node_sources_carry_half_of_each_path():
-    lines = noise.source_lines(DENSITY, DENSITY.scaled(2), Options(placement="node"))
+    lines = noise.source_lines(DENSITY, DENSITY.scaled(2), Options(placement="node"), MIRROR)
     assert [line.split()[1:3] for line in lines[:2]] == [["n1", "VSS"], ["n1", "VSS"]]
     white = noise.source_values(DENSITY.scaled(0.5), noise.SAMPLE_TIME)[0]
     assert f"trnoise({white:.6g} " in lines[0]
@@ -340,25 +341,42 @@ def test_node_sources_carry_half_of_each_path():
 
 def test_white_trrandom_and_quiet_sources():
     white = noise.source_values(DENSITY, noise.SAMPLE_TIME)[0]
-    assert noise.source_lines(DENSITY, DENSITY, Options(white_only=True))[0].endswith(
+    assert noise.source_lines(DENSITY, DENSITY, Options(white_only=True), MIRROR)[0].endswith(
         f"trnoise({white:.6g} {noise.SAMPLE_TIME:.6g} 0 0)")
-    assert noise.source_lines(DENSITY, DENSITY, Options(kind="trrandom", white_only=True))[0].endswith(
+    assert noise.source_lines(DENSITY, DENSITY, Options(kind="trrandom", white_only=True), MIRROR)[0].endswith(
         f"trrandom(2 {noise.SAMPLE_TIME:.6g} 0 {white:.6g} 0)")
-    assert noise.source_lines(DENSITY, DENSITY, Options(kind="none"))[0].endswith(f"trnoise(0 {noise.SAMPLE_TIME:.6g} 0 0)")
+    assert noise.source_lines(DENSITY, DENSITY, Options(kind="none"), MIRROR)[0].endswith(f"trnoise(0 {noise.SAMPLE_TIME:.6g} 0 0)")
     with pytest.raises(NoiseError, match="no 1/f part"):
-        noise.source_lines(DENSITY, DENSITY, Options(kind="trrandom"))
+        noise.source_lines(DENSITY, DENSITY, Options(kind="trrandom"), MIRROR)
+
+
+def test_mirror_sources_sit_on_vbp_and_vbn():
+    lines = noise.source_lines(DENSITY, DENSITY, Options(), MIRROR)
+    assert [line.split()[:3] for line in lines[-2:]] == [["inoise_vbp", "VDD", "vbp"], ["inoise_vbn", "vbn", "VSS"]]
+    white = noise.source_values(MIRROR["vbn"], noise.SAMPLE_TIME)[0]
+    assert f"trnoise({white:.6g} " in lines[-1]
+
+
+def test_the_ring_alone_has_no_mirror_sources():
+    lines = noise.source_lines(DENSITY, DENSITY, Options(mirror=False))
+    assert len(lines) == 10 and not any("vbp" in line or "vbn" in line for line in lines)
+
+
+def test_mirror_sources_without_their_densities_fail():
+    with pytest.raises(NoiseError, match="densities of vbp and vbn"):
+        noise.source_lines(DENSITY, DENSITY, Options())
 
 
 @pytest.mark.parametrize("options, message", [(Options(placement="gate"), "placement gate"),
                                               (Options(kind="shot"), "source kind shot")])
 def test_an_unknown_placement_or_source_fails(options, message):
     with pytest.raises(NoiseError, match=message):
-        noise.source_lines(DENSITY, DENSITY, options)
+        noise.source_lines(DENSITY, DENSITY, options, MIRROR)
 
 
 def test_sources_land_before_the_end_of_the_extracted_block():
     assert EXTRACTED.is_file(), f"{EXTRACTED} is missing, so run make first"
-    lines = noise.source_lines(DENSITY, DENSITY, Options())
+    lines = noise.source_lines(DENSITY, DENSITY, Options(), MIRROR)
     text = noise.insert_sources(EXTRACTED.read_text(), lines)
     rows = text.splitlines()
     end = next(index for index, row in enumerate(rows) if row.lower().startswith(".ends"))
@@ -372,7 +390,7 @@ def test_sources_land_before_the_end_of_the_extracted_block():
     (lambda text: text.replace(".ends", ""), "no .ends"),
 ])
 def test_sources_on_a_wrong_netlist_fail(change, message):
-    lines = noise.source_lines(DENSITY, DENSITY, Options())
+    lines = noise.source_lines(DENSITY, DENSITY, Options(), MIRROR)
     with pytest.raises(NoiseError, match=message):
         noise.insert_sources(change((CASES / "branches_small.spice").read_text()), lines)
 
@@ -519,6 +537,32 @@ def test_the_starving_device_carries_the_path_noise(stage_paths):
     assert numpy.all(path.devices["xm3"][low] < 0.01 * path.density[low])
 
 
+@pytest.fixture(scope="module")
+def mirror_nodes(tmp_path_factory):
+    assert SCHEMATIC.is_file(), f"{SCHEMATIC} is missing, so run make first"
+    folder = tmp_path_factory.mktemp("mirror")
+    header = folder / "header.spice"
+    header.write_text(noise.kit_header())
+    return {node: noise.mirror_noise(header, SCHEMATIC, folder / node, node) for node in noise.MIRROR_NODES}
+
+
+@pytest.mark.parametrize("node, device", [("vbp", "xm12"), ("vbn", "xm13")])
+def test_the_mirror_diode_and_its_feed_give_their_shot_noise(mirror_nodes, node, device):
+    path = mirror_nodes[node]
+    part = numpy.interp(math.log(1e4), numpy.log(path.frequency), path.devices[device])
+    shot = 2 * noise.CHARGE * path.current
+    print(f"{node}: {device[1:].upper()} gives {part * 1e30:.4g} fA2/Hz at 10 kHz against 2qI {shot * 1e30:.4g} fA2/Hz "
+          f"at {path.current * 1e9:.4g} nA")
+    assert part == pytest.approx(shot, rel=0.1)
+
+
+def test_vbn_keeps_only_the_parts_of_m13_and_m14(mirror_nodes):
+    assert set(mirror_nodes["vbn"].devices) == {"xm13", "xm14"}
+    assert {"xm10", "xm11", "xm12"} <= set(mirror_nodes["vbp"].devices)
+    for path in mirror_nodes.values():
+        assert numpy.allclose(sum(path.devices.values()), path.density)
+
+
 # Check the record of the repeat runs
 
 @pytest.fixture(scope="module")
@@ -565,7 +609,11 @@ def test_the_floor_of_the_method_lies_well_under_the_figure(record):
     assert record["quiet"]["pn_dbc_hz"] < mean(record["bench"]["pn_dbc_hz"]) - FLOOR_MARGIN
 
 
-@pytest.mark.parametrize("group", ["white", "trrandom", "half_sample_time", "node", "quiet"])
+def test_the_mirror_adds_to_the_noise_of_the_ring(record):
+    assert record["ring_only"]["pn_dbc_hz"] < mean(record["bench"]["pn_dbc_hz"])
+
+
+@pytest.mark.parametrize("group", ["white", "trrandom", "half_sample_time", "node", "ring_only", "quiet"])
 def test_kit_header_gives_the_densities_of_signoff_header(record, group):
     for name in ("pullup_white_fa2_hz", "pulldown_white_fa2_hz"):
         values = record[group][name]

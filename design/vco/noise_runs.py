@@ -14,7 +14,7 @@ NETLIST = "build/extracted/vco_merged.spice"
 RECORD = ROOT / "design/vco/noise_runs.toml"
 WORK = Path("build/noise_runs")
 COMMAND = "python3 design/vco/noise_runs.py"
-WORKERS = 6
+WORKERS = 7
 REPEATS = 5
 HALF_SAMPLE_TIME = 1e-6
 FIGURES = ("pn_dbc_hz", "pn_jitter_dbc_hz", "jitter_ns", "carrier_khz", "power_nw", "fom_dbc_hz",
@@ -35,6 +35,8 @@ GROUPS = {
                          lambda folder: OWN + ["--sample-time", f"{HALF_SAMPLE_TIME:g}", "--folder", str(folder)], 1),
     "node": ("the bench with the sources at the ring nodes, each the mean of the two path densities",
              lambda folder: OWN + ["--placement", "node", "--folder", str(folder)], 1),
+    "ring_only": ("the bench without the sources on vbp and vbn",
+                  lambda folder: OWN + ["--without-mirror", "--folder", str(folder)], 1),
     "quiet": ("the bench with sources of zero amplitude, the floor of the method",
               lambda folder: OWN + ["--sources", "none", "--folder", str(folder)], 1),
 }
@@ -83,7 +85,7 @@ def main():
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                              capture_output=True, text=True).stdout.strip()
 
-    # Run every group, six runs at a time
+    # Run every group, seven runs at a time
     # The run at half the sample time takes twice as long, so it starts first.
     jobs = [(group, index) for group, (_, _, count) in GROUPS.items() for index in range(1, count + 1)]
     jobs.sort(key=lambda job: job[0] != "half_sample_time")

@@ -13,9 +13,10 @@ folder, and `furlong.measure` reads them and prints the figures that the rows of
 | conventional | `benches/conventional.sp` | `python3 -m furlong.measure tuning` | as tuning, on `vco_conventional` |
 | dtmos | `benches/dtmos.sp` | `python3 -m furlong.measure tuning` | as tuning, on `vco_dtmos` |
 | dtmos_body | none, the command `python3 -m furlong.body` | | `body_na`, `mirror_na`, `body_pct` |
+| noise | none, the command `python3 -m furlong.noise` | | `pn_dbc_hz`, `pn_jitter_dbc_hz`, `jitter_ns`, `carrier_khz`, `power_nw`, `fom_dbc_hz`, and the densities that size its sources |
 
 The three tuning decks differ only in their title and the cell of `Xdut`, and take their control script from
-`benches/tuning_control.sp`.
+`benches/tuning_control.sp`. The noise bench writes its own decks, and the phase noise note in `doc/` describes it.
 
 ## The circuit around the block
 
