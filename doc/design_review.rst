@@ -179,6 +179,17 @@ and conventional M1 and M14, and tried to break it.
        ``signoff run`` of the committed block before and after. fmin moved by up to -5.0 % and the tuning ratio by
        up to +4.6 %, more than the 1 % the review expected. Most of the move comes from the gmin across the 96 pfet
        fingers on each ring node, not from the inner nodes of the legs.
+   * - DR-16
+     - ngspice draws ``trnoise`` afresh on every run whatever ``setseed`` or ``rndseed`` says, while ``trrandom``
+       repeats. One spectrum bin at 1 kHz strays by more than 3 dB in about half the runs, so a single run can't
+       compare two phase-noise methods, and the stretch row's figure moves from one sign-off run to the next.
+     - low
+     - The noise bench runs 4,000 cycles and fits a line through the phase spectrum averaged over 124 segments of 64
+       cycles and 12 bins. Its second simulation drives the white densities from ``trrandom`` with a fixed seed.
+     - ``tests/test_noise.py`` checks the post-processing on synthetic runs, a missing or garbled run, and a record
+       of repeat runs from ``design/vco/noise_runs.py``, which it holds to the extracted block. In that record five
+       runs of the bench spread by 0.46 dB and five white-only runs by 0.54 dB, and the ``trrandom`` run
+       lies 0.07 dB from the mean of the white runs. The phase noise note gives the record.
    * - R2-1
      - The control leg M11 is an nfet in moderate inversion, so the frequency rises almost exponentially over the
        last 0.2 V of VCTRL. The tuning-ratio row compares only the ends, and the modulator that feeds its input to

@@ -613,6 +613,41 @@ def test_the_mirror_adds_to_the_noise_of_the_ring(record):
     assert record["ring_only"]["pn_dbc_hz"] < mean(record["bench"]["pn_dbc_hz"])
 
 
+# Estimate the phase noise by hand
+# A stage source acts only while its stage switches, a tenth of the cycle, so its white part adds to the period
+# jitter as charge noise over that edge, and its flicker part moves the frequency by a twentieth of its relative
+# density. vbp moves every path alike, and vbn every pull-down, which is on for half the cycle.
+
+def hand_estimate(paths, mirror, carrier, offset=noise.OFFSET, white_only=False):
+    def white(path):
+        return path.fit.white
+
+    def low(path):
+        return 0.0 if white_only else path.fit.flicker * offset ** -path.fit.exponent
+
+    relative = {name: path.current ** -2 for name, path in {**paths, **mirror}.items()}
+    jitter_rate = sum(white(path) * relative[name] / 4 for name, path in paths.items())
+    stage = carrier ** 2 * jitter_rate / offset ** 2
+    stage += carrier ** 2 * sum(low(path) * relative[name] for name, path in paths.items()) / 20 / (2 * offset ** 2)
+    vbp = carrier ** 2 * (white(mirror["vbp"]) + low(mirror["vbp"])) * relative["vbp"] / (2 * offset ** 2)
+    vbn = carrier ** 2 * (2 * white(mirror["vbn"]) + low(mirror["vbn"])) * relative["vbn"] / 4 / (2 * offset ** 2)
+    return {"stage": stage, "vbp": vbp, "vbn": vbn, "total": stage + vbp + vbn}
+
+
+@pytest.mark.parametrize("group, white_only, with_mirror", [("bench", False, True), ("white", True, True),
+                                                            ("ring_only", False, False)])
+def test_hand_estimate_lies_within_a_decibel_and_a_half(record, stage_paths, mirror_nodes, group, white_only,
+                                                        with_mirror):
+    values = record[group]["pn_dbc_hz"]
+    measured = mean(values) if isinstance(values, list) else values
+    carrier = mean(record["bench"]["carrier_khz"]) * 1e3
+    parts = hand_estimate(stage_paths, mirror_nodes, carrier, white_only=white_only)
+    estimate = noise.decibels(parts["total"] if with_mirror else parts["stage"])
+    print(f"{group}: " + ", ".join(f"{name} {noise.decibels(value):.2f}" for name, value in parts.items()) +
+          f" dBc/Hz by hand, {estimate:.2f} against {measured:.2f} dBc/Hz measured")
+    assert abs(estimate - measured) < 1.5
+
+
 @pytest.mark.parametrize("group", ["white", "trrandom", "half_sample_time", "node", "ring_only", "quiet"])
 def test_kit_header_gives_the_densities_of_signoff_header(record, group):
     for name in ("pullup_white_fa2_hz", "pulldown_white_fa2_hz"):

@@ -41,7 +41,9 @@ in `doc/` describes the model and its window. `make size` sizes the block for `d
 `make wiring` extracts the layout if it has changed and rewrites `design/vco/wiring.json`, the wiring capacitance of
 each ring node, bias net and OUT. `make benchmark` times one sizing against one extracted tuning run. `signoff sim design/vco/branches.toml branches --corner fs --at temp=85 --samples 0` splits the supply current of the extracted block by branch. The sizing
 tool note in `doc/` describes the model, the sizer and their checks, and the VCO sizing note describes the block
-that the sizer gave.
+that the sizer gave. The noise bench of every sign-off run gives the phase noise of the block at fmax, and
+`python3 design/vco/noise_runs.py` repeats it and its variants on 7 cores and rewrites `design/vco/noise_runs.toml`,
+the record that `make test` reads. The phase noise note in `doc/` describes both.
 
 ## What you need
 
@@ -74,6 +76,6 @@ Python packages, runs `make`, `make test` and `signoff run signoff/vco.toml`, an
 | `layout/` | the Magic layout generator and its parameters |
 | `benches/` | the ngspice benches that `signoff` runs |
 | `signoff/` | `vco.toml`, the locked `vco.limits.toml` and the open list `pending` |
-| `doc/` | the VCO sizing note, the device fit note, the sizing tool note and the design review table |
+| `doc/` | the VCO sizing note, the phase noise note, the device fit note, the sizing tool note and the design review table |
 | `tests/` | pytest, with `cases/` written here, among them the first cut, and `fixtures/` taken from elsewhere |
 | `build/` | everything built, ignored by git |
