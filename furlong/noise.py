@@ -395,6 +395,7 @@ def mirror_noise(header, schematic, folder, node):
     if reference not in devices:
         raise NoiseError(f"{BIAS} has no {reference[1:].upper()}")
     plus, minus = MIRROR_NODES[node]
+    probe = f"@{vectors[reference][len('onoise.'):]}[id]"
     deck = f"""Mirror noise of the ring VCO
 .include {header}
 .include {Path(schematic).resolve()}
@@ -409,15 +410,14 @@ set wr_singlescale
 set wr_vecnames
 option noinit
 op
-print @{vectors[reference][len("onoise."):]}[id]
+print {probe}
 noise v({node}) Itest dec {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g} 1
 setplot noise1
 wrdata mirror_noise.txt onoise_spectrum inoise_spectrum {' '.join(vectors.values())}
 .endc
 .end
 """
-    name = f"@{vectors[reference][len('onoise.'):]}[id]"
-    current = abs(printed(simulate(folder, "mirror", deck), [name])[name])
+    current = abs(printed(simulate(folder, "mirror", deck), [probe])[probe])
     frequency, output, parts = read_stage_noise(Path(folder) / "mirror_noise.txt", ["inoise_spectrum"] + list(vectors.values()))
     transfer = output / parts.pop("inoise_spectrum")
 

@@ -556,6 +556,12 @@ def test_the_mirror_diode_and_its_feed_give_their_shot_noise(mirror_nodes, node,
     assert part == pytest.approx(shot, rel=0.1)
 
 
+def test_a_bias_cell_without_its_diode_fails(tmp_path):
+    (tmp_path / "vco.spice").write_text(SCHEMATIC.read_text().replace("\nXM12 ", "\nXM15 "))
+    with pytest.raises(NoiseError, match="vco_bias has no M12"):
+        noise.mirror_noise(tmp_path / "header.spice", tmp_path / "vco.spice", tmp_path / "vbp", "vbp")
+
+
 def test_vbn_keeps_only_the_parts_of_m13_and_m14(mirror_nodes):
     assert set(mirror_nodes["vbn"].devices) == {"xm13", "xm14"}
     assert {"xm10", "xm11", "xm12"} <= set(mirror_nodes["vbp"].devices)
