@@ -2,16 +2,13 @@
 
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy
 
-from . import measure
+from . import measure, spice
 from .branches import COUNTS, POINT
-from .spice import errors
 
 CELL = "vco_dtmos"
 CONTROL = 0.6
@@ -139,8 +136,6 @@ def run(environment=os.environ):
         raise measure.BenchError(f"the run lacks or garbles {error}, which signoff sets") from None
     if not netlist.is_file() or not header.is_file():
         raise measure.BenchError(f"{netlist} or {header} is missing")
-    if shutil.which("ngspice") is None:
-        raise measure.BenchError("ngspice is not on PATH")
 
     # Instrument the netlist
     text, bodies, mirrors = instrument(netlist.read_text(), CELL)
@@ -148,12 +143,8 @@ def run(environment=os.environ):
     print(f"{CELL}: {bodies} DTMOS devices on {BODY_NET} and {mirrors} pfets feeding it")
 
     # Run the control point
-    (folder / "body.sp").write_text(deck(header.resolve(), (folder / "body_cells.spice").resolve(), CELL, load))
-    done = subprocess.run(["ngspice", "-b", "body.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "body.log").write_text(done.stdout)
-    problems = errors(done.stdout)
-    if done.returncode != 0 or problems:
-        raise measure.BenchError(f"ngspice failed in {folder} ({(problems or ['exit code %d' % done.returncode])[0]})")
+    spice.run_deck(folder, "body", deck(header.resolve(), (folder / "body_cells.spice").resolve(), CELL, load),
+                   measure.BenchError)
 
     # Print the figures
     values = figures(folder)

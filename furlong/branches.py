@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -21,7 +20,6 @@ BALANCE_TOLERANCE = 1e-3
 STAGE_NET = re.compile(r"^(?:xstage(?P<inner>\d+)_(?P<side>sp|sn)|n(?P<ring>\d+))$")
 SUBCIRCUIT = "vco"
 PORTS = ["vdd", "vss", "vctrl", "out"]
-NGSPICE = "ngspice"
 POINT = Path(__file__).resolve().parent.parent / "benches" / "point.sp"
 # The probe and run counts of the predict bench, for decks that run one control point with benches/point.sp
 COUNTS = """let probe_first = 10e-6
@@ -262,18 +260,8 @@ def run(header, netlist_path, folder, points=CONTROL_POINTS, load=LOAD):
     lines = []
     for vctrl in points:
         where = Path(folder) / f"vctrl_{vctrl:g}"
-        where.mkdir(parents=True, exist_ok=True)
-        (where / "branches.sp").write_text(deck(header, netlist, names, vctrl, load))
-        (where / ".spiceinit").write_text("\n".join(spice.STARTUP) + "\n")
         print(f"branches: running VCTRL = {vctrl:g} V in {where}", file=sys.stderr)
-        with open(where / "ngspice.out", "w") as log:
-            status = subprocess.run([NGSPICE, "-b", "branches.sp"], cwd=where, stdout=log, stderr=subprocess.STDOUT,
-                                    env={**os.environ, "SPICE_USERINIT_DIR": str(where.resolve())}).returncode
-        if status != 0:
-            raise BranchError(f"ngspice stopped with status {status} at VCTRL = {vctrl:g} V, see {where / 'ngspice.out'}")
-        found = spice.errors((where / "ngspice.out").read_text())
-        if found:
-            raise BranchError(f"ngspice reported errors at VCTRL = {vctrl:g} V: {found[:2]}")
+        spice.run_deck(where, "branches", deck(header, netlist, names, vctrl, load), BranchError)
         point, means, supplies = read_branches(where / "branches.txt", names)
         balance(nets, means, supplies)
         tag = f"vctrl_{vctrl:g}".replace(".", "p")

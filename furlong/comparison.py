@@ -7,7 +7,7 @@ from pathlib import Path
 
 CORNERS = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 27, 85)
-BENCHES = {"conventional": "conventional", "dtmos": "dtmos"}
+BENCHES = ("conventional", "dtmos")
 FOLDER = re.compile(r"^(?P<corner>\w+?)_cload_[^_]+_temp_(?P<temperature>-?\d+(?:\.\d+)?)$")
 POINT = re.compile(r"^VCTRL (\S+) V gives (\S+) kHz and (\S+) nW over")
 VALUE = re.compile(r"^(\w+) = (\S+)$")
@@ -79,7 +79,7 @@ def tuning_row(figures):
 def collect(spec):
     """Every compared figure of both variants and the DTMOS body current, at each corner and temperature."""
     spec = Path(spec)
-    benches = {name: runs(spec / bench) for name, bench in BENCHES.items()}
+    benches = {name: runs(spec / name) for name in BENCHES}
     bodies = runs(spec / "dtmos_body")
     table = []
     for corner in CORNERS:

@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -25,7 +24,6 @@ STAGE_PORTS = ["in", "out", "vbp", "vbn", "vdd", "vss"]
 BIAS = "vco_bias"
 BIAS_PORTS = ["vctrl", "vbp", "vbn", "vdd", "vss"]
 POINT = Path(__file__).resolve().parent.parent / "benches" / "point.sp"
-NGSPICE = "ngspice"
 KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 # Sweep and fit the stage noise
@@ -243,24 +241,8 @@ def kit_header(corner="tt", temperature=27.0, vdd=0.6, seed=1):
 
 def simulate(folder, name, deck):
     """Run a deck in its own folder with one ngspice thread, and return what ngspice printed."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("\n".join(spice.STARTUP) + "\n")
     print(f"noise: running {name} in {folder}", file=sys.stderr)
-    try:
-        with open(folder / "ngspice.out", "w") as log:
-            status = subprocess.run([NGSPICE, "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                    env={**os.environ, "SPICE_USERINIT_DIR": str(folder.resolve())}).returncode
-    except FileNotFoundError:
-        raise NoiseError(f"{NGSPICE} is not on PATH") from None
-    text = (folder / "ngspice.out").read_text()
-    if status != 0:
-        raise NoiseError(f"ngspice stopped with status {status} in {folder}, see {folder / 'ngspice.out'}")
-    found = spice.errors(text)
-    if found:
-        raise NoiseError(f"ngspice reported errors in {folder}: {found[:2]}")
-    return text
+    return spice.run_deck(folder, name, deck, NoiseError)
 
 
 def printed(text, names):

@@ -67,6 +67,30 @@ def run_ngspice(folder, deck, library, check=False):
     return text
 
 
+def run_deck(folder, name, deck, error=FitError):
+    """Run a deck in a folder of its own with signoff's start-up file and one thread, and return what ngspice printed.
+
+    The folder is kept, so that a bench's earlier runs stay beside this one. A failed run or a printed error raises
+    the caller's own error class."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("\n".join(STARTUP) + "\n")
+    try:
+        with open(folder / "ngspice.out", "w") as log:
+            status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                    env={**os.environ, "SPICE_USERINIT_DIR": str(folder.resolve())}).returncode
+    except FileNotFoundError:
+        raise error("ngspice is not on PATH") from None
+    text = (folder / "ngspice.out").read_text()
+    if status != 0:
+        raise error(f"ngspice stopped with status {status} in {folder}, see {folder / 'ngspice.out'}")
+    found = errors(text)
+    if found:
+        raise error(f"ngspice reported errors in {folder}: {found[:2]}")
+    return text
+
+
 def _tail(text):
     lines = [line.strip() for line in text.splitlines() if line.strip()]
     return " / ".join(lines[-3:]) or "no output"

@@ -206,7 +206,7 @@ proc make_device {model parameters} {
 
 # Read one field of a device's row in the parameters
 proc size {name key} {
-    global vco_params
+    global vco_params params_file
     if {![dict exists $vco_params $name]} {
         error "vco: $params_file has no device $name"
     }

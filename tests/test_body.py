@@ -114,7 +114,7 @@ def test_command_without_the_settings_of_signoff_fails(tmp_path):
 
 # Compare the bench with the model
 
-def test_extracted_variant_against_the_model_at_tt(tmp_path, monkeypatch):
+def test_extracted_variant_against_the_model_at_tt(tmp_path):
     """The bench on the extracted DTMOS variant at tt and 27 C, against the sizing tool's model of the same bodies.
 
     The model's body current of vbn was held against ngspice in the sizing tool's own tests, so agreement within
@@ -124,10 +124,8 @@ def test_extracted_variant_against_the_model_at_tt(tmp_path, monkeypatch):
         f'.lib "{os.environ["PDK_ROOT"]}/sky130A/libs.tech/combined/sky130.lib.spice" tt\n'
         ".option seed=1 method=gear gmin=1e-14\n.temp 27\n.param vdd=0.6\n")
     (tmp_path / "cells.spice").write_text(EXTRACTED.read_text())
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
                    "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_CLOAD": "1e-14"}
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     print("running the body bench on the extracted DTMOS variant at tt, 27 C")
     measured = body.run(environment)
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from furlong import branches
+from furlong import branches, spice
 from furlong.branches import BranchError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -156,6 +156,24 @@ def test_a_failed_ngspice_run_is_refused(tmp_path, monkeypatch, log, status, mes
         stdout.write(log)
         return subprocess.CompletedProcess(command, status)
 
-    monkeypatch.setattr(branches.subprocess, "run", fake)
+    monkeypatch.setattr(spice.subprocess, "run", fake)
     with pytest.raises(BranchError, match=message):
         branches.run(tmp_path / "header.spice", SMALL, tmp_path / "run")
+
+
+def test_each_run_has_one_ngspice_thread_and_the_callers_error(tmp_path, monkeypatch):
+    def fake(command, cwd, stdout, stderr, env):
+        assert env["SPICE_USERINIT_DIR"] == str(cwd.resolve())
+        return subprocess.CompletedProcess(command, 1)
+
+    monkeypatch.setattr(spice.subprocess, "run", fake)
+    with pytest.raises(BranchError, match="stopped with status 1"):
+        spice.run_deck(tmp_path / "run", "point", "* point\n.end\n", BranchError)
+    assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text().splitlines()
+    assert (tmp_path / "run" / "point.sp").read_text() == "* point\n.end\n"
+
+
+def test_a_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(BranchError, match="ngspice is not on PATH"):
+        spice.run_deck(tmp_path / "run", "point", "* point\n.end\n", BranchError)

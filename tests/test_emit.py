@@ -1,6 +1,8 @@
 """Emitter and sizing reader tests"""
 
+import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -192,3 +194,18 @@ def test_stack_must_be_a_whole_number(tmp_path):
         sizing.read(edited(tmp_path, "M10", "stack", 2.5))
     assert sizing.read(edited(tmp_path, "M10", "stack", 3)).device("M10").stack == 3
     print("a stack of 3 is read, a stack of 2.5 is refused")
+
+
+def test_layout_script_names_the_parameters_of_a_missing_device(tmp_path):
+    (tmp_path / "layout").mkdir()
+    shutil.copy(ROOT / "layout/vco.tcl", tmp_path / "layout/vco.tcl")
+    rows = (ROOT / "layout/vco_params.tcl").read_text().splitlines()
+    (tmp_path / "layout/broken_params.tcl").write_text("\n".join(row for row in rows if " M13 " not in row) + "\n")
+    rc = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
+    print("drawing a cell whose parameters lack M13")
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "layout/vco.tcl"], cwd=tmp_path,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300,
+                          env={**os.environ, "VCO_CELL": "broken"})
+    output = done.stdout + done.stderr
+    assert "layout/broken_params.tcl has no device M13" in output, output[-2000:]
+    assert not (tmp_path / "build/gds/broken.gds").exists()
