@@ -97,9 +97,10 @@ def _with_pins(schematic, part):
 WIRING = {
     "stage": [("M4", 0, 0, "sp", "vbp", "VDD"), ("M3", 0, 150, "out", "in", "sp"),
                   ("M2", 0, 300, "out", "in", "sn"), ("M1", 0, 450, "sn", "vbn", "VSS")],
-    "bias": [("M12", 0, 0, "vbp", "vbp", "VDD"), ("M13", 300, 0, "vbn", "vbp", "VDD"),
-                 ("M14", 300, 150, "vbn", "vbn", "VSS"), ("M10", 600, 0, "vbp", "VDD", "VSS"),
-                 ("M11", 900, 0, "vbp", "VCTRL", "VSS")],
+    "bias": [("M12", 0, 0, "vbr", "vbr", "VDD"), ("M13", 300, 0, "vbn", "vbr", "VDD"),
+                 ("M14", 300, 150, "vbn", "vbn", "VSS"), ("M16", 600, 0, "vbp", "vbp", "VDD"),
+                 ("M15", 600, 150, "vbp", "vbn", "VSS"), ("M10", 900, 0, "vbr", "VDD", "VSS"),
+                 ("M11", 1200, 0, "vbr", "VCTRL", "VSS")],
     "buffer": [("MP1", 0, 0, "mid", "in", "VDD"), ("MN1", 0, 150, "mid", "in", "VSS"),
                    ("MP2", 300, 0, "out", "mid", "VDD"), ("MN2", 300, 150, "out", "mid", "VSS"),
                    ("MC", 0, 300, "VSS", "in", "VSS")],

@@ -11,7 +11,7 @@ MODELS = {"nfet_01v8": "n", "pfet_01v8": "p"}
 BODIES = ("conventional", "dtmos")
 ROLES = {
     "stage": ("M1", "M2", "M3", "M4"),
-    "bias": ("M10", "M11", "M12", "M13", "M14"),
+    "bias": ("M10", "M11", "M12", "M13", "M14", "M15", "M16"),
     "buffer": ("MP1", "MN1", "MP2", "MN2", "MC"),
 }
 MINIMUM_WIDTH = {"n": 0.42, "p": 0.42}
@@ -19,11 +19,11 @@ MINIMUM_LENGTH = 0.15
 MAXIMUM_LENGTH = 20.0
 RATED_SUPPLY = 1.8
 
-# Bodies of the variants that furlong emit and furlong predict take from one sizing. The plan's default design has
-# DTMOS starving nfets M1 and the vbn diode M14, and conventional devices elsewhere.
+# Bodies of the variants that furlong emit and furlong predict take from one sizing. The plan's design has DTMOS
+# nfets on vbn, the starving M1, the diode M14 and the replica M15, and conventional devices elsewhere.
 VARIANT_BODIES = {
     "conventional": {},
-    "dtmos": {"M1": "dtmos", "M14": "dtmos"},
+    "dtmos": {"M1": "dtmos", "M14": "dtmos", "M15": "dtmos"},
 }
 
 

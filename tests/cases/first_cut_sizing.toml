@@ -63,6 +63,20 @@ w = 2
 l = 2
 nf = 1
 
+# The replica of M1 and the pfet diode of vbp, added to the first cut as copies of M1 and M4
+[device.M15]
+model = "nfet_01v8"
+body = "dtmos"
+w = 2
+l = 2
+nf = 1
+
+[device.M16]
+model = "pfet_01v8"
+w = 100
+l = 0.25
+nf = 100
+
 [device.MP1]
 model = "pfet_01v8"
 w = 1
