@@ -76,7 +76,7 @@ def main(argv=None):
     emitting.add_argument("--sizing", default="design/vco/sizing.json", type=Path)
     emitting.add_argument("--root", default=".", type=Path, help="repository root to write into")
     emitting.add_argument("--body", default="sized", choices=BODY_CHOICES,
-                          help="the bodies of the sizing, or a variant's cell with every body on its rail or DTMOS M1 and M14")
+                          help="the bodies of the sizing, or its variant with every body on its rail")
     emitting.set_defaults(run=_emit)
     fitting = commands.add_parser("fit", help="sweep the kit's devices in ngspice and fit the subthreshold model")
     fitting.add_argument("--grid", default="design/fit.toml", type=Path)

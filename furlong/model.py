@@ -18,8 +18,11 @@ BISECTIONS = 26
 SWING_POINTS = 16
 CLAMP_FRACTION = 0.9
 TAIL_FLOOR = 1e-3
+MIRROR_PASSES = 2
+# Ring node n2, whose rise and fall delays the tuning bench prints
+DELAY_NODE = 1
 RING_ROLES = ("M1", "M2", "M3", "M4")
-BIAS_ROLES = ("M10", "M11", "M12", "M13", "M14")
+BIAS_ROLES = ("M10", "M11", "M12", "M13", "M14", "M15", "M16")
 BUFFER_ROLES = ("MP1", "MN1", "MP2", "MN2", "MC")
 ROLES = RING_ROLES + BIAS_ROLES + BUFFER_ROLES
 
@@ -449,13 +452,13 @@ class Ring:
     # Bias branch
 
     def reference(self, vctrl):
-        """vbp from the balance of M12 and the pfet bodies against M10 and M11."""
+        """vbr from the balance of M12 and the pfet bodies on vbr against M10 and M11."""
         bank, vdd, vt = self.banks, self.vdd, self.vt
 
-        def balance(vbp):
-            drive = vdd - vbp
-            into = bank["M12"].current(drive, drive, vt) + self.pfet_bodies(vbp)
-            return into - self.leg("M10", vdd, vbp)[0] - self.leg("M11", vctrl, vbp)[0]
+        def balance(vbr):
+            drive = vdd - vbr
+            into = bank["M12"].current(drive, drive, vt) + self.reference_bodies(vbr)
+            return into - self.leg("M10", vdd, vbr)[0] - self.leg("M11", vctrl, vbr)[0]
 
         return bisect(balance, 0.0, vdd, rising=False)
 
@@ -463,41 +466,66 @@ class Ring:
         """Current into the top and out of the bottom of a reference leg."""
         return self.banks[role].leg(gate, top, self.vt, self.vdd)
 
+    def reference_bodies(self, vbr):
+        """Body current that the DTMOS pfets on vbr take from VDD into vbr.
+
+        The diode M12 has its drain on its body. M13 is taken with both junctions forward, its worst case."""
+        bank, drive = self.banks, self.vdd - vbr
+        return bank["M12"].body_current(drive, drive, self.vt) + bank["M13"].body_current(drive, 0.0, self.vt)
+
     def pfet_bodies(self, vbp):
         """Body current that the DTMOS pfets on vbp take from VDD into vbp.
 
-        The diode M12 has its drain on its body. M13 and the five M4 are taken with both junctions forward, which
-        is their worst case."""
+        The diode M16 has its drain on its body. The five M4 are taken with both junctions forward."""
         bank, drive = self.banks, self.vdd - vbp
-        return (bank["M12"].body_current(drive, drive, self.vt) + bank["M13"].body_current(drive, 0.0, self.vt)
-                + self.stages * bank["M4"].body_current(drive, 0.0, self.vt))
+        return bank["M16"].body_current(drive, drive, self.vt) + self.stages * bank["M4"].body_current(drive, 0.0, self.vt)
 
-    def nfet_bodies(self, vbn):
+    def nfet_bodies(self, vbn, vbp):
         """Body current that the DTMOS nfets on vbn take from vbn.
 
-        The diode M14 has its drain on its body. The five M1 are taken with their drains at VSS, where they sit
-        for most of the cycle and both junctions are forward."""
+        The diode M14 has its drain on its body and the replica M15 its drain on vbp. The five M1 are taken with
+        their drains at VSS, where they sit for most of the cycle and both junctions are forward."""
         bank = self.banks
-        return bank["M14"].body_current(vbn, vbn, self.vt) + self.stages * bank["M1"].body_current(vbn, 0.0, self.vt)
+        return (bank["M14"].body_current(vbn, vbn, self.vt) + bank["M15"].body_current(vbn, vbp, self.vt)
+                + self.stages * bank["M1"].body_current(vbn, 0.0, self.vt))
 
-    def mirror(self, vbp):
-        """vbn from the balance of M13 against M14 and the nfet bodies."""
+    def mirror(self, vbr):
+        """vbn and vbp from the balance of M13 against M14 and the nfet bodies, with the replica M15 into the diode
+        M16 on vbp.
+
+        M15's drain sits on vbp, which moves only its DIBL and one junction of its body, so vbn is solved with vbp
+        from the pass before, and two passes settle both."""
+        bank, vdd, vt = self.banks, self.vdd, self.vt
+        vbp = vdd / 2 + 0.0 * vbr
+        for _ in range(MIRROR_PASSES):
+
+            def balance(vbn, vbp=vbp):
+                return (bank["M13"].current(vdd - vbr, vdd - vbn, vt) - bank["M14"].current(vbn, vbn, vt)
+                        - self.nfet_bodies(vbn, vbp))
+
+            vbn = bisect(balance, 0.0 * vbr, vdd + 0.0 * vbr, rising=False)
+            vbp = self.replica(vbn)
+        return vbn, vbp
+
+    def replica(self, vbn):
+        """vbp from the balance of M16 and the pfet bodies on vbp against the replica M15."""
         bank, vdd, vt = self.banks, self.vdd, self.vt
 
-        def balance(vbn):
-            return (bank["M13"].current(vdd - vbp, vdd - vbn, vt) - bank["M14"].current(vbn, vbn, vt)
-                    - self.nfet_bodies(vbn))
+        def balance(vbp):
+            drive = vdd - vbp
+            into = bank["M16"].current(drive, drive, vt) + self.pfet_bodies(vbp)
+            return into - bank["M15"].current(vbn, vbp, vt)
 
-        return bisect(balance, 0.0, vdd, rising=False)
+        return bisect(balance, 0.0 * vbn, vdd + 0.0 * vbn, rising=False)
 
     def collector_current(self, vbn):
         """Collector current from VDD of the vertical NPN under each DTMOS nfet in the deep n-well (design review R2-2).
 
-        M1 and M14 hold their bodies at vbn over a source on VSS. An M2 body follows its input, so M2 counts at the
+        M1, M14 and M15 hold their bodies at vbn over a source on VSS. An M2 body follows its input, so M2 counts at the
         full supply for half of each cycle, with its source taken at VSS, which is its worst case."""
         bank = self.banks
         total = 0.0 * vbn
-        for role, count, vbe in (("M1", self.stages, vbn), ("M14", 1, vbn), ("M2", self.stages / 2, self.vdd + 0.0 * vbn)):
+        for role, count, vbe in (("M1", self.stages, vbn), ("M14", 1, vbn), ("M15", 1, vbn), ("M2", self.stages / 2, self.vdd + 0.0 * vbn)):
             area = bank[role].emitter_area
             if not numpy.any(area > 0):
                 continue
@@ -624,18 +652,20 @@ class Ring:
         result = {"vctrl": vctrl}
 
         # Solve the bias branch
-        vbp = self.reference(vctrl)
-        vbn = self.mirror(vbp)
-        i10, bottom10 = self.leg("M10", vdd, vbp)
-        i11, bottom11 = self.leg("M11", vctrl, vbp)
-        i13 = bank["M13"].current(vdd - vbp, vdd - vbn, vt)
+        vbr = self.reference(vctrl)
+        vbn, vbp = self.mirror(vbr)
+        i10, bottom10 = self.leg("M10", vdd, vbr)
+        i11, bottom11 = self.leg("M11", vctrl, vbr)
+        i13 = bank["M13"].current(vdd - vbr, vdd - vbn, vt)
+        i16 = bank["M16"].current(vdd - vbp, vdd - vbp, vt)
         with numpy.errstate(divide="ignore", invalid="ignore"):
             leaked10 = numpy.nan_to_num((i10 - bottom10) / i10, nan=0.0)
             leaked11 = numpy.nan_to_num((i11 - bottom11) / i11, nan=0.0)
         result.update(leaked10=leaked10, leaked11=leaked11, charge10=bank["M10"].leg_charge(vdd),
                       charge11=bank["M11"].leg_charge(vctrl))
-        result.update(vbp=vbp, vbn=vbn, i10=i10, i11=i11, i12=bank["M12"].current(vdd - vbp, vdd - vbp, vt),
-                      i13=i13, i14=bank["M14"].current(vbn, vbn, vt), body_vbn=self.nfet_bodies(vbn),
+        result.update(vbr=vbr, vbp=vbp, vbn=vbn, i10=i10, i11=i11, i12=bank["M12"].current(vdd - vbr, vdd - vbr, vt),
+                      i13=i13, i14=bank["M14"].current(vbn, vbn, vt), i15=bank["M15"].current(vbn, vbp, vt), i16=i16,
+                      body_vbn=self.nfet_bodies(vbn, vbp), body_vbr=self.reference_bodies(vbr),
                       body_vbp=self.pfet_bodies(vbp))
 
         # Solve both chains of a stage over the input's swing, with the output at half the supply
@@ -692,6 +722,10 @@ class Ring:
         rise = (total_rise * switching - self.stages * shared_p) / i_p + total_rise * rise_lag / i_n
         fall = (total_fall * (vdd - switching) - self.stages * shared_n) / i_n + total_fall * fall_lag / i_p
         frequency = numpy.where(stalled, 0.0, 1 / (rise + fall))
+
+        # Split the edges of the node that the tuning bench times
+        delay_ratio = (rise * rising[DELAY_NODE] / total_rise) / (fall * falling[DELAY_NODE] / total_fall)
+        result.update(delay_ratio=delay_ratio)
         result.update(node_rise=rising, node_fall=falling, capacitance_rise=total_rise, capacitance_fall=total_fall,
                       inner_p=inner_p, inner_n=inner_n, shared_p=shared_p, shared_n=shared_n, rise_lag=rise_lag,
                       fall_lag=fall_lag, rise=rise, fall=fall, frequency=frequency)
@@ -714,7 +748,7 @@ class Ring:
         leakage = self.stages * (leak_p + leak_n) / 2
         result.update(leakage_current=leakage)
         collector = self.collector_current(vbn)
-        supply = i10 + i11 + i13 + ring + buffer + clamp[2] + leakage + collector
+        supply = i10 + i11 + i13 + i16 + ring + buffer + clamp[2] + leakage + collector
         result.update(collector_current=collector, supply_current=supply, control_current=0.0 * supply,
                       power=vdd * supply)
         result.update(zip(("duty", "duty_sigma", "buffer_threshold"), self.duty(result)))
@@ -737,7 +771,8 @@ class Ring:
         which switches at its own threshold rather than at the ring's switching point. The spread sums, over
         the stages, the pull-up and pull-down currents of each stage (M4, M1), the switching point of the
         inverter that reads each node (half the root sum of M3 and M2, an estimate), the buffer's threshold in
-        the same way, and the pull-down currents of all stages together (M13 and M14)."""
+        the same way, and the pull-up currents of all stages together (the replica M15 and the diode M16). A mismatch
+        of M13 or M14 moves vbn, which sets M1 and M15 alike, so it moves both edges together and leaves the duty."""
         bank, vdd, vt = self.banks, self.vdd, self.vt
         rising, falling = result["node_rise"], result["node_fall"]
         i_p, i_n = result["i_p"], result["i_n"]
@@ -763,10 +798,10 @@ class Ring:
             by_fall = (-high if counts else low) / period ** 2
             variance = variance + (by_rise * rise * spread_p) ** 2 + (by_fall * fall * spread_n) ** 2 \
                 + ((by_rise * up / i_p - by_fall * down / i_n) * trip) ** 2
-            common = common + by_fall * fall
+            common = common + by_rise * rise
         buffer_trip = numpy.hypot(bank["MP1"].sigma_vth, bank["MN1"].sigma_vth) / 2
-        mirror = numpy.hypot(bank["M13"].sigma_vth * bank["M13"].slope(drive_p, vdd - result["vbn"], vt),
-                             bank["M14"].sigma_vth * bank["M14"].slope(drive_n, drive_n, vt))
+        mirror = numpy.hypot(bank["M15"].sigma_vth * bank["M15"].slope(drive_n, result["vbp"], vt),
+                             bank["M16"].sigma_vth * bank["M16"].slope(drive_p, drive_p, vt))
         variance = variance + (skew * buffer_trip / period) ** 2 + (common * mirror) ** 2
         return duty, numpy.sqrt(variance), threshold
 

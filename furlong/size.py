@@ -19,8 +19,8 @@ MODELS = {"nfet": "nfet_01v8", "pfet": "pfet_01v8"}
 BODIES = ("conventional", "dtmos")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 GROUPS = {
-    "mirror": ("pfet", ("M4", "M12", "M13")),
-    "vbn": ("nfet", ("M1", "M14")),
+    "mirror": ("pfet", ("M4", "M12", "M13", "M16")),
+    "vbn": ("nfet", ("M1", "M14", "M15")),
     "M3": ("pfet", ("M3",)),
     "M2": ("nfet", ("M2",)),
     "M10": ("nfet", ("M10",)),
@@ -29,7 +29,7 @@ GROUPS = {
 BUFFER = {"MP1": "pfet", "MN1": "nfet", "MP2": "pfet", "MN2": "nfet", "MC": "nfet"}
 KINDS = {role: kind for kind, roles in GROUPS.values() for role in roles} | BUFFER
 GOALS = ("fmax_khz", "fmax_tolerance_pct", "energy_fj", "power_margin_pct", "ratio_margin_pct", "balance_pct",
-         "body_pct", "saturation_thermal_voltages", "duty_sigmas", "off_leakage_pct", "leg_leak_pct",
+         "saturation_thermal_voltages", "duty_sigmas", "off_leakage_pct", "leg_leak_pct",
          "leg_charge_periods", "signoff_core_minutes", "start_asymmetry_pct")
 BUDGET = ("devices", "core_minutes", "exponent")
 BATCH = 4000
@@ -299,31 +299,6 @@ def fingers(library, group, corners):
     return chosen
 
 
-def body_bound(library, group, finger, corners, limit_pct):
-    """A corner where a DTMOS diode device alone loses more than the limit to its body at every drive, or None.
-
-    The diode of each mirror (M12 on vbp, M14 on vbn) carries the node's current, so its own body share is a floor
-    under the node's summed share. Fingers that share their diffusions lose less than one finger alone, so the
-    diode is taken with the most fingers that the group offers it."""
-    w, l, body = finger
-    if body != "dtmos":
-        return None
-    diode = {"mirror": "M12", "vbn": "M14"}[group.name]
-    count = max(group.counts[diode])
-    for corner in corners:
-        point = library.point(MODELS[group.kind], w, l, body, *corner)
-        bank = model.Bank([point], [Device(diode, point.device, w * count, l, count, body, 1, "bias")])
-        vt = thermal_voltage(corner[1])
-        drives = numpy.linspace(point.first, point.last, 25)
-        channel = bank.current(drives, drives, vt)
-        lost = bank.body_current(drives, drives, vt)
-        with numpy.errstate(divide="ignore", invalid="ignore"):
-            share = numpy.nan_to_num(lost / (channel + lost), nan=0.0)
-        if share.min() * 100 > limit_pct:
-            return corner, float(share.min())
-    return None
-
-
 def design_area(design, stages):
     """Gate area of the whole block in um2, with every stage counted."""
     ring = sum(design[role].area() for role in model.RING_ROLES)
@@ -371,17 +346,16 @@ def windows(banks_of, result, vdd, control_leg):
 
     The control leg counts only at the top of the control range. Below it, M11 may sit under its window, where
     the fit's weak-inversion exponential carries on and its current is small against M10's."""
-    drive = vdd - result["vbp"]
-    biased = {"M4": drive, "M12": drive, "M13": drive, "M1": result["vbn"], "M14": result["vbn"],
-              "M10": vdd + 0.0 * drive, "M3": result["vsg_m3"], "M2": result["vgs_m2"]}
+    drive, reference = vdd - result["vbp"], vdd - result["vbr"]
+    biased = {"M4": drive, "M16": drive, "M12": reference, "M13": reference, "M1": result["vbn"], "M14": result["vbn"],
+              "M15": result["vbn"], "M10": vdd + 0.0 * drive, "M3": result["vsg_m3"], "M2": result["vgs_m2"]}
     if control_leg:
         biased["M11"] = result["vctrl"] + 0.0 * drive
     outside = {role: numpy.maximum(banks_of[role].first - vgs, vgs - banks_of[role].last) for role, vgs in biased.items()}
     return outside
 
 
-CONSTRAINTS = ("fmax", "energy", "power_fmax", "tuning_ratio", "duty", "headroom", "saturation", "body_current",
-               "clamp", "balance", "off_leakage", "fit_window", "stall", "leg_leak", "leg_charge", "signoff_budget",
+CONSTRAINTS = ("fmax", "energy", "power_fmax", "tuning_ratio", "duty", "headroom", "saturation", "clamp", "balance", "off_leakage", "fit_window", "stall", "leg_leak", "leg_charge", "signoff_budget",
                "start_asymmetry")
 
 
@@ -427,16 +401,16 @@ def _judge(specification, target, corner, low, high, banks):
     figures["duty"] = numpy.where(worst_duty == 0, high["duty"], low["duty"])
     figures["duty_sigma"] = numpy.where(worst_duty == 0, high["duty_sigma"], low["duty_sigma"])
     violation["duty"] = numpy.maximum(reach[0], reach[1]) / half - 1
-    headroom = numpy.minimum(high["vbp"], low["vbp"])
+    headroom = numpy.minimum.reduce([point[node] for point in (high, low) for node in ("vbr", "vbp")])
     drains = {"M4": numpy.minimum(high["vsd_m4"], low["vsd_m4"]), "M1": numpy.minimum(high["vds_m1"], low["vds_m1"]),
               "M13": numpy.minimum(vdd - high["vbn"], vdd - low["vbn"])}
     saturation = numpy.minimum.reduce(list(drains.values()))
     figures["saturation_role"] = [list(drains)[index] for index in numpy.argmin(numpy.array(list(drains.values())), axis=0)]
     violation["headroom"] = 1 - headroom / floor
     violation["saturation"] = 1 - saturation / floor
-    body = numpy.maximum.reduce([point["body_vbn"] / point["i13"] for point in (high, low)]
-                                + [point["body_vbp"] / (point["i10"] + point["i11"]) for point in (high, low)])
-    violation["body_current"] = body * 100 / goals["body_pct"] - 1
+
+    # Report the body share of vbn, which no constraint bounds
+    body = numpy.maximum.reduce([point["body_vbn"] / point["i13"] for point in (high, low)])
     clamp_high = numpy.minimum(high["clamp_high"], low["clamp_high"])
     clamp_low = numpy.maximum(high["clamp_low"], low["clamp_low"])
     violation["clamp"] = numpy.maximum(1 - clamp_high / (model.CLAMP_FRACTION * vdd),
@@ -491,9 +465,8 @@ def _limits(specification, target):
     return {"fmax": f"{goals['fmax_khz']:g} kHz within {goals['fmax_tolerance_pct']:g} %",
             "power_fmax": f"at most {specification.power_limit * 1e9 * (1 - goals['power_margin_pct'] / 100):.4g} nW",
             "tuning_ratio": f"at least {specification.ratio_limit * (1 + goals['ratio_margin_pct'] / 100):.4g}",
-            "headroom": f"vbp at least {goals['saturation_thermal_voltages']:g} V_T",
+            "headroom": f"vbr and vbp at least {goals['saturation_thermal_voltages']:g} V_T",
             "saturation": f"V_DS of M4, M1 and M13 at least {goals['saturation_thermal_voltages']:g} V_T",
-            "body_current": f"at most {goals['body_pct']:g} % of the mirror current",
             "clamp": f"a node under DTMOS gates within {100 * (1 - model.CLAMP_FRACTION):g} % of its rail",
             "balance": f"pull-up and pull-down within {goals['balance_pct']:g} %",
             "energy": f"at most {goals['energy_fj']:g} fJ per cycle at fmax",
@@ -593,30 +566,17 @@ def bias_legs(library, specification, target, corners, report):
 class Space:
     """The search space of a target: a design is one index into each list of choices."""
 
-    VARIABLES = ("mirror", "M4", "M12", "M13", "vbn", "M1", "M14", "M3", "M3_count", "M2", "M2_count", "leg")
+    VARIABLES = ("mirror", "M4", "M12", "M13", "M16", "vbn", "M1", "M14", "M15", "M3", "M3_count", "M2", "M2_count", "leg")
 
     def __init__(self, library, target, corners, legs, report):
         groups = target.groups
         self.target = target
         self.legs = legs
         choices = {name: fingers(library, groups[name], corners) for name in ("mirror", "vbn", "M3", "M2")}
-        for name in ("mirror", "vbn"):
-            kept = []
-            for finger in choices[name]:
-                bound = body_bound(library, groups[name], finger, corners, target.goals["body_pct"])
-                if bound is None:
-                    kept.append(finger)
-                else:
-                    (process, temperature), share = bound
-                    report(f"furlong size: {name} finger W = {finger[0]:g} um, L = {finger[1]:g} um {finger[2]} loses "
-                           f"at least {share * 100:.3g} % to its body at {process}, {temperature:g} C, and is left out")
-            if not kept:
-                raise SizingError(f"every finger of group {name} loses more than {target.goals['body_pct']:g} % of "
-                                  f"its current to its body at some corner")
-            choices[name] = kept
         self.options = {"mirror": choices["mirror"], "M4": groups["mirror"].counts["M4"],
                         "M12": groups["mirror"].counts["M12"], "M13": groups["mirror"].counts["M13"],
-                        "vbn": choices["vbn"], "M1": groups["vbn"].counts["M1"], "M14": groups["vbn"].counts["M14"],
+                        "M16": groups["mirror"].counts["M16"], "vbn": choices["vbn"], "M1": groups["vbn"].counts["M1"],
+                        "M14": groups["vbn"].counts["M14"], "M15": groups["vbn"].counts["M15"],
                         "M3": choices["M3"], "M3_count": groups["M3"].counts["M3"], "M2": choices["M2"],
                         "M2_count": groups["M2"].counts["M2"], "leg": legs}
 
@@ -636,8 +596,9 @@ class Space:
         leg = pick["leg"]
         searched = {role: part(role, pick[role], pick[role + "_count"]) for role in self.buffer}
         return {"M4": part("M4", pick["mirror"], pick["M4"]), "M12": part("M12", pick["mirror"], pick["M12"]),
-                "M13": part("M13", pick["mirror"], pick["M13"]), "M1": part("M1", pick["vbn"], pick["M1"]),
-                "M14": part("M14", pick["vbn"], pick["M14"]), "M3": part("M3", pick["M3"], pick["M3_count"]),
+                "M13": part("M13", pick["mirror"], pick["M13"]), "M16": part("M16", pick["mirror"], pick["M16"]),
+                "M1": part("M1", pick["vbn"], pick["M1"]), "M14": part("M14", pick["vbn"], pick["M14"]),
+                "M15": part("M15", pick["vbn"], pick["M15"]), "M3": part("M3", pick["M3"], pick["M3_count"]),
                 "M2": part("M2", pick["M2"], pick["M2_count"]), "M10": leg[0], "M11": leg[1]} | self.target.fixed \
             | searched
 
@@ -648,9 +609,8 @@ class Space:
 
     def cores(self):
         """Every design over the fingers and the counts of M4, M1, M3 and M2, every second one of a long list,
-        with M14 at two and at thirty-two times M1, M12 as M4, M13 as M4 in the ratio of M14 to M1 and the middle leg,
-        for the funnel to scale. The wide M14 keeps the summed body current of vbn small where DTMOS fingers lose
-        several percent of their own current to their bodies."""
+        with M14 at two and at thirty-two times M1, M12 as M4, M13 as M4 in the ratio of M14 to M1, the replica M15
+        as M1, M16 as M4 and the middle leg, for the funnel to scale. The pull-up then carries what M1 carries."""
         names = ("mirror", "M4", "vbn", "M1", "M3", "M3_count", "M2", "M2_count")
         genomes = []
         ranges = [range(0, len(self.options[name]), FUNNEL_STRIDE if len(self.options[name]) > SHORT_LIST else 1)
@@ -660,7 +620,8 @@ class Space:
             n4 = self.options["M4"][genome["M4"]]
             genome["M14"] = self.nearest("M14", diode_ratio * self.options["M1"][genome["M1"]])
             ratio = self.options["M14"][genome["M14"]] / self.options["M1"][genome["M1"]]
-            genome.update(M12=self.nearest("M12", n4), M13=self.nearest("M13", n4 * ratio), leg=len(self.legs) // 2)
+            genome.update(M12=self.nearest("M12", n4), M13=self.nearest("M13", n4 * ratio), M16=self.nearest("M16", n4),
+                          M15=self.nearest("M15", self.options["M1"][genome["M1"]]), leg=len(self.legs) // 2)
             genomes.append(tuple(genome.get(name, 0) for name in self.variables))
         return list(dict.fromkeys(genomes))
 
@@ -684,7 +645,7 @@ class Space:
         # Scale the whole pfet mirror, which keeps its ratios and changes its current density
         for factor in MIRROR_FACTORS:
             moved = list(genome)
-            for name in ("M4", "M12", "M13"):
+            for name in ("M4", "M12", "M13", "M16"):
                 position = self.variables.index(name)
                 moved[position] = self.nearest(name, self.options[name][genome[position]] * factor)
             if tuple(moved) != genome:
@@ -729,7 +690,7 @@ ROUNDS = 60
 
 
 def scale(evaluator, space, genomes, passes):
-    """The designs with the leg picked for the fmax target and M13 for balanced edges, at tt and 27 C.
+    """The designs with the leg picked for the fmax target and M16 for balanced edges, at tt and 27 C.
 
     Each pass takes the frequency as proportional to the reference current, and asks of the leg the current ratio
     that gives the frequency ratio, as the typical corner compresses it."""
@@ -737,7 +698,7 @@ def scale(evaluator, space, genomes, passes):
     typical = ("tt", 27.0)
     goal = target.goals["fmax_khz"] * 1e3
     required = specification.ratio_limit * (1 + target.goals["ratio_margin_pct"] / 100)
-    leg_position, m13_position = Space.VARIABLES.index("leg"), Space.VARIABLES.index("M13")
+    leg_position, m16_position = Space.VARIABLES.index("leg"), Space.VARIABLES.index("M16")
     for _ in range(passes):
         designs = [space.design(genome) for genome in genomes]
         high = evaluator.run(designs, typical, specification.control[1], supply=False)
@@ -748,8 +709,8 @@ def scale(evaluator, space, genomes, passes):
             ((high["i10"] + high["i11"]) / (low["i10"] + low["i11"]))
         picks = _nearest(space.legs, wanted, required * (1 + RATIO_SPREAD) / numpy.maximum(compression, 1e-3))
         balance = high["i_p"] / high["i_n"]
-        genomes = [genome[:m13_position] + (space.nearest("M13", space.options["M13"][genome[m13_position]] * ratio),)
-                   + genome[m13_position + 1:leg_position] + (int(pick),) + genome[leg_position + 1:]
+        genomes = [genome[:m16_position] + (space.nearest("M16", space.options["M16"][genome[m16_position]] * ratio),)
+                   + genome[m16_position + 1:leg_position] + (int(pick),) + genome[leg_position + 1:]
                    for genome, ratio, pick in zip(genomes, balance, picks)]
     return genomes
 
@@ -762,7 +723,7 @@ def funnel(evaluator, space, report):
     choices = len(genomes)
     report(f"furlong size: {choices} choices of the stage and mirror")
     genomes = scale(evaluator, space, genomes, SCALING_PASSES)
-    report(f"furlong size: reference and M13 scaled at tt, 27 C in {SCALING_PASSES} passes")
+    report(f"furlong size: reference and M16 scaled at tt, 27 C in {SCALING_PASSES} passes")
     violation, figures = judge_corner(evaluator, [space.design(genome) for genome in genomes], ("tt", 27.0))
     total = sum(numpy.maximum(numpy.nan_to_num(values, nan=1e9), 0) for values in violation.values())
     shortlist = list(dict.fromkeys(genomes[index] for index in numpy.argsort(total, kind="stable")[:SHORTLIST]))
@@ -876,9 +837,8 @@ def _describe(name, figures, index, specification, target):
     value = {"fmax": f"fmax {figures['fmax_hz'][index] / 1e3:.4g} kHz",
              "power_fmax": f"power at fmax {figures['power_fmax_w'][index] * 1e9:.4g} nW",
              "tuning_ratio": f"tuning ratio {figures['ratio'][index]:.4g}",
-             "headroom": f"vbp {figures['headroom_v'][index] * 1e3:.3g} mV",
+             "headroom": f"vbr or vbp {figures['headroom_v'][index] * 1e3:.3g} mV",
              "saturation": f"{figures['saturation_role'][index]} V_DS {figures['saturation_v'][index] * 1e3:.3g} mV",
-             "body_current": f"body current {figures['body_fraction'][index] * 100:.3g} %",
              "clamp": f"levels {figures['clamp_low_v'][index]:.3g} and {figures['clamp_high_v'][index]:.3g} V",
              "balance": f"pull-up over pull-down {figures['balance'][index]:.3g}",
              "energy": f"energy {figures['energy_j'][index] * 1e15:.4g} fJ per cycle",
@@ -902,14 +862,15 @@ def _round(value, digits=5):
     return float(f"{float(value):.{digits}g}") + 0.0
 
 
-TERMS = {"vbp": ("vbp_v", 1), "vbn": ("vbn_v", 1), "i10": ("i10_na", 1e9), "i11": ("i11_na", 1e9),
-         "i12": ("i12_na", 1e9), "i13": ("i13_na", 1e9), "i14": ("i14_na", 1e9), "body_vbn": ("body_vbn_na", 1e9),
-         "body_vbp": ("body_vbp_na", 1e9), "i_p": ("pull_up_na", 1e9), "i_n": ("pull_down_na", 1e9),
+TERMS = {"vbr": ("vbr_v", 1), "vbp": ("vbp_v", 1), "vbn": ("vbn_v", 1), "i10": ("i10_na", 1e9),
+         "i11": ("i11_na", 1e9), "i12": ("i12_na", 1e9), "i13": ("i13_na", 1e9), "i14": ("i14_na", 1e9),
+         "i15": ("i15_na", 1e9), "i16": ("i16_na", 1e9), "body_vbn": ("body_vbn_na", 1e9),
+         "body_vbr": ("body_vbr_na", 1e9), "body_vbp": ("body_vbp_na", 1e9), "i_p": ("pull_up_na", 1e9), "i_n": ("pull_down_na", 1e9),
          "leak_p": ("leak_up_na", 1e9), "leak_n": ("leak_down_na", 1e9), "switching": ("switching_v", 1),
          "rise_lag": ("rise_lag_v", 1), "fall_lag": ("fall_lag_v", 1), "inner_p": ("inner_up_ff", 1e15),
          "inner_n": ("inner_down_ff", 1e15), "capacitance_rise": ("ring_rise_ff", 1e15),
          "capacitance_fall": ("ring_fall_ff", 1e15),
-         "rise": ("rise_us", 1e6), "fall": ("fall_us", 1e6), "ring_current": ("ring_na", 1e9),
+         "rise": ("rise_us", 1e6), "fall": ("fall_us", 1e6), "delay_ratio": ("delay_ratio", 1), "ring_current": ("ring_na", 1e9),
          "buffer_current": ("buffer_na", 1e9), "leakage_current": ("leakage_na", 1e9),
          "clamp_current": ("clamp_na", 1e9), "collector_current": ("collector_na", 1e9),
          "supply_current": ("supply_na", 1e9),
@@ -982,7 +943,7 @@ def document(target, design, statistics, evaluator):
         corners.append({"corner": corner[0], "temperature": corner[1],
                         "fmax_khz": _round(figures["fmax_hz"][0] / 1e3), "fmin_khz": _round(figures["fmin_hz"][0] / 1e3),
                         "ratio": _round(figures["ratio"][0]), "power_fmax_nw": _round(figures["power_fmax_w"][0] * 1e9),
-                        "vbp_v": _round(figures["headroom_v"][0]), "least_vds_v": _round(figures["saturation_v"][0]),
+                        "headroom_v": _round(figures["headroom_v"][0]), "least_vds_v": _round(figures["saturation_v"][0]),
                         "body_pct": _round(figures["body_fraction"][0] * 100), "balance": _round(figures["balance"][0]),
                         "energy_fj": _round(figures["energy_j"][0] * 1e15), "duty_pct": _round(figures["duty"][0] * 100),
                         "duty_sigma_pct": _round(figures["duty_sigma"][0] * 100),

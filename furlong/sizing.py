@@ -19,11 +19,10 @@ MINIMUM_LENGTH = 0.15
 MAXIMUM_LENGTH = 20.0
 RATED_SUPPLY = 1.8
 
-# Bodies of the variants that furlong emit and furlong predict take from one sizing. The plan's design has DTMOS
-# nfets on vbn, the starving M1, the diode M14 and the replica M15, and conventional devices elsewhere.
+# Bodies of the variants that furlong emit and furlong predict take from one sizing. The sized block has DTMOS
+# nfets on vbn, and its conventional variant has every body on its rail.
 VARIANT_BODIES = {
     "conventional": {},
-    "dtmos": {"M1": "dtmos", "M14": "dtmos", "M15": "dtmos"},
 }
 
 

@@ -74,6 +74,27 @@ def body_labels(text, device):
     return {(float(lx) - x, float(ly) - y): net for lx, ly, net in labels}[(20, 0)]
 
 
+def test_bias_branch_feeds_vbp_from_the_replica(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    bias = emit.views(sizing.read("tests/cases/first_cut_sizing.toml"))["xschem/vco_bias.sch"]
+
+    # Read drain, gate and source of each device
+    def nets(device, kind):
+        match = re.search(rf"C \{{sky130_fd_pr/[np]fet_01v8\.sym\}} (\S+) (\S+) .*name={device} ", bias)
+        x, y = float(match[1]), float(match[2])
+        labels = {(float(lx) - x, float(ly) - y): net
+                  for lx, ly, net in re.findall(r"C \{lab_pin\.sym\} (\S+) (\S+) .*lab=(\w+)\}", bias)}
+        return tuple(labels[emit.PINS[kind][terminal]] for terminal in "DGS")
+
+    expected = {"M12": ("p", ("vbr", "vbr", "VDD")), "M13": ("p", ("vbn", "vbr", "VDD")),
+                "M14": ("n", ("vbn", "vbn", "VSS")), "M15": ("n", ("vbp", "vbn", "VSS")),
+                "M16": ("p", ("vbp", "vbp", "VDD")), "M10_1": ("n", ("vbr", "VDD", "m10_1")),
+                "M11_1": ("n", ("vbr", "VCTRL", "m11_1"))}
+    for device, (kind, wanted) in expected.items():
+        print(f"{device}: drain, gate and source on {', '.join(nets(device, kind))}")
+        assert nets(device, kind) == wanted
+
+
 def test_conventional_variant_puts_every_body_on_its_rail(monkeypatch):
     monkeypatch.chdir(ROOT)
     design = sizing.read("tests/cases/first_cut_sizing.toml")
@@ -88,13 +109,24 @@ def test_conventional_variant_puts_every_body_on_its_rail(monkeypatch):
     assert "with --body conventional" in files["layout/vco_conventional_params.tcl"].splitlines()[0]
 
 
-def test_dtmos_variant_wires_m1_and_m14_to_vbn(monkeypatch):
+def test_block_wires_the_dtmos_bodies_to_vbn(monkeypatch):
     monkeypatch.chdir(ROOT)
-    files = emit.views(sizing.variant(sizing.read("design/vco/sizing.json"), "dtmos"))
-    stage, bias = files["xschem/vco_dtmos_stage.sch"], files["xschem/vco_dtmos_bias.sch"]
+    design = sizing.read("design/vco/sizing.json")
+    files = emit.views(design)
+    stage, bias = files["xschem/vco_stage.sch"], files["xschem/vco_bias.sch"]
     assert [body_labels(stage, name) for name in ("M1", "M2", "M3", "M4")] == ["vbn", "VSS", "VDD", "VDD"]
-    assert [body_labels(bias, name) for name in ("M12", "M13", "M14")] == ["VDD", "VDD", "vbn"]
-    assert "M1 {model nfet_01v8 w 2 l 0.5 nf 1 body dtmos stack 1}" in files["layout/vco_dtmos_params.tcl"]
+    assert [body_labels(bias, name) for name in ("M12", "M13", "M14", "M15", "M16")] == ["VDD", "VDD", "vbn", "vbn", "VDD"]
+    replica = design.device("M15")
+    assert (f"M15 {{model nfet_01v8 w {replica.w:g} l {replica.l:g} nf {replica.nf} body dtmos stack 1}}"
+            in files["layout/vco_params.tcl"])
+
+
+def test_conventional_variant_puts_every_body_on_its_rail(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    files = emit.views(sizing.variant(sizing.read("design/vco/sizing.json"), "conventional"))
+    stage, bias = files["xschem/vco_conventional_stage.sch"], files["xschem/vco_conventional_bias.sch"]
+    assert [body_labels(stage, name) for name in ("M1", "M2", "M3", "M4")] == ["VSS", "VSS", "VDD", "VDD"]
+    assert [body_labels(bias, name) for name in ("M12", "M13", "M14", "M15", "M16")] == ["VDD", "VDD", "VSS", "VSS", "VDD"]
 
 
 def test_unknown_body_variant_is_refused():

@@ -128,7 +128,7 @@ def test_model_terms_add_up(library, first_cut):
     result = evaluate(library, first_cut, "tt", 27.0, 0.6)
     frequency = result["frequency"][0]
     assert frequency == pytest.approx(1 / (result["rise"][0] + result["fall"][0]), rel=1e-12)
-    parts = sum(result[key][0] for key in ("i10", "i11", "i13", "ring_current", "buffer_current", "clamp_current",
+    parts = sum(result[key][0] for key in ("i10", "i11", "i13", "i16", "ring_current", "buffer_current", "clamp_current",
                                            "leakage_current", "collector_current"))
     assert result["supply_current"][0] == pytest.approx(parts, rel=1e-12, abs=0)
     assert result["power"][0] == pytest.approx(0.6 * parts, rel=1e-12, abs=0)
@@ -297,13 +297,13 @@ def test_duty_sigma_by_hand_from_the_model_terms(library):
     falls = [value(result["fall"]) * node / sum(down) for node in down]
     period = sum(rises) + sum(falls)
     i_p, i_n, vbp, vbn = (value(result[key]) for key in ("i_p", "i_n", "vbp", "vbn"))
-    sigma = {role: value(banks[role].sigma_vth) for role in ("M1", "M2", "M3", "M4", "M13", "M14", "MP1", "MN1")}
+    sigma = {role: value(banks[role].sigma_vth) for role in ("M1", "M2", "M3", "M4", "M15", "M16", "MP1", "MN1")}
     pull_up = sigma["M4"] * value(banks["M4"].slope(vdd - vbp, result["vsd_m4"], vt))
     pull_down = sigma["M1"] * value(banks["M1"].slope(vbn, result["vds_m1"], vt))
     trip = math.hypot(sigma["M3"], sigma["M2"]) / 2
     buffer_trip = math.hypot(sigma["MP1"], sigma["MN1"]) / 2
-    mirror = math.hypot(sigma["M13"] * value(banks["M13"].slope(vdd - vbp, vdd - vbn, vt)),
-                        sigma["M14"] * value(banks["M14"].slope(vbn, vbn, vt)))
+    mirror = math.hypot(sigma["M15"] * value(banks["M15"].slope(vbn, vbp, vt)),
+                        sigma["M16"] * value(banks["M16"].slope(vdd - vbp, vdd - vbp, vt)))
 
     # Add the variance of each source
     parts = {}
@@ -315,8 +315,8 @@ def test_duty_sigma_by_hand_from_the_model_terms(library):
         parts[f"trip point after stage {index + 1}"] = ((by_rise * up[index] / i_p - by_fall * down[index] / i_n) * trip) ** 2
     skew = up[-1] / i_p + down[-1] / i_n
     parts["buffer trip point"] = (skew * buffer_trip / period) ** 2
-    common = sum(sensitivity(rises, falls, index, False) for index in range(5))
-    parts["M13 and M14"] = (common * mirror) ** 2
+    common = sum(sensitivity(rises, falls, index, True) for index in range(5))
+    parts["M15 and M16"] = (common * mirror) ** 2
     total = sum(parts.values())
     for name, part in parts.items():
         print(f"{name}: {100 * part / total:.3g} % of the variance")
