@@ -300,13 +300,14 @@ def test_sizer_gives_the_committed_sizing(tmp_path):
 # Each constraint just inside and just past its limit
 
 GOALS = {"fmax_khz": 5.0, "fmax_tolerance_pct": 10, "energy_fj": 30000, "power_margin_pct": 20, "ratio_margin_pct": 15,
-         "balance_pct": 20, "body_pct": 10, "saturation_thermal_voltages": 4, "duty_sigmas": 3, "off_leakage_pct": 10,
+         "balance_pct": 20, "saturation_thermal_voltages": 4, "duty_sigmas": 3, "off_leakage_pct": 10,
          "leg_leak_pct": 5, "leg_charge_periods": 2, "signoff_core_minutes": 80, "start_asymmetry_pct": 20}
-# A budget whose limit falls on 100 devices, 72 of them in the two legs of a 5-stage ring
+# A budget whose limit falls on 100 devices, 70 of them in the two legs of a 5-stage ring
 BUDGET = {"devices": 100, "core_minutes": 80, "exponent": 1.37}
 SPECIFICATION = SimpleNamespace(vdd=0.6, power_limit=150e-9, ratio_limit=4.0, duty_limits=(0.4, 0.6))
 FLOOR = 4 * thermal_voltage(27)
 EDGE = 1e-3
+WINDOW_ROLES = ("M1", "M2", "M3", "M4", "M10", "M11", "M12", "M13", "M14", "M15", "M16")
 
 
 class Window:
@@ -325,7 +326,8 @@ def target_of(goals=GOALS):
 def operating_points():
     """Two designs that meet every constraint with room, at the top and the bottom of the control range."""
     ones = numpy.ones(2)
-    high = {"vctrl": 0.6, "frequency": 5e3 * ones, "power": 50e-9 * ones, "vbp": 0.2 * ones, "vsd_m4": 0.2 * ones,
+    high = {"vctrl": 0.6, "frequency": 5e3 * ones, "power": 50e-9 * ones, "vbr": 0.2 * ones, "vbp": 0.2 * ones,
+            "vsd_m4": 0.2 * ones,
             "vds_m1": 0.2 * ones, "vbn": 0.35 * ones, "body_vbn": 0 * ones, "i13": 1e-9 * ones, "body_vbp": 0 * ones,
             "i10": 1e-9 * ones, "i11": 1e-9 * ones, "clamp_high": 0.6 * ones, "clamp_low": 0 * ones, "i_p": 1e-9 * ones,
             "i_n": 1e-9 * ones, "stalled": numpy.zeros(2, dtype=bool), "leak_n": 1e-12 * ones, "leak_p": 1e-12 * ones,
@@ -347,12 +349,11 @@ LIMITS = {
     "off pfet leakage at fmin": ("off_leakage", "low", "leak_p", 1e-9 / 9 * (1 - EDGE), 1e-9 / 9 * (1 + EDGE)),
     "off nfet leakage at fmin": ("off_leakage", "low", "leak_n", 1e-9 / 9 * (1 - EDGE), 1e-9 / 9 * (1 + EDGE)),
     "tuning_ratio": ("tuning_ratio", "low", "frequency", 5e3 / (4.6 * (1 + EDGE)), 5e3 / (4.6 * (1 - EDGE))),
-    "headroom": ("headroom", "low", "vbp", FLOOR * (1 + EDGE), FLOOR * (1 - EDGE)),
+    "headroom of vbr": ("headroom", "low", "vbr", FLOOR * (1 + EDGE), FLOOR * (1 - EDGE)),
+    "headroom of vbp": ("headroom", "high", "vbp", FLOOR * (1 + EDGE), FLOOR * (1 - EDGE)),
     "saturation of M4": ("saturation", "high", "vsd_m4", FLOOR * (1 + EDGE), FLOOR * (1 - EDGE)),
     "saturation of M1": ("saturation", "low", "vds_m1", FLOOR * (1 + EDGE), FLOOR * (1 - EDGE)),
     "saturation of M13": ("saturation", "high", "vbn", 0.6 - FLOOR * (1 + EDGE), 0.6 - FLOOR * (1 - EDGE)),
-    "body current on vbn": ("body_current", "low", "body_vbn", 0.1e-9 * (1 - EDGE), 0.1e-9 * (1 + EDGE)),
-    "body current on vbp": ("body_current", "high", "body_vbp", 0.2e-9 * (1 - EDGE), 0.2e-9 * (1 + EDGE)),
     "clamp of a high node": ("clamp", "high", "clamp_high", 0.54 * (1 + EDGE), 0.54 * (1 - EDGE)),
     "clamp of a low node": ("clamp", "low", "clamp_low", 0.06 * (1 - EDGE), 0.06 * (1 + EDGE)),
     "balance": ("balance", "low", "i_p", 1.2e-9 * (1 - EDGE), 1.2e-9 * (1 + EDGE)),
@@ -373,7 +374,7 @@ def test_constraint_just_inside_and_just_past_its_limit(case):
     (high if which == "high" else low)[key] = numpy.array([inside, past])
     specification = SPECIFICATION
     target = target_of(GOALS | (changes[0] if changes else {}))
-    banks = {role: Window(2) for role in ("M1", "M2", "M3", "M4", "M10", "M11", "M12", "M13", "M14")}
+    banks = {role: Window(2) for role in WINDOW_ROLES}
     violation, figures = size.judge(specification, target, ("tt", 27.0), low, high, banks)
     print(f"{name}: just inside {violation[name][0]:.4g}, just past {violation[name][1]:.4g}")
     assert violation[name][0] <= 0 < violation[name][1]
@@ -384,7 +385,7 @@ def test_constraint_just_inside_and_just_past_its_limit(case):
 def test_the_control_leg_counts_only_at_the_top_of_the_range():
     high, low = operating_points()
     specification = SPECIFICATION
-    banks = {role: Window(2) for role in ("M1", "M2", "M3", "M4", "M10", "M11", "M12", "M13", "M14")}
+    banks = {role: Window(2) for role in WINDOW_ROLES}
     banks["M11"].first = numpy.array([0.5, 0.6 + EDGE])
     violation, figures = size.judge(specification, target_of(), ("tt", 27.0), low, high, banks)
     assert violation["fit_window"][0] <= 0 < violation["fit_window"][1]
@@ -394,7 +395,7 @@ def test_the_control_leg_counts_only_at_the_top_of_the_range():
 def test_off_leakage_counts_only_at_fmin():
     high, low = operating_points()
     high["leak_n"] = numpy.array([1e-12, 0.5e-9])
-    banks = {role: Window(2) for role in ("M1", "M2", "M3", "M4", "M10", "M11", "M12", "M13", "M14")}
+    banks = {role: Window(2) for role in WINDOW_ROLES}
     violation, figures = size.judge(SPECIFICATION, target_of(), ("tt", 27.0), low, high, banks)
     print(f"off leakage at fmin with a leaky fmax: {violation['off_leakage']}")
     assert numpy.all(violation["off_leakage"] <= 0)
@@ -403,7 +404,7 @@ def test_off_leakage_counts_only_at_fmin():
 def test_energy_counts_only_at_the_typical_corner():
     high, low = operating_points()
     high["power"] = numpy.array([50e-9, 100e-9])
-    banks = {role: Window(2) for role in ("M1", "M2", "M3", "M4", "M10", "M11", "M12", "M13", "M14")}
+    banks = {role: Window(2) for role in WINDOW_ROLES}
     violation, figures = size.judge(SPECIFICATION, target_of(), ("ff", 85.0), low, high, banks)
     assert "energy" not in violation and "fmax" not in violation
     assert figures["energy_j"][1] == pytest.approx(100e-9 / 5e3, rel=1e-12, abs=0)
@@ -411,8 +412,8 @@ def test_energy_counts_only_at_the_typical_corner():
 
 def test_signoff_budget_just_inside_and_just_past_its_limit():
     high, low = operating_points()
-    banks = {role: Window(2) for role in ("M1", "M2", "M3", "M4", "M10", "M11", "M12", "M13", "M14")}
-    banks["M10"].stack = numpy.array([64.0, 65.0])
+    banks = {role: Window(2) for role in WINDOW_ROLES}
+    banks["M10"].stack = numpy.array([62.0, 63.0])
     violation, figures = size.judge(SPECIFICATION, target_of(), ("tt", 27.0), low, high, banks)
     print(f"devices {figures['signoff_devices']}, core-minutes {figures['core_minutes']}, "
           f"violation {violation['signoff_budget']}")
@@ -426,7 +427,7 @@ def test_start_asymmetry_just_inside_and_just_past_its_limit(edge, other):
     high, low = operating_points()
     high[edge] = [numpy.full(2, 100e-15)] * 4 + [numpy.array([120e-15 * (1 + EDGE), 120e-15 * (1 - EDGE)])]
     high[other] = [numpy.full(2, 100e-15)] * 4 + [numpy.full(2, 130e-15)]
-    banks = {role: Window(2) for role in ("M1", "M2", "M3", "M4", "M10", "M11", "M12", "M13", "M14")}
+    banks = {role: Window(2) for role in WINDOW_ROLES}
     violation, figures = size.judge(SPECIFICATION, target_of(), ("tt", 27.0), low, high, banks)
     print(f"asymmetry {figures['start_asymmetry']}, violation {violation['start_asymmetry']}")
     assert violation["start_asymmetry"][0] <= 0 < violation["start_asymmetry"][1]
@@ -437,8 +438,10 @@ def test_signoff_time_by_hand():
     # 84 devices took 50.8 core-minutes, so 168 devices take 50.8 * 2^1.37 = 50.8 * 2.5847 = 131.30 core-minutes
     budget = {"devices": 84, "core_minutes": 50.8, "exponent": 1.37}
     assert size.core_minutes(168, budget) == pytest.approx(131.30, abs=0.01)
+
+    # Five stages of four devices, seven bias devices less the two legs, five buffer devices and 48 + 8 leg elements
     banks = {"M10": SimpleNamespace(stack=48), "M11": SimpleNamespace(stack=8)}
-    assert size.signoff_devices(banks, 5) == 84
+    assert size.signoff_devices(banks, 5) == 20 + 5 + 5 + 56
 
 
 def test_the_control_leg_leaks_freely_at_fmin():
@@ -446,7 +449,7 @@ def test_the_control_leg_leaks_freely_at_fmin():
     high, low = operating_points()
     low["leaked11"] = numpy.array([0.01, 0.99])
     low["charge11"] = numpy.array([0.1e-12, 1e-9])
-    banks = {role: Window(2) for role in ("M1", "M2", "M3", "M4", "M10", "M11", "M12", "M13", "M14")}
+    banks = {role: Window(2) for role in WINDOW_ROLES}
     violation, figures = size.judge(SPECIFICATION, target_of(), ("tt", 27.0), low, high, banks)
     assert numpy.all(violation["leg_leak"] <= 0) and numpy.all(violation["leg_charge"] <= 0)
 
@@ -482,33 +485,25 @@ def test_searched_buffer_devices_enter_each_design(tmp_path, library):
     assert {(1.0, 1), (0.42, 1), (2.0, 2)} <= moved
 
 
-@pytest.mark.parametrize("counts, kept", [((1,), False), ((1, 32), True)])
-def test_dtmos_diode_is_judged_with_its_most_fingers(library, counts, kept):
-    # One finger of 2 um x 0.5 um loses at least 12.8 % to its body at ss and 85 C, and 32 fingers less than 10 %
-    group = size.Group("vbn", "nfet", ("M1", "M14"), ("dtmos",), (2.0,), (0.5,), {"M1": (1,), "M14": counts}, (1,))
-    bound = size.body_bound(library, group, (2.0, 0.5, "dtmos"), [("tt", 27.0), ("ss", 85.0)], 10)
-    print(f"M14 counts {counts}: {bound}")
-    assert (bound is None) == kept
-    if not kept:
-        assert bound[0] == ("ss", 85.0) and bound[1] > 0.1
-
-
-def test_cores_hold_m14_at_two_and_thirty_two_times_m1(library):
+def test_cores_hold_m14_at_two_and_thirty_two_times_m1_and_the_replica_at_m1(library):
     with chdir(ROOT):
-        space = space_of(size.read_target(ROOT / "design/vco/target_dtmos.toml"), library)
-    ratios = {}
+        space = space_of(size.read_target(ROOT / "design/vco/target.toml"), library)
+    ratios, replicas = {}, set()
     for genome in space.cores():
         design = space.design(genome)
         ratios.setdefault(design["M1"].nf, set()).add(design["M14"].nf / design["M1"].nf)
+        replicas.add((design["M15"].nf == design["M1"].nf, design["M16"].nf == design["M4"].nf))
     print(f"M14 over M1 by the count of M1: {ratios}")
     assert ratios[1] == {2.0, 32.0}
+    assert replicas == {(True, True)}
     assert len(space.cores()) == len(set(space.cores()))
 
 
-def test_dtmos_target_offers_only_dtmos_fingers_to_vbn():
-    target = size.read_target(ROOT / "design/vco/target_dtmos.toml")
+def test_target_offers_only_dtmos_fingers_to_vbn():
+    target = size.read_target(ROOT / "design/vco/target.toml")
     assert target.groups["vbn"].bodies == ("dtmos",)
-    assert set(target.buffer) == set(model.BUFFER_ROLES) and not target.fixed
+    assert target.groups["vbn"].roles == ("M1", "M14", "M15")
+    assert all(len(target.groups["vbn"].counts[role]) > 1 for role in ("M1", "M14", "M15"))
 
 
 def test_frequency_without_the_supply_terms_is_the_same(library):
