@@ -2,7 +2,7 @@
 set wr_singlescale
 set wr_vecnames
 option noinit
-save out vdd vctrl vsupply#branch vcontrol#branch
+save out vdd vctrl vsupply#branch vcontrol#branch xdut.n1 xdut.n2
 
 * Set the control points and counts
 compose control_points values 0 0.1 0.2 0.3 0.4 0.5 0.6
@@ -49,7 +49,13 @@ while point < length(control_points)
     let const.run_stop = probe_end + run_cycles * period
     tran $&run_step $&run_stop 0 $&run_step
     set file = "tuning_{$&point}.txt"
-    wrdata $file v(out) v(vdd) i(vsupply) v(vctrl) i(vcontrol)
+    * Add the ring nodes n1 and n2 at the last point only
+    * The post script takes the delay ratio of stage 2 from the run at 0.6 V, and no other run needs the nodes.
+    if point eq length(control_points) - 1
+      wrdata $file v(out) v(vdd) i(vsupply) v(vctrl) i(vcontrol) v(xdut.n1) v(xdut.n2)
+    else
+      wrdata $file v(out) v(vdd) i(vsupply) v(vctrl) i(vcontrol)
+    end
     echo $file $&vc $&seen $&probe_window >> tuning_points.txt
     destroy all
   else

@@ -4,7 +4,7 @@ import argparse
 import math
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
@@ -24,6 +24,9 @@ PREDICTION_CORNER = "tt"
 PREDICTION_TEMPERATURE = 27.0
 TEMPERATURE_MATCH = 1e-6
 LOAD_MATCH = 1e-6
+NODE_PREFIX = "v(xdut."
+RING_NODES = ("v(xdut.n1)", "v(xdut.n2)")
+DELAY_CONTROL = 0.6
 
 
 class BenchError(Exception):
@@ -38,6 +41,7 @@ class Waveform:
     sources: list
     vdd: float
     vctrl: float
+    nodes: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -67,6 +71,14 @@ class Startup:
     edge: int
     edge_time: float
     edges: int
+
+
+@dataclass
+class Delays:
+    vctrl: float
+    rise: float
+    fall: float
+    cycles: int
 
 
 @dataclass
@@ -100,17 +112,23 @@ def read_manifest(path):
 
 
 def read_waveform(path):
-    """A wrdata file of time, v(out), and then the voltage and current of each source."""
+    """A wrdata file of time, v(out), the voltage and current of each source, and then any nodes inside the block."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path} is missing")
     lines = path.read_text().splitlines()
     names = lines[0].split() if lines else []
-    voltages, currents = names[2::2], names[3::2]
+
+    # Split the sources from the nodes
+    nodes = len(names)
+    while nodes > 2 and names[nodes - 1].startswith(NODE_PREFIX):
+        nodes -= 1
+    voltages, currents = names[2:nodes:2], names[3:nodes:2]
     if (names[:2] != ["time", "v(out)"] or not {"v(vdd)", "v(vctrl)"} <= set(voltages) or len(voltages) != len(currents)
-            or not all(name.startswith("v(") for name in voltages) or not all(name.startswith("i(") for name in currents)):
+            or not all(name.startswith("v(") for name in voltages) or not all(name.startswith("i(") for name in currents)
+            or len(set(names)) != len(names)):
         raise BenchError(f"{path} has the columns {' '.join(names) or 'none'}, "
-                         "not time, v(out) and pairs of v() and i() that hold v(vdd) and v(vctrl)")
+                         f"not time, v(out), pairs of v() and i() that hold v(vdd) and v(vctrl), then any nodes {NODE_PREFIX}NAME)")
     if len(lines) < 4:
         raise BenchError(f"{path} holds {max(len(lines) - 1, 0)} rows, too few for a waveform")
     try:
@@ -131,14 +149,15 @@ def read_waveform(path):
     time = data[:, 0]
     if len(time) < 3:
         raise BenchError(f"{path} holds {len(time)} distinct time points")
-    sources = [(data[:, column], data[:, column + 1]) for column in range(2, len(names), 2)]
+    sources = [(data[:, column], data[:, column + 1]) for column in range(2, nodes, 2)]
     supply = data[:, names.index("v(vdd)")]
     if abs(supply[0]) > 1e-9 or supply[-1] <= 0:
         raise BenchError(f"{path}: the supply goes from {supply[0]:g} V to {supply[-1]:g} V, not from 0 V up")
     control = data[:, names.index("v(vctrl)")]
     if numpy.ptp(control) > CONTROL_MATCH:
         raise BenchError(f"{path}: VCTRL moves by {numpy.ptp(control):g} V during the run")
-    return Waveform(path, time, data[:, 1], sources, float(supply[-1]), float(control[0]))
+    return Waveform(path, time, data[:, 1], sources, float(supply[-1]), float(control[0]),
+                    {name: data[:, column] for column, name in enumerate(names) if column >= nodes})
 
 
 def read_runs(folder, manifest):
@@ -224,6 +243,41 @@ def measure_point(wave):
     return Point(wave.vctrl, cycles / (end - start), power, high / (end - start), cycles, start, end)
 
 
+def stage_delays(wave, point, rising):
+    """The delays from n1's crossings of VDD/2 to n2's next crossings the other way, for n2's rises or falls."""
+    half = wave.vdd / 2
+    starts = crossings(wave.time, wave.nodes[RING_NODES[0]], half, rising=not rising)
+    ends = crossings(wave.time, wave.nodes[RING_NODES[1]], half, rising=rising)
+    edge = "rising" if rising else "falling"
+
+    # Take the crossings of n2 within the measured cycles
+    # A delay belongs to the cycle in which n2 crosses, so the n1 crossing that starts the first one may lie before it.
+    inside = numpy.nonzero((ends > point.start) & (ends <= point.end))[0]
+    if len(inside) != point.cycles:
+        raise BenchError(f"{wave.path}: n2 has {len(inside)} {edge} crossings of {half:g} V in the "
+                         f"{point.cycles} measured cycles from {point.start:.6g} s, and needs one in each")
+
+    # Pair each with the n1 crossing before it
+    causes = numpy.searchsorted(starts, ends[inside]) - 1
+    if causes[0] < 0:
+        raise BenchError(f"{wave.path}: n1 has no {'falling' if rising else 'rising'} crossing before the {edge} crossing "
+                         f"of n2 at {ends[inside[0]]:.6g} s")
+    if numpy.any(numpy.searchsorted(ends, starts[causes], side="right") != inside):
+        raise BenchError(f"{wave.path}: n2 crosses {half:g} V {edge} more than once after one crossing of n1 "
+                         "in the measured cycles")
+    return ends[inside] - starts[causes]
+
+
+def measure_delays(wave, point):
+    """Mean rise and fall delay of n2 after n1 over the measured cycles of one control point."""
+    missing = [name for name in RING_NODES if name not in wave.nodes]
+    if missing:
+        raise BenchError(f"{wave.path} has no column {' or '.join(missing)}, so the delays of the ring can't be measured")
+    rise = float(numpy.mean(stage_delays(wave, point, rising=True)))
+    fall = float(numpy.mean(stage_delays(wave, point, rising=False)))
+    return Delays(wave.vctrl, rise, fall, point.cycles)
+
+
 def summarise(points):
     """fmax, fmin, their ratio and the power at fmax, over the control points run."""
     missing = [level for level in REQUIRED_CONTROL if not any(abs(point.vctrl - level) <= CONTROL_MATCH for point in points)]
@@ -241,13 +295,23 @@ def summarise(points):
 
 def tuning(folder):
     """The printed lines of the tuning bench."""
-    points = [measure_point(wave) for wave in read_runs(folder, "tuning_points.txt")]
+    waves = read_runs(folder, "tuning_points.txt")
+    points = [measure_point(wave) for wave in waves]
     lines = []
     for point in points:
         lines.append(f"VCTRL {point.vctrl:.3f} V gives {point.frequency * 1e-3:.5g} kHz and {point.power * 1e9:.4g} nW "
                      f"over {point.cycles} cycles from {point.start:.4g} s")
         lines.append(f"duty_pct = {point.duty * 100:.6g}")
     lines += [f"{name} = {value:.6g}" for name, value in summarise(points).items()]
+
+    # Measure the ring at 0.6 V
+    runs = [(wave, point) for wave, point in zip(waves, points) if abs(point.vctrl - DELAY_CONTROL) <= CONTROL_MATCH]
+    if len(runs) != 1:
+        raise BenchError(f"the bench ran {len(runs)} control points at {DELAY_CONTROL:g} V, not one")
+    delays = measure_delays(*runs[0])
+    lines.append(f"VCTRL {delays.vctrl:.3f} V gives n2 a rise delay of {delays.rise:.4g} s and a fall delay of "
+                 f"{delays.fall:.4g} s after n1 over {delays.cycles} cycles")
+    lines.append(f"delay_ratio = {delays.rise / delays.fall:.6g}")
     return lines
 
 

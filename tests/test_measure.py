@@ -18,6 +18,7 @@ CASES = ROOT / "tests/cases"
 VDD = 0.6
 MICRO = 1e-6
 COLUMNS = "time v(out) v(vdd) i(vsupply) v(vctrl) i(vcontrol)"
+RING_COLUMNS = COLUMNS + " v(xdut.n1) v(xdut.n2)"
 MANIFEST = "file vctrl probe_edges probe_window"
 LIMITS = tomllib.loads((ROOT / "signoff/vco.limits.toml").read_text())
 PREDICTION_LIMIT = next(row["max"] for row in LIMITS["spec"] if row["name"] == "prediction")
@@ -43,7 +44,9 @@ def square_wave(rises, duty=0.5, highs=None, current=100e-9, vctrl=0.0, control_
                                numpy.full(len(time), vctrl), numpy.full(len(time), -control_current)])
 
 
-def write_wave(path, rows, columns=COLUMNS):
+def write_wave(path, rows, columns=None):
+    """A wrdata file of the rows, named as the bench names them, with the ring nodes where the rows hold them."""
+    columns = columns or (RING_COLUMNS if rows.shape[1] == 8 else COLUMNS)
     lines = [columns] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -232,20 +235,137 @@ def test_tuning_without_a_required_control_point_fails():
     print("a bench without 0.4 V is refused")
 
 
+# Measure the delays of the ring
+
+RAMP = 10e-9
+
+
+def steps(edges, start):
+    """Knots of a signal that starts at the given level and steps through VDD/2 exactly at each edge."""
+    times, levels, level = [0.0], [start], start
+    for edge in numpy.sort(edges):
+        times += [edge - RAMP, edge, edge + RAMP]
+        levels += [level, VDD / 2, VDD - level]
+        level = VDD - level
+    return numpy.array(times), numpy.array(levels)
+
+
+def ring_rows(rise, fall, count=21, period=10 * MICRO, offset=2 * MICRO, early=None):
+    """OUT of square_wave with n1 and n2 added, n2 rising rise after n1 falls and falling fall after n1 rises.
+
+    n1 rises offset after each rise of OUT and stays high for half a period. The first early cycles take their delays
+    the other way round. The rows end where OUT ends, so the last crossing of n1 may have no n2 crossing after it.
+    """
+    out = square_wave(steady_rises(count, period))
+    first = steady_rises(count, period) + offset
+    second = numpy.concatenate((first + fall, first + period / 2 + rise))
+    if early:
+        second = numpy.concatenate((first[:early] + rise, first[early:] + fall,
+                                    first[:early] + period / 2 + fall, first[early:] + period / 2 + rise))
+    knots = [(out[:, 0], out[:, 1]), steps(numpy.concatenate((first, first + period / 2)), 0.0), steps(second, VDD)]
+
+    # Sample every signal at the knots of all
+    # Each signal is linear between its own knots, so it crosses VDD/2 at the same times on the common grid.
+    time = numpy.unique(numpy.concatenate([times for times, _ in knots]))
+    time = time[time <= out[-1, 0]]
+    rows = numpy.column_stack([time] + [numpy.interp(time, out[:, 0], out[:, column]) for column in range(1, 6)])
+    rows[:, 2] = numpy.interp(time, [0, 100e-9], [0, VDD])
+    return numpy.column_stack([rows] + [numpy.interp(time, times, levels) for times, levels in knots[1:]])
+
+
+def ring_delays(tmp_path, rows):
+    ring = wave(tmp_path, rows)
+    return measure.measure_delays(ring, measure.measure_point(ring))
+
+
+@pytest.mark.parametrize("offset", [2 * MICRO, 9.5 * MICRO])
+def test_delay_ratio_of_known_delays(tmp_path, offset):
+    delays = ring_delays(tmp_path, ring_rows(1.2 * MICRO, 0.8 * MICRO, offset=offset))
+    print(f"n1 {offset / MICRO:g} us after OUT: rise {delays.rise / MICRO:.9g} us, fall {delays.fall / MICRO:.9g} us "
+          f"over {delays.cycles} cycles")
+    assert delays.rise == pytest.approx(1.2 * MICRO, rel=1e-9)
+    assert delays.fall == pytest.approx(0.8 * MICRO, rel=1e-9)
+    assert delays.rise / delays.fall == pytest.approx(1.5, rel=1e-9)
+    assert delays.cycles == measure.MEASURE_CYCLES
+
+
+def test_swapped_delays_give_the_inverse_ratio(tmp_path):
+    ratios = []
+    for rise, fall in ((1.2 * MICRO, 0.8 * MICRO), (0.8 * MICRO, 1.2 * MICRO)):
+        delays = ring_delays(tmp_path, ring_rows(rise, fall))
+        ratios.append(delays.rise / delays.fall)
+    print(f"delay ratios {ratios[0]:.9g} and, with rise and fall swapped, {ratios[1]:.9g}")
+    assert ratios[0] == pytest.approx(1.5, rel=1e-9)
+    assert ratios[1] == pytest.approx(1 / 1.5, rel=1e-9)
+
+
+def test_delay_ratio_counts_the_measured_cycles_only(tmp_path):
+    delays = ring_delays(tmp_path, ring_rows(1.2 * MICRO, 0.8 * MICRO, early=10))
+    print(f"the first 10 cycles swapped: ratio {delays.rise / delays.fall:.9g}")
+    assert delays.rise / delays.fall == pytest.approx(1.5, rel=1e-9)
+
+
+def dip_second(rows, time=162 * MICRO):
+    """n2 down to 0 V and back within four ramps, inside its high time after the rise at 159.2 us."""
+    times = time + RAMP * numpy.arange(5)
+    added = numpy.column_stack([times] + [numpy.interp(times, rows[:, 0], rows[:, column]) for column in range(1, 8)])
+    added[1:4, 7] = 0.0
+    rows = rows[(rows[:, 0] < times[0]) | (rows[:, 0] > times[-1])]
+    return numpy.vstack((rows, added))[numpy.argsort(numpy.concatenate((rows[:, 0], times)), kind="stable")]
+
+
+def hold_second(rows):
+    """n2 high through the cycle from 171 us, so it misses the fall at 173.8 us and the rise at 179.2 us."""
+    rows[(rows[:, 0] >= 173.8 * MICRO - RAMP) & (rows[:, 0] <= 179.2 * MICRO + RAMP), 7] = VDD
+    return rows
+
+
+def flatten(column):
+    def damage(rows):
+        rows[:, column] = 0.1
+        return rows
+    return damage
+
+
+@pytest.mark.parametrize("damage, message", [
+    (flatten(6), "n1 has no falling crossing before the rising crossing of n2"),
+    (flatten(7), "n2 has 0 rising crossings of 0.3 V in the 10 measured cycles"),
+    (dip_second, "n2 has 11 rising crossings"),
+    (lambda rows: hold_second(dip_second(rows)), "n2 crosses 0.3 V rising more than once after one crossing of n1"),
+])
+def test_ring_without_its_crossings_fails(tmp_path, damage, message):
+    rows = damage(ring_rows(1.2 * MICRO, 0.8 * MICRO))
+    with pytest.raises(BenchError, match=message):
+        ring_delays(tmp_path, rows)
+    print(f"refused: {message}")
+
+
 # Refuse missing and garbled input
 
 def good_rows():
     return square_wave(steady_rises(21))
 
 
+def tuning_runs(folder, ring=None):
+    """A tuning folder whose frequency rises with VCTRL, with the ring nodes in the run at 0.6 V."""
+    runs = []
+    for level in (0, 0.2, 0.4, 0.6):
+        period = (10 - 10 * level) * MICRO
+        rows = square_wave(steady_rises(21, period=period))
+        if level == 0.6:
+            rows = ring_rows(1.2 * MICRO, 0.8 * MICRO, period=period, offset=period / 4) if ring is None else ring
+        runs.append((level, rows))
+    write_runs(folder, "tuning", runs)
+
+
 def test_whole_tuning_folder_gives_every_figure(tmp_path):
-    write_runs(tmp_path, "tuning", [(level, square_wave(steady_rises(21, period=(10 - 10 * level) * MICRO)))
-                                    for level in (0, 0.2, 0.4, 0.6)])
+    tuning_runs(tmp_path)
     lines = measure.tuning(tmp_path)
     print("\n".join(lines))
     assert sum(line.startswith("duty_pct = ") for line in lines) == 4
     assert "ratio = 2.5" in lines
     assert "fmax_khz = 250" in lines
+    assert [line for line in lines if line.startswith("delay_ratio = ")] == ["delay_ratio = 1.5"]
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -258,7 +378,51 @@ def test_whole_tuning_folder_gives_every_figure(tmp_path):
     (lambda folder: (folder / "tuning_points.txt").write_text(MANIFEST + "\ntuning_0.txt 0.1 5 4e-05\n"), "ran at VCTRL = 0 V"),
 ])
 def test_damaged_tuning_folder_fails(tmp_path, damage, message):
-    write_runs(tmp_path, "tuning", [(level, good_rows()) for level in (0, 0.2, 0.4, 0.6)])
+    tuning_runs(tmp_path)
+    damage(tmp_path)
+    with pytest.raises(BenchError, match=message):
+        measure.tuning(tmp_path)
+    print(f"refused: {message}")
+
+
+def ring_file(folder):
+    return folder / "tuning_3.txt"
+
+
+def drop_ring(folder, keep=0):
+    """The run at 0.6 V written again with only the first keep of its two node columns."""
+    lines = ring_file(folder).read_text().splitlines()
+    ring_file(folder).write_text("\n".join(" ".join(line.split()[:6 + keep]) for line in lines) + "\n")
+
+
+def spoil_node(folder, word):
+    lines = ring_file(folder).read_text().splitlines()
+    words = lines[40].split()
+    words[7] = word
+    lines[40] = " ".join(words)
+    ring_file(folder).write_text("\n".join(lines) + "\n")
+
+
+def move_ring_first(folder):
+    lines = [line.split() for line in ring_file(folder).read_text().splitlines()]
+    ring_file(folder).write_text("\n".join(" ".join(words[:2] + words[6:] + words[2:6]) for words in lines) + "\n")
+
+
+def repeat_ring(folder):
+    with (folder / "tuning_points.txt").open("a") as manifest:
+        manifest.write("tuning_3.txt 0.6 5 4e-05\n")
+
+
+@pytest.mark.parametrize("damage, message", [
+    (drop_ring, "tuning_3.txt has no column v\\(xdut.n1\\) or v\\(xdut.n2\\), so the delays"),
+    (lambda folder: drop_ring(folder, keep=1), "tuning_3.txt has no column v\\(xdut.n2\\), so the delays"),
+    (lambda folder: spoil_node(folder, "0.3x"), "tuning_3.txt is garbled"),
+    (lambda folder: spoil_node(folder, "nan"), "tuning_3.txt holds a value that is not a finite number"),
+    (move_ring_first, "tuning_3.txt has the columns time v\\(out\\) v\\(xdut.n1\\)"),
+    (repeat_ring, "ran 2 control points at 0.6 V, not one"),
+])
+def test_tuning_folder_without_the_ring_nodes_fails(tmp_path, damage, message):
+    tuning_runs(tmp_path)
     damage(tmp_path)
     with pytest.raises(BenchError, match=message):
         measure.tuning(tmp_path)
@@ -376,6 +540,15 @@ def test_command_fails_with_a_message(tmp_path):
     assert done.returncode == 1
     assert "tuning_points.txt is missing" in done.stderr
     assert "= " not in done.stdout
+
+
+def test_command_prints_no_figure_without_the_ring_nodes(tmp_path):
+    tuning_runs(tmp_path, ring=square_wave(steady_rises(21, period=4 * MICRO)))
+    done = run_measure("tuning", str(tmp_path))
+    print(done.stderr)
+    assert done.returncode == 1
+    assert "has no column v(xdut.n1) or v(xdut.n2)" in done.stderr
+    assert done.stdout == ""
 
 
 def test_command_refuses_an_unknown_bench(tmp_path):
@@ -596,6 +769,14 @@ def test_tuning_bench_on_the_stand_in(tmp_path):
     assert figures["fmin_khz"] == pytest.approx([100], rel=1e-3)
     assert figures["ratio"] == pytest.approx([1.4], rel=1e-3)
     assert figures["power_fmax_nw"] == pytest.approx([0.6 ** 2 / 6e6 * 1e9 + 0.4 ** 2 / 100e6 * 1e9], rel=1e-3)
+
+    # Check the ring nodes of the last point
+    # The stand-in's n2 rises 0.12 of a period after n1 falls and falls 0.08 after n1 rises.
+    assert figures["delay_ratio"] == pytest.approx([1.5], rel=1e-3)
+    headers = [path.read_text().split("\n", 1)[0].split() for path in sorted(tmp_path.glob("tuning_[0-9].txt"))]
+    print(f"{len(headers)} waveform files, the last with the columns {' '.join(headers[-1])}")
+    assert headers[-1] == RING_COLUMNS.split()
+    assert all(header == COLUMNS.split() for header in headers[:-1])
 
 
 @pytest.mark.parametrize("deck, cell", [("conventional.sp", "vco_conventional"), ("dtmos.sp", "vco_dtmos")])
