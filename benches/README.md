@@ -7,7 +7,7 @@ folder, and `furlong.measure` reads them and prints the figures that the rows of
 
 | Bench | Deck | Post script | Prints |
 |---|---|---|---|
-| tuning | `benches/tuning.sp` | `python3 -m furlong.measure tuning` | `duty_pct` once for each control point, `fmax_khz`, `fmin_khz`, `ratio`, `power_fmax_nw` |
+| tuning | `benches/tuning.sp` | `python3 -m furlong.measure tuning` | `duty_pct` once for each control point, `fmax_khz`, `fmin_khz`, `ratio`, `power_fmax_nw`, `delay_ratio` |
 | startup | `benches/startup.sp` | `python3 -m furlong.measure startup` | `cycles` |
 | predict | `benches/predict.sp` | `python3 -m furlong.measure predict` | `predicted_khz`, `measured_khz`, `signed_error_pct`, `error_pct` |
 | conventional | `benches/conventional.sp` | `python3 -m furlong.measure tuning` | as tuning, on `vco_conventional` |
@@ -64,8 +64,11 @@ count begins where the probe saw the ring running.
 
 The tuning bench runs seven control points, 0 to 0.6 V in steps of 0.1 V, in one session. It sets `Vcontrol`
 with `alter` before each point. Each probe starts from a quarter of the window that served the point before, which
-saves most of the probe rounds. The start-up and prediction benches run the one control point that `signoff` gives
-in `{vctrl}`. Both take that run from `benches/point.sp` and differ only in their cycle count and file names.
+saves most of the probe rounds. The main run of the last point, at 0.6 V, also writes the ring nodes n1 and n2 of
+the block, as `v(xdut.n1)` and `v(xdut.n2)`, for the delay ratio. The other runs write OUT and the sources only.
+
+The start-up and prediction benches run the one control point that `signoff` gives in `{vctrl}`. Both take that run
+from `benches/point.sp` and differ only in their cycle count and file names.
 
 ## How the figures are measured
 
@@ -91,6 +94,23 @@ and every swing exceeds 90 % of VDD.
 
 In the tuning and prediction benches the steady period is the mean of the last 5 periods of the run. In the
 start-up bench it is the mean of the last 10, and the settled edge must come before them.
+
+## The delay ratio of the ring
+
+The tuning bench also measures stage 2 of the ring at VCTRL = 0.6 V, so that you can set the delays of the block
+beside the figure of the sizing model. Stage 2 drives n2 from n1, and both edges are crossings of VDD/2.
+
+| Figure | Definition |
+|---|---|
+| rise delay | from a falling crossing of n1 to the next rising crossing of n2 |
+| fall delay | from a rising crossing of n1 to the next falling crossing of n2 |
+| `delay_ratio` | the mean rise delay over the mean fall delay, over the measured cycles of the run at 0.6 V |
+
+A delay belongs to the measured cycle in which n2 crosses, so the n1 crossing that starts the first one may lie just
+before the first measured cycle. Counted by its n1 crossing instead, the last delay would often lack its n2 crossing,
+since the run ends less than a period after its last rising edge of OUT. Each measured cycle must hold exactly one
+rising and one falling crossing of n2, each the first that follows its n1 crossing. The figure is printed once for
+each run, after `fmin_khz`, with the two mean delays in the line above it.
 
 ## The body current of the DTMOS variant
 
@@ -130,6 +150,7 @@ a run with another sizing file, give its path:
 |---|---|---|
 | `tuning_points.txt`, `startup_points.txt`, `predict_points.txt` | the deck | one line for each control point, with its waveform file, VCTRL, the rising edges that the probe saw and the probe's last window |
 | `tuning_N.txt`, `startup.txt`, `predict.txt` | the deck, with `wrdata` | time, v(out), and v and i of each source |
+| `tuning_6.txt` | the deck, with `wrdata` | the columns above, then v(xdut.n1) and v(xdut.n2), for the last point at 0.6 V |
 | `post.log` | `signoff` | what `furlong.measure` printed |
 
 A probe that sees too few edges in its last window writes `none` in place of the file name.
@@ -144,7 +165,9 @@ A probe that sees too few edges in its last window writes `none` in place of the
 * The supply in the waveform does not start at 0 V, or time runs backwards.
 * The probe saw too few edges, so OUT does not oscillate at that control point.
 * OUT has not settled by the end of the run, or too few whole cycles follow the settled edge.
-* The tuning bench ran no control point at 0, 0.2, 0.4 or 0.6 V.
+* The tuning bench ran no control point at 0, 0.2, 0.4 or 0.6 V, or more than one at 0.6 V.
+* The run at 0.6 V lacks the column of n1 or n2, or n2 does not cross VDD/2 once each way in each measured cycle,
+  after a crossing of n1.
 * The power comes out negative, so a source's current has the wrong sense.
 * The start-up or prediction bench lists other than one run.
 * The sizing file is missing or is not JSON, or its prediction lacks points, or has none or two at the run's VCTRL.
@@ -159,6 +182,6 @@ Run the tests of the post-processing from the project root:
     python3 -m pytest tests/test_measure.py
 
 They check synthetic waveforms against hand calculations and each limit of the definitions, and run the three decks
-in ngspice on the stand-in block `tests/cases/vco_standin.spice`, whose frequency, duty cycle and power are known in
-closed form. `tests/test_body.py` checks the body bench on synthetic files and runs it once on the extracted DTMOS
-variant at tt and 27 C, where it must agree with the sizing tool's model of the same bodies within 30 %.
+in ngspice on the stand-in block `tests/cases/vco_standin.spice`, whose frequency, duty cycle, power and delay ratio
+are known in closed form. `tests/test_body.py` checks the body bench on synthetic files and runs it once on the
+extracted DTMOS variant at tt and 27 C, where it must agree with the sizing tool's model of the same bodies within 30 %.
