@@ -12,7 +12,7 @@ folder, and `furlong.measure` reads them and prints the figures that the rows of
 | predict | `benches/predict.sp` | `python3 -m furlong.measure predict` | `predicted_khz`, `measured_khz`, `signed_error_pct`, `error_pct` |
 | conventional | `benches/conventional.sp` | `python3 -m furlong.measure tuning` | as tuning, on `vco_conventional` |
 | dtmos | `benches/dtmos.sp` | `python3 -m furlong.measure tuning` | as tuning, on `vco_dtmos` |
-| dtmos_body | none, the command `python3 -m furlong.body` | | `body_na`, `mirror_na`, `body_pct` |
+| dtmos_body | none, the command `python3 -m furlong.body` | | `body_na`, `mirror_na`, `body_pct`, on `vco` |
 | noise | none, the command `python3 -m furlong.noise` | | `pn_dbc_hz`, `pn_jitter_dbc_hz`, `jitter_ns`, `carrier_khz`, `power_nw`, `fom_dbc_hz`, and the densities that size its sources |
 
 The three tuning decks differ only in their title and the cell of `Xdut`, and take their control script from
@@ -92,24 +92,24 @@ and every swing exceeds 90 % of VDD.
 In the tuning and prediction benches the steady period is the mean of the last 5 periods of the run. In the
 start-up bench it is the mean of the last 10, and the settled edge must come before them.
 
-## The body current of the DTMOS variant
+## The body current of vbn
 
-In `vco_dtmos` the bodies of M1 and M14 sit on vbn, so part of the current that M13 feeds into vbn flows into the
-bodies and out through their junctions to VSS. Neither current reaches a port, so the bench `dtmos_body` is a
-command that builds its own deck. It copies the extracted netlist that `signoff` gives it and moves every nfet
-body on vbn onto a net `vbn_bodies`, and the vbn terminal of every pfet onto a net `vbn_mirror`. Two 0 V sources
-inside the cell join them to vbn again, `Vbodies` from vbn to the bodies and `Vmirror` from the pfets to vbn, so
-that both currents read positive. The deck then runs one control point at VCTRL = 0.6 V, where vbn and so the
-body current are highest, with the probe and the fixed count of cycles of `benches/point.sp`.
+In the block `vco` the bodies of M1, M14 and the replica M15 sit on vbn, so part of the current that M13 feeds into
+vbn flows into the bodies and out through their junctions to VSS. Neither current reaches a port, so the bench
+`dtmos_body` is a command that builds its own deck. It copies the extracted netlist that `signoff` gives it and moves
+every nfet body on vbn onto a net `vbn_bodies`, and the vbn terminal of every pfet, which is M13 alone, onto a net
+`vbn_mirror`. Two 0 V sources inside the cell join them to vbn again, `Vbodies` from vbn to the bodies and `Vmirror`
+from M13 to vbn, so that both currents read positive. The deck then runs one control point at VCTRL = 0.6 V, where
+vbn and so the body current are highest, with the probe and the fixed count of cycles of `benches/point.sp`.
 
 | Figure | Definition |
 |---|---|
 | `body_na` | mean current through `Vbodies` over the measured cycles of the tuning bench's definition |
 | `mirror_na` | mean current through `Vmirror` over the same cycles |
-| `body_pct` | `body_na` over `mirror_na`, the share of the mirror current that the bodies take |
+| `body_pct` | `body_na` over `mirror_na`, the share of the current of M13 that the bodies take |
 
-The command fails when the netlist holds no cell `vco_dtmos`, no nfet with its body on vbn or no pfet that feeds
-vbn, when ngspice prints an error, and on a missing or garbled file, as the post script does.
+The command fails when the netlist holds no cell `vco`, no nfet with its body on vbn or no pfet that feeds vbn,
+when ngspice prints an error, and on a missing or garbled file, as the post script does.
 
 ## Where the prediction comes from
 
