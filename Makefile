@@ -3,8 +3,8 @@
 PYTHON ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym)
-# The signed-off block and its two body variants from the same sizing
-CELLS = vco vco_conventional vco_dtmos
+# The signed-off DTMOS block and its conventional variant from the same sizing
+CELLS = vco vco_conventional
 
 .PHONY: all fit npn size emit netlist layout extract wiring signoff test benchmark clean
 
