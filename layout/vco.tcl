@@ -688,23 +688,23 @@ set x_bias [expr {$x_m16 + [half $m16_pitch] + $diode_gap + [half $bias_pitch]}]
 
 # Hang M15 beside the nfets in stage position 4
 #
-# Its drain bus reaches the vbp column of M16 nearest its middle.
+# Its drain bus reaches out to the vbp column of M16 nearest its middle.
 set x_neighbour [expr {max($x_m1 + [lindex [ring_of M1] 2], $x_sn + 28)}]
 set x_m15 [expr {4 * $pitch + $x_neighbour + 17 + 60 + 17 - [lindex [ring_of M15] 0]}]
 set x_m15_middle [expr {$x_m15 + ([lindex [ring_of M15] 0] + [lindex [ring_of M15] 2]) / 2}]
 set x_vbp ""
 for {set index 1} {$index < [llength [dict get $device(M16) columns]]} {incr index 2} {
     set candidate [expr {$x_m16 + [column_x M16 $index]}]
-    if {$candidate > $x_m15 + [lindex [ring_of M15] 2] - 100} {continue}
     if {$x_vbp eq "" || abs($candidate - $x_m15_middle) < abs($x_vbp - $x_m15_middle)} {set x_vbp $candidate}
 }
-if {$x_vbp eq ""} {error "vco: M15 finds no vbp column of M16 above it"}
 
 # Hang M14 under a vbn column of M13
 #
-# The column is the one nearest the middle that keeps M14 clear of M15.
-# Where none does, M14 moves right and the vbn bus of M13 reaches out to it.
-set x_m14_least [expr {$x_m15 + [lindex [ring_of M15] 2] + 17 + 60 + 17 - [lindex [ring_of M14] 0]}]
+# The column is the one nearest the middle that keeps M14 clear of M15 and
+# of its drain bus. Where none does, M14 moves right and the vbn bus of M13
+# reaches out to it.
+set x_m14_least [expr {max($x_m15 + [lindex [ring_of M15] 2] + 17 + 60 + 17 - [lindex [ring_of M14] 0], \
+    $x_vbp + 100 - [column_x M14 0])}]
 set odd_columns {}
 for {set index 1} {$index < [llength [dict get $device(M13) columns]]} {incr index 2} {
     lappend odd_columns [list [expr {abs([column_x M13 $index])}] $index]
