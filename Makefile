@@ -3,8 +3,8 @@
 PYTHON ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym)
-# The signed-off block and its conventional-body variant from the same sizing
-CELLS = vco vco_conventional
+# The signed-off block and its two body variants from the same sizing
+CELLS = vco vco_conventional vco_dtmos
 
 .PHONY: all fit npn size emit netlist layout extract wiring signoff test benchmark clean
 
@@ -22,10 +22,11 @@ npn:
 size:
 	$(PYTHON) -m furlong size design/vco/target.toml
 
-# Write schematics, symbols and layout parameters from the sizing, for the block and its conventional variant
+# Write schematics, symbols and layout parameters from the sizing, for the block and each body variant
 emit:
 	$(PYTHON) -m furlong emit
 	$(PYTHON) -m furlong emit --body conventional
+	$(PYTHON) -m furlong emit --body dtmos
 
 netlist: $(CELLS:%=build/%.spice)
 
@@ -48,7 +49,7 @@ build/gds/%.gds: layout/vco.tcl layout/%_params.tcl
 extract: $(CELLS:%=build/extracted/%_merged.spice)
 
 build/extracted/%_merged.spice: build/gds/%.gds build/%.spice furlong/merge.py
-	signoff extract signoff/vco.toml $* -D extracted= -D conventional_extracted=
+	signoff extract signoff/vco.toml $* -D extracted= -D conventional_extracted= -D dtmos_extracted=
 	$(PYTHON) -m furlong.merge build/extracted/$*.spice $@
 
 # Sum the wiring of each ring node, bias net and OUT from Magic's netlist

@@ -25,18 +25,15 @@ folder of its own under the run folder.
        current into the held node, so the analysis gives the drain-current noise of the conducting path, from the
        starving device and the inverter device in series, thermal and flicker.
    * - Mirror densities
-     - runs ``.noise`` on ``vco_bias`` with a test current into each of its three nodes in turn, vbr, vbn and vbp,
-       so that ngspice refers each node's noise to a current into it. Each node keeps only the parts of its own
-       devices. vbr takes M12 and the legs M10 and M11, vbn takes M13 and M14, and vbp takes the replica M15 and
-       the diode M16. The transient carries the noise of vbr into vbn through M13, and that of vbn into vbp through
-       M15 and into every M1.
+     - runs ``.noise`` on ``vco_bias`` with a test current into vbp, and again into vbn, so that ngspice refers each
+       node's noise to a current into it. vbp takes the noise of M10, M11 and M12. vbn keeps only the parts of M13
+       and M14, because the transient carries the noise of vbp into vbn through M13.
    * - Fit
      - fits each density from 1 Hz to 100 kHz as a white level plus a flicker part A/f^alpha, to within 10 % rms
    * - Sources
      - writes a copy of the extracted block with a ``trnoise`` current source across the starving pfet M4 (VDD to
        the node between M4 and M3) and the starving nfet M1 (the node between M2 and M1 to VSS) of every stage, and one
-       on each of vbr, vbn and vbp. vbr lies inside the bias cell, so its source goes on the net ``xbias_vbr`` of the
-       extracted block. Each source carries its fitted density, with a sample time NT of 2 us.
+       on each of vbp and vbn. Each carries its fitted density, with a sample time NT of 2 us.
    * - Ring
      - runs the noisy block from the supply ramp for 4,000 cycles after 20 cycles of settling, with the period probe of
        the tuning bench, ``trtol=1`` and 50 points a cycle
@@ -52,7 +49,7 @@ folder of its own under the run folder.
 Each source keeps its density through the whole cycle, so the bench treats the noise as stationary at the
 operating point of a held output. The stage sources sit across the starving devices, where the drain noise of each
 path flows, rather than at the ring nodes. A source there acts only while its path conducts, because the node inside
-the stage can't move the output otherwise. A source on a bias node moves every stage together, as the mirror's own
+the stage can't move the output otherwise. A source on vbp or vbn moves every stage together, as the mirror's own
 noise does. ``--placement node`` puts the stage sources at the ring nodes instead, and the results below give both.
 
 Running it
@@ -87,7 +84,7 @@ a header of tt at 27 C and 0.6 V from the kit under ``PDK_ROOT``::
    * - ``--white-only``
      - leaves the flicker part out of every source
    * - ``--without-mirror``
-     - leaves out the sources on vbr, vbn and vbp
+     - leaves out the sources on vbp and vbn
    * - ``--sample-time``
      - NT of the sources, by default 2 us
    * - ``--measure FOLDER``
@@ -125,18 +122,12 @@ What it prints
      - the figure of merit of equation 10 of the DTMOS ring oscillator paper, L + 10 log10(P / 1 mW) - 20 log10(f0 / 1 kHz)
    * - ``PATH_current_na``, ``PATH_white_fa2_hz``, ``PATH_flicker_1khz_fa2_hz``, ``PATH_flicker_exponent``, ``PATH_white_over_2qi``
      - nA, fA2/Hz
-     - the current and fitted density of each path (``pullup``, ``pulldown``) and mirror node (``vbr``, ``vbn``,
-       ``vbp``). A mirror node's current is that of its diode, M12, M14 or M16.
+     - the current and fitted density of each path (``pullup``, ``pulldown``) and mirror node (``vbp``, ``vbn``)
 
 The bench also prints each device's part of each density at 1 kHz and 100 kHz, and every source line it adds.
 
 The densities
 -------------
-
-The figures of this section and of the results, the hand estimate and the figure of merit below come from the runs
-on commit 3c568a6, on the block before design review DR-17. Its bias cell had M12 as the diode on vbp and no vbr,
-M15 or M16, so its vbp row holds the noise of M10, M11 and M12, which now sits on vbr. They have not been run again
-on the present bias branch.
 
 The densities come from ``.noise`` at tt and 27 C with VCTRL = 0.6 V, where vbp is 0.2168 V and vbn 0.4080 V. Every
 run of the record printed the same values. For vbp and vbn the current is that of the diode, M12 or M14.
@@ -255,8 +246,8 @@ Checks of the method
      - the density of ``trnoise`` and ``trrandom`` into 1 ohm is 2 NA^2 NT within 10 %, and its 1/f part within 20 %,
        which is what the bench takes to size its sources
    * - Shot noise
-     - the pull-up path's white density is within a factor of 1.41 of 2qI (it is 0.88). At 10 kHz, M12's part of
-       vbr, M13's part of vbn and M16's part of vbp are each within 10 % of 2qI. The pull-down path's 1.60 times 2qI stays as a listed miss: the
+     - the pull-up path's white density is within a factor of 1.41 of 2qI (it is 0.88). M12's part of vbp at 10 kHz
+       and M13's part of vbn are within 10 % of 2qI. The pull-down path's 1.60 times 2qI stays as a listed miss: the
        kit's nfet model gives M1 more thermal noise than shot noise in weak inversion.
    * - Second simulation
      - the ``trrandom`` run lies 0.07 dB from the mean of the five white-only ``trnoise`` runs, against a bound of
@@ -271,11 +262,9 @@ The hand estimate treats each source by where it acts. A stage source acts only 
 density S adds S / (4 I^2) to the growth of the period's variance with time, for each path, and L = f0^2 times that
 sum over f^2. Its flicker part moves the frequency instead, and each of the ten edges of a cycle holds a tenth of the
 period, so the relative frequency density is 1/20 of the summed S / I^2 of the two paths, and L is f0^2 times that
-over 2 f^2. vbr moves every path together through M13, and so does vbn, through every M1 and through M15 into vbp,
-so the whole relative density of each moves the frequency. vbp alone moves only the pull-ups, half the cycle, so a
-quarter of its relative density moves the frequency, with its white part counted twice. The test sums these parts.
-With the densities above, which predate DR-17, the estimate of that time counted vbp as vbr counts now and vbn as vbp
-counts now, and it gave these parts.
+over 2 f^2. vbp moves every path together, so its whole relative density moves the frequency. vbn moves only the
+pull-downs, half the cycle, so a quarter of its relative density moves the frequency, with its white part counted
+twice. With the densities above, the test gives these parts.
 
 .. list-table::
    :header-rows: 1

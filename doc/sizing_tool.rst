@@ -390,9 +390,7 @@ value may carry a SPICE suffix such as ``0.44f``, and a line may continue on the
    * - ``stages``
      - the stage count
    * - ``wiring_ff``
-     - the wiring in fF to four significant digits of each ring node ``n1`` to ``n5``, of the bias nets ``vbr``,
-       ``vbp`` and ``vbn``, and of OUT as ``out``. vbr lies inside the bias cell, so the tool reads it from the net
-       ``xbias_vbr`` of the flat netlist.
+     - the wiring in fF to four significant digits of each ring node ``n1`` to ``n5``, of ``vbp`` and ``vbn``, and of OUT as ``out``
    * - ``coupling_ff``
      - for each ring node, its wiring in fF split into ``held``, ``input`` (the ring node before it), ``output`` (the
        one after it), ``ring`` (any other ring node), ``pull_up`` and ``pull_down`` (its own stage's inner nodes);

@@ -1,4 +1,4 @@
-"""Body current bench of the block"""
+"""Body current bench of the DTMOS variant"""
 
 import os
 import re
@@ -10,7 +10,7 @@ import numpy
 from . import measure, spice
 from .branches import COUNTS, POINT
 
-CELL = "vco"
+CELL = "vco_dtmos"
 CONTROL = 0.6
 BODY_NET = "vbn"
 PROBES = {"bodies": "vbn_bodies", "mirror": "vbn_mirror"}
@@ -19,10 +19,8 @@ COLUMNS = ["time", "v.xdut.vbodies#branch", "v.xdut.vmirror#branch"]
 
 
 def instrument(text, cell):
-    """The cell's netlist with a 0 V source between vbn and the DTMOS bodies on it, and one between vbn and the pfet
-    M13 that feeds it, so that a run can read the body current and the mirror current that vbn carries.
-
-    The bodies on vbn are those of M1 in every stage, of the diode M14 and of the replica M15, whose drain is vbp."""
+    """The cell's netlist with a 0 V source between vbn and the DTMOS bodies on it, and one between vbn and the pfets
+    that feed it, so that a run can read the body current and the mirror current that vbn carries."""
     lines = text.splitlines()
     opening = [index for index, line in enumerate(lines) if re.match(rf"(?i)^\.subckt\s+{re.escape(cell)}\s", line)]
     if len(opening) != 1:
@@ -54,8 +52,8 @@ def instrument(text, cell):
 
 
 def deck(header, netlist, cell, load):
-    """One control point of the block, run for a fixed count of cycles, with the two probe currents written."""
-    return f"""Body current bench of the ring VCO
+    """One control point of the variant, run for a fixed count of cycles, with the two probe currents written."""
+    return f"""Body current bench of the DTMOS variant
 .include "{header}"
 .include "{netlist}"
 .param cload={load:.6g} vctrl={CONTROL:g}

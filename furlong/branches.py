@@ -17,9 +17,6 @@ TERMINALS = ("drain", "gate", "source", "body")
 CONTROL_POINTS = (0.0, 0.6)
 LOAD = 10e-15
 BALANCE_TOLERANCE = 1e-3
-# vbr lies inside the bias cell, so the flat netlist of signoff extract names it xbias_vbr
-REFERENCE_NET = "xbias_vbr"
-LEGS = {"M10": "vdd", "M11": "vctrl"}
 STAGE_NET = re.compile(r"^(?:xstage(?P<inner>\d+)_(?P<side>sp|sn)|n(?P<ring>\d+))$")
 SUBCIRCUIT = "vco"
 PORTS = ["vdd", "vss", "vctrl", "out"]
@@ -65,14 +62,12 @@ def role(device):
     """The schematic role of an extracted device from the nets on its terminals, and its stage where it has one."""
     gate, ends = device.gate, {device.drain, device.source}
     if device.kind == "p":
-        other = (ends - {"vdd"}).pop() if len(ends) == 2 and "vdd" in ends else None
-        if gate == REFERENCE_NET and other == REFERENCE_NET:
-            return "M12", None
-        if gate == REFERENCE_NET and other == "vbn":
-            return "M13", None
-        if gate == "vbp" and other == "vbp":
-            return "M16", None
-        if gate == "vbp" and other is not None:
+        if gate == "vbp" and "vdd" in ends:
+            other = (ends - {"vdd"}).pop() if len(ends) == 2 else None
+            if other == "vbp":
+                return "M12", None
+            if other == "vbn":
+                return "M13", None
             stage = _stage(ends, "sp")
             if stage is not None:
                 return "M4", stage
@@ -86,8 +81,6 @@ def role(device):
     else:
         if gate == "vbn" and ends == {"vss", "vbn"}:
             return "M14", None
-        if gate == "vbn" and ends == {"vss", "vbp"}:
-            return "M15", None
         if gate == "vbn":
             stage = _stage(ends, "sn")
             if stage is not None and "vss" in ends:
@@ -95,10 +88,10 @@ def role(device):
         stage = _stage(ends, "sn")
         if stage is not None and any(STAGE_NET.match(net) and STAGE_NET.match(net)["ring"] for net in ends):
             return "M2", stage
-        for name, leg_gate in LEGS.items():
-            inner = {net for net in ends if net.startswith(f"xbias_{name.lower()}_")}
-            if gate == leg_gate and ends <= {REFERENCE_NET, "vss"} | inner:
-                return name, None
+        if gate == "vdd" and ends <= {"vbp", "vss"} | {net for net in ends if net.startswith("xbias_m10_")}:
+            return "M10", None
+        if gate == "vctrl" and ends <= {"vbp", "vss"} | {net for net in ends if net.startswith("xbias_m11_")}:
+            return "M11", None
         if ends == {"vss", "xbuffer_mid"}:
             return "MN1", None
         if ends == {"vss", "out"}:
@@ -149,7 +142,7 @@ def read_netlist(text):
 def split(text):
     """A flat netlist of the block with a zero-volt source in every terminal on a supply, and the branch names.
 
-    Each reference leg also gets a source between vbr and the drain of its top element, so that its top and bottom
+    Each reference leg also gets a source between vbp and the drain of its top element, so that its top and bottom
     currents are both seen. The capacitors on the supplies share one branch, so that the branches add up to the
     supply's current."""
     devices, capacitors = read_netlist(text)
@@ -169,7 +162,7 @@ def split(text):
             if net in SUPPLIES:
                 end = "channel" if terminal in ("drain", "source") else terminal
                 nets.append(branch(f"{label}_{end}", net))
-            elif net == REFERENCE_NET and terminal == "drain" and name in LEGS:
+            elif net == "vbp" and terminal == "drain" and name in ("M10", "M11"):
                 nets.append(branch(f"{label}_top", net))
             else:
                 nets.append(net)

@@ -7,9 +7,7 @@ from pathlib import Path
 
 CORNERS = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 27, 85)
-# The bench of each body: the conventional variant, and the signed-off block with its DTMOS nfets on vbn
-BENCHES = {"conventional": "conventional", "dtmos": "tuning"}
-BODY_BENCH = "body"
+BENCHES = ("conventional", "dtmos")
 FOLDER = re.compile(r"^(?P<corner>\w+?)_cload_[^_]+_temp_(?P<temperature>-?\d+(?:\.\d+)?)$")
 POINT = re.compile(r"^VCTRL (\S+) V gives (\S+) kHz and (\S+) nW over")
 VALUE = re.compile(r"^(\w+) = (\S+)$")
@@ -79,10 +77,10 @@ def tuning_row(figures):
 
 
 def collect(spec):
-    """Every compared figure of both bodies and the DTMOS body current, at each corner and temperature."""
+    """Every compared figure of both variants and the DTMOS body current, at each corner and temperature."""
     spec = Path(spec)
-    benches = {name: runs(spec / bench) for name, bench in BENCHES.items()}
-    bodies = runs(spec / BODY_BENCH)
+    benches = {name: runs(spec / name) for name in BENCHES}
+    bodies = runs(spec / "dtmos_body")
     table = []
     for corner in CORNERS:
         for temperature in TEMPERATURES:
@@ -132,7 +130,7 @@ def text(table, run):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m furlong.comparison",
-                                     description="tables of the DTMOS block and its conventional variant from a sign-off run")
+                                     description="tables of the conventional and DTMOS variants from a sign-off run")
     parser.add_argument("--spec", default="build/signoff/vco/spec", type=Path, help="the spec folder of the sign-off run")
     parser.add_argument("--run", required=True, help="words that name the sign-off run, for the first line")
     parser.add_argument("--output", default="doc/body_comparison.rst", type=Path)

@@ -97,14 +97,18 @@ def _with_pins(schematic, part):
 WIRING = {
     "stage": [("M4", 0, 0, "sp", "vbp", "VDD"), ("M3", 0, 150, "out", "in", "sp"),
                   ("M2", 0, 300, "out", "in", "sn"), ("M1", 0, 450, "sn", "vbn", "VSS")],
-    "bias": [("M12", 0, 0, "vbr", "vbr", "VDD"), ("M13", 300, 0, "vbn", "vbr", "VDD"),
-                 ("M14", 300, 150, "vbn", "vbn", "VSS"), ("M16", 600, 0, "vbp", "vbp", "VDD"),
-                 ("M15", 600, 150, "vbp", "vbn", "VSS"), ("M10", 900, 0, "vbr", "VDD", "VSS"),
-                 ("M11", 1200, 0, "vbr", "VCTRL", "VSS")],
+    "bias": [("M12", 0, 0, "vbp", "vbp", "VDD"), ("M13", 300, 0, "vbn", "vbp", "VDD"),
+                 ("M14", 300, 150, "vbn", "vbn", "VSS"), ("M10", 600, 0, "vbp", "VDD", "VSS"),
+                 ("M11", 900, 0, "vbp", "VCTRL", "VSS")],
     "buffer": [("MP1", 0, 0, "mid", "in", "VDD"), ("MN1", 0, 150, "mid", "in", "VSS"),
                    ("MP2", 300, 0, "out", "mid", "VDD"), ("MN2", 300, 150, "out", "mid", "VSS"),
                    ("MC", 0, 300, "VSS", "in", "VSS")],
 }
+# The bias branch of a sizing with the replica M15 into the diode M16 on vbp, and M12 on vbr
+REPLICA_BIAS = [("M12", 0, 0, "vbr", "vbr", "VDD"), ("M13", 300, 0, "vbn", "vbr", "VDD"),
+                ("M14", 300, 150, "vbn", "vbn", "VSS"), ("M16", 600, 0, "vbp", "vbp", "VDD"),
+                ("M15", 600, 150, "vbp", "vbn", "VSS"), ("M10", 900, 0, "vbr", "VDD", "VSS"),
+                ("M11", 1200, 0, "vbr", "VCTRL", "VSS")]
 TITLES = {"stage": "Current-starved inverter stage", "bias": "Bias branch", "buffer": "Output buffer"}
 
 
@@ -126,7 +130,8 @@ def _chain(schematic, x, y, name, device, drain, gate, source):
 def subcircuit(sizing, part):
     schematic = Schematic(sizing, TITLES[part])
     _with_pins(schematic, part)
-    for device, x, y, drain, gate, source in WIRING[part]:
+    wiring = REPLICA_BIAS if part == "bias" and sizing.replica else WIRING[part]
+    for device, x, y, drain, gate, source in wiring:
         _chain(schematic, x, y, device, sizing.devices[device], drain, gate, source)
     return schematic.text()
 

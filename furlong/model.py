@@ -23,6 +23,7 @@ MIRROR_PASSES = 2
 DELAY_NODE = 1
 RING_ROLES = ("M1", "M2", "M3", "M4")
 BIAS_ROLES = ("M10", "M11", "M12", "M13", "M14", "M15", "M16")
+REPLICA_ROLES = ("M15", "M16")
 BUFFER_ROLES = ("MP1", "MN1", "MP2", "MN2", "MC")
 ROLES = RING_ROLES + BIAS_ROLES + BUFFER_ROLES
 
@@ -448,6 +449,7 @@ class Ring:
         self.wiring = wiring
         self.collectors = collectors
         self.corner = corner
+        self.replica = all(role in banks for role in REPLICA_ROLES)
 
     # Bias branch
 
@@ -469,15 +471,21 @@ class Ring:
     def reference_bodies(self, vbr):
         """Body current that the DTMOS pfets on vbr take from VDD into vbr.
 
-        The diode M12 has its drain on its body. M13 is taken with both junctions forward, its worst case."""
+        The diode M12 has its drain on its body. M13, and the five M4 where vbr drives them, are taken with both
+        junctions forward, their worst case."""
         bank, drive = self.banks, self.vdd - vbr
-        return bank["M12"].body_current(drive, drive, self.vt) + bank["M13"].body_current(drive, 0.0, self.vt)
+        bodies = bank["M12"].body_current(drive, drive, self.vt) + bank["M13"].body_current(drive, 0.0, self.vt)
+        if not self.replica:
+            bodies = bodies + self.stages * bank["M4"].body_current(drive, 0.0, self.vt)
+        return bodies
 
     def pfet_bodies(self, vbp):
-        """Body current that the DTMOS pfets on vbp take from VDD into vbp.
+        """Body current that the DTMOS pfets on vbp take from VDD into vbp, where the diode M16 makes vbp.
 
-        The diode M16 has its drain on its body. The five M4 are taken with both junctions forward."""
+        M16 has its drain on its body. The five M4 are taken with both junctions forward."""
         bank, drive = self.banks, self.vdd - vbp
+        if not self.replica:
+            return 0.0 * vbp
         return bank["M16"].body_current(drive, drive, self.vt) + self.stages * bank["M4"].body_current(drive, 0.0, self.vt)
 
     def nfet_bodies(self, vbn, vbp):
@@ -486,28 +494,30 @@ class Ring:
         The diode M14 has its drain on its body and the replica M15 its drain on vbp. The five M1 are taken with
         their drains at VSS, where they sit for most of the cycle and both junctions are forward."""
         bank = self.banks
-        return (bank["M14"].body_current(vbn, vbn, self.vt) + bank["M15"].body_current(vbn, vbp, self.vt)
-                + self.stages * bank["M1"].body_current(vbn, 0.0, self.vt))
+        bodies = bank["M14"].body_current(vbn, vbn, self.vt) + self.stages * bank["M1"].body_current(vbn, 0.0, self.vt)
+        if self.replica:
+            bodies = bodies + bank["M15"].body_current(vbn, vbp, self.vt)
+        return bodies
 
     def mirror(self, vbr):
         """vbn and vbp from the balance of M13 against M14 and the nfet bodies, with the replica M15 into the diode
-        M16 on vbp.
+        M16 on vbp, or with vbp on vbr where the sizing has no replica.
 
         M15's drain sits on vbp, which moves only its DIBL and one junction of its body, so vbn is solved with vbp
         from the pass before, and two passes settle both."""
         bank, vdd, vt = self.banks, self.vdd, self.vt
         vbp = vdd / 2 + 0.0 * vbr
-        for _ in range(MIRROR_PASSES):
+        for _ in range(MIRROR_PASSES if self.replica else 1):
 
             def balance(vbn, vbp=vbp):
                 return (bank["M13"].current(vdd - vbr, vdd - vbn, vt) - bank["M14"].current(vbn, vbn, vt)
                         - self.nfet_bodies(vbn, vbp))
 
             vbn = bisect(balance, 0.0 * vbr, vdd + 0.0 * vbr, rising=False)
-            vbp = self.replica(vbn)
+            vbp = self.pull_up_bias(vbn) if self.replica else vbr
         return vbn, vbp
 
-    def replica(self, vbn):
+    def pull_up_bias(self, vbn):
         """vbp from the balance of M16 and the pfet bodies on vbp against the replica M15."""
         bank, vdd, vt = self.banks, self.vdd, self.vt
 
@@ -525,7 +535,10 @@ class Ring:
         full supply for half of each cycle, with its source taken at VSS, which is its worst case."""
         bank = self.banks
         total = 0.0 * vbn
-        for role, count, vbe in (("M1", self.stages, vbn), ("M14", 1, vbn), ("M15", 1, vbn), ("M2", self.stages / 2, self.vdd + 0.0 * vbn)):
+        roles = (("M1", self.stages, vbn), ("M14", 1, vbn), ("M15", 1, vbn), ("M2", self.stages / 2, self.vdd + 0.0 * vbn))
+        for role, count, vbe in roles:
+            if role not in bank:
+                continue
             area = bank[role].emitter_area
             if not numpy.any(area > 0):
                 continue
@@ -657,14 +670,15 @@ class Ring:
         i10, bottom10 = self.leg("M10", vdd, vbr)
         i11, bottom11 = self.leg("M11", vctrl, vbr)
         i13 = bank["M13"].current(vdd - vbr, vdd - vbn, vt)
-        i16 = bank["M16"].current(vdd - vbp, vdd - vbp, vt)
+        i15 = bank["M15"].current(vbn, vbp, vt) if self.replica else 0.0 * vbn
+        i16 = bank["M16"].current(vdd - vbp, vdd - vbp, vt) if self.replica else 0.0 * vbp
         with numpy.errstate(divide="ignore", invalid="ignore"):
             leaked10 = numpy.nan_to_num((i10 - bottom10) / i10, nan=0.0)
             leaked11 = numpy.nan_to_num((i11 - bottom11) / i11, nan=0.0)
         result.update(leaked10=leaked10, leaked11=leaked11, charge10=bank["M10"].leg_charge(vdd),
                       charge11=bank["M11"].leg_charge(vctrl))
         result.update(vbr=vbr, vbp=vbp, vbn=vbn, i10=i10, i11=i11, i12=bank["M12"].current(vdd - vbr, vdd - vbr, vt),
-                      i13=i13, i14=bank["M14"].current(vbn, vbn, vt), i15=bank["M15"].current(vbn, vbp, vt), i16=i16,
+                      i13=i13, i14=bank["M14"].current(vbn, vbn, vt), i15=i15, i16=i16,
                       body_vbn=self.nfet_bodies(vbn, vbp), body_vbr=self.reference_bodies(vbr),
                       body_vbp=self.pfet_bodies(vbp))
 
@@ -771,8 +785,9 @@ class Ring:
         which switches at its own threshold rather than at the ring's switching point. The spread sums, over
         the stages, the pull-up and pull-down currents of each stage (M4, M1), the switching point of the
         inverter that reads each node (half the root sum of M3 and M2, an estimate), the buffer's threshold in
-        the same way, and the pull-up currents of all stages together (the replica M15 and the diode M16). A mismatch
-        of M13 or M14 moves vbn, which sets M1 and M15 alike, so it moves both edges together and leaves the duty."""
+        the same way, and the currents of all stages together that one side of the bias sets. With the replica that side
+        is the pull-up (M15 and M16), since a mismatch of M13 or M14 moves vbn, which sets M1 and M15 alike. Without
+        it the side is the pull-down (M13 and M14)."""
         bank, vdd, vt = self.banks, self.vdd, self.vt
         rising, falling = result["node_rise"], result["node_fall"]
         i_p, i_n = result["i_p"], result["i_n"]
@@ -798,10 +813,14 @@ class Ring:
             by_fall = (-high if counts else low) / period ** 2
             variance = variance + (by_rise * rise * spread_p) ** 2 + (by_fall * fall * spread_n) ** 2 \
                 + ((by_rise * up / i_p - by_fall * down / i_n) * trip) ** 2
-            common = common + by_rise * rise
+            common = common + (by_rise * rise if self.replica else by_fall * fall)
         buffer_trip = numpy.hypot(bank["MP1"].sigma_vth, bank["MN1"].sigma_vth) / 2
-        mirror = numpy.hypot(bank["M15"].sigma_vth * bank["M15"].slope(drive_n, result["vbp"], vt),
-                             bank["M16"].sigma_vth * bank["M16"].slope(drive_p, drive_p, vt))
+        if self.replica:
+            mirror = numpy.hypot(bank["M15"].sigma_vth * bank["M15"].slope(drive_n, result["vbp"], vt),
+                                 bank["M16"].sigma_vth * bank["M16"].slope(drive_p, drive_p, vt))
+        else:
+            mirror = numpy.hypot(bank["M13"].sigma_vth * bank["M13"].slope(drive_p, vdd - result["vbn"], vt),
+                                 bank["M14"].sigma_vth * bank["M14"].slope(drive_n, drive_n, vt))
         variance = variance + (skew * buffer_trip / period) ** 2 + (common * mirror) ** 2
         return duty, numpy.sqrt(variance), threshold
 
@@ -837,6 +856,11 @@ def banks(library, designs, corner, temperature):
     """The banks of many designs, each a dictionary of parts by role, at one corner and temperature."""
     result = {}
     for role in ROLES:
+        holders = sum(role in design for design in designs)
+        if holders == 0 and role in REPLICA_ROLES:
+            continue
+        if holders < len(designs):
+            raise ModelError(f"{role} is missing from {len(designs) - holders} of {len(designs)} designs")
         parts = [design[role] for design in designs]
         points = [library.point(part.model, part.finger, part.l, part.body, corner, temperature) for part in parts]
         result[role] = Bank(points, parts, library.matching)

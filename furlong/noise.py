@@ -50,11 +50,7 @@ LEAST_SEGMENTS = 8
 LEAST_BAND_BINS = 4
 
 PATHS = {"pullup": "0", "pulldown": "{vdd}"}
-# The bias nodes along the chain, each with the ends of its source in the extracted block, its net in the deck of the
-# bias cell, and its devices with the diode first. vbr lies inside the bias cell, as xbias_vbr in the flat netlist.
-MIRROR_NODES = {"vbr": ("VDD", "xbias_vbr"), "vbn": ("vbn", "VSS"), "vbp": ("VDD", "vbp")}
-BIAS_NETS = {"vbr": "xbias.vbr", "vbn": "vbn", "vbp": "vbp"}
-MIRROR_DEVICES = {"vbr": ("xm12", "xm10", "xm11"), "vbn": ("xm14", "xm13"), "vbp": ("xm16", "xm15")}
+MIRROR_NODES = {"vbp": ("VDD", "vbp"), "vbn": ("vbn", "VSS")}
 PLACEMENTS = ("starving", "node")
 KINDS = ("trnoise", "trrandom", "none")
 
@@ -206,7 +202,7 @@ def source_lines(pullup, pulldown, options, mirror=None):
             lines.append(source_line(f"inoise_pulldown_{stage}", f"n{stage}", "VSS", pulldown.scaled(0.5), options))
     if options.mirror:
         if mirror is None:
-            raise NoiseError(f"the mirror's sources need the densities of {', '.join(MIRROR_NODES)}")
+            raise NoiseError("the mirror's sources need the densities of vbp and vbn")
         for node, (plus, minus) in MIRROR_NODES.items():
             lines.append(source_line(f"inoise_{node}", plus, minus, mirror[node], options))
     return lines
@@ -370,27 +366,25 @@ def read_stage_noise(path, vectors):
 
 
 def mirror_noise(header, schematic, folder, node):
-    """The noise current that a bias node's own devices drive into it: M12 and the legs M10 and M11 into vbr, M13 and
-    M14 into vbn, and M15 and M16 into vbp.
+    """The noise current that the bias cell drives into vbp, or that M13 and M14 drive into vbn.
 
     A test current into the node makes ngspice refer the node's noise to a current there, which is what a source on
-    that node of the extracted block must carry. Each node keeps only the parts of its own devices, because the
-    transient carries the noise of vbr into vbn through M13, and that of vbn into vbp through M15."""
+    that node of the extracted block must carry. vbn keeps only the parts of M13 and M14, because the transient
+    carries the noise of vbp into vbn through M13 itself."""
     devices = subcircuit_devices(Path(schematic).read_text(), BIAS, BIAS_PORTS)
     vectors = {device: f"onoise.m.xbias.{device}.m{model}" for device, model in devices.items()}
-    own = MIRROR_DEVICES[node]
-    for group in own:
-        if not any(device.split("_")[0] == group for device in devices):
-            raise NoiseError(f"{BIAS} has no {group[1:].upper()}")
-    net = BIAS_NETS[node]
-    probe = f"@{vectors[own[0]][len('onoise.'):]}[id]"
+    reference = "xm12" if node == "vbp" else "xm14"
+    if reference not in devices:
+        raise NoiseError(f"{BIAS} has no {reference[1:].upper()}")
+    plus, minus = MIRROR_NODES[node]
+    probe = f"@{vectors[reference][len('onoise.'):]}[id]"
     deck = f"""Mirror noise of the ring VCO
 .include {header}
 .include {Path(schematic).resolve()}
 
 Vsupply VDD 0 {{vdd}}
 Vcontrol VCTRL 0 {CONTROL:g}
-Itest 0 {net} dc 0 ac 1
+Itest {plus.replace("VSS", "0")} {minus.replace("VSS", "0")} dc 0 ac 1
 Xbias VCTRL vbp vbn VDD 0 {BIAS}
 
 .control
@@ -399,7 +393,7 @@ set wr_vecnames
 option noinit
 op
 print {probe}
-noise v({net}) Itest dec {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g} 1
+noise v({node}) Itest dec {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g} 1
 setplot noise1
 wrdata mirror_noise.txt onoise_spectrum inoise_spectrum {' '.join(vectors.values())}
 .endc
@@ -413,7 +407,7 @@ wrdata mirror_noise.txt onoise_spectrum inoise_spectrum {' '.join(vectors.values
     kept = {}
     for device, vector in vectors.items():
         group = device.split("_")[0]
-        if group in own:
+        if node == "vbp" or group in ("xm13", "xm14"):
             kept[group] = kept.get(group, 0) + parts[vector] / transfer
     density = sum(kept.values())
     return StageNoise(node, current, frequency, density, kept, fit_density(frequency, density))
@@ -621,7 +615,7 @@ def main(argv=None):
     parser.add_argument("--placement", choices=PLACEMENTS, default="starving")
     parser.add_argument("--sources", choices=KINDS, default="trnoise")
     parser.add_argument("--white-only", action="store_true", help="leave the flicker part out of the sources")
-    parser.add_argument("--without-mirror", action="store_true", help="leave out the sources on vbr, vbn and vbp")
+    parser.add_argument("--without-mirror", action="store_true", help="leave out the sources on vbp and vbn")
     parser.add_argument("--sample-time", type=float, default=SAMPLE_TIME, help=f"NT in s, by default {SAMPLE_TIME:g}")
     parser.add_argument("--measure", metavar="RUN_FOLDER", help="measure the ring run in this folder again")
     arguments = parser.parse_args(argv)

@@ -31,6 +31,8 @@ KINDS = {role: kind for kind, roles in GROUPS.values() for role in roles} | BUFF
 GOALS = ("fmax_khz", "fmax_tolerance_pct", "energy_fj", "power_margin_pct", "ratio_margin_pct", "balance_pct",
          "saturation_thermal_voltages", "duty_sigmas", "off_leakage_pct", "leg_leak_pct",
          "leg_charge_periods", "signoff_core_minutes", "start_asymmetry_pct")
+# A goal that a target may leave out, which then holds nothing
+OPTIONAL_GOALS = ("body_pct",)
 BUDGET = ("devices", "core_minutes", "exponent")
 BATCH = 4000
 WINDOW_SCALE = 0.01
@@ -65,6 +67,11 @@ class Target:
     budget: dict = None
     npn: Path = None
     buffer: dict = None
+
+    @property
+    def replica(self):
+        """True where the target sizes the replica M15 and the diode M16 of vbp."""
+        return "M16" in self.groups["mirror"].counts
 
 
 @dataclass
@@ -124,13 +131,14 @@ def read_target(path):
     goal = table.get("goal")
     if not isinstance(goal, dict):
         raise SizingError(f"{where}: the [goal] table is missing")
-    goals = {key: _number(goal, key, f"{where} [goal]") for key in GOALS}
+    goals = {key: _number(goal, key, f"{where} [goal]") for key in GOALS + OPTIONAL_GOALS
+             if key in goal or key not in OPTIONAL_GOALS}
     for key, value in goals.items():
         if value < 0 or (key in ("fmax_khz", "energy_fj", "saturation_thermal_voltages", "off_leakage_pct",
                                  "leg_leak_pct", "leg_charge_periods", "signoff_core_minutes",
                                  "start_asymmetry_pct") and value <= 0):
             raise SizingError(f"{where} [goal]: '{key}' = {value:g} is out of range")
-    unknown = set(goal) - set(GOALS)
+    unknown = set(goal) - set(GOALS) - set(OPTIONAL_GOALS)
     if unknown:
         raise SizingError(f"{where} [goal]: unknown keys {', '.join(sorted(unknown))}")
 
@@ -143,6 +151,9 @@ def read_target(path):
         if not isinstance(search.get(name), dict):
             raise SizingError(f"{where}: [search.{name}] is missing")
         groups[name] = _group(search[name], name, kind, roles, f"{where} [search.{name}]")
+    if ("M16" in groups["mirror"].counts) != ("M15" in groups["vbn"].counts):
+        raise SizingError(f"{where}: [search.mirror] M16 and [search.vbn] M15 come together, since the replica and "
+                          f"the diode of vbp do")
     unknown = set(search) - set(GROUPS) - set(BUFFER)
     if unknown:
         raise SizingError(f"{where}: unknown search groups {', '.join(sorted(unknown))}")
@@ -197,7 +208,8 @@ def _group(entry, name, kind, roles, inside):
     bodies = entry.get("bodies")
     if not isinstance(bodies, list) or not bodies or any(body not in BODIES for body in bodies):
         raise SizingError(f"{inside}: 'bodies' must list some of {', '.join(BODIES)}")
-    counts = {role: _numbers(entry, role, inside, int) for role in roles if name not in ("M10", "M11")}
+    counts = {role: _numbers(entry, role, inside, int) for role in roles
+              if name not in ("M10", "M11") and (role not in model.REPLICA_ROLES or role in entry)}
     stacks = _numbers(entry, "stacks", inside, int) if name in ("M10", "M11") else (1,)
     return Group(name, kind, roles, tuple(bodies), _numbers(entry, "widths", inside),
                  _numbers(entry, "lengths", inside), counts, stacks)
@@ -299,10 +311,35 @@ def fingers(library, group, corners):
     return chosen
 
 
+def body_bound(library, group, finger, corners, limit_pct):
+    """A corner where a DTMOS diode device alone loses more than the limit to its body at every drive, or None.
+
+    The diode of each mirror (M12 on vbp, M14 on vbn) carries the node's current, so its own body share is a floor
+    under the node's summed share. Fingers that share their diffusions lose less than one finger alone, so the
+    diode is taken with the most fingers that the group offers it."""
+    w, l, body = finger
+    if body != "dtmos":
+        return None
+    diode = {"mirror": "M12", "vbn": "M14"}[group.name]
+    count = max(group.counts[diode])
+    for corner in corners:
+        point = library.point(MODELS[group.kind], w, l, body, *corner)
+        bank = model.Bank([point], [Device(diode, point.device, w * count, l, count, body, 1, "bias")])
+        vt = thermal_voltage(corner[1])
+        drives = numpy.linspace(point.first, point.last, 25)
+        channel = bank.current(drives, drives, vt)
+        lost = bank.body_current(drives, drives, vt)
+        with numpy.errstate(divide="ignore", invalid="ignore"):
+            share = numpy.nan_to_num(lost / (channel + lost), nan=0.0)
+        if share.min() * 100 > limit_pct:
+            return corner, float(share.min())
+    return None
+
+
 def design_area(design, stages):
     """Gate area of the whole block in um2, with every stage counted."""
     ring = sum(design[role].area() for role in model.RING_ROLES)
-    return stages * ring + sum(design[role].area() for role in model.BIAS_ROLES + model.BUFFER_ROLES)
+    return stages * ring + sum(design[role].area() for role in model.BIAS_ROLES + model.BUFFER_ROLES if role in design)
 
 
 class Evaluator:
@@ -349,20 +386,23 @@ def windows(banks_of, result, vdd, control_leg):
     drive, reference = vdd - result["vbp"], vdd - result["vbr"]
     biased = {"M4": drive, "M16": drive, "M12": reference, "M13": reference, "M1": result["vbn"], "M14": result["vbn"],
               "M15": result["vbn"], "M10": vdd + 0.0 * drive, "M3": result["vsg_m3"], "M2": result["vgs_m2"]}
+    biased = {role: vgs for role, vgs in biased.items() if role in banks_of}
     if control_leg:
         biased["M11"] = result["vctrl"] + 0.0 * drive
     outside = {role: numpy.maximum(banks_of[role].first - vgs, vgs - banks_of[role].last) for role, vgs in biased.items()}
     return outside
 
 
-CONSTRAINTS = ("fmax", "energy", "power_fmax", "tuning_ratio", "duty", "headroom", "saturation", "clamp", "balance", "off_leakage", "fit_window", "stall", "leg_leak", "leg_charge", "signoff_budget",
+CONSTRAINTS = ("fmax", "energy", "power_fmax", "tuning_ratio", "duty", "headroom", "saturation", "body_current",
+               "clamp", "balance", "off_leakage", "fit_window", "stall", "leg_leak", "leg_charge", "signoff_budget",
                "start_asymmetry")
 
 
 def signoff_devices(banks, stages):
     """Devices of the extracted netlist once its fingers are merged: one for each role of each stage, of the bias
     branch and of the buffer, and one for each element of the two legs."""
-    fixed = stages * len(model.RING_ROLES) + len(model.BIAS_ROLES) - 2 + len(model.BUFFER_ROLES)
+    bias = sum(role not in model.REPLICA_ROLES or role in banks for role in model.BIAS_ROLES)
+    fixed = stages * len(model.RING_ROLES) + bias - 2 + len(model.BUFFER_ROLES)
     return fixed + banks["M10"].stack + banks["M11"].stack
 
 
@@ -409,8 +449,12 @@ def _judge(specification, target, corner, low, high, banks):
     violation["headroom"] = 1 - headroom / floor
     violation["saturation"] = 1 - saturation / floor
 
-    # Report the body share of vbn, which no constraint bounds
+    # Hold the body shares where the target bounds them, and report the share of vbn where it does not
     body = numpy.maximum.reduce([point["body_vbn"] / point["i13"] for point in (high, low)])
+    if "body_pct" in goals:
+        body = numpy.maximum.reduce([body] + [(point["body_vbr"] + point["body_vbp"]) / (point["i10"] + point["i11"])
+                                              for point in (high, low)])
+        violation["body_current"] = body * 100 / goals["body_pct"] - 1
     clamp_high = numpy.minimum(high["clamp_high"], low["clamp_high"])
     clamp_low = numpy.maximum(high["clamp_low"], low["clamp_low"])
     violation["clamp"] = numpy.maximum(1 - clamp_high / (model.CLAMP_FRACTION * vdd),
@@ -467,6 +511,7 @@ def _limits(specification, target):
             "tuning_ratio": f"at least {specification.ratio_limit * (1 + goals['ratio_margin_pct'] / 100):.4g}",
             "headroom": f"vbr and vbp at least {goals['saturation_thermal_voltages']:g} V_T",
             "saturation": f"V_DS of M4, M1 and M13 at least {goals['saturation_thermal_voltages']:g} V_T",
+            "body_current": f"at most {goals.get('body_pct', math.inf):g} % of the mirror current",
             "clamp": f"a node under DTMOS gates within {100 * (1 - model.CLAMP_FRACTION):g} % of its rail",
             "balance": f"pull-up and pull-down within {goals['balance_pct']:g} %",
             "energy": f"at most {goals['energy_fj']:g} fJ per cycle at fmax",
@@ -566,23 +611,44 @@ def bias_legs(library, specification, target, corners, report):
 class Space:
     """The search space of a target: a design is one index into each list of choices."""
 
-    VARIABLES = ("mirror", "M4", "M12", "M13", "M16", "vbn", "M1", "M14", "M15", "M3", "M3_count", "M2", "M2_count", "leg")
+    VARIABLES = ("mirror", "M4", "M12", "M13", "vbn", "M1", "M14", "M3", "M3_count", "M2", "M2_count", "leg")
+    # The replica's counts follow the counts that they copy
+    REPLICA_VARIABLES = {"M16": "M13", "M15": "M14"}
 
     def __init__(self, library, target, corners, legs, report):
         groups = target.groups
         self.target = target
         self.legs = legs
         choices = {name: fingers(library, groups[name], corners) for name in ("mirror", "vbn", "M3", "M2")}
+        for name in ("mirror", "vbn") if "body_pct" in target.goals else ():
+            kept = []
+            for finger in choices[name]:
+                bound = body_bound(library, groups[name], finger, corners, target.goals["body_pct"])
+                if bound is None:
+                    kept.append(finger)
+                else:
+                    (process, temperature), share = bound
+                    report(f"furlong size: {name} finger W = {finger[0]:g} um, L = {finger[1]:g} um {finger[2]} loses "
+                           f"at least {share * 100:.3g} % to its body at {process}, {temperature:g} C, and is left out")
+            if not kept:
+                raise SizingError(f"every finger of group {name} loses more than {target.goals['body_pct']:g} % of "
+                                  f"its current to its body at some corner")
+            choices[name] = kept
         self.options = {"mirror": choices["mirror"], "M4": groups["mirror"].counts["M4"],
                         "M12": groups["mirror"].counts["M12"], "M13": groups["mirror"].counts["M13"],
-                        "M16": groups["mirror"].counts["M16"], "vbn": choices["vbn"], "M1": groups["vbn"].counts["M1"],
-                        "M14": groups["vbn"].counts["M14"], "M15": groups["vbn"].counts["M15"],
+                        "vbn": choices["vbn"], "M1": groups["vbn"].counts["M1"], "M14": groups["vbn"].counts["M14"],
                         "M3": choices["M3"], "M3_count": groups["M3"].counts["M3"], "M2": choices["M2"],
                         "M2_count": groups["M2"].counts["M2"], "leg": legs}
+        self.replica = target.replica
+        self.variables = self.VARIABLES
+        if self.replica:
+            for name, after in self.REPLICA_VARIABLES.items():
+                self.options[name] = groups["mirror" if name == "M16" else "vbn"].counts[name]
+                position = self.variables.index(after) + 1
+                self.variables = self.variables[:position] + (name,) + self.variables[position:]
 
         # Search the buffer devices after the core, from the first size that each lists
         self.buffer = tuple(target.buffer or {})
-        self.variables = self.VARIABLES
         for role in self.buffer:
             group = target.buffer[role]
             self.options[role] = fingers(library, group, corners)
@@ -595,10 +661,12 @@ class Space:
         pick = {name: self.options[name][index] for name, index in zip(self.variables, genome)}
         leg = pick["leg"]
         searched = {role: part(role, pick[role], pick[role + "_count"]) for role in self.buffer}
-        return {"M4": part("M4", pick["mirror"], pick["M4"]), "M12": part("M12", pick["mirror"], pick["M12"]),
-                "M13": part("M13", pick["mirror"], pick["M13"]), "M16": part("M16", pick["mirror"], pick["M16"]),
-                "M1": part("M1", pick["vbn"], pick["M1"]), "M14": part("M14", pick["vbn"], pick["M14"]),
-                "M15": part("M15", pick["vbn"], pick["M15"]), "M3": part("M3", pick["M3"], pick["M3_count"]),
+        replica = {}
+        if self.replica:
+            replica = {"M16": part("M16", pick["mirror"], pick["M16"]), "M15": part("M15", pick["vbn"], pick["M15"])}
+        return replica | {"M4": part("M4", pick["mirror"], pick["M4"]), "M12": part("M12", pick["mirror"], pick["M12"]),
+                "M13": part("M13", pick["mirror"], pick["M13"]), "M1": part("M1", pick["vbn"], pick["M1"]),
+                "M14": part("M14", pick["vbn"], pick["M14"]), "M3": part("M3", pick["M3"], pick["M3_count"]),
                 "M2": part("M2", pick["M2"], pick["M2_count"]), "M10": leg[0], "M11": leg[1]} | self.target.fixed \
             | searched
 
@@ -610,7 +678,9 @@ class Space:
     def cores(self):
         """Every design over the fingers and the counts of M4, M1, M3 and M2, every second one of a long list,
         with M14 at two and at thirty-two times M1, M12 as M4, M13 as M4 in the ratio of M14 to M1, the replica M15
-        as M1, M16 as M4 and the middle leg, for the funnel to scale. The pull-up then carries what M1 carries."""
+        as M1, M16 as M4 and the middle leg, for the funnel to scale. The pull-up then carries what M1 carries.
+        The wide M14 keeps the summed body current of vbn small where DTMOS fingers lose several percent of their own
+        current to their bodies."""
         names = ("mirror", "M4", "vbn", "M1", "M3", "M3_count", "M2", "M2_count")
         genomes = []
         ranges = [range(0, len(self.options[name]), FUNNEL_STRIDE if len(self.options[name]) > SHORT_LIST else 1)
@@ -620,8 +690,9 @@ class Space:
             n4 = self.options["M4"][genome["M4"]]
             genome["M14"] = self.nearest("M14", diode_ratio * self.options["M1"][genome["M1"]])
             ratio = self.options["M14"][genome["M14"]] / self.options["M1"][genome["M1"]]
-            genome.update(M12=self.nearest("M12", n4), M13=self.nearest("M13", n4 * ratio), M16=self.nearest("M16", n4),
-                          M15=self.nearest("M15", self.options["M1"][genome["M1"]]), leg=len(self.legs) // 2)
+            genome.update(M12=self.nearest("M12", n4), M13=self.nearest("M13", n4 * ratio), leg=len(self.legs) // 2)
+            if self.replica:
+                genome.update(M16=self.nearest("M16", n4), M15=self.nearest("M15", self.options["M1"][genome["M1"]]))
             genomes.append(tuple(genome.get(name, 0) for name in self.variables))
         return list(dict.fromkeys(genomes))
 
@@ -645,7 +716,7 @@ class Space:
         # Scale the whole pfet mirror, which keeps its ratios and changes its current density
         for factor in MIRROR_FACTORS:
             moved = list(genome)
-            for name in ("M4", "M12", "M13", "M16"):
+            for name in ("M4", "M12", "M13", "M16")[:4 if self.replica else 3]:
                 position = self.variables.index(name)
                 moved[position] = self.nearest(name, self.options[name][genome[position]] * factor)
             if tuple(moved) != genome:
@@ -690,7 +761,10 @@ ROUNDS = 60
 
 
 def scale(evaluator, space, genomes, passes):
-    """The designs with the leg picked for the fmax target and M16 for balanced edges, at tt and 27 C.
+    """The designs with the leg picked for the fmax target and balanced edges, at tt and 27 C.
+
+    The edges are balanced by M13, which sets the pull-down, or by M16, which sets the pull-up where the target has
+    the replica.
 
     Each pass takes the frequency as proportional to the reference current, and asks of the leg the current ratio
     that gives the frequency ratio, as the typical corner compresses it."""
@@ -698,7 +772,8 @@ def scale(evaluator, space, genomes, passes):
     typical = ("tt", 27.0)
     goal = target.goals["fmax_khz"] * 1e3
     required = specification.ratio_limit * (1 + target.goals["ratio_margin_pct"] / 100)
-    leg_position, m16_position = Space.VARIABLES.index("leg"), Space.VARIABLES.index("M16")
+    balancing = "M16" if space.replica else "M13"
+    leg_position, balance_position = space.variables.index("leg"), space.variables.index(balancing)
     for _ in range(passes):
         designs = [space.design(genome) for genome in genomes]
         high = evaluator.run(designs, typical, specification.control[1], supply=False)
@@ -709,8 +784,9 @@ def scale(evaluator, space, genomes, passes):
             ((high["i10"] + high["i11"]) / (low["i10"] + low["i11"]))
         picks = _nearest(space.legs, wanted, required * (1 + RATIO_SPREAD) / numpy.maximum(compression, 1e-3))
         balance = high["i_p"] / high["i_n"]
-        genomes = [genome[:m16_position] + (space.nearest("M16", space.options["M16"][genome[m16_position]] * ratio),)
-                   + genome[m16_position + 1:leg_position] + (int(pick),) + genome[leg_position + 1:]
+        genomes = [genome[:balance_position]
+                   + (space.nearest(balancing, space.options[balancing][genome[balance_position]] * ratio),)
+                   + genome[balance_position + 1:leg_position] + (int(pick),) + genome[leg_position + 1:]
                    for genome, ratio, pick in zip(genomes, balance, picks)]
     return genomes
 
@@ -723,7 +799,7 @@ def funnel(evaluator, space, report):
     choices = len(genomes)
     report(f"furlong size: {choices} choices of the stage and mirror")
     genomes = scale(evaluator, space, genomes, SCALING_PASSES)
-    report(f"furlong size: reference and M16 scaled at tt, 27 C in {SCALING_PASSES} passes")
+    report(f"furlong size: reference and {'M16' if space.replica else 'M13'} scaled at tt, 27 C in {SCALING_PASSES} passes")
     violation, figures = judge_corner(evaluator, [space.design(genome) for genome in genomes], ("tt", 27.0))
     total = sum(numpy.maximum(numpy.nan_to_num(values, nan=1e9), 0) for values in violation.values())
     shortlist = list(dict.fromkeys(genomes[index] for index in numpy.argsort(total, kind="stable")[:SHORTLIST]))
@@ -839,6 +915,7 @@ def _describe(name, figures, index, specification, target):
              "tuning_ratio": f"tuning ratio {figures['ratio'][index]:.4g}",
              "headroom": f"vbr or vbp {figures['headroom_v'][index] * 1e3:.3g} mV",
              "saturation": f"{figures['saturation_role'][index]} V_DS {figures['saturation_v'][index] * 1e3:.3g} mV",
+             "body_current": f"body current {figures['body_fraction'][index] * 100:.3g} %",
              "clamp": f"levels {figures['clamp_low_v'][index]:.3g} and {figures['clamp_high_v'][index]:.3g} V",
              "balance": f"pull-up over pull-down {figures['balance'][index]:.3g}",
              "energy": f"energy {figures['energy_j'][index] * 1e15:.4g} fJ per cycle",

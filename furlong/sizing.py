@@ -19,10 +19,14 @@ MINIMUM_LENGTH = 0.15
 MAXIMUM_LENGTH = 20.0
 RATED_SUPPLY = 1.8
 
-# Bodies of the variants that furlong emit and furlong predict take from one sizing. The sized block has DTMOS
-# nfets on vbn, and its conventional variant has every body on its rail.
+# The replica M15 and the pfet diode M16 of vbp come together or not at all. Without them M12 is the diode of vbp.
+REPLICA_ROLES = ("M15", "M16")
+
+# Bodies of the variants that furlong emit and furlong predict take from one sizing. The plan's design has DTMOS
+# nfets on vbn, the starving M1, the diode M14 and, where the sizing has it, the replica M15.
 VARIANT_BODIES = {
     "conventional": {},
+    "dtmos": {"M1": "dtmos", "M14": "dtmos", "M15": "dtmos"},
 }
 
 
@@ -90,6 +94,11 @@ class Sizing:
 
     def device(self, name):
         return self.devices[name]
+
+    @property
+    def replica(self):
+        """True where vbp comes from the replica M15 into the diode M16."""
+        return all(name in self.devices for name in REPLICA_ROLES)
 
 
 def finite_number(value):
@@ -192,9 +201,14 @@ def read(path):
     for role, names in ROLES.items():
         for name in names:
             entry = entries.get(name)
-            if entry is None:
+            if entry is None and name not in REPLICA_ROLES:
                 raise SizingError(f"{path}: device {name} ({role}) is missing")
-            devices[name] = _device(name, entry, role)
+            if entry is not None:
+                devices[name] = _device(name, entry, role)
+    present = [name for name in REPLICA_ROLES if name in devices]
+    if present and len(present) < len(REPLICA_ROLES):
+        raise SizingError(f"{path}: device {present[0]} needs {' and '.join(set(REPLICA_ROLES) - set(present))}, "
+                          f"since the replica and the diode of vbp come together")
     unknown = set(entries) - set(devices)
     if unknown:
         raise SizingError(f"{path}: unknown devices {', '.join(sorted(unknown))}")

@@ -11,9 +11,7 @@ from pathlib import Path
 from .sizing import ring_stages, write_whole
 
 SUBCIRCUIT = "vco"
-BIAS_NETS = ("vbr", "vbp", "vbn")
-# vbr lies inside the bias cell, so the flat netlist of signoff extract names it xbias_vbr
-FLAT_NAMES = {"vbr": "xbias_vbr"}
+BIAS_NETS = ("vbp", "vbn")
 OUTPUT_NET = "out"
 INNER_NETS = ("sp", "sn")
 RING_COUPLINGS = ("held", "input", "output", "ring", "pull_up", "pull_down")
@@ -32,11 +30,6 @@ def nets_of(stages):
     """The nets that the wiring file carries, ring nodes first."""
     ring_stages(stages, "wiring", WiringError)
     return tuple(f"n{index}" for index in range(1, stages + 1)) + BIAS_NETS + (OUTPUT_NET,)
-
-
-def flat_net(net):
-    """The name of a listed net in the flat netlist."""
-    return FLAT_NAMES.get(net, net)
 
 
 def inner_net(stage, net):
@@ -162,13 +155,12 @@ def read(path, stages=5):
 
     # Find nets absent from the block
     inner = [inner_net(index, net) for index in range(1, stages + 1) for net in INNER_NETS]
-    flat = tuple(flat_net(net) for net in nets)
-    absent = [net for net in flat + tuple(inner) if net not in sums and net not in connected]
+    absent = [net for net in nets + tuple(inner) if net not in sums and net not in connected]
     if absent:
         named = f"net {absent[0]} has" if len(absent) == 1 else f"nets {', '.join(absent)} have"
         raise WiringError(f"{path}: {named} no capacitor and no device terminal in .subckt {SUBCIRCUIT}, "
                           "so the netlist is incomplete")
-    wiring = {net: float(f"{sums[flat_net(net)]:.4g}") for net in nets}
+    wiring = {net: float(f"{sums[net]:.4g}") for net in nets}
     return wiring, classify(pairs, stages), capacitors, hashlib.sha256(content).hexdigest()
 
 

@@ -11,16 +11,14 @@ from furlong.measure import BenchError
 from test_measure import square_wave, steady_rises, write_runs
 
 ROOT = Path(__file__).resolve().parents[1]
-EXTRACTED = ROOT / "build/extracted/vco_merged.spice"
+EXTRACTED = ROOT / "build/extracted/vco_dtmos_merged.spice"
 
-NETLIST = """* a cell with M13 from vbr into vbn, the DTMOS M14, M1 and M15 on vbn, and the diode M16 on vbp
-.subckt vco VDD VSS VCTRL OUT
-X1 vbn xbias_vbr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 mult=64 m=64
+NETLIST = """* a cell with two DTMOS nfets on vbn and the pfet that feeds it
+.subckt vco_dtmos VDD VSS VCTRL OUT
+X1 vbn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 mult=64 m=64
 X2 VSS vbn vbn vbn sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=1 m=1
 X3 sn vbn VSS vbn sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=1 m=1
 X4 OUT sn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=1 m=1
-X5 vbp vbn VSS vbn sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=1 m=1
-X6 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 mult=64 m=64
 C1 vbn VSS 1f
 .ends
 """
@@ -43,21 +41,19 @@ def write_run(folder, bodies=1e-9, mirror=8e-9):
 # Instrument the netlist
 
 def test_bodies_on_vbn_and_the_feeding_pfet_move_onto_probe_nets():
-    text, bodies, mirrors = body.instrument(NETLIST, "vco")
+    text, bodies, mirrors = body.instrument(NETLIST, "vco_dtmos")
     print(text)
     lines = text.splitlines()
-    assert (bodies, mirrors) == (3, 1)
-    assert "X1 vbn_mirror xbias_vbr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 mult=64 m=64" in lines
+    assert (bodies, mirrors) == (2, 1)
+    assert "X1 vbn_mirror vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 mult=64 m=64" in lines
     assert "X2 VSS vbn vbn vbn_bodies sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=1 m=1" in lines
     assert "X3 sn vbn VSS vbn_bodies sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=1 m=1" in lines
     assert "X4 OUT sn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=1 m=1" in lines
-    assert "X5 vbp vbn VSS vbn_bodies sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=1 m=1" in lines
-    assert "X6 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 mult=64 m=64" in lines
     assert lines[-3:] == ["Vbodies vbn vbn_bodies 0", "Vmirror vbn_mirror vbn 0", ".ends"]
 
 
 @pytest.mark.parametrize("damage, message", [
-    (lambda text: text.replace(".subckt vco ", ".subckt vco_dtmos "), "0 subcircuits"),
+    (lambda text: text.replace("vco_dtmos", "vco"), "0 subcircuits"),
     (lambda text: text + text.split("\n", 1)[1], "2 subcircuits"),
     (lambda text: text.replace(".ends", "*"), "no .ends"),
     (lambda text: text.replace(" vbn sky130_fd_pr__nfet", " VSS sky130_fd_pr__nfet"), "no nfet"),
@@ -65,7 +61,7 @@ def test_bodies_on_vbn_and_the_feeding_pfet_move_onto_probe_nets():
 ])
 def test_netlist_without_what_the_probes_need_fails(damage, message):
     with pytest.raises(BenchError, match=message):
-        body.instrument(damage(NETLIST), "vco")
+        body.instrument(damage(NETLIST), "vco_dtmos")
 
 
 # Measure the currents
@@ -118,8 +114,8 @@ def test_command_without_the_settings_of_signoff_fails(tmp_path):
 
 # Compare the bench with the model
 
-def test_extracted_block_against_the_model_at_tt(tmp_path):
-    """The bench on the extracted block at tt and 27 C, against the sizing tool's model of the same bodies.
+def test_extracted_variant_against_the_model_at_tt(tmp_path):
+    """The bench on the extracted DTMOS variant at tt and 27 C, against the sizing tool's model of the same bodies.
 
     The model's body current of vbn was held against ngspice in the sizing tool's own tests, so agreement within
     30 % catches a factor of 2 or a swapped sense in the probes or the averaging."""
@@ -130,11 +126,11 @@ def test_extracted_block_against_the_model_at_tt(tmp_path):
     (tmp_path / "cells.spice").write_text(EXTRACTED.read_text())
     environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
                    "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_CLOAD": "1e-14"}
-    print("running the body bench on the extracted block at tt, 27 C")
+    print("running the body bench on the extracted DTMOS variant at tt, 27 C")
     measured = body.run(environment)
 
     # Predict the same point
-    design = sizing.read(ROOT / "design/vco/sizing.json")
+    design = sizing.variant(sizing.read(ROOT / "design/vco/sizing.json"), "dtmos")
     recorded = sizing.read_json(ROOT / "design/vco/sizing.json", "sizing", sizing.SizingError)
     library = model.Library(ROOT / recorded["fit"])
     point = size.predict(library, model.parts_of(design), design.stages, design.vdd, 10e-15,

@@ -13,17 +13,14 @@ ROOT = Path(__file__).resolve().parents[1]
 SMALL = ROOT / "tests/cases/branches_small.spice"
 ROLES = {"X1": ("M12", None), "X2": ("M13", None), "X3": ("M14", None), "X4": ("M10", None), "X5": ("M10", None),
          "X6": ("M11", None), "X7": ("M4", 1), "X8": ("M3", 1), "X9": ("M2", 1), "X10": ("M1", 1),
-         "X11": ("MP1", None), "X12": ("MN1", None), "X13": ("MP2", None), "X14": ("MN2", None), "X15": ("MC", None),
-         "X16": ("M16", None), "X17": ("M15", None)}
-# The DTMOS bodies of M1, M14 and M15 sit on vbn, so they get no branch
+         "X11": ("MP1", None), "X12": ("MN1", None), "X13": ("MP2", None), "X14": ("MN2", None), "X15": ("MC", None)}
 BRANCHES = {
     "M12_channel": "vdd", "M12_body": "vdd", "M13_channel": "vdd", "M13_body": "vdd", "M14_channel": "vss",
-    "M10_top": "xbias_vbr", "M10_gate": "vdd", "M10_body": "vss", "M10_channel": "vss",
-    "M11_top": "xbias_vbr", "M11_gate": "vctrl", "M11_channel": "vss", "M11_body": "vss", "M4_1_channel": "vdd",
-    "M4_1_body": "vdd", "M3_1_body": "vdd", "M2_1_body": "vss", "M1_1_channel": "vss",
+    "M14_body": "vss", "M10_top": "vbp", "M10_gate": "vdd", "M10_body": "vss", "M10_channel": "vss",
+    "M11_top": "vbp", "M11_gate": "vctrl", "M11_channel": "vss", "M11_body": "vss", "M4_1_channel": "vdd",
+    "M4_1_body": "vdd", "M3_1_body": "vdd", "M2_1_body": "vss", "M1_1_channel": "vss", "M1_1_body": "vss",
     "MP1_channel": "vdd", "MP1_body": "vdd", "MN1_channel": "vss", "MN1_body": "vss", "MP2_channel": "vdd",
     "MP2_body": "vdd", "MN2_channel": "vss", "MN2_body": "vss", "MC_channel": "vss", "MC_body": "vss",
-    "M16_channel": "vdd", "M16_body": "vdd", "M15_channel": "vss",
     "wiring_vss": "vss", "wiring_vdd": "vdd", "wiring_vctrl": "vctrl"}
 
 
@@ -31,22 +28,6 @@ def test_each_device_takes_its_role():
     devices, capacitors = branches.read_netlist(SMALL.read_text())
     print(f"read {len(devices)} devices and {len(capacitors)} capacitors")
     assert {device.name: branches.role(device) for device in devices} == ROLES
-
-
-@pytest.mark.parametrize("line, message", [
-    ("X2 VDD vbp vbn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25", "X2 .* has no role"),
-    ("X4 vbp VDD xbias_m10_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5", "X4 .* has no role"),
-    ("X6 vbp VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5", "X6 .* has no role"),
-])
-def test_a_device_of_the_old_bias_branch_has_no_role(line, message):
-    # Before design review DR-17, M13 took its gate from vbp and the legs hung from vbp. The diode on vbp, M12
-    # then, now reads as M16.
-    print(line)
-    device = line.split()
-    text = "\n".join(existing if existing.split()[:1] != device[:1] else line
-                     for existing in SMALL.read_text().splitlines())
-    with pytest.raises(BranchError, match=message):
-        branches.split(text)
 
 
 def test_every_supply_terminal_gets_its_branch():
@@ -69,7 +50,7 @@ def test_each_branch_source_has_the_sense_of_the_current_it_carries():
                if words[0].startswith("vbranch_")}
     assert sources["vbranch_M12_channel"] == ["VDD", "branch_M12_channel", "0"]
     assert sources["vbranch_M11_gate"] == ["VCTRL", "branch_M11_gate", "0"]
-    assert sources["vbranch_M10_top"] == ["xbias_vbr", "branch_M10_top", "0"]
+    assert sources["vbranch_M10_top"] == ["vbp", "branch_M10_top", "0"]
     assert sources["vbranch_M1_1_channel"] == ["branch_M1_1_channel", "0", "0"]
 
 
@@ -80,7 +61,7 @@ def test_each_branch_source_has_the_sense_of_the_current_it_carries():
     (lambda text: text.replace(".ends\n", ""), "no .ends"),
     (lambda text: text.replace("C1 n1 VSS 1.5f", "C1 n1 VSS"), "cannot read the capacitor"),
     (lambda text: text.replace("C1 n1 VSS 1.5f", "R1 n1 VSS 1k"), "neither a device nor a capacitor"),
-    (lambda text: text.replace("X3 vbn vbn VSS vbn sky130_fd_pr__nfet_01v8", "X3 vbn vbn VSS sky130_fd_pr__nfet_01v8"),
+    (lambda text: text.replace("X3 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8", "X3 vbn vbn VSS sky130_fd_pr__nfet_01v8"),
      "cannot read the device"),
 ])
 def test_a_garbled_netlist_is_refused(change, message):

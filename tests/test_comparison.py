@@ -15,7 +15,7 @@ def post_log(duties=(49.0, 51.0), ratio=5.0, power=12.0, fmax=8.0, fmin=1.6):
 
 
 def command_log(body=0.3, mirror=7.0):
-    return f"vco: 11 DTMOS devices on vbn and 1 pfets feeding it\nbody_na = {body:g}\nmirror_na = {mirror:g}\nbody_pct = {100 * body / mirror:g}\n"
+    return f"vco_dtmos: 6 DTMOS devices on vbn and 1 pfets feeding it\nbody_na = {body:g}\nmirror_na = {mirror:g}\nbody_pct = {100 * body / mirror:g}\n"
 
 
 def write_spec(folder, skip=None, changes=None):
@@ -23,8 +23,8 @@ def write_spec(folder, skip=None, changes=None):
     for corner in comparison.CORNERS:
         for temperature in comparison.TEMPERATURES:
             name = f"{corner}_cload_1e-14_temp_{temperature}"
-            for bench, file, text in (("conventional", "post.log", post_log()), ("tuning", "post.log", post_log()),
-                                      ("body", "command.log", command_log())):
+            for bench, file, text in (("conventional", "post.log", post_log()), ("dtmos", "post.log", post_log()),
+                                      ("dtmos_body", "command.log", command_log())):
                 if skip == (bench, corner, temperature):
                     continue
                 run = folder / bench / name
@@ -34,7 +34,7 @@ def write_spec(folder, skip=None, changes=None):
 
 
 def test_energy_and_duty_spread_by_hand(tmp_path):
-    spec = write_spec(tmp_path, changes={("tuning", "ss", 85): post_log(duties=(55.1, 47.0, 56.9), power=12.0, fmax=8.0)})
+    spec = write_spec(tmp_path, changes={("dtmos", "ss", 85): post_log(duties=(55.1, 47.0, 56.9), power=12.0, fmax=8.0)})
     table = comparison.collect(spec)
     entry = next(row for row in table if (row["corner"], row["temperature"]) == ("ss", 85))
     print(entry)
@@ -59,7 +59,7 @@ def test_table_names_the_run_and_every_corner(tmp_path):
             assert sum(line.split()[:2] == [corner, str(temperature)] for line in written.splitlines()) == 2
 
 
-@pytest.mark.parametrize("skip", [("conventional", "tt", -40), ("tuning", "ff", 85), ("body", "ss", 27)])
+@pytest.mark.parametrize("skip", [("conventional", "tt", -40), ("dtmos", "ff", 85), ("dtmos_body", "ss", 27)])
 def test_missing_run_fails(tmp_path, skip):
     with pytest.raises(ComparisonError, match="has no run at"):
         comparison.collect(write_spec(tmp_path, skip=skip))
@@ -86,7 +86,7 @@ def test_garbled_post_log_fails(tmp_path, text, message):
 def test_body_log_without_its_share_fails(tmp_path):
     text = command_log().replace("body_pct", "share")
     with pytest.raises(ComparisonError, match="lacks body_pct"):
-        comparison.collect(write_spec(tmp_path, changes={("body", "ff", -40): text}))
+        comparison.collect(write_spec(tmp_path, changes={("dtmos_body", "ff", -40): text}))
 
 
 def test_command_fails_without_writing(tmp_path):

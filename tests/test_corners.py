@@ -12,10 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "tests/cases/extracted_corner_figures.csv"
 SIZING = ROOT / "design/vco/sizing.json"
 FIGURES = ("fmin_khz", "fmax_khz", "power_fmax_nw")
-COLUMNS = ["corner", "process", "vdd", "temperature", *FIGURES, "body_na"]
-# The body bench runs at VCTRL = 0.6 V, and its figure is held where the bodies take most, at 85 C
-BODY_CONTROL = 0.6
-BODY_TEMPERATURE = 85.0
+COLUMNS = ["corner", "process", "vdd", "temperature", *FIGURES]
 LIMIT_PCT = 5.0
 LOAD = 10e-15
 
@@ -65,14 +62,12 @@ def model_figures(library, parts, stages, wiring, collectors, row):
                           CONTROLS, collectors)
     fastest = max(points, key=lambda point: point["frequency_khz"])
     slowest = min(points, key=lambda point: point["frequency_khz"])
-    body = next(point for point in points if point["vctrl"] == BODY_CONTROL)
     return {"fmin_khz": slowest["frequency_khz"], "fmax_khz": fastest["frequency_khz"],
-            "power_fmax_nw": fastest["power_nw"], "body_na": body["body_vbn_na"]}
+            "power_fmax_nw": fastest["power_nw"]}
 
 
 ROWS = read_table(TABLE)
 CASES = [(row["corner"], row["temperature"], figure) for row in ROWS for figure in FIGURES]
-CASES += [(row["corner"], row["temperature"], "body_na") for row in ROWS if row["temperature"] == BODY_TEMPERATURE]
 
 
 @pytest.fixture(scope="module")

@@ -74,6 +74,30 @@ def body_labels(text, device):
     return {(float(lx) - x, float(ly) - y): net for lx, ly, net in labels}[(20, 0)]
 
 
+def test_conventional_variant_puts_every_body_on_its_rail(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    design = sizing.read("tests/cases/first_cut_sizing.toml")
+    assert design.device("M1").body == "dtmos"
+    files = emit.views(sizing.variant(design, "conventional"))
+    print("\n".join(sorted(files)))
+    assert sorted(files) == sorted(path.replace("vco", "vco_conventional") for path in emit.views(design))
+    stage, bias = files["xschem/vco_conventional_stage.sch"], files["xschem/vco_conventional_bias.sch"]
+    assert [body_labels(stage, name) for name in ("M1", "M2", "M3", "M4")] == ["VSS", "VSS", "VDD", "VDD"]
+    assert [body_labels(bias, name) for name in ("M12", "M13", "M14")] == ["VDD", "VDD", "VSS"]
+    assert "C {vco_conventional_stage.sym}" in files["xschem/vco_conventional.sch"]
+    assert "with --body conventional" in files["layout/vco_conventional_params.tcl"].splitlines()[0]
+
+
+def test_dtmos_variant_wires_m1_and_m14_to_vbn(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    files = emit.views(sizing.variant(sizing.read("design/vco/sizing.json"), "dtmos"))
+    stage, bias = files["xschem/vco_dtmos_stage.sch"], files["xschem/vco_dtmos_bias.sch"]
+    assert [body_labels(stage, name) for name in ("M1", "M2", "M3", "M4")] == ["vbn", "VSS", "VDD", "VDD"]
+    assert [body_labels(bias, name) for name in ("M12", "M13", "M14")] == ["VDD", "VDD", "vbn"]
+    assert "M15" not in bias
+    assert "M1 {model nfet_01v8 w 2 l 0.5 nf 1 body dtmos stack 1}" in files["layout/vco_dtmos_params.tcl"]
+
+
 def test_bias_branch_feeds_vbp_from_the_replica(monkeypatch):
     monkeypatch.chdir(ROOT)
     bias = emit.views(sizing.read("tests/cases/first_cut_sizing.toml"))["xschem/vco_bias.sch"]
@@ -93,40 +117,6 @@ def test_bias_branch_feeds_vbp_from_the_replica(monkeypatch):
     for device, (kind, wanted) in expected.items():
         print(f"{device}: drain, gate and source on {', '.join(nets(device, kind))}")
         assert nets(device, kind) == wanted
-
-
-def test_conventional_variant_puts_every_body_on_its_rail(monkeypatch):
-    monkeypatch.chdir(ROOT)
-    design = sizing.read("tests/cases/first_cut_sizing.toml")
-    assert design.device("M1").body == "dtmos"
-    files = emit.views(sizing.variant(design, "conventional"))
-    print("\n".join(sorted(files)))
-    assert sorted(files) == sorted(path.replace("vco", "vco_conventional") for path in emit.views(design))
-    stage, bias = files["xschem/vco_conventional_stage.sch"], files["xschem/vco_conventional_bias.sch"]
-    assert [body_labels(stage, name) for name in ("M1", "M2", "M3", "M4")] == ["VSS", "VSS", "VDD", "VDD"]
-    assert [body_labels(bias, name) for name in ("M12", "M13", "M14")] == ["VDD", "VDD", "VSS"]
-    assert "C {vco_conventional_stage.sym}" in files["xschem/vco_conventional.sch"]
-    assert "with --body conventional" in files["layout/vco_conventional_params.tcl"].splitlines()[0]
-
-
-def test_block_wires_the_dtmos_bodies_to_vbn(monkeypatch):
-    monkeypatch.chdir(ROOT)
-    design = sizing.read("design/vco/sizing.json")
-    files = emit.views(design)
-    stage, bias = files["xschem/vco_stage.sch"], files["xschem/vco_bias.sch"]
-    assert [body_labels(stage, name) for name in ("M1", "M2", "M3", "M4")] == ["vbn", "VSS", "VDD", "VDD"]
-    assert [body_labels(bias, name) for name in ("M12", "M13", "M14", "M15", "M16")] == ["VDD", "VDD", "vbn", "vbn", "VDD"]
-    replica = design.device("M15")
-    assert (f"M15 {{model nfet_01v8 w {replica.w:g} l {replica.l:g} nf {replica.nf} body dtmos stack 1}}"
-            in files["layout/vco_params.tcl"])
-
-
-def test_conventional_variant_puts_every_body_on_its_rail(monkeypatch):
-    monkeypatch.chdir(ROOT)
-    files = emit.views(sizing.variant(sizing.read("design/vco/sizing.json"), "conventional"))
-    stage, bias = files["xschem/vco_conventional_stage.sch"], files["xschem/vco_conventional_bias.sch"]
-    assert [body_labels(stage, name) for name in ("M1", "M2", "M3", "M4")] == ["VSS", "VSS", "VDD", "VDD"]
-    assert [body_labels(bias, name) for name in ("M12", "M13", "M14", "M15", "M16")] == ["VDD", "VDD", "VSS", "VSS", "VDD"]
 
 
 def test_unknown_body_variant_is_refused():
@@ -241,3 +231,20 @@ def test_layout_script_names_the_parameters_of_a_missing_device(tmp_path):
     output = done.stdout + done.stderr
     assert "layout/broken_params.tcl has no device M13" in output, output[-2000:]
     assert not (tmp_path / "build/gds/broken.gds").exists()
+
+
+def test_replica_variant_puts_m15_on_vbn(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    design = sizing.read("tests/cases/first_cut_sizing.toml")
+    bias = emit.views(sizing.variant(design, "dtmos"))["xschem/vco_dtmos_bias.sch"]
+    conventional = emit.views(sizing.variant(design, "conventional"))["xschem/vco_conventional_bias.sch"]
+    assert [body_labels(bias, name) for name in ("M14", "M15", "M16")] == ["vbn", "vbn", "VDD"]
+    assert [body_labels(conventional, name) for name in ("M14", "M15", "M16")] == ["VSS", "VSS", "VDD"]
+
+
+def test_a_replica_without_its_diode_is_refused(tmp_path):
+    text = SIZING.read_text()
+    path = tmp_path / "sizing.toml"
+    path.write_text(re.sub(r"\[device\.M16\][^\[]*", "", text))
+    with pytest.raises(sizing.SizingError, match="M15 needs M16"):
+        sizing.read(path)

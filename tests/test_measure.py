@@ -779,7 +779,7 @@ def test_tuning_bench_on_the_stand_in(tmp_path):
     assert all(header == COLUMNS.split() for header in headers[:-1])
 
 
-@pytest.mark.parametrize("deck, cell", [("conventional.sp", "vco_conventional")])
+@pytest.mark.parametrize("deck, cell", [("conventional.sp", "vco_conventional"), ("dtmos.sp", "vco_dtmos")])
 def test_variant_decks_are_the_tuning_deck_on_their_cell(deck, cell):
     tuning = (ROOT / "benches/tuning.sp").read_text().splitlines()
     variant = (ROOT / "benches" / deck).read_text().splitlines()

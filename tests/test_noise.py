@@ -31,7 +31,7 @@ COLUMNS = "time v(out) v(vdd) i(vsupply) v(vctrl) i(vcontrol)"
 MANIFEST = "file vctrl probe_edges probe_window"
 # A density a decade either side of the bench's own, with the pull-down path's flicker
 DENSITY = Density(3e-27, 4e-24, 0.84)
-MIRROR = {"vbr": Density(4e-27, 7e-25, 0.88), "vbn": Density(5e-27, 2e-23, 0.84), "vbp": Density(3e-27, 2e-24, 0.84)}
+MIRROR = {"vbp": Density(4e-27, 7e-25, 0.88), "vbn": Density(5e-27, 2e-23, 0.84)}
 
 
 def jittered_edges(count, jitter=JITTER, carrier=CARRIER, seed=1, start=1e-3):
@@ -327,7 +327,7 @@ def test_source_values_give_back_the_density():
 def test_sources_go_across_the_starving_devices_of_every_stage():
     lines = noise.source_lines(DENSITY, DENSITY.scaled(2), Options(), MIRROR)
     ends = [line.split()[1:3] for line in lines]
-    assert ends[:-3] == [pair for stage in range(1, 6) for pair in (["VDD", f"xstage{stage}_sp"], [f"xstage{stage}_sn", "VSS"])]
+    assert ends[:-2] == [pair for stage in range(1, 6) for pair in (["VDD", f"xstage{stage}_sp"], [f"xstage{stage}_sn", "VSS"])]
     white, exponent, flicker = noise.source_values(DENSITY, noise.SAMPLE_TIME)
     assert lines[0].endswith(f"dc 0 trnoise({white:.6g} {noise.SAMPLE_TIME:.6g} {exponent:.6g} {flicker:.6g})")
 
@@ -350,23 +350,20 @@ def test_white_trrandom_and_quiet_sources():
         noise.source_lines(DENSITY, DENSITY, Options(kind="trrandom"), MIRROR)
 
 
-def test_mirror_sources_sit_on_vbr_vbn_and_vbp():
-    # vbr lies inside the bias cell, so its source goes on the flat net xbias_vbr
+def test_mirror_sources_sit_on_vbp_and_vbn():
     lines = noise.source_lines(DENSITY, DENSITY, Options(), MIRROR)
-    assert [line.split()[:3] for line in lines[-3:]] == [["inoise_vbr", "VDD", "xbias_vbr"], ["inoise_vbn", "vbn", "VSS"],
-                                                         ["inoise_vbp", "VDD", "vbp"]]
-    for line, node in zip(lines[-3:], MIRROR):
-        white = noise.source_values(MIRROR[node], noise.SAMPLE_TIME)[0]
-        assert f"trnoise({white:.6g} " in line
+    assert [line.split()[:3] for line in lines[-2:]] == [["inoise_vbp", "VDD", "vbp"], ["inoise_vbn", "vbn", "VSS"]]
+    white = noise.source_values(MIRROR["vbn"], noise.SAMPLE_TIME)[0]
+    assert f"trnoise({white:.6g} " in lines[-1]
 
 
 def test_the_ring_alone_has_no_mirror_sources():
     lines = noise.source_lines(DENSITY, DENSITY, Options(mirror=False))
-    assert len(lines) == 10 and not any(node in line for line in lines for node in ("vbr", "vbn", "vbp"))
+    assert len(lines) == 10 and not any("vbp" in line or "vbn" in line for line in lines)
 
 
 def test_mirror_sources_without_their_densities_fail():
-    with pytest.raises(NoiseError, match="densities of vbr, vbn, vbp"):
+    with pytest.raises(NoiseError, match="densities of vbp and vbn"):
         noise.source_lines(DENSITY, DENSITY, Options())
 
 
@@ -384,16 +381,6 @@ def test_sources_land_before_the_end_of_the_extracted_block():
     rows = text.splitlines()
     end = next(index for index, row in enumerate(rows) if row.lower().startswith(".ends"))
     assert rows[end - len(lines):end] == lines
-
-
-def test_sources_land_on_a_small_block_in_the_extracted_form():
-    text = (CASES / "wiring_small.spice").read_text()
-    lines = noise.source_lines(DENSITY, DENSITY, Options(), MIRROR)
-    rows = noise.insert_sources(text, lines).splitlines()
-    end = next(index for index, row in enumerate(rows) if row.lower().startswith(".ends"))
-    assert rows[end - len(lines):end] == lines
-    with pytest.raises(NoiseError, match="xbias_vbr is no net"):
-        noise.insert_sources(text.replace("xbias_vbr", "vbr"), lines)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -559,7 +546,7 @@ def mirror_nodes(tmp_path_factory):
     return {node: noise.mirror_noise(header, SCHEMATIC, folder / node, node) for node in noise.MIRROR_NODES}
 
 
-@pytest.mark.parametrize("node, device", [("vbr", "xm12"), ("vbn", "xm13"), ("vbp", "xm16")])
+@pytest.mark.parametrize("node, device", [("vbp", "xm12"), ("vbn", "xm13")])
 def test_the_mirror_diode_and_its_feed_give_their_shot_noise(mirror_nodes, node, device):
     path = mirror_nodes[node]
     part = numpy.interp(math.log(1e4), numpy.log(path.frequency), path.devices[device])
@@ -569,18 +556,15 @@ def test_the_mirror_diode_and_its_feed_give_their_shot_noise(mirror_nodes, node,
     assert part == pytest.approx(shot, rel=0.1)
 
 
-@pytest.mark.parametrize("node, diode", [("vbr", "M12"), ("vbn", "M14"), ("vbp", "M16")])
-def test_a_bias_cell_without_its_diode_fails(tmp_path, node, diode):
-    assert SCHEMATIC.is_file(), f"{SCHEMATIC} is missing, so run make first"
-    (tmp_path / "vco.spice").write_text(SCHEMATIC.read_text().replace(f"\nX{diode} ", "\nXM99 "))
-    with pytest.raises(NoiseError, match=f"vco_bias has no {diode}"):
-        noise.mirror_noise(tmp_path / "header.spice", tmp_path / "vco.spice", tmp_path / node, node)
+def test_a_bias_cell_without_its_diode_fails(tmp_path):
+    (tmp_path / "vco.spice").write_text(SCHEMATIC.read_text().replace("\nXM12 ", "\nXM15 "))
+    with pytest.raises(NoiseError, match="vco_bias has no M12"):
+        noise.mirror_noise(tmp_path / "header.spice", tmp_path / "vco.spice", tmp_path / "vbp", "vbp")
 
 
-def test_each_bias_node_keeps_only_the_parts_of_its_own_devices(mirror_nodes):
-    assert set(mirror_nodes["vbr"].devices) == {"xm10", "xm11", "xm12"}
+def test_vbn_keeps_only_the_parts_of_m13_and_m14(mirror_nodes):
     assert set(mirror_nodes["vbn"].devices) == {"xm13", "xm14"}
-    assert set(mirror_nodes["vbp"].devices) == {"xm15", "xm16"}
+    assert {"xm10", "xm11", "xm12"} <= set(mirror_nodes["vbp"].devices)
     for path in mirror_nodes.values():
         assert numpy.allclose(sum(path.devices.values()), path.density)
 
@@ -638,8 +622,7 @@ def test_the_mirror_adds_to_the_noise_of_the_ring(record):
 # Estimate the phase noise by hand
 # A stage source acts only while its stage switches, a tenth of the cycle, so its white part adds to the period
 # jitter as charge noise over that edge, and its flicker part moves the frequency by a twentieth of its relative
-# density. vbr moves every path alike through M13, and so does vbn, through M1 and through M15 into vbp. vbp moves
-# every pull-up, which is on for half the cycle.
+# density. vbp moves every path alike, and vbn every pull-down, which is on for half the cycle.
 
 def hand_estimate(paths, mirror, carrier, offset=noise.OFFSET, white_only=False):
     def white(path):
@@ -652,10 +635,9 @@ def hand_estimate(paths, mirror, carrier, offset=noise.OFFSET, white_only=False)
     jitter_rate = sum(white(path) * relative[name] / 4 for name, path in paths.items())
     stage = carrier ** 2 * jitter_rate / offset ** 2
     stage += carrier ** 2 * sum(low(path) * relative[name] for name, path in paths.items()) / 20 / (2 * offset ** 2)
-    vbr = carrier ** 2 * (white(mirror["vbr"]) + low(mirror["vbr"])) * relative["vbr"] / (2 * offset ** 2)
-    vbn = carrier ** 2 * (white(mirror["vbn"]) + low(mirror["vbn"])) * relative["vbn"] / (2 * offset ** 2)
-    vbp = carrier ** 2 * (2 * white(mirror["vbp"]) + low(mirror["vbp"])) * relative["vbp"] / 4 / (2 * offset ** 2)
-    return {"stage": stage, "vbr": vbr, "vbn": vbn, "vbp": vbp, "total": stage + vbr + vbn + vbp}
+    vbp = carrier ** 2 * (white(mirror["vbp"]) + low(mirror["vbp"])) * relative["vbp"] / (2 * offset ** 2)
+    vbn = carrier ** 2 * (2 * white(mirror["vbn"]) + low(mirror["vbn"])) * relative["vbn"] / 4 / (2 * offset ** 2)
+    return {"stage": stage, "vbp": vbp, "vbn": vbn, "total": stage + vbp + vbn}
 
 
 @pytest.mark.parametrize("group, white_only, with_mirror", [("bench", False, True), ("white", True, True),

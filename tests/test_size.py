@@ -1,9 +1,11 @@
 """Sizer and predictor tests"""
 
 import json
+import re
 import subprocess
 import sys
 from contextlib import chdir
+from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -300,14 +302,14 @@ def test_sizer_gives_the_committed_sizing(tmp_path):
 # Each constraint just inside and just past its limit
 
 GOALS = {"fmax_khz": 5.0, "fmax_tolerance_pct": 10, "energy_fj": 30000, "power_margin_pct": 20, "ratio_margin_pct": 15,
-         "balance_pct": 20, "saturation_thermal_voltages": 4, "duty_sigmas": 3, "off_leakage_pct": 10,
+         "balance_pct": 20, "body_pct": 10, "saturation_thermal_voltages": 4, "duty_sigmas": 3, "off_leakage_pct": 10,
          "leg_leak_pct": 5, "leg_charge_periods": 2, "signoff_core_minutes": 80, "start_asymmetry_pct": 20}
-# A budget whose limit falls on 100 devices, 70 of them in the two legs of a 5-stage ring
+# A budget whose limit falls on 100 devices, 72 of them in the two legs of a 5-stage ring
 BUDGET = {"devices": 100, "core_minutes": 80, "exponent": 1.37}
 SPECIFICATION = SimpleNamespace(vdd=0.6, power_limit=150e-9, ratio_limit=4.0, duty_limits=(0.4, 0.6))
 FLOOR = 4 * thermal_voltage(27)
 EDGE = 1e-3
-WINDOW_ROLES = ("M1", "M2", "M3", "M4", "M10", "M11", "M12", "M13", "M14", "M15", "M16")
+WINDOW_ROLES = ("M1", "M2", "M3", "M4", "M10", "M11", "M12", "M13", "M14")
 
 
 class Window:
@@ -327,7 +329,7 @@ def operating_points():
     """Two designs that meet every constraint with room, at the top and the bottom of the control range."""
     ones = numpy.ones(2)
     high = {"vctrl": 0.6, "frequency": 5e3 * ones, "power": 50e-9 * ones, "vbr": 0.2 * ones, "vbp": 0.2 * ones,
-            "vsd_m4": 0.2 * ones,
+            "vsd_m4": 0.2 * ones, "body_vbr": 0 * ones,
             "vds_m1": 0.2 * ones, "vbn": 0.35 * ones, "body_vbn": 0 * ones, "i13": 1e-9 * ones, "body_vbp": 0 * ones,
             "i10": 1e-9 * ones, "i11": 1e-9 * ones, "clamp_high": 0.6 * ones, "clamp_low": 0 * ones, "i_p": 1e-9 * ones,
             "i_n": 1e-9 * ones, "stalled": numpy.zeros(2, dtype=bool), "leak_n": 1e-12 * ones, "leak_p": 1e-12 * ones,
@@ -354,6 +356,9 @@ LIMITS = {
     "saturation of M4": ("saturation", "high", "vsd_m4", FLOOR * (1 + EDGE), FLOOR * (1 - EDGE)),
     "saturation of M1": ("saturation", "low", "vds_m1", FLOOR * (1 + EDGE), FLOOR * (1 - EDGE)),
     "saturation of M13": ("saturation", "high", "vbn", 0.6 - FLOOR * (1 + EDGE), 0.6 - FLOOR * (1 - EDGE)),
+    "body current on vbn": ("body_current", "low", "body_vbn", 0.1e-9 * (1 - EDGE), 0.1e-9 * (1 + EDGE)),
+    "body current on vbp": ("body_current", "high", "body_vbp", 0.2e-9 * (1 - EDGE), 0.2e-9 * (1 + EDGE)),
+    "body current on vbr": ("body_current", "low", "body_vbr", 0.2e-9 * (1 - EDGE), 0.2e-9 * (1 + EDGE)),
     "clamp of a high node": ("clamp", "high", "clamp_high", 0.54 * (1 + EDGE), 0.54 * (1 - EDGE)),
     "clamp of a low node": ("clamp", "low", "clamp_low", 0.06 * (1 - EDGE), 0.06 * (1 + EDGE)),
     "balance": ("balance", "low", "i_p", 1.2e-9 * (1 - EDGE), 1.2e-9 * (1 + EDGE)),
@@ -413,7 +418,7 @@ def test_energy_counts_only_at_the_typical_corner():
 def test_signoff_budget_just_inside_and_just_past_its_limit():
     high, low = operating_points()
     banks = {role: Window(2) for role in WINDOW_ROLES}
-    banks["M10"].stack = numpy.array([62.0, 63.0])
+    banks["M10"].stack = numpy.array([64.0, 65.0])
     violation, figures = size.judge(SPECIFICATION, target_of(), ("tt", 27.0), low, high, banks)
     print(f"devices {figures['signoff_devices']}, core-minutes {figures['core_minutes']}, "
           f"violation {violation['signoff_budget']}")
@@ -438,10 +443,8 @@ def test_signoff_time_by_hand():
     # 84 devices took 50.8 core-minutes, so 168 devices take 50.8 * 2^1.37 = 50.8 * 2.5847 = 131.30 core-minutes
     budget = {"devices": 84, "core_minutes": 50.8, "exponent": 1.37}
     assert size.core_minutes(168, budget) == pytest.approx(131.30, abs=0.01)
-
-    # Five stages of four devices, seven bias devices less the two legs, five buffer devices and 48 + 8 leg elements
     banks = {"M10": SimpleNamespace(stack=48), "M11": SimpleNamespace(stack=8)}
-    assert size.signoff_devices(banks, 5) == 20 + 5 + 5 + 56
+    assert size.signoff_devices(banks, 5) == 84
 
 
 def test_the_control_leg_leaks_freely_at_fmin():
@@ -485,25 +488,33 @@ def test_searched_buffer_devices_enter_each_design(tmp_path, library):
     assert {(1.0, 1), (0.42, 1), (2.0, 2)} <= moved
 
 
-def test_cores_hold_m14_at_two_and_thirty_two_times_m1_and_the_replica_at_m1(library):
+@pytest.mark.parametrize("counts, kept", [((1,), False), ((1, 32), True)])
+def test_dtmos_diode_is_judged_with_its_most_fingers(library, counts, kept):
+    # One finger of 2 um x 0.5 um loses at least 12.8 % to its body at ss and 85 C, and 32 fingers less than 10 %
+    group = size.Group("vbn", "nfet", ("M1", "M14"), ("dtmos",), (2.0,), (0.5,), {"M1": (1,), "M14": counts}, (1,))
+    bound = size.body_bound(library, group, (2.0, 0.5, "dtmos"), [("tt", 27.0), ("ss", 85.0)], 10)
+    print(f"M14 counts {counts}: {bound}")
+    assert (bound is None) == kept
+    if not kept:
+        assert bound[0] == ("ss", 85.0) and bound[1] > 0.1
+
+
+def test_cores_hold_m14_at_two_and_thirty_two_times_m1(library):
     with chdir(ROOT):
-        space = space_of(size.read_target(ROOT / "design/vco/target.toml"), library)
-    ratios, replicas = {}, set()
+        space = space_of(size.read_target(ROOT / "design/vco/target_dtmos.toml"), library)
+    ratios = {}
     for genome in space.cores():
         design = space.design(genome)
         ratios.setdefault(design["M1"].nf, set()).add(design["M14"].nf / design["M1"].nf)
-        replicas.add((design["M15"].nf == design["M1"].nf, design["M16"].nf == design["M4"].nf))
     print(f"M14 over M1 by the count of M1: {ratios}")
     assert ratios[1] == {2.0, 32.0}
-    assert replicas == {(True, True)}
     assert len(space.cores()) == len(set(space.cores()))
 
 
-def test_target_offers_only_dtmos_fingers_to_vbn():
-    target = size.read_target(ROOT / "design/vco/target.toml")
+def test_dtmos_target_offers_only_dtmos_fingers_to_vbn():
+    target = size.read_target(ROOT / "design/vco/target_dtmos.toml")
     assert target.groups["vbn"].bodies == ("dtmos",)
-    assert target.groups["vbn"].roles == ("M1", "M14", "M15")
-    assert all(len(target.groups["vbn"].counts[role]) > 1 for role in ("M1", "M14", "M15"))
+    assert set(target.buffer) == set(model.BUFFER_ROLES) and not target.fixed
 
 
 def test_frequency_without_the_supply_terms_is_the_same(library):
@@ -514,3 +525,70 @@ def test_frequency_without_the_supply_terms_is_the_same(library):
     whole, bare = ring.evaluate(0.6), ring.evaluate(0.6, supply=False)
     assert bare["frequency"][0] == whole["frequency"][0] and bare["i_p"][0] == whole["i_p"][0]
     assert "power" in whole and "power" not in bare
+
+
+# The replica bias of the pull-up (design review DR-17)
+
+def replica_balance(library, parts, vctrl):
+    """Pull-up over pull-down and the body share of vbn of a sizing at ss and 85 C."""
+    banks = model.banks(library, [parts], "ss", 85.0)
+    ring = model.Ring(banks, 0.6, 85.0, 5, 10e-15, model.Wiring.none(5), npn.read_table(ROOT / "design/fit/npn.json"), "ss")
+    result = ring.evaluate(vctrl)
+    return float(result["i_p"][0] / result["i_n"][0]), float(result["body_vbn"][0] / result["i13"][0])
+
+
+@pytest.mark.parametrize("vctrl", [0.0, 0.6])
+def test_replica_carries_the_body_loss_of_vbn_to_the_pull_up(library, vctrl):
+    # At ss and 85 C the first cut's DTMOS bodies take more than half of M13's current. Biased from M12, the pull-up
+    # keeps the whole reference and runs over twice the pull-down; biased from the replica it keeps the balance of
+    # the same sizing with every body on its rail.
+    parts = model.parts_of(sizing.read(ROOT / "tests/cases/first_cut_sizing.toml"))
+    conventional = {role: replace(part, body="conventional") for role, part in parts.items()}
+    mirror = {role: part for role, part in parts.items() if role not in model.REPLICA_ROLES}
+    replica, share = replica_balance(library, parts, vctrl)
+    plain = replica_balance(library, conventional, vctrl)[0]
+    unreplicated = replica_balance(library, mirror, vctrl)[0]
+    print(f"VCTRL {vctrl} V: body share {share * 100:.1f} %, pull-up over pull-down {replica:.3f} with the replica, "
+          f"{plain:.3f} with conventional bodies, {unreplicated:.3f} biased from M12")
+    assert share > 0.5
+    assert replica == pytest.approx(plain, rel=0.1)
+    assert unreplicated > 2
+
+
+def test_replica_target_sizes_m15_and_m16_with_the_devices_they_copy(library):
+    with chdir(ROOT):
+        target = size.read_target(ROOT / "design/vco/target_replica.toml")
+        space = space_of(target, library)
+    assert target.replica and "body_pct" not in target.goals
+    assert target.groups["vbn"].bodies == ("dtmos",)
+    assert all(len(target.groups["vbn"].counts[role]) > 1 for role in ("M1", "M14", "M15"))
+    assert space.variables[:11] == ("mirror", "M4", "M12", "M13", "M16", "vbn", "M1", "M14", "M15", "M3", "M3_count")
+    copies = {(design["M15"].nf == design["M1"].nf, design["M16"].nf == design["M4"].nf)
+              for design in map(space.design, space.cores())}
+    print(f"{len(space.cores())} cores, M15 as M1 and M16 as M4: {copies}")
+    assert copies == {(True, True)}
+
+
+def test_a_replica_without_its_diode_is_refused(tmp_path):
+    text = (ROOT / "design/vco/target_replica.toml").read_text()
+    path = tmp_path / "target.toml"
+    path.write_text(re.sub(r"(?m)^M16 = .*\n", "", text))
+    with pytest.raises(SizingError, match="M16 and .* M15 come together"):
+        size.read_target(path)
+
+
+def test_without_a_body_goal_no_body_constraint_is_held():
+    high, low = operating_points()
+    low["body_vbn"] = numpy.array([0.0, 0.9e-9])
+    goals = {key: value for key, value in GOALS.items() if key != "body_pct"}
+    violation, figures = size.judge(SPECIFICATION, target_of(goals), ("tt", 27.0), low, high,
+                                    {role: Window(2) for role in WINDOW_ROLES})
+    print(f"body share {figures['body_fraction']}")
+    assert "body_current" not in violation
+    assert figures["body_fraction"][1] == pytest.approx(0.9)
+
+
+def test_replica_adds_two_devices_to_the_signoff_count():
+    banks = {"M10": SimpleNamespace(stack=48), "M11": SimpleNamespace(stack=8)}
+    assert size.signoff_devices(banks, 5) == 84
+    assert size.signoff_devices(banks | {"M15": None, "M16": None}, 5) == 86

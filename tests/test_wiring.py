@@ -22,8 +22,7 @@ SMALL_SUMS = {
     "n3": 31 + 0.5 + 0.25,
     "n4": 20.0,
     "n5": 26 + 0.15 + 1,
-    "vbr": 12 + 0.3,
-    "vbp": 35 + 0.3,
+    "vbp": 35.0,
     "vbn": 10.5,
     "out": 0.15 + 1.25,
 }
@@ -77,7 +76,7 @@ def test_small_netlist_sums_each_net_as_by_hand(tmp_path):
     assert document["run"] == "hand case"
     assert document["stages"] == 5
     assert document["wiring_ff"] == {net: hand_rounded(value) for net, value in SMALL_SUMS.items()}
-    assert list(document["wiring_ff"]) == ["n1", "n2", "n3", "n4", "n5", "vbr", "vbp", "vbn", "out"]
+    assert list(document["wiring_ff"]) == ["n1", "n2", "n3", "n4", "n5", "vbp", "vbn", "out"]
     assert document["coupling_ff"] == SMALL_SPLIT
 
 
@@ -134,22 +133,10 @@ def test_net_on_a_device_alone_has_no_wiring(tmp_path):
     assert document["wiring_ff"]["vbn"] == 0.0
 
 
-def test_vbr_is_read_under_its_flat_name(tmp_path):
-    # signoff extract names the bias cell's inner net xbias_vbr, and the wiring file names it vbr
-    netlist = tmp_path / "no_vbr.spice"
-    netlist.write_text("\n".join(line for line in SMALL.read_text().split("\n") if "xbias_vbr" not in line))
-    with pytest.raises(wiring.WiringError, match="net xbias_vbr has no capacitor and no device terminal"):
-        wiring.run(netlist, tmp_path / "wiring.json", report=print)
-    assert not (tmp_path / "wiring.json").exists()
-    netlist.write_text(SMALL.read_text().replace("xbias_vbr", "vbr"))
-    with pytest.raises(wiring.WiringError, match="net xbias_vbr has"):
-        wiring.run(netlist, tmp_path / "wiring.json", report=print)
-
-
 def test_three_stages_carry_three_ring_nodes(tmp_path):
     document = wiring.run(SMALL, tmp_path / "wiring.json", stages=3, report=print)
     assert document["stages"] == 3
-    assert list(document["wiring_ff"]) == ["n1", "n2", "n3", "vbr", "vbp", "vbn", "out"]
+    assert list(document["wiring_ff"]) == ["n1", "n2", "n3", "vbp", "vbn", "out"]
     assert list(document["coupling_ff"]) == ["n1", "n2", "n3"] + [f"xstage{index}_{net}" for index in (1, 2, 3)
                                                                   for net in ("sp", "sn")]
     assert document["coupling_ff"]["n3"]["output"] == 0.25 and document["coupling_ff"]["n1"]["input"] == 0.25
@@ -234,20 +221,9 @@ def test_command_line_exits_1_with_the_file_named(tmp_path, case):
 
 # The first cut's extracted netlist
 
-def test_first_cut_lacks_vbr(tmp_path):
-    # The first cut predates the bias branch of design review DR-17, so its bias cell has no vbr
-    with pytest.raises(wiring.WiringError, match="net xbias_vbr has no capacitor"):
-        wiring.run(FIXTURES / "wiring_first_cut.spice", tmp_path / "wiring.json", report=print)
-
-
 def test_first_cut_ring_nodes_sum_as_before(tmp_path):
-    # A capacitor on xbias_vbr lets the first cut through, and leaves its ring nodes as they were
-    netlist = tmp_path / "first_cut_with_vbr.spice"
-    netlist.write_text((FIXTURES / "wiring_first_cut.spice").read_text().replace(
-        "\n.ends", "\nCvbr xbias_vbr VSS 1f\n.ends", 1))
-    document = wiring.run(netlist, tmp_path / "wiring.json", report=print)
+    document = wiring.run(FIXTURES / "wiring_first_cut.spice", tmp_path / "wiring.json", report=print)
     nets = document["wiring_ff"]
     assert 147 <= nets["n1"] <= 152
     assert all(147 <= nets[f"n{index}"] <= 152 for index in range(1, 6))
     assert all(nets[net] > 0 for net in ("vbp", "vbn", "out"))
-    assert nets["vbr"] == 1.0

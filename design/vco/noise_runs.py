@@ -35,7 +35,7 @@ GROUPS = {
                          lambda folder: OWN + ["--sample-time", f"{HALF_SAMPLE_TIME:g}", "--folder", str(folder)], 1),
     "node": ("the bench with the sources at the ring nodes, each the mean of the two path densities",
              lambda folder: OWN + ["--placement", "node", "--folder", str(folder)], 1),
-    "ring_only": ("the bench without the sources on vbr, vbn and vbp",
+    "ring_only": ("the bench without the sources on vbp and vbn",
                   lambda folder: OWN + ["--without-mirror", "--folder", str(folder)], 1),
     "quiet": ("the bench with sources of zero amplitude, the floor of the method",
               lambda folder: OWN + ["--sources", "none", "--folder", str(folder)], 1),

@@ -14,7 +14,7 @@ TABLE = ROOT / "tests/cases/extracted_corner_figures.csv"
 RUN = ROOT / "build/signoff/vco"
 CONFIGURATION = ROOT / "signoff/vco.toml"
 SIZING = ROOT / "design/vco/sizing.json"
-FIGURES = {"fmin": "fmin_khz", "fmax": "fmax_khz", "power_fmax": "power_fmax_nw", "body_current": "body_na"}
+FIGURES = {"fmin": "fmin_khz", "fmax": "fmax_khz", "power_fmax": "power_fmax_nw"}
 COLUMNS = ["corner", "process", "vdd", "temperature"] + list(FIGURES.values())
 
 

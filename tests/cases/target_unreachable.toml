@@ -14,6 +14,7 @@ energy_fj = 100000
 power_margin_pct = 20
 ratio_margin_pct = 15
 balance_pct = 20
+body_pct = 10
 saturation_thermal_voltages = 4
 duty_sigmas = 3
 off_leakage_pct = 10
@@ -34,7 +35,6 @@ lengths = [0.25]
 M4 = [8, 16]
 M12 = [256, 384, 512]
 M13 = [8, 16, 20]
-M16 = [8, 16]
 
 [search.vbn]
 bodies = ["conventional"]
@@ -42,7 +42,6 @@ widths = [0.42]
 lengths = [1]
 M1 = [1]
 M14 = [1]
-M15 = [1]
 
 [search.M3]
 bodies = ["conventional"]

@@ -33,9 +33,6 @@ X14 n4 n3 xstage4_sp VDD sky130_fd_pr__pfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.
 X24 n4 n3 xstage4_sn VSS sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25
 X15 n5 n4 xstage5_sp VDD sky130_fd_pr__pfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25
 X25 n5 n4 xstage5_sn VSS sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25
-* the diode on vbr inside the bias cell
-X8 xbias_vbr xbias_vbr VDD VDD sky130_fd_pr__pfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25
-Cw16 xbias_vbr VDD 12f
 R0 VCTRL vbp 10
 .ends vco
 .end

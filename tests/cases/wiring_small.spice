@@ -1,5 +1,4 @@
-* A five-stage ring by hand, with couplings between ring nodes and inner nodes, a suffix value on n2, a continuation on n3
-* and vbr of the bias cell under its flat name xbias_vbr
+* A five-stage ring by hand, with couplings between ring nodes and inner nodes, a suffix value on n2 and a continuation on n3
 .subckt vco VDD VSS VCTRL OUT
 X0 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25
 X1 n2 n1 VDD VDD sky130_fd_pr__pfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29
@@ -28,10 +27,6 @@ Cw12 n5 xstage1_sp 1f
 Cw13 xstage2_sp VDD 3f
 Cw14 n3 xstage3_sn 0.5f
 Cw15 n1 n3 0.25f
-Cw16 xbias_vbr VDD 12f
-Cw17 vbp xbias_vbr 0.3f
-* the diode on vbr inside the bias cell
-X8 xbias_vbr xbias_vbr VDD VDD sky130_fd_pr__pfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25
 * stage devices on the inner nodes
 X11 n1 n5 xstage1_sp VDD sky130_fd_pr__pfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25
 X21 n1 n5 xstage1_sn VSS sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.25

@@ -1,7 +1,7 @@
 # Benches of the ring VCO
 
-The benches measure the block `vco` for sign-off, with DTMOS M1, M14 and M15 in its deep n-well, and its variant
-`vco_conventional`, with every body on its rail, for the stretch rows. Each bench is a plain ngspice deck that `signoff` runs at every corner, temperature and mismatch
+The benches measure the block `vco` for sign-off, and its two body variants `vco_conventional` and `vco_dtmos` for
+the stretch rows. Each bench is a plain ngspice deck that `signoff` runs at every corner, temperature and mismatch
 sample of the specification, on the schematic or the extracted layout. The deck writes its waveforms into the run
 folder, and `furlong.measure` reads them and prints the figures that the rows of `signoff/vco.limits.toml` judge.
 
@@ -11,15 +11,16 @@ folder, and `furlong.measure` reads them and prints the figures that the rows of
 | startup | `benches/startup.sp` | `python3 -m furlong.measure startup` | `cycles` |
 | predict | `benches/predict.sp` | `python3 -m furlong.measure predict` | `predicted_khz`, `measured_khz`, `signed_error_pct`, `error_pct` |
 | conventional | `benches/conventional.sp` | `python3 -m furlong.measure tuning` | as tuning, on `vco_conventional` |
-| body | none, the command `python3 -m furlong.body` | | `body_na`, `mirror_na`, `body_pct`, on `vco` |
+| dtmos | `benches/dtmos.sp` | `python3 -m furlong.measure tuning` | as tuning, on `vco_dtmos` |
+| dtmos_body | none, the command `python3 -m furlong.body` | | `body_na`, `mirror_na`, `body_pct` |
 | noise | none, the command `python3 -m furlong.noise` | | `pn_dbc_hz`, `pn_jitter_dbc_hz`, `jitter_ns`, `carrier_khz`, `power_nw`, `fom_dbc_hz`, and the densities that size its sources |
 
-The two tuning decks differ only in their title and the cell of `Xdut`, and take their control script from
+The three tuning decks differ only in their title and the cell of `Xdut`, and take their control script from
 `benches/tuning_control.sp`. The noise bench writes its own decks, and the phase noise note in `doc/` describes it.
 
 ## The circuit around the block
 
-The tuning, start-up and prediction decks build the same circuit. `signoff` supplies the models, the temperature and the cell, and its own
+All three decks build the same circuit. `signoff` supplies the models, the temperature and the cell, and its own
 `.param` lines override the defaults of the deck.
 
 | Element | Nodes | Value | Default |
@@ -111,24 +112,24 @@ since the run ends less than a period after its last rising edge of OUT. Each me
 rising and one falling crossing of n2, each the first that follows its n1 crossing. The figure is printed once for
 each run, after `fmin_khz`, with the two mean delays in the line above it.
 
-## The body current of vbn
+## The body current of the DTMOS variant
 
-In the block `vco` the bodies of M1, M14 and the replica M15 sit on vbn, so part of the current that M13 feeds into
-vbn flows into the bodies and out through their junctions to VSS. Neither current reaches a port, so the bench
-`body` is a command that builds its own deck. It copies the extracted netlist that `signoff` gives it and moves
-every nfet body on vbn onto a net `vbn_bodies`, and the vbn terminal of every pfet, which is M13 alone, onto a net
-`vbn_mirror`. Two 0 V sources inside the cell join them to vbn again, `Vbodies` from vbn to the bodies and `Vmirror`
-from M13 to vbn, so that both currents read positive. The deck then runs one control point at VCTRL = 0.6 V, where
-vbn and so the body current are highest, with the probe and the fixed count of cycles of `benches/point.sp`.
+In `vco_dtmos` the bodies of M1 and M14 sit on vbn, so part of the current that M13 feeds into vbn flows into the
+bodies and out through their junctions to VSS. Neither current reaches a port, so the bench `dtmos_body` is a
+command that builds its own deck. It copies the extracted netlist that `signoff` gives it and moves every nfet
+body on vbn onto a net `vbn_bodies`, and the vbn terminal of every pfet onto a net `vbn_mirror`. Two 0 V sources
+inside the cell join them to vbn again, `Vbodies` from vbn to the bodies and `Vmirror` from the pfets to vbn, so
+that both currents read positive. The deck then runs one control point at VCTRL = 0.6 V, where vbn and so the
+body current are highest, with the probe and the fixed count of cycles of `benches/point.sp`.
 
 | Figure | Definition |
 |---|---|
 | `body_na` | mean current through `Vbodies` over the measured cycles of the tuning bench's definition |
 | `mirror_na` | mean current through `Vmirror` over the same cycles |
-| `body_pct` | `body_na` over `mirror_na`, the share of the current of M13 that the bodies take |
+| `body_pct` | `body_na` over `mirror_na`, the share of the mirror current that the bodies take |
 
-The command fails when the netlist holds no cell `vco`, no nfet with its body on vbn or no pfet that feeds vbn,
-when ngspice prints an error, and on a missing or garbled file, as the post script does.
+The command fails when the netlist holds no cell `vco_dtmos`, no nfet with its body on vbn or no pfet that feeds
+vbn, when ngspice prints an error, and on a missing or garbled file, as the post script does.
 
 ## Where the prediction comes from
 
