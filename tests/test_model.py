@@ -282,11 +282,14 @@ def sensitivity(rises, falls, index, rising):
     return (changed[0] - changed[1]) / (2 * step)
 
 
-def test_duty_sigma_by_hand_from_the_model_terms(library):
-    committed = sizing.read(ROOT / "design/vco/sizing.json")
+@pytest.mark.parametrize("path", ["design/vco/sizing.json", "tests/cases/first_cut_sizing.toml"])
+def test_duty_sigma_by_hand_from_the_model_terms(library, path):
+    # The committed sizing biases M4 from M12, so M13 and M14 set the pull-down of every stage at once. The first
+    # cut biases M4 from the replica, so M15 and M16 set the pull-up of every stage at once.
+    design = sizing.read(ROOT / path)
     wiring = size.read_wiring(ROOT / "design/vco/wiring.json", 5)
-    banks = model.banks(library, [dict(committed.devices)], "tt", 27.0)
-    ring = model.Ring(banks, 0.6, 27.0, 5, 10e-15, wiring)
+    banks = model.banks(library, [dict(design.devices)], "tt", 27.0)
+    ring = model.Ring(banks, 0.6, 27.0, 5, 10e-15, wiring, npn.read_table(ROOT / "design/fit/npn.json"), "tt")
     result = ring.evaluate(0.6)
 
     # Take the model's own terms at VCTRL = 0.6 V
@@ -297,13 +300,18 @@ def test_duty_sigma_by_hand_from_the_model_terms(library):
     falls = [value(result["fall"]) * node / sum(down) for node in down]
     period = sum(rises) + sum(falls)
     i_p, i_n, vbp, vbn = (value(result[key]) for key in ("i_p", "i_n", "vbp", "vbn"))
-    sigma = {role: value(banks[role].sigma_vth) for role in ("M1", "M2", "M3", "M4", "M15", "M16", "MP1", "MN1")}
+    common_roles = ("M15", "M16") if design.replica else ("M13", "M14")
+    sigma = {role: value(banks[role].sigma_vth) for role in ("M1", "M2", "M3", "M4", "MP1", "MN1") + common_roles}
     pull_up = sigma["M4"] * value(banks["M4"].slope(vdd - vbp, result["vsd_m4"], vt))
     pull_down = sigma["M1"] * value(banks["M1"].slope(vbn, result["vds_m1"], vt))
     trip = math.hypot(sigma["M3"], sigma["M2"]) / 2
     buffer_trip = math.hypot(sigma["MP1"], sigma["MN1"]) / 2
-    mirror = math.hypot(sigma["M15"] * value(banks["M15"].slope(vbn, vbp, vt)),
-                        sigma["M16"] * value(banks["M16"].slope(vdd - vbp, vdd - vbp, vt)))
+    if design.replica:
+        mirror = math.hypot(sigma["M15"] * value(banks["M15"].slope(vbn, vbp, vt)),
+                            sigma["M16"] * value(banks["M16"].slope(vdd - vbp, vdd - vbp, vt)))
+    else:
+        mirror = math.hypot(sigma["M13"] * value(banks["M13"].slope(vdd - vbp, vdd - vbn, vt)),
+                            sigma["M14"] * value(banks["M14"].slope(vbn, vbn, vt)))
 
     # Add the variance of each source
     parts = {}
@@ -315,8 +323,8 @@ def test_duty_sigma_by_hand_from_the_model_terms(library):
         parts[f"trip point after stage {index + 1}"] = ((by_rise * up[index] / i_p - by_fall * down[index] / i_n) * trip) ** 2
     skew = up[-1] / i_p + down[-1] / i_n
     parts["buffer trip point"] = (skew * buffer_trip / period) ** 2
-    common = sum(sensitivity(rises, falls, index, True) for index in range(5))
-    parts["M15 and M16"] = (common * mirror) ** 2
+    common = sum(sensitivity(rises, falls, index, design.replica) for index in range(5))
+    parts[" and ".join(common_roles)] = (common * mirror) ** 2
     total = sum(parts.values())
     for name, part in parts.items():
         print(f"{name}: {100 * part / total:.3g} % of the variance")
@@ -376,6 +384,55 @@ def test_off_pfet_leakage_against_an_operating_point(library, tmp_path):
     assert 1 / 1.5 < leakage / simulated < 1.5
 
 
+# Edges of the replica bias against an ngspice operating point
+
+def replica_deck(design, corner, temperature, vbr):
+    """The first cut's mirror from vbr, its replica, and one pull-up and one pull-down chain of a stage, with vbr held
+    at the model's level. Four M1 sit with their drains on VSS and the fifth in the pull-down chain."""
+    lines = [f"* replica bias at {corner} and {temperature:g} C", f".lib kit/sky130.lib.spice {corner}",
+             f".temp {temperature:g}", "Vsupply vdd 0 0.6", f"Vreference vbr 0 {vbr:.6f}", "Vlow low 0 0",
+             "Vhigh high 0 0.6", "Vup up 0 0.3", "Vdown down 0 0.3"]
+    devices = [("M13", "vbn", "vbr", "vdd"), ("M14", "vbn", "vbn", "0"), ("M15", "vbp", "vbn", "0"),
+               ("M16", "vbp", "vbp", "vdd"), ("M4", "sp", "vbp", "vdd"), ("M3", "up", "low", "sp"),
+               ("M2", "down", "high", "sn"), ("M1", "sn", "vbn", "0")]
+    devices += [(f"M1_{index}", "0", "vbn", "0") for index in range(1, 5)]
+    for name, drain, gate, source in devices:
+        device = design.device(name.split("_")[0])
+        body = gate if device.body == "dtmos" else ("vdd" if device.kind == "p" else "0")
+        areas = " ".join(f"{key}={value:.6g}" for key, value in device.junctions().items())
+        lines.append(f"X{name} {drain} {gate} {source} {body} sky130_fd_pr__{device.model} w={device.w:g} "
+                     f"l={device.l:g} nf={device.nf} {areas}")
+    return lines + [".control", "op", "print v(vbn) v(vbp) i(Vup) i(Vdown)", ".endc", ".end"]
+
+
+def test_replica_edges_against_an_operating_point(library, tmp_path):
+    design = sizing.read(FIRST_CUT)
+    ratios = {}
+    for temperature in (-40.0, 85.0):
+        banks = model.banks(library, [dict(design.devices)], "tt", temperature)
+        ring = model.Ring(banks, 0.6, temperature, 5, 10e-15, model.Wiring.none(5), COLLECTORS, "tt")
+        result = ring.evaluate(0.6)
+        deck = replica_deck(design, "tt", temperature, float(result["vbr"][0]))
+        text = spice.run_ngspice(tmp_path / f"replica_{temperature:g}", "\n".join(deck) + "\n",
+                                 sweep.read_grid(ROOT / "design/fit.toml").library)
+        printed = {name: float(value) for name, value in re.findall(r"(v\(vb[np]\)|i\(vup\)|i\(vdown\)) = (\S+)", text)}
+        simulated = printed["i(vup)"] / -printed["i(vdown)"]
+        modelled = float(result["i_p"][0] / result["i_n"][0])
+        ratios[temperature] = (modelled, simulated)
+        print(f"tt, {temperature:g} C: vbn {result['vbn'][0]:.4f} V against {printed['v(vbn)']:.4f} V, vbp "
+              f"{result['vbp'][0]:.4f} V against {printed['v(vbp)']:.4f} V, pull-up over pull-down {modelled:.3f} "
+              f"against {simulated:.3f}")
+        assert abs(float(result["vbn"][0]) - printed["v(vbn)"]) < 0.01
+        assert abs(float(result["vbp"][0]) - printed["v(vbp)"]) < 0.01
+        assert modelled == pytest.approx(simulated, rel=0.1)
+
+    # The edges drift apart with temperature by the same factor in both
+    drift = [ratios[85.0][index] / ratios[-40.0][index] for index in (0, 1)]
+    print(f"pull-up over pull-down from -40 to 85 C grows {drift[0]:.3f} times in the model, {drift[1]:.3f} in ngspice")
+    assert drift[0] == pytest.approx(drift[1], rel=0.1)
+    assert drift[1] > 1.2
+
+
 # Body share of DTMOS nfets with shared diffusions against ngspice
 
 @pytest.mark.parametrize("fingers", [1, 4])
@@ -411,8 +468,9 @@ def test_the_npn_under_each_dtmos_nfet_enters_the_supply(library, first_cut):
     result = evaluate(library, first_cut, "ff", 85.0, 0.6)
     vbn = result["vbn"]
     by_hand = (5 * npn.collector_current(COLLECTORS, npn.emitter_area(first_cut["M1"]), vbn, "ff", 85.0)
-               + npn.collector_current(COLLECTORS, npn.emitter_area(first_cut["M14"]), vbn, "ff", 85.0))
-    rest = sum(result[key] for key in ("i10", "i11", "i13", "ring_current", "buffer_current", "clamp_current",
+               + npn.collector_current(COLLECTORS, npn.emitter_area(first_cut["M14"]), vbn, "ff", 85.0)
+               + npn.collector_current(COLLECTORS, npn.emitter_area(first_cut["M15"]), vbn, "ff", 85.0))
+    rest = sum(result[key] for key in ("i10", "i11", "i13", "i16", "ring_current", "buffer_current", "clamp_current",
                                        "leakage_current"))
     print(f"first cut at ff, 85 C: vbn {vbn[0]:.4f} V, collector current {result['collector_current'][0] * 1e9:.4g} nA "
           f"of {result['supply_current'][0] * 1e9:.4g} nA")
