@@ -9,6 +9,10 @@ guarded, and by what.
 The third review, rows R3-1 to R3-10, read only the requirements and the changed plan, which has no DTMOS device
 and conventional M1 and M14, and tried to break it.
 
+Rows DR-17 to DR-21 come from the review of the plan's next change, which brings DTMOS back with a replica bias of
+the pull-up and adds the modulator. DR-18 to DR-20 belong to the modulator and DR-21 to the NPN benches, so they stay
+open until those are built.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 26 8 26 34
@@ -190,6 +194,56 @@ and conventional M1 and M14, and tried to break it.
        of repeat runs from ``design/vco/noise_runs.py``, which it holds to the extracted block. In that record five
        runs of the bench spread by 0.46 dB and five white-only runs by 0.54 dB, and the ``trrandom`` run
        lies 0.07 dB from the mean of the white runs. The phase noise note gives the record.
+   * - DR-17
+     - With DTMOS M1 and M14 and every M4 biased from M12, the pull-down loses the body share of vbn and the pull-up
+       does not. That share is near 0 at -40 C and 37 to 57 % at 85 C, so pull-up over pull-down moves 1.6 to 2.3
+       times with temperature at one corner, past the sizer's balance of 20 %. The duty rows can't see it, since the
+       duty of a five-stage ring node stays inside 40 to 60 % for any ratio of its edges.
+     - high
+     - The plan biases the pull-up from a DTMOS replica M15 of M1 into a pfet diode M16 on vbp, so both edges carry
+       the share of M13's current that the bodies leave to the channels. M12 and M13 hold the reference on vbr. The
+       sizer keeps its balance with the bodies in it, and the tuning bench prints the rise-over-fall delay ratio of
+       ring node n2 at VCTRL = 0.6 V.
+     - ``test_replica_carries_the_body_loss_of_vbn_to_the_pull_up`` holds the first cut at ss and 85 C, where the
+       bodies take 66 to 70 % of M13's current. With the replica, pull-up over pull-down is 1.07 to 1.16, within
+       10 % of the same sizing with every body on its rail, against 2.3 to 2.6 biased from M12. The replica does not
+       close the case. The diode M16 runs at a drain voltage equal to its gate drive, which falls by about 0.28 V
+       from -40 to 85 C, while M4 runs at 0.09 to 0.27 V, so the drain-induced barrier lowering of the short pfets
+       moves pull-up over pull-down about 1.7 times over temperature. ``test_replica_edges_against_an_operating_point``
+       holds the model's drift to ngspice (1.58 against 1.71 times from -40 to 85 C at tt). No sizing of
+       ``design/vco/target_replica.toml`` holds the 20 % at every corner, so the signed-off block keeps its bias
+       from M12 and ``brief:dtmos`` stays open (VCO sizing note, section "DTMOS with the replica bias").
+   * - DR-18
+     - A row asking for counts per sample that rise monotonically over VIN = 0 to 0.6 V can't be met, because M11
+       runs in weak inversion and the tuning curve is flat within a few percent below 0.4 V.
+     - high
+     - The row was dropped before the modulator's limits were locked. The modulator's input range is 0.4 to 0.6 V,
+       and ``furlong dsm`` reports the counts per sample at both ends of it at every corner.
+     - not yet. The modulator is not built (``brief:dsm``).
+   * - DR-19
+     - A 256-point FFT with an oversampling ratio of 16 has six noise bins in the band, and the start phase of a
+       counter without reset moves its SQNR by about 5 dB, so a single record can't catch a factor of two in noise
+       power.
+     - medium
+     - The FFT code is tested on a synthetic record with a known answer, the bench derives the output a second way
+       from the VCO's edges, and the tool's prediction is compared with a 4,096-sample record of the Verilog-A VCO
+       outside CI.
+     - not yet. The FFT bench is not built (``brief:dsm_fft``).
+   * - DR-20
+     - A count clock at an exact multiple of the sample clock samples one phase of the count only, so a ripple or
+       skewed counter reads no error.
+     - medium
+     - The counter's bench clocks at 40.0625 kHz, 1/16 of the sample clock off the multiple, and a planted fault
+       makes the counter count in binary.
+     - not yet. The counter is not built (``brief:dsm_counter``). ``signoff/counter.limits.toml`` carries its rows.
+   * - DR-21
+     - The kit's NPN under each DTMOS nfet takes no area, its ``mult`` reaches only its mismatch terms, and ngspice
+       takes a net name that the extracted cell lacks as a new floating node without a message, so a bench could
+       print a power without any collector current.
+     - low
+     - One kit NPN per square micrometre of each DTMOS diffusion as repeated instances, fixed labels in the layout,
+       and a bench that fails on a missing net or a collector current under half of ``furlong npn``'s figure.
+     - not yet. The issue after the replica bias adds it (``brief:npn_bench``).
    * - R2-1
      - The control leg M11 is an nfet in moderate inversion, so the frequency rises almost exponentially over the
        last 0.2 V of VCTRL. The tuning-ratio row compares only the ends, and the modulator that feeds its input to

@@ -24,9 +24,11 @@ fitted terms alone, in the steps below.
    * - Step
      - What the model does
    * - Reference
-     - solves vbp where M12's current and the body current of any DTMOS pfet on vbp balance the top currents of the legs M10 and M11, each stack solved element by element (see "Stacked legs")
+     - solves the diode node of M12 where M12's current and the body current of any DTMOS pfet on it balance the top currents of the legs M10 and M11, each stack solved element by element (see "Stacked legs"). Without a replica that node is vbp. With one it is vbr
    * - Mirror
      - solves vbn where M13 balances M14 and the body current of every DTMOS nfet on vbn, the five M1 taken with both junctions forward
+   * - Replica
+     - where the sizing has the replica M15 and the diode M16, solves vbp where M16 and the body current of any DTMOS pfet on vbp balance M15 at its drain on vbp, and solves vbn again with M15's body at that drain
    * - Stage
      - solves the node between M4 and M3 and the node between M2 and M1 for the current of each chain, with the input swept from 0 to 0.6 V and the output at 0.3 V
    * - Edge currents
@@ -122,11 +124,11 @@ the limits file that ``[block]`` names.
    * - ``[block]``
      - ``name``, ``stages``, the ``specification`` limits file, the ``fit``, optionally the ``npn`` fit and a ``wiring`` file, and optionally ``crossings = [[process, temperature], ...]``, the extra corners to hold beside the specification's
    * - ``[goal]``
-     - ``fmax_khz`` at tt and 27 C with its ``fmax_tolerance_pct``, ``energy_fj`` per cycle at fmax at tt and 27 C, ``power_margin_pct``, ``ratio_margin_pct``, ``balance_pct``, ``body_pct``, ``saturation_thermal_voltages``, ``duty_sigmas``, ``off_leakage_pct``, ``leg_leak_pct``, ``leg_charge_periods``, ``signoff_core_minutes`` and ``start_asymmetry_pct``
+     - ``fmax_khz`` at tt and 27 C with its ``fmax_tolerance_pct``, ``energy_fj`` per cycle at fmax at tt and 27 C, ``power_margin_pct``, ``ratio_margin_pct``, ``balance_pct``, ``saturation_thermal_voltages``, ``duty_sigmas``, ``off_leakage_pct``, ``leg_leak_pct``, ``leg_charge_periods``, ``signoff_core_minutes`` and ``start_asymmetry_pct``, and optionally ``body_pct``. A target without ``body_pct`` holds no body current and only reports the body share of vbn
    * - ``[budget]``
      - the run time law of the sign-off: a whole ``signoff run`` of ``devices`` devices took ``core_minutes`` of user and system time, and the time grows as the device count to the power ``exponent``
    * - ``[search.NAME]``
-     - for each group (``mirror`` for M4, M12 and M13, ``vbn`` for M1 and M14, ``M3``, ``M2``, ``M10``, ``M11``) the ``bodies``, finger ``widths`` and ``lengths`` to try, and the finger counts of each device, or the ``stacks`` of M10 and M11. A buffer device or MC may have a group of its own, named after it, with its counts under its name
+     - for each group (``mirror`` for M4, M12, M13 and M16, ``vbn`` for M1, M14 and M15, ``M3``, ``M2``, ``M10``, ``M11``) the ``bodies``, finger ``widths`` and ``lengths`` to try, and the finger counts of each device, or the ``stacks`` of M10 and M11. The replica M15 and the diode M16 come together. A target that lists counts for both sizes the replica bias, and one that lists neither biases every M4 from M12. A buffer device or MC may have a group of its own, named after it, with its counts under its name
    * - ``[fixed.NAME]``
      - each of the buffer MP1, MN1, MP2, MN2 and the start-up capacitor MC that has no search group, taken as it is
 
@@ -150,15 +152,15 @@ fs with a temperature that the fit holds. The committed target names sf at 27 an
    * - ``duty``
      - the duty cycle at OUT, widened by ``duty_sigmas`` times its spread, inside the limits of the specification's ``duty`` row, at both ends of the control range
    * - ``headroom``
-     - vbp at least the saturation count of thermal voltages, so M10 and M11 stay saturated
+     - the diode nodes of M12 and M16 at least the saturation count of thermal voltages, so M10, M11 and M15 stay saturated
    * - ``saturation``
      - V_DS of M4 and M1 with the output at half the supply, and of M13, at least as many thermal voltages
    * - ``body_current``
-     - summed body current on vbn under the body share of M13's current, and on vbp of M10 and M11's
+     - where the target has ``body_pct``, summed body current on vbn under the body share of M13's current, and on the pfet diode nodes of M10 and M11's
    * - ``clamp``
      - a node that drives DTMOS gates reaches within 10 % of its rail
    * - ``balance``
-     - the larger edge current within the balance share of the smaller
+     - the larger edge current within the balance share of the smaller, with the body current of vbn in both edges where the replica carries it to the pull-up
    * - ``fit_window``
      - every biased device inside its fitted window, M11 only at the top of the control range
    * - ``off_leakage``
@@ -175,8 +177,9 @@ fs with a temperature that the fit holds. The committed target names sf at 27 an
      - the capacitance of the last ring node at least ``start_asymmetry_pct`` above the mean of the other nodes on both edges, so that the ring starts from its own asymmetry after the supply ramp (architecture, section 1.4). The figure comes from the model's node capacitances, and no start-up bench stands behind the 20 % of the committed target
 
 Every finger that the search may use is fitted at every corner, temperature and crossing, so refused and
-out-of-range sizes never enter it. A DTMOS finger of the mirror or of vbn whose diode alone loses more than the body
-share at every drive at some corner is left out before the search, and the sizer says so. The diode is judged with
+out-of-range sizes never enter it. Where the target has ``body_pct``, a DTMOS finger of the mirror or of vbn whose
+diode alone loses more than the body share at every drive at some corner is left out before the search, and the
+sizer says so. The diode is judged with
 the most fingers that its group offers it, since fingers that share their diffusions lose a little less than one
 finger alone. The sizer takes the least
 gate area among the designs that meet the target, with every stage counted.
@@ -246,11 +249,13 @@ The sizer first pairs M10 and M11 and keeps the pairs whose current ratio reache
 every corner. In each step of 1 % in reference current it keeps the pairs that no other pair beats on both area and
 ratio. It then builds every choice of finger and
 count of the stage and mirror devices, every second count where a list is long, with M14 at two and at 32 times
-the count of M1 and each searched buffer device at the first size of its lists. It scales each one three times at
-tt and 27 C: the pair of M10 and M11 is picked for the fmax target and M13 for balanced edges. The scaling passes
+the count of M1 and each searched buffer device at the first size of its lists. With the replica, M15 starts at the
+count of M1 and M16 at the count of M4, so the pull-up carries what M1 carries. It scales each one three times at
+tt and 27 C: the pair of M10 and M11 is picked for the fmax target, and M13 for balanced edges, or M16 where the
+replica sets the pull-up. The scaling passes
 need only the edges, so they leave out the supply current and the duty cycle. The 200 best at
 tt and 27 C are judged at every corner, and the best 24 start walks. Each step of a walk tries every other finger, each
-count one, four and sixteen places along its list, and the whole pfet mirror at twice and half its size, each scaled
+count one, four and sixteen places along its list, and the whole pfet mirror with M16 at twice and half its size, each scaled
 again, and moves to the one with the least summed violation, or once a walk meets the target, the least area. The
 walks stop when none moves. Each step prints a progress line.
 

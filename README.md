@@ -1,10 +1,13 @@
 # furlong-tune
 
 furlong-tune is a sizing tool for nanowatt current-starved ring VCOs on SKY130, together with the blocks that
-prove it. The first block is a 0.6 V five-stage current-starved ring VCO. The plan gave it DTMOS starving nfets,
-and the block that the tool sized has conventional ones, because a DTMOS nfet on vbn loses about 10 % of its
-current to its body at ss and 85 C and no DTMOS sizing held the summed body current under 10 % within the power
-limit. A first-order VCO-quantised delta-sigma modulator built around it follows in the next release.
+prove it. The first block is a 0.6 V five-stage current-starved ring VCO. The plan gives it DTMOS nfets on vbn,
+and the block that the tool sized and that is signed off has conventional ones, with every starving pfet biased
+from the diode M12. A DTMOS nfet on vbn loses a third to over half of the mirror current to its body at 85 C. The
+plan's replica bias, a DTMOS copy M15 of M1 into a pfet diode M16 that drives the starving pfets, carries that loss
+to the pull-up as well. The drain voltage of that diode moves with temperature, though, and no sizing holds the
+pull-up and pull-down currents within the sizer's 20 % at every corner. A first-order VCO-quantised delta-sigma
+modulator built around the VCO follows in the next release.
 
 The Python package `furlong` holds the tool. It fits a subthreshold model to ngspice sweeps of the kit's
 `nfet_01v8` and `pfet_01v8`, with the terms that a stacked reference leg needs, sizes the ring for a target at
@@ -35,7 +38,9 @@ symbols and layout parameters of the block and of both variants from `design/vco
 The committed fit took 4 min 1 s on 8 cores. Commit what they write.
 `make npn` sweeps the kit's vertical NPN at the grid's corners and temperatures and rewrites `design/fit/npn.json`,
 the collector current of the NPN under a DTMOS nfet.
-`make test` sweeps only the slice `ci` of the grid again and compares it with the committed fit. The device fit note
+`make test` sweeps only the slice `ci` of the grid again and compares it with the committed fit.
+`python3 -m furlong size design/vco/target_replica.toml --output build/sizing_replica.json` sizes the block with the
+replica bias and DTMOS M1, M14 and M15, and ends by naming the constraints that its closest sizing misses. The device fit note
 in `doc/` describes the model and its window. `make size` sizes the block for `design/vco/target.toml` and rewrites
 `design/vco/sizing.json`, and `python3 -m furlong predict` prints the frequency and power of a sizing at a corner, of a variant with `--body`. After a whole sign-off run, `python3 -m furlong.comparison --run WORDS` writes the tables of the comparison of bodies into `doc/body_comparison.rst`.
 `make wiring` extracts the layout if it has changed and rewrites `design/vco/wiring.json`, the wiring capacitance of
@@ -71,7 +76,7 @@ Python packages, runs `make`, `make test` and `signoff run signoff/vco.toml`, an
 |---|---|
 | `furlong/` | the sizing tool, the bench post-processing and the finger merging |
 | `design/fit.toml`, `design/fit/` | the grid of the device fit and the fit it gives |
-| `design/vco/` | the sizer's target, the sizing it writes, the wiring file, the benchmark and the first cut's device sweeps |
+| `design/vco/` | the sizer's targets of the signed-off block, of its DTMOS variant and of the replica bias, the sizing it writes, the wiring file, the benchmark and the first cut's device sweeps |
 | `xschem/` | schematics and symbols, written by `furlong emit` |
 | `layout/` | the Magic layout generator and its parameters |
 | `benches/` | the ngspice benches that `signoff` runs |
