@@ -239,9 +239,22 @@ proc divisors {number} {
 }
 
 # Check the parameters against what the floorplan draws
+#
+# Parameters with M15 and M16 ask for the replica bias, in which M12 and
+# M13 sit on vbr and the diode M16 makes vbp from the drain of M15. Without
+# them, M12 is the diode of vbp.
 puts "vco: parameters from $params_file"
+set replica [expr {[dict exists $vco_params M15] || [dict exists $vco_params M16]}]
 set pfets {M3 M4 M12 M13 MP1 MP2}
 set nfets {M1 M2 M10 M11 M14 MN1 MN2}
+set folded {M4 M3 M12 M13}
+set channel_rows {M1 M14}
+if {$replica} {
+    lappend pfets M16
+    lappend nfets M15
+    lappend folded M16
+    lappend channel_rows M15
+}
 set load_cap [dict exists $vco_params MC]
 if {$load_cap} {lappend nfets MC}
 foreach name [concat $pfets $nfets] {
@@ -257,8 +270,9 @@ foreach name $pfets {
 foreach name $nfets {
     if {![string match nfet* [size $name model]]} {error "vco: $name must be an nfet"}
 }
-foreach name {M1 M2 M10 M11 M14 MP1 MN1 MP2 MN2} {
-    if {$name in {M1 M14} && [size $name body] eq "dtmos"} {continue}
+set one_finger {M2 M10 M11 MP1 MN1 MP2 MN2}
+if {!$replica && [size M1 body] eq "conventional"} {lappend one_finger M1 M14}
+foreach name $one_finger {
     if {[size $name nf] != 1} {
         error "vco: the floorplan draws $name with one finger, not [size $name nf]"
     }
@@ -271,15 +285,23 @@ if {$load_cap && [size MC nf] > 1 && [size MC l] < 0.26} {
 }
 foreach name [concat $pfets $nfets] {
     if {[size $name body] ni {conventional dtmos}} {error "vco: $name has an unknown body [size $name body]"}
-    if {$name ni {M1 M14} && [size $name body] ne "conventional"} {
+    if {$name ni $channel_rows && [size $name body] ne "conventional"} {
         error "vco: the floorplan draws $name with a conventional body, not [size $name body]"
     }
 }
-if {[size M14 body] ne [size M1 body]} {
-    error "vco: the floorplan draws M14 with the body of M1, [size M1 body], not [size M14 body]"
+foreach name [lrange $channel_rows 1 end] {
+    if {[size $name body] ne [size M1 body]} {
+        error "vco: the floorplan draws $name with the body of M1, [size M1 body], not [size $name body]"
+    }
 }
 set dtmos [expr {[size M1 body] eq "dtmos"}]
-puts "  M1 and M14 [expr {$dtmos ? "DTMOS in a deep n-well" : "conventional"}]"
+set vss_line [expr {!$dtmos && !$replica}]
+set body_text [expr {$dtmos ? "DTMOS in a deep n-well" : "conventional"}]
+if {$replica} {
+    puts "  replica bias, M1, M14 and M15 $body_text"
+} else {
+    puts "  bias from the diode M12, M1 and M14 $body_text"
+}
 
 # Measure finger pitch and row height of the pfets
 puts "vco: choosing the folding"
@@ -300,7 +322,7 @@ proc row_width {sample fingers} {
     return [expr {[dict get $sample two] + ($fingers - 2) * [dict get $sample step]}]
 }
 
-foreach name {M3 M4 M12 M13} {set sample($name) [row_sample $name]}
+foreach name $folded {set sample($name) [row_sample $name]}
 
 # Measure the stack elements
 #
@@ -419,13 +441,14 @@ proc fold_pair {upper lower} {
 # Plan the columns of a stage and its pitch from its devices
 #
 # Out takes an inner drain column of M3 and in a line beside it, and M2
-# and M1 hang from them. DTMOS rows of M1 stand centred under the stage
-# instead, and M2 ties its guard ring to VSS below its out column. The
-# pitch is that of the pfet rows, or of the n-channel part where that is
-# wider. Stages share guard ring sides only where the pitch is the width of
-# both pfet rows, and their rings stand at least 0.5 um apart otherwise.
+# hangs from them. The rows of M1 stand centred under the stage, and M2
+# ties its guard ring to VSS below its out column. An M1 on the VSS line
+# hangs from sn instead and takes VSS from its own source. The pitch is
+# that of the pfet rows, or of the n-channel part where that is wider.
+# Stages share guard ring sides only where the pitch is the width of both
+# pfet rows, and their rings stand at least 0.5 um apart otherwise.
 proc stage_plan {m4 m3 m2 m1} {
-    global dtmos
+    global vss_line
     set columns [lmap column [dict get $m3 columns] {lindex $column 0}]
     set x_out ""
     for {set index 1} {$index < [llength $columns]} {incr index 2} {
@@ -435,12 +458,12 @@ proc stage_plan {m4 m3 m2 m1} {
     set x_in [expr {max(-$x_out, $x_out + 180)}]
     set x_m2 [expr {$x_out - [lindex [dict get $m2 columns] 0 0]}]
     set x_sn [expr {$x_m2 + [lindex [dict get $m2 columns] 1 0]}]
-    if {$dtmos} {
-        set x_m1 0
-        set x_vss_stub $x_out
-    } else {
+    if {$vss_line} {
         set x_m1 [expr {$x_sn - [lindex [dict get $m1 columns] 1 0]}]
         set x_vss_stub [expr {$x_m1 + [lindex [dict get $m1 columns] 0 0]}]
+    } else {
+        set x_m1 0
+        set x_vss_stub $x_out
     }
     set ring2 [dict get $m2 fixed]
     set ring1 [dict get $m1 fixed]
@@ -460,14 +483,16 @@ proc stage_plan {m4 m3 m2 m1} {
 # The estimate adds the pfet rows, the n-channel rows with the tracks and
 # any deep n-well, and the stacks, or the buffer nfets and MC where they
 # reach lower. The buffer and the lanes beside the stacks add their widths,
-# and so does M14 where it is wider than half the bias column.
-set m1_options [expr {$dtmos ? {guard 1 topc 0} : {guard 1 topc 0 gtc 0}}]
+# and so do the nfets under the bias where they reach past its pfet
+# columns. M14 alone hangs from the middle of the column of M13, and M15
+# and M14 together from the left side of the bias.
+set m1_options [expr {$vss_line ? {guard 1 topc 0 gtc 0} : {guard 1 topc 0}}]
 set m2_sample [device_of M2 1 {guard 1 botc 0}]
 set m2_height [height_of [dict get $m2_sample fixed]]
 
-# List the ways to fold M1 or M14 into rows, each {fingers width height}
+# List the ways to fold M1, M14 or M15 into rows, each {fingers width height}
 #
-# DTMOS rows stack on shared guard ring lines. A conventional device has
+# The rows stack on shared guard ring lines. A device on the VSS line has
 # its one finger.
 proc nfet_rows {name options} {
     set found {}
@@ -477,8 +502,43 @@ proc nfet_rows {name options} {
     }
     return $found
 }
+
+# Drop the choices that an earlier one beats in both width and height
+#
+# Each choice ends with its width and its height, and the estimate never
+# shrinks as either grows. The first choice of least area stays the same,
+# so the search has fewer to try and picks what it picked before.
+proc pruned {choices} {
+    set kept {}
+    foreach choice $choices {
+        set beaten 0
+        foreach other $kept {
+            if {[lindex $other end-1] <= [lindex $choice end-1] && [lindex $other end] <= [lindex $choice end]} {
+                set beaten 1
+            }
+        }
+        if {!$beaten} {lappend kept $choice}
+    }
+    return $kept
+}
+
 set m1_folds [nfet_rows M1 $m1_options]
-set m14_folds [nfet_rows M14 {guard 1 topc 0}]
+
+# List the nfets under the bias, M14 and any M15, each {f14 f15 width height}
+set lower_folds {}
+foreach m14_fold [nfet_rows M14 {guard 1 topc 0}] {
+    lassign $m14_fold f14 m14_width m14_height
+    if {!$replica} {
+        lappend lower_folds [list $f14 0 $m14_width $m14_height]
+        continue
+    }
+    foreach m15_fold [nfet_rows M15 $m1_options] {
+        lassign $m15_fold f15 m15_width m15_height
+        lappend lower_folds [list $f14 $f15 [expr {$m15_width + 94 + $m14_width}] [expr {max($m14_height, $m15_height)}]]
+    }
+}
+set lower_folds [pruned $lower_folds]
+
 foreach name {MN1 MN2} {set buffer_sample($name) [dict get [device_of $name 1 {guard 1 botc 0 viagb 100}] fixed]}
 set buffer_width [expr {[width_of $buffer_sample(MN1)] + [width_of $buffer_sample(MN2)] + 400}]
 set load_depth 0
@@ -487,8 +547,27 @@ if {$load_cap} {
     set load_depth [expr {300 + max([height_of $buffer_sample(MN1)], [height_of $buffer_sample(MN2)]) + 94 + [height_of $load_ring]}]
 }
 set lane_width [expr {6 * 130 + 4 * 17}]
-set options [stack_options]
-set bias_folds [fold_pair M12 M13]
+set options [pruned [stack_options]]
+
+# List the pfet columns of the bias, each {f12 f13 f16 width height}
+#
+# M12 over M13 make one column, and M16 stands in a column of its own
+# before it.
+set upper_folds {}
+foreach pair [fold_pair M12 M13] {
+    lassign $pair f12 f13 pair_width pair_height
+    if {!$replica} {
+        lappend upper_folds [list $f12 $f13 0 $pair_width $pair_height]
+        continue
+    }
+    foreach f16 [divisors [size M16 nf]] {
+        set m16_width [row_width $sample(M16) $f16]
+        set m16_height [expr {[size M16 nf] / $f16 * [dict get $sample(M16) height]}]
+        lappend upper_folds [list $f12 $f13 $f16 [expr {$m16_width + 100 + $pair_width}] [expr {max($pair_height, $m16_height)}]]
+    }
+}
+set upper_folds [pruned $upper_folds]
+
 set best ""
 foreach stage [fold_pair M4 M3] {
     lassign $stage f4 f3 stage_width stage_height
@@ -496,16 +575,19 @@ foreach stage [fold_pair M4 M3] {
         lassign $m1_fold f1 m1_width m1_height
         set m1_sample [device_of M1 $f1 $m1_options]
         set stage_width [dict get [stage_plan [device_of M4 $f4 {guard 1}] [device_of M3 $f3 {guard 1}] $m2_sample $m1_sample] pitch]
-        foreach m14_fold $m14_folds {
-            lassign $m14_fold f14 m14_width m14_height
+        foreach lower $lower_folds {
+            lassign $lower f14 f15 lower_width lower_height
             if {$dtmos} {
-                set channel_height [expr {900 + max($m1_height, $m14_height) + 690}]
-            } else {
+                set channel_height [expr {900 + max($m1_height, $lower_height) + 690}]
+            } elseif {$vss_line} {
                 set channel_height [expr {512 + $m2_height + $m1_height - 300}]
+            } else {
+                set channel_height [expr {512 + $m2_height + 100 + max($m1_height, $lower_height) + 200}]
             }
-            foreach bias $bias_folds {
-                lassign $bias f12 f13 bias_width bias_height
-                set bias_width [expr {max($bias_width, [half $bias_width] + $m14_width)}]
+            foreach upper $upper_folds {
+                lassign $upper f12 f13 f16 bias_width bias_height
+                set lower_reach [expr {$replica ? $lower_width : [half $bias_width] + $lower_width}]
+                set bias_width [expr {max($bias_width, $lower_reach)}]
                 set row_width_total [expr {5 * $stage_width + $bias_width + $buffer_width + $lane_width}]
                 foreach option $options {
                     lassign $option per10 per11 stack_width stack_height
@@ -513,15 +595,15 @@ foreach stage [fold_pair M4 M3] {
                     set area [expr {max($row_width_total, $stack_width) \
                         * (max($stage_height, $bias_height) + max($channel_height + $stack_height, $load_depth))}]
                     if {$best eq "" || $area < [lindex $best 0]} {
-                        set best [list $area $f4 $f3 $f1 $f14 $f12 $f13 $per10 $per11]
+                        set best [list $area $f4 $f3 $f1 $f14 $f15 $f12 $f13 $f16 $per10 $per11]
                     }
                 }
             }
         }
     }
 }
-lassign $best estimate f(M4) f(M3) f(M1) f(M14) f(M12) f(M13) per_row(M10) per_row(M11)
-puts "  fingers a row: M4 $f(M4), M3 $f(M3), M1 $f(M1), M14 $f(M14), M12 $f(M12), M13 $f(M13)"
+lassign $best estimate f(M4) f(M3) f(M1) f(M14) f(M15) f(M12) f(M13) f(M16) per_row(M10) per_row(M11)
+puts "  fingers a row: [join [lmap name [concat $folded $channel_rows] {list $name $f($name)}] ", "]"
 puts "  stack elements a row: M10 $per_row(M10), M11 $per_row(M11)"
 puts "  about [format %.0f [expr {$estimate / 40000.0}]] um2"
 
@@ -532,10 +614,11 @@ proc generate {name fingers options} {
     set device($name) [device_of $name $fingers $options]
     puts "  $name [dict get $device($name) cell], [dict get $device($name) parameters]"
 }
-foreach name {M4 M3 M12 M13} {generate $name $f($name) {guard 1}}
+foreach name $folded {generate $name $f($name) {guard 1}}
 generate M2 1 {guard 1 botc 0}
 generate M1 $f(M1) $m1_options
 generate M14 $f(M14) {guard 1 topc 0}
+if {$replica} {generate M15 $f(M15) $m1_options}
 generate M10 1 {guard 0 botc 0}
 generate M11 1 {guard 0 botc 0}
 generate MP1 1 {guard 1 topc 0}
@@ -545,7 +628,7 @@ generate MN2 1 {guard 1 botc 0 viagb 100}
 if {$load_cap} {
     generate MC [size MC nf] {guard 1 botc 0 viagt 100 viagb 100}
 }
-foreach name {M4 M3 M12 M13 M1 M14} {set rows($name) [expr {[size $name nf] / $f($name)}]}
+foreach name [concat $folded $channel_rows] {set rows($name) [expr {[size $name nf] / $f($name)}]}
 
 # Fix the floorplan
 #
@@ -588,14 +671,8 @@ proc column_rows {upper lower} {
 }
 set y_stage_middle [column_rows M4 M3]
 set y_bias_middle [column_rows M12 M13]
-proc column_pitch {upper lower} {
-    set upper_width [width_of [ring_of $upper]]
-    set lower_width [width_of [ring_of $lower]]
-    return [expr {max($upper_width, $lower_width) + ($upper_width == $lower_width ? 0 : 100)}]
-}
-set bias_pitch [column_pitch M12 M13]
+if {$replica} {set centres(M16) [row_centres M16 $rows(M16) 0]}
 set y_stage_bottom_ring [expr {[lindex $centres(M3) end] + [lindex [ring_of M3] 1]}]
-set y_bias_bottom_ring [expr {[lindex $centres(M13) end] + [lindex [ring_of M13] 1]}]
 set y_in_strap [expr {[lindex $centres(M3) end] + [pad_offset M3 bottom]}]
 
 set plan [stage_plan $device(M4) $device(M3) $device(M2) $device(M1)]
@@ -632,24 +709,57 @@ proc buffer_y {name} {
 }
 set y_buffer_gate [expr {min([buffer_y MP1] + [pad_offset MP1 bottom], [buffer_y MP2] + [pad_offset MP2 bottom])}]
 
-# Place the bias column right of stage position 4
+# Place the bias columns right of stage position 4
 #
-# It shares the guard ring side of stage position 4 where the rows of both
-# columns line up exactly, and a 0.5 um gap parts them otherwise.
-set bias_shared [expr {$stage_shared \
-    && [width_of [ring_of M12]] == [width_of [ring_of M13]] \
-    && [llength [lsort -unique [lmap name {M4 M3 M12 M13} {height_of [ring_of $name]}]]] == 1}]
-set bias_gap [expr {$bias_shared ? 0 : 100}]
-set x_bias [expr {4 * $pitch + [half $pitch] + $bias_gap + [half $bias_pitch]}]
+# Where there is a column of M16, it comes first, and the column of M12 over
+# M13 after it. Each shares the guard ring side of its left neighbour where
+# the rows of both columns line up exactly, and a 0.5 um gap parts them
+# otherwise. The first column bridges its gate straps on vbp to the M4 gates
+# of stage position 4.
+set bias_columns [expr {$replica ? {M16 {M12 M13}} : {{M12 M13}}}]
+set x_column_right [expr {4 * $pitch + [half $pitch]}]
+set left_lined_up $stage_shared
+set left_names {M4 M3}
+foreach names $bias_columns {
+    set first [lindex $names 0]
+    set widths [lsort -integer -unique [lmap name $names {width_of [ring_of $name]}]]
+    set heights [lsort -integer -unique [lmap name [concat $left_names $names] {height_of [ring_of $name]}]]
+    set lined_up [expr {[llength $widths] == 1}]
+    set column_pitch($first) [expr {[lindex $widths end] + ($lined_up ? 0 : 100)}]
+    set column_gap($first) [expr {$left_lined_up && $lined_up && [llength $heights] == 1 ? 0 : 100}]
+    set x_column($first) [expr {$x_column_right + $column_gap($first) + [half $column_pitch($first)]}]
+    set x_column_right [expr {$x_column($first) + [half $column_pitch($first)]}]
+    set left_lined_up $lined_up
+    set left_names $names
+}
+set x_bias $x_column(M12)
+set bias_pitch $column_pitch(M12)
+set bias_first [lindex $bias_columns 0 0]
+set x_bias_left [expr {$x_column($bias_first) - [half $column_pitch($bias_first)]}]
 
-# Hang M14 under a vbn column of M13
+# Hang M15 beside the nfets in stage position 4, and M14 under a vbn column of M13
 #
-# The column is the one nearest the middle that keeps M14 clear of the
-# nfets in stage position 4. Where none does, M14 moves right and the vbn
-# bus of M13 reaches out to it.
-set x_neighbour [expr {$x_m1 + [lindex [ring_of M1] 2]}]
-if {!$dtmos} {set x_neighbour [expr {max($x_neighbour, $x_m2 + [lindex [ring_of M2] 2])}]}
-set x_m14_least [expr {4 * $pitch + $x_neighbour + 17 + 60 + 17 - [lindex [ring_of M14] 0]}]
+# The drain bus of M15 reaches out to the vbp column of M16 nearest its
+# middle. M14 takes the vbn column of M13 nearest the middle that keeps it
+# clear of M15 and that bus, or of the nfets in stage position 4 where there
+# is no replica. Where none does, M14 moves right and the vbn bus of M13
+# reaches out to it.
+set x_neighbour [expr {4 * $pitch + $x_m1 + [lindex [ring_of M1] 2]}]
+if {$vss_line} {set x_neighbour [expr {max($x_neighbour, 4 * $pitch + $x_m2 + [lindex [ring_of M2] 2])}]}
+if {$replica} {
+    set x_neighbour [expr {max($x_neighbour, 4 * $pitch + $x_sn + 28)}]
+    set x_m15 [expr {$x_neighbour + 17 + 60 + 17 - [lindex [ring_of M15] 0]}]
+    set x_m15_middle [expr {$x_m15 + ([lindex [ring_of M15] 0] + [lindex [ring_of M15] 2]) / 2}]
+    set x_vbp ""
+    for {set index 1} {$index < [llength [dict get $device(M16) columns]]} {incr index 2} {
+        set candidate [expr {$x_column(M16) + [column_x M16 $index]}]
+        if {$x_vbp eq "" || abs($candidate - $x_m15_middle) < abs($x_vbp - $x_m15_middle)} {set x_vbp $candidate}
+    }
+    set x_m14_least [expr {max($x_m15 + [lindex [ring_of M15] 2] + 17 + 60 + 17 - [lindex [ring_of M14] 0], \
+        $x_vbp + 100 - [column_x M14 0])}]
+} else {
+    set x_m14_least [expr {$x_neighbour + 17 + 60 + 17 - [lindex [ring_of M14] 0]}]
+}
 set odd_columns {}
 for {set index 1} {$index < [llength [dict get $device(M13) columns]]} {incr index 2} {
     lappend odd_columns [list [expr {abs([column_x M13 $index])}] $index]
@@ -661,8 +771,8 @@ foreach pair [lsort -integer -index 0 $odd_columns] {
 }
 if {$x_vbn eq ""} {set x_vbn [expr {$x_m14_least + [column_x M14 0]}]}
 set x_m14 [expr {$x_vbn - [column_x M14 0]}]
-set x_vbp_riser [expr {max($x_bias + [half $bias_pitch] + 140, $x_m14 + [lindex [ring_of M14] 2] + 17 + 100)}]
-set x_vdd_riser [expr {$x_vbp_riser + 130}]
+set x_reference_riser [expr {max($x_bias + [half $bias_pitch] + 140, $x_m14 + [lindex [ring_of M14] 2] + 17 + 100)}]
+set x_vdd_riser [expr {$x_reference_riser + 130}]
 set x_vss_riser [expr {$x_vdd_riser + 130}]
 
 # Route the ring on tracks of equal length
@@ -738,9 +848,12 @@ for {set stage 1} {$stage <= 5} {incr stage} {
 #
 # A deep n-well keeps 4.5 um from the pfet wells, so with DTMOS devices the
 # row of M2 also sits low enough to leave that room above the deep n-well.
-set y_pfet_well [expr {min($y_stage_bottom_ring + [lindex [dict get $device(M3) well] 1] - [lindex [ring_of M3] 1], \
-    $y_bias_bottom_ring + [lindex [dict get $device(M13) well] 1] - [lindex [ring_of M13] 1], \
-    [buffer_y MP1] + [lindex [dict get $device(MP1) well] 1], [buffer_y MP2] + [lindex [dict get $device(MP2) well] 1])}]
+set well_bottoms {}
+foreach name $folded {
+    lappend well_bottoms [expr {[lindex $centres($name) end] + [lindex [dict get $device($name) well] 1]}]
+}
+foreach name {MP1 MP2} {lappend well_bottoms [expr {[buffer_y $name] + [lindex [dict get $device($name) well] 1]}]}
+set y_pfet_well [tcl::mathfunc::min {*}$well_bottoms]
 set y_m2 [expr {min($y_last_track - 100 - [pad_offset M2 top], $y_pfet_well - 17 - $tap_clearance - [lindex [ring_of M2] 3])}]
 set m2_clearance [expr {80 + $tap_clearance + 17 - [lindex [ring_of M2] 1]}]
 if {$dtmos} {set y_m2 [expr {min($y_m2, $y_pfet_well - 900 + $m2_clearance)}]}
@@ -750,42 +863,53 @@ foreach {name y} [list M2 $y_m2 MN1 [buffer_y MN1] MN2 [buffer_y MN2]] {
     if {$y + [pad_offset $name top] > $y_last_track - 100} {error "vco: $name reaches the ring tracks"}
 }
 
-# Put the DTMOS nfets in the isolated p-well
+# Hang the rows of M1, M14 and any M15
 #
-# The rows of M1 and M14 hang from the top of the p-well on shared guard
-# ring lines. Conventional ones hang from the VSS line instead, and M1
-# shares it with M2 as its upper guard ring side.
+# DTMOS rows hang from the top of the isolated p-well on shared guard ring
+# lines. Conventional ones hang 0.5 um below the VSS line, which leaves
+# room for their drain buses, or from the VSS line itself where they sit on
+# it.
 #
-# With DTMOS devices the vbn track runs along the lowest gate strap, or
-# lower where narrow fingers bring the metal 3 source lines of M1 within
-# 0.3 um of it.
+# The vbn track runs along the lowest gate strap, or lower where narrow
+# fingers bring the metal 3 source lines of M1 or M15 within 0.3 um of it.
+# Under an M1 on the VSS line it keeps 0.55 um below the source contacts.
 if {$dtmos} {
     set y_dnwell_top [expr {$y_m2 - $m2_clearance}]
     set y_island_top [expr {$y_dnwell_top - 206}]
-    foreach name {M1 M14} {
-        set centres($name) [row_centres $name $rows($name) [expr {$y_island_top - 17 - $tap_clearance}]]
-    }
+    set y_rows_top [expr {$y_island_top - 17 - $tap_clearance}]
+} elseif {$vss_line} {
+    set y_rows_top $y_vss
 } else {
-    set centres(M1) [list [expr {$y_vss - [lindex [ring_of M1] 3]}]]
-    set centres(M14) [list [expr {$y_vss - [lindex [ring_of M14] 3]}]]
+    set y_rows_top [expr {$y_vss - 100}]
+}
+foreach name $channel_rows {
+    set centres($name) [row_centres $name $rows($name) $y_rows_top]
 }
 set y_m1 [lindex $centres(M1) end]
 set y_m14 [lindex $centres(M14) end]
 set y_m1_gate [expr {$y_m1 + [pad_offset M1 bottom]}]
-if {$dtmos} {
-    set y_vbn [expr {min($y_m1_gate, $y_m14 + [pad_offset M14 bottom], $y_m1 + [column_middle M1] - 127)}]
-} else {
+if {$vss_line} {
     set y_vbn [expr {min($y_m1_gate, $y_m1 + [column_middle M1] - 110)}]
+} else {
+    set lowest {}
+    foreach name $channel_rows {
+        set y [lindex $centres($name) end]
+        lappend lowest [expr {$y + [pad_offset $name bottom]}]
+        if {$name ne "M14"} {lappend lowest [expr {$y + [column_middle $name] - 127}]}
+    }
+    set y_vbn [tcl::mathfunc::min {*}$lowest]
 }
-set y_channel_bottom [expr {min($y_m1 + [lindex [ring_of M1] 1], $y_m14 + [lindex [ring_of M14] 1], $y_vbn - 40) - 17}]
+set lowest [list [expr {$y_vbn - 40}]]
+foreach name $channel_rows {lappend lowest [expr {[lindex $centres($name) end] + [lindex [ring_of $name] 1]}]}
+set y_channel_bottom [expr {[tcl::mathfunc::min {*}$lowest] - 17}]
 if {$dtmos} {
     set y_dnwell_bottom [expr {$y_channel_bottom - $tap_clearance - 206}]
     set x_dnwell_right [expr {$x_m14 + [lindex [ring_of M14] 2] + 17 + $tap_clearance + 206}]
     set y_channel_bottom [expr {$y_dnwell_bottom - 80}]
 }
 
-# Align the stack rows on the vbp riser
-set x_last_contact [expr {$x_vbp_riser - 130}]
+# Align the stack rows on the reference riser
+set x_last_contact [expr {$x_reference_riser - 130}]
 foreach name {M10 M11} {
     set x_first_element($name) [expr {$x_last_contact - [column_x $name 1] - ($per_row($name) - 1) * $element_pitch($name)}]
     set x_first_contact($name) [expr {$x_first_element($name) + [column_x $name 0]}]
@@ -930,6 +1054,53 @@ proc body_tie {name x y} {
     paint_box li [expr {$x_pad - 17}] [expr {$y + [lindex [ring_of $name] 1]}] [expr {$x_pad + 17}] [expr {$y + $y_pad}]
 }
 
+# Tie a conventional guard ring up to the VSS line
+#
+# A strip of local interconnect rises from a top corner of the rows, the
+# right one unless a metal 2 line in the list passes within 0.5 um of it.
+# Returns the x of the strip.
+proc vss_tie {name x avoid} {
+    global centres y_vss
+    set y_top [expr {[lindex $centres($name) 0] + [lindex [ring_of $name] 3]}]
+    foreach side {2 0} {
+        set x_tie [expr {$x + [lindex [ring_of $name] $side]}]
+        set clear 1
+        foreach line $avoid {
+            if {abs($line - $x_tie) < 100} {set clear 0}
+        }
+        if {$clear} {
+            paint_box li [expr {$x_tie - 17}] [expr {$y_top - 17}] [expr {$x_tie + 17}] [expr {$y_vss + 17}]
+            return $x_tie
+        }
+    }
+    error "vco: no room to tie the guard ring of $name to VSS"
+}
+
+# Hang the rows of M1 or M15 from the top line and wire them
+#
+# The rows collect their drains on a metal 2 bus along the upper guard ring
+# line, which reaches out to x_reach. Their sources rise in metal 3 over
+# that bus to the VSS track. Their gates strap to a link on the left guard
+# ring side, which the vbn track reaches at its lower end, and a DTMOS body
+# follows the gate. Returns the y of the drain bus.
+proc hang_rows {name x x_reach} {
+    global centres y_vss y_vbn dtmos
+    place_rows $name $x $centres($name)
+    set y_contact [expr {[lindex $centres($name) end] + [column_middle $name]}]
+    set y_top [expr {[lindex $centres($name) 0] + [lindex [ring_of $name] 3]}]
+    set drain_lines [column_lines $name $x $centres($name) 1 $y_contact $y_top]
+    paint_box m2 [expr {min([lindex $drain_lines 0], $x_reach) - 28}] [expr {$y_top - 28}] \
+        [expr {max([lindex $drain_lines end], $x_reach) + 28}] [expr {$y_top + 28}]
+    column_lines $name $x $centres($name) 0 $y_contact $y_vss m3
+    set x_link [expr {$x + [lindex [ring_of $name] 0]}]
+    link $x_link [concat [gate_straps $name $x $centres($name) $x_link ""] $y_vbn]
+    if {$dtmos} {
+        foreach centre $centres($name) {body_tie $name $x $centre}
+    }
+    via12 $x_link $y_vbn h
+    return $y_top
+}
+
 # Give a cell the outline that placing it goes by
 proc finish_cell {cell outline} {
     property FIXED_BBOX $outline
@@ -952,11 +1123,6 @@ load ${top}_stage
 place_rows M4 0 $centres(M4)
 place_rows M3 0 $centres(M3)
 place $device(M2) M2 $x_m2 $y_m2
-if {$dtmos} {
-    place_rows M1 $x_m1 $centres(M1)
-} else {
-    place $device(M1) M1 $x_m1 $y_m1
-}
 
 # Join M4 to the supply rail and to M3 at the middle bus sp
 set vdd_lines [column_lines M4 0 $centres(M4) 0 [lindex $centres(M4) end] 0]
@@ -990,47 +1156,36 @@ via1 $x_in $y_in_strap h v
 via1 $x_in $y_m2_gate h v
 paint_box m1 $x_m2 [expr {$y_m2_gate - 23}] $x_in [expr {$y_m2_gate + 23}]
 
-# Take sn down to the drain of M1, and the source of M1 up to VSS
+# Hang M1 and take sn down to its drain
 #
-# DTMOS rows collect their drains on a bus along the upper guard ring line,
-# where sn arrives. Their sources rise in metal 3 over that bus to the VSS
-# track.
-set y_m1_contact [expr {$y_m1 + [column_middle M1]}]
-if {$dtmos} {
-    set y_m1_top [expr {[lindex $centres(M1) 0] + [lindex [ring_of M1] 3]}]
-    set drain_lines [column_lines M1 $x_m1 $centres(M1) 1 $y_m1_contact $y_m1_top]
-    paint_box m2 [expr {min([lindex $drain_lines 0], $x_sn) - 28}] [expr {$y_m1_top - 28}] \
-        [expr {max([lindex $drain_lines end], $x_sn) + 28}] [expr {$y_m1_top + 28}]
-    paint_box m2 [expr {$x_sn - 28}] $y_m1_top [expr {$x_sn + 28}] $y_m2_drain
-    via1 $x_sn $y_m2_drain
-    column_lines M1 $x_m1 $centres(M1) 0 $y_m1_contact $y_vss m3
-} else {
+# An M1 on the VSS line takes sn straight down to its drain, its source
+# down to VSS and its gate up from the vbn track.
+if {$vss_line} {
+    place $device(M1) M1 $x_m1 $y_m1
+    set y_m1_contact [expr {$y_m1 + [column_middle M1]}]
     paint_box m2 [expr {$x_sn - 28}] $y_m1_contact [expr {$x_sn + 28}] $y_m2_drain
-    via1 $x_sn $y_m2_drain
     via1 $x_sn $y_m1_contact
     paint_box m2 [expr {$x_vss_stub - 28}] $y_m1_contact [expr {$x_vss_stub + 28}] $y_vss
     via1 $x_vss_stub $y_m1_contact
-}
-
-# Tie the guard ring of M2 to VSS
-paint_box li [expr {min($x_m2, $x_vss_stub) - 17}] [expr {$y_vss - 17}] \
-    [expr {max($x_m2, $x_vss_stub) + 17}] [expr {$y_vss + 17}]
-paint_around mcon $x_vss_stub $y_vss 17 17
-via12 $x_vss_stub $y_vss
-
-# Tie the gate of M1 to vbn, and a DTMOS body with it
-#
-# DTMOS rows strap their gates to a link on the left guard ring side, which
-# vbn reaches at its lower end.
-if {$dtmos} {
-    set x_link [expr {$x_m1 + [lindex [ring_of M1] 0]}]
-    link $x_link [concat [gate_straps M1 $x_m1 $centres(M1) $x_link ""] $y_vbn]
-    foreach centre $centres(M1) {body_tie M1 $x_m1 $centre}
-    via12 $x_link $y_vbn h
-} else {
     paint_box m1 [expr {$x_m1 - 23}] [expr {$y_vbn - 23}] [expr {$x_m1 + 23}] $y_m1_gate
     via12 $x_m1 $y_vbn h
+} else {
+    set y_m1_top [hang_rows M1 $x_m1 $x_sn]
+    paint_box m2 [expr {$x_sn - 28}] $y_m1_top [expr {$x_sn + 28}] $y_m2_drain
 }
+via1 $x_sn $y_m2_drain
+
+# Tie the guard ring of M2 to VSS, and a conventional one of M1 below it
+set x_tie_left [expr {min($x_m2, $x_vss_stub)}]
+set x_tie_right [expr {max($x_m2, $x_vss_stub)}]
+if {!$dtmos && !$vss_line} {
+    set x_tie [vss_tie M1 $x_m1 {}]
+    set x_tie_left [expr {min($x_tie_left, $x_tie)}]
+    set x_tie_right [expr {max($x_tie_right, $x_tie)}]
+}
+paint_box li [expr {$x_tie_left - 17}] [expr {$y_vss - 17}] [expr {$x_tie_right + 17}] [expr {$y_vss + 17}]
+paint_around mcon $x_vss_stub $y_vss 17 17
+via12 $x_vss_stub $y_vss
 
 finish_cell ${top}_stage [list -[half $pitch] $y_channel_bottom [half $pitch] 0]
 
@@ -1121,8 +1276,30 @@ cellname create ${top}_bias
 load ${top}_bias
 
 # Place the pfets
+if {$replica} {place_rows M16 $x_column(M16) $centres(M16)}
 place_rows M12 $x_bias $centres(M12)
 place_rows M13 $x_bias $centres(M13)
+
+# Bridge the gate straps of the first column to the M4 gates of stage position 4
+set y_bridge [expr {[lindex $centres(M4) 0] + [pad_offset M4 top]}]
+paint_box m1 [expr {$x_bias_left - $column_gap($bias_first) - 23}] [expr {$y_bridge - 23}] \
+    $x_bias_left [expr {$y_bridge + 23}]
+
+# Draw the diode M16 on vbp and hang M15 from it
+#
+# The sources of M16 join the rail, and its gates and drains meet on its
+# lowest gate strap. The drain bus of M15 rises to that strap.
+if {$replica} {
+    set x_m16 $x_column(M16)
+    set vdd_lines [column_lines M16 $x_m16 $centres(M16) 0 [lindex $centres(M16) end] 0]
+    rail_ties $vdd_lines 0
+    link $x_bias_left [gate_straps M16 $x_m16 $centres(M16) $x_bias_left ""]
+    set y_vbp_strap [expr {[lindex $centres(M16) end] + [pad_offset M16 bottom]}]
+    set vbp_lines [column_lines M16 $x_m16 $centres(M16) 1 [expr {$y_vbp_strap - 36}] [lindex $centres(M16) 0]]
+    foreach line $vbp_lines {via1 $line $y_vbp_strap h v}
+    set y_m15_top [hang_rows M15 $x_m15 $x_vbp]
+    paint_box m2 [expr {$x_vbp - 28}] $y_m15_top [expr {$x_vbp + 28}] $y_vbp_strap
+}
 
 # Join the sources of M12 and M13 to the rail through the middle bus
 set vdd_upper [column_lines M12 $x_bias $centres(M12) 0 $y_bias_middle 0]
@@ -1132,18 +1309,19 @@ set vdd_all [lsort -integer [concat $vdd_upper $vdd_lower]]
 paint_box m2 [expr {[lindex $vdd_all 0] - 28}] [expr {$y_bias_middle - 28}] \
     [expr {[lindex $vdd_all end] + 28}] [expr {$y_bias_middle + 28}]
 
-# Strap the gates to vbp, and tie the drains of M12 to them
+# Strap the gates of M12 and M13, and tie the drains of M12 to them
+#
+# They meet on vbp, or on vbr with the replica, and the reference riser
+# takes that net down to the stacks.
 set left [expr {$x_bias - [half $bias_pitch]}]
 set upper_straps [gate_straps M12 $x_bias $centres(M12) $left [expr {$x_bias + [half $bias_pitch]}]]
 set lower_straps [gate_straps M13 $x_bias $centres(M13) $left ""]
 link $left [concat $upper_straps $lower_straps]
-set y_bridge [expr {[lindex $centres(M4) 0] + [pad_offset M4 top]}]
-paint_box m1 [expr {$left - $bias_gap - 23}] [expr {$y_bridge - 23}] $left [expr {$y_bridge + 23}]
-set y_vbp_strap [expr {[lindex $centres(M12) end] + [pad_offset M12 bottom]}]
-set vbp_lines [column_lines M12 $x_bias $centres(M12) 1 [expr {$y_vbp_strap - 36}] [lindex $centres(M12) 0]]
-foreach line $vbp_lines {via1 $line $y_vbp_strap h v}
-paint_box m1 $x_bias [expr {$y_vbp_strap - 23}] [expr {$x_vbp_riser + 36}] [expr {$y_vbp_strap + 23}]
-via1 $x_vbp_riser $y_vbp_strap h v
+set y_diode_strap [expr {[lindex $centres(M12) end] + [pad_offset M12 bottom]}]
+set diode_lines [column_lines M12 $x_bias $centres(M12) 1 [expr {$y_diode_strap - 36}] [lindex $centres(M12) 0]]
+foreach line $diode_lines {via1 $line $y_diode_strap h v}
+paint_box m1 $x_bias [expr {$y_diode_strap - 23}] [expr {$x_reference_riser + 36}] [expr {$y_diode_strap + 23}]
+via1 $x_reference_riser $y_diode_strap h v
 
 # Collect the drains of M13 on vbn and take it down to M14
 set y_vbn_bus [expr {[lindex $centres(M13) end] + [lindex [ring_of M13] 1]}]
@@ -1151,28 +1329,19 @@ set vbn_lines [column_lines M13 $x_bias $centres(M13) 1 $y_vbn_bus [lindex $cent
 paint_box m2 [expr {[lindex $vbn_lines 0] - 28}] [expr {$y_vbn_bus - 28}] \
     [expr {max([lindex $vbn_lines end], $x_vbn) + 28}] [expr {$y_vbn_bus + 28}]
 set y_m14_contact [expr {$y_m14 + [column_middle M14]}]
-set y_m14_gate [expr {$y_m14 + [pad_offset M14 bottom]}]
 paint_box m2 [expr {$x_vbn - 28}] [expr {min($y_vbn, $y_m14_contact) - 38}] [expr {$x_vbn + 28}] $y_vbn_bus
 via2 $x_vbn $y_vbn
 
 # Tie the gate of M14 to its drain, and its source to VSS
 #
-# DTMOS rows join their drains on a bus along the upper guard ring line and
-# tie every gate strap to the vbn line, and the body follows the gate. Their
-# sources rise in metal 3 to the VSS track. A conventional guard ring sits
-# on the VSS line and is tied where the source reaches it.
-if {$dtmos} {
-    place_rows M14 $x_m14 $centres(M14)
-    set y_m14_top [expr {[lindex $centres(M14) 0] + [lindex [ring_of M14] 3]}]
-    set drain_lines [column_lines M14 $x_m14 $centres(M14) 0 $y_m14_contact $y_m14_top]
-    paint_box m2 [expr {[lindex $drain_lines 0] - 28}] [expr {$y_m14_top - 28}] \
-        [expr {[lindex $drain_lines end] + 28}] [expr {$y_m14_top + 28}]
-    foreach y [gate_straps M14 $x_m14 $centres(M14) $x_vbn ""] {via1 $x_vbn $y h v}
-    foreach centre $centres(M14) {body_tie M14 $x_m14 $centre}
-    column_lines M14 $x_m14 $centres(M14) 1 $y_m14_contact $y_vss m3
-} else {
+# The rows join their drains on a bus along the upper guard ring line and
+# tie every gate strap to the vbn line, and a DTMOS body follows the gate.
+# Their sources rise in metal 3 to the VSS track. An M14 on the VSS line
+# has its guard ring tied where its source reaches VSS.
+if {$vss_line} {
     place $device(M14) M14 $x_m14 $y_m14
     via1 $x_vbn $y_m14_contact
+    set y_m14_gate [expr {$y_m14 + [pad_offset M14 bottom]}]
     set y_m14_drain_bottom [expr {$y_m14 + [lindex [dict get $device(M14) columns] 0 1]}]
     paint_box m1 [expr {$x_vbn - 23}] [expr {$y_m14_gate - 23}] [expr {$x_m14 + 23}] [expr {$y_m14_gate + 23}]
     paint_box m1 [expr {$x_vbn - 23}] [expr {$y_m14_gate - 23}] [expr {$x_vbn + 23}] $y_m14_drain_bottom
@@ -1181,6 +1350,27 @@ if {$dtmos} {
     via1 $x_m14_source $y_m14_contact
     paint_around mcon $x_m14_source $y_vss 17 17
     via12 $x_m14_source $y_vss
+} else {
+    place_rows M14 $x_m14 $centres(M14)
+    set y_m14_top [expr {[lindex $centres(M14) 0] + [lindex [ring_of M14] 3]}]
+    set drain_lines [column_lines M14 $x_m14 $centres(M14) 0 $y_m14_contact $y_m14_top]
+    paint_box m2 [expr {[lindex $drain_lines 0] - 28}] [expr {$y_m14_top - 28}] \
+        [expr {[lindex $drain_lines end] + 28}] [expr {$y_m14_top + 28}]
+    foreach y [gate_straps M14 $x_m14 $centres(M14) $x_vbn ""] {via1 $x_vbn $y h v}
+    if {$dtmos} {
+        foreach centre $centres(M14) {body_tie M14 $x_m14 $centre}
+    }
+    column_lines M14 $x_m14 $centres(M14) 1 $y_m14_contact $y_vss m3
+}
+
+# Tie conventional guard rings of M15 and M14 below the VSS line to it
+if {!$dtmos && !$vss_line} {
+    set risers [list $x_vbp $x_vbn $x_reference_riser $x_vdd_riser]
+    foreach {name x} [list M15 $x_m15 M14 $x_m14] {
+        set x_tie [vss_tie $name $x $risers]
+        paint_around mcon $x_tie $y_vss 17 17
+        via12 $x_tie $y_vss
+    }
 }
 
 # Find the contact line of a stack row
@@ -1191,10 +1381,10 @@ proc row_contact {name row} {
     return [expr {$centre + ($y1 + $y2) / 2}]
 }
 
-# Draw the stacks as serpentines from vbp to VSS
+# Draw the stacks as serpentines from the reference riser to VSS
 proc stack {name gate_side} {
     global element stack_rows per_row element_pitch x_first_element x_first_contact x_last_contact
-    global x_vbp_riser x_vdd_riser x_vctrl_link x_stack_left x_stack_right
+    global x_reference_riser x_vdd_riser x_vctrl_link x_stack_left x_stack_right
     set pitch $element_pitch($name)
     set x0 $x_first_element($name)
     set row_index 0
@@ -1220,10 +1410,10 @@ proc stack {name gate_side} {
             incr element_index
         }
 
-        # Start at vbp, or join the end of the row above
+        # Start at the reference riser, or join the end of the row above
         if {$previous eq ""} {
-            paint_box m1 $first [expr {$y_contact - 23}] [expr {$x_vbp_riser + 36}] [expr {$y_contact + 23}]
-            via1 $x_vbp_riser $y_contact h v
+            paint_box m1 $first [expr {$y_contact - 23}] [expr {$x_reference_riser + 36}] [expr {$y_contact + 23}]
+            via1 $x_reference_riser $y_contact h v
         } else {
             lassign $previous x_previous y_previous
             paint_box m2 [expr {$first - 28}] $y_contact [expr {$first + 28}] $y_previous
@@ -1274,16 +1464,16 @@ foreach line [dict get $folding lines] {
 
 # Run the risers down to the stacks
 #
-# They carry vbp to the stacks, VDD to the gates of M10 and VSS to the tap
-# ring.
-set y_vbp_end [row_contact M11 [lindex $stack_rows(M11) 0]]
-paint_box m2 [expr {$x_vbp_riser - 28}] [expr {$y_vbp_end - 36}] [expr {$x_vbp_riser + 28}] $y_vbp_strap
+# They carry the diode net of M12 to the stacks, VDD to the gates of M10
+# and VSS to the tap ring.
+set y_reference_end [row_contact M11 [lindex $stack_rows(M11) 0]]
+paint_box m2 [expr {$x_reference_riser - 28}] [expr {$y_reference_end - 36}] [expr {$x_reference_riser + 28}] $y_diode_strap
 set y_vdd_end [lindex $m10_straps end]
 paint_box m2 [expr {$x_vdd_riser - 28}] [expr {$y_vdd_end - 36}] [expr {$x_vdd_riser + 28}] 0
 paint_box m2 [expr {$x_vss_riser - 28}] $y_stack_top [expr {$x_vss_riser + 28}] $y_vss
 via1 $x_vss_riser $y_stack_top h v
 
-finish_cell ${top}_bias [list [expr {min($x_stack_left, $x_bias - [half $bias_pitch]) - 17}] [expr {$y_stack_bottom - 17}] \
+finish_cell ${top}_bias [list [expr {min($x_stack_left, $x_bias_left) - 17}] [expr {$y_stack_bottom - 17}] \
     [expr {$x_stack_right + 17}] 0]
 
 # Draw the top cell
@@ -1324,7 +1514,7 @@ set x_vss_left [expr {$x_buffer_second + $shift(MP2) + [column_x MN2 0] - 38}]
 if {$load_cap} {set x_vss_left [expr {min($x_vss_left, $x_mc_tie - 38)}]}
 paint_box m3 $x_vss_left [expr {$y_vss - 34}] [expr {$x_vss_riser + 38}] [expr {$y_vss + 34}]
 via2 $x_vss_riser $y_vss
-set x_vbn_left [expr {$dtmos ? $x_m1 + [lindex [ring_of M1] 0] : $x_m1}]
+set x_vbn_left [expr {$vss_line ? $x_m1 : $x_m1 + [lindex [ring_of M1] 0]}]
 paint_box m3 [expr {$x_vbn_left - 38}] [expr {$y_vbn - 34}] [expr {$x_vbn + 38}] [expr {$y_vbn + 34}]
 
 # Run the ring tracks
