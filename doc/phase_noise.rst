@@ -52,6 +52,13 @@ path flows, rather than at the ring nodes. A source there acts only while its pa
 the stage can't move the output otherwise. A source on vbp or vbn moves every stage together, as the mirror's own
 noise does. ``--placement node`` puts the stage sources at the ring nodes instead, and the results below give both.
 
+The committed block has no replica in its bias. With the replica bias of design review DR-17, M12 is the diode of
+an inner net vbr, and the replica M15 drives the diode M16 on vbp. The bench tells the branches apart by M15 and M16
+in ``vco_bias`` and then sizes three mirror sources, on vbr, vbn and vbp. vbr keeps the noise of M12, M10 and M11,
+vbn that of M13 and M14, and vbp that of M15 and M16. The source of vbr goes from VDD to ``xbias_vbr``, the flat
+name of vbr in the extracted block. The bench stops when the extracted block and the schematic disagree on the
+branch.
+
 Running it
 ----------
 

@@ -410,6 +410,11 @@ device terminal, a stage's inner node among them. The message names the net. The
 all. ``furlong size`` and ``furlong predict`` refuse a wiring file for another stage count, one without the split,
 and a split that lacks a kind or holds a value that is not a capacitance.
 
+A block with the replica bias of design review DR-17 has an inner net vbr in its bias cell, which the flat netlist
+names ``xbias_vbr``. When the netlist holds that net, ``wiring_ff`` also carries ``vbr``, before ``vbp``, summed from
+``xbias_vbr``. The tool refuses a netlist that mixes the two bias branches, one with ``xbias_vbr`` whose M13 takes
+its gate from vbp, or one without it that holds the replica M15 from vbn into vbp.
+
 Checks of the model
 -------------------
 
@@ -535,7 +540,9 @@ rewrites the extracted netlist with a zero-volt source in each device terminal o
 of each leg. It runs VCTRL = 0 and 0.6 V, each with the probe of the benches and 20 steady periods, and prints the
 mean current of each source over the last whole cycles. A source on VDD, VCTRL or a leg's top reads the current into
 the block, and one on VSS the current back out. The command refuses a run whose branches on VDD or on VCTRL miss the
-current of their source by more than 0.1 % of the supply current. The four runs below each took about 20 s.
+current of their source by more than 0.1 % of the supply current. The four runs below each took about 20 s. On a
+block with the replica bias, which the net ``xbias_vbr`` marks, M12 and the legs hang from vbr, and M15 and M16 get
+branches of their own. A device that belongs only to the other bias branch stops the command.
 
 The tables hold the round 9 block at tt and 27 C and at tt, fs and ff at 85 C. Each cell gives the extracted
 current, then the model's from ``furlong predict --json`` of that block's sizing, and for the branches that moved,

@@ -16,11 +16,18 @@ BODY_NET = "vbn"
 PROBES = {"bodies": "vbn_bodies", "mirror": "vbn_mirror"}
 MOSFET = re.compile(r"(?i)^(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__([np])fet_01v8(\s.*)?$")
 COLUMNS = ["time", "v.xdut.vbodies#branch", "v.xdut.vmirror#branch"]
+# vbr of the replica bias lies inside the bias cell, so the flat netlist names it xbias_vbr. The pfet M13 that feeds
+# vbn takes its gate from vbp without the replica and from vbr with it.
+REPLICA_NET = "xbias_vbr"
+MIRROR_GATES = {False: "vbp", True: REPLICA_NET}
 
 
 def instrument(text, cell):
     """The cell's netlist with a 0 V source between vbn and the DTMOS bodies on it, and one between vbn and the pfets
-    that feed it, so that a run can read the body current and the mirror current that vbn carries."""
+    that feed it, so that a run can read the body current and the mirror current that vbn carries.
+
+    With the replica bias, which the net xbias_vbr marks, the bodies on vbn include that of the replica M15, whose
+    drain is vbp. A cell that mixes the two bias branches is refused."""
     lines = text.splitlines()
     opening = [index for index, line in enumerate(lines) if re.match(rf"(?i)^\.subckt\s+{re.escape(cell)}\s", line)]
     if len(opening) != 1:
@@ -29,6 +36,10 @@ def instrument(text, cell):
     if closing is None:
         raise measure.BenchError(f"the subcircuit {cell} has no .ends")
 
+    # Take the bias branch from the net xbias_vbr
+    replica = any(REPLICA_NET in lines[index].lower().split() for index in range(opening[0] + 1, closing))
+    held = "holds" if replica else "lacks"
+
     # Move the bodies and the mirror's drains onto their probe nets
     bodies = mirrors = 0
     for index in range(opening[0] + 1, closing):
@@ -36,10 +47,16 @@ def instrument(text, cell):
         if match is None:
             continue
         name, drain, gate, source, body, kind, rest = match.groups()
+        if kind == "n" and gate == BODY_NET and "vbp" in (drain, source) and not replica:
+            raise measure.BenchError(f"{name} is the replica M15, but {cell} lacks {REPLICA_NET}, so it mixes the two "
+                                     "bias branches")
         if kind == "n" and body == BODY_NET:
             body = PROBES["bodies"]
             bodies += 1
         if kind == "p" and BODY_NET in (drain, source):
+            if gate != MIRROR_GATES[replica]:
+                raise measure.BenchError(f"{name} feeds {BODY_NET} from {gate}, not {MIRROR_GATES[replica]}, but "
+                                         f"{cell} {held} {REPLICA_NET}, so it mixes the two bias branches")
             drain, source = (PROBES["mirror"] if node == BODY_NET else node for node in (drain, source))
             mirrors += 1
         lines[index] = f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{kind}fet_01v8{rest or ''}"

@@ -17,6 +17,12 @@ TERMINALS = ("drain", "gate", "source", "body")
 CONTROL_POINTS = (0.0, 0.6)
 LOAD = 10e-15
 BALANCE_TOLERANCE = 1e-3
+# vbr of the replica bias lies inside the bias cell, so the flat netlist of signoff extract names it xbias_vbr
+REPLICA_NET = "xbias_vbr"
+# The net of the diode M12, the gate of M13 and the tops of the legs, without and with the replica
+REFERENCE_NETS = {False: "vbp", True: REPLICA_NET}
+BIAS_BRANCHES = {False: "with M12 the diode of vbp", True: "with the replica M15 into the diode M16 of vbp"}
+LEGS = {"M10": "vdd", "M11": "vctrl"}
 STAGE_NET = re.compile(r"^(?:xstage(?P<inner>\d+)_(?P<side>sp|sn)|n(?P<ring>\d+))$")
 SUBCIRCUIT = "vco"
 PORTS = ["vdd", "vss", "vctrl", "out"]
@@ -58,16 +64,22 @@ def _stage(nets, side):
     return stages.pop() if len(stages) == 1 else None
 
 
-def role(device):
-    """The schematic role of an extracted device from the nets on its terminals, and its stage where it has one."""
+def role(device, replica=False):
+    """The schematic role of an extracted device from the nets on its terminals, and its stage where it has one.
+
+    Without the replica, M12 is the diode of vbp, and M13 and the reference legs hang from vbp. With it, they hang
+    from vbr, and the replica M15 drives the diode M16 on vbp."""
     gate, ends = device.gate, {device.drain, device.source}
+    reference = REFERENCE_NETS[replica]
     if device.kind == "p":
-        if gate == "vbp" and "vdd" in ends:
-            other = (ends - {"vdd"}).pop() if len(ends) == 2 else None
-            if other == "vbp":
-                return "M12", None
-            if other == "vbn":
-                return "M13", None
+        other = (ends - {"vdd"}).pop() if len(ends) == 2 and "vdd" in ends else None
+        if gate == reference and other == reference:
+            return "M12", None
+        if gate == reference and other == "vbn":
+            return "M13", None
+        if replica and gate == "vbp" and other == "vbp":
+            return "M16", None
+        if gate == "vbp" and other is not None:
             stage = _stage(ends, "sp")
             if stage is not None:
                 return "M4", stage
@@ -81,6 +93,8 @@ def role(device):
     else:
         if gate == "vbn" and ends == {"vss", "vbn"}:
             return "M14", None
+        if replica and gate == "vbn" and ends == {"vss", "vbp"}:
+            return "M15", None
         if gate == "vbn":
             stage = _stage(ends, "sn")
             if stage is not None and "vss" in ends:
@@ -88,10 +102,10 @@ def role(device):
         stage = _stage(ends, "sn")
         if stage is not None and any(STAGE_NET.match(net) and STAGE_NET.match(net)["ring"] for net in ends):
             return "M2", stage
-        if gate == "vdd" and ends <= {"vbp", "vss"} | {net for net in ends if net.startswith("xbias_m10_")}:
-            return "M10", None
-        if gate == "vctrl" and ends <= {"vbp", "vss"} | {net for net in ends if net.startswith("xbias_m11_")}:
-            return "M11", None
+        for name, leg_gate in LEGS.items():
+            inner = {net for net in ends if net.startswith(f"xbias_{name.lower()}_")}
+            if gate == leg_gate and ends <= {reference, "vss"} | inner:
+                return name, None
         if ends == {"vss", "xbuffer_mid"}:
             return "MN1", None
         if ends == {"vss", "out"}:
@@ -100,6 +114,26 @@ def role(device):
             return "MC", None
     raise BranchError(f"{device.name} ({device.kind}fet, drain {device.drain}, gate {device.gate}, source "
                       f"{device.source}, body {device.body}) has no role in the ring")
+
+
+def roles(devices):
+    """Whether the block has the replica bias, which the net xbias_vbr marks, and the role of each device in it.
+
+    A device that has a role only in the other bias branch makes the netlist a mix of the two, which is refused."""
+    replica = any(REPLICA_NET in (device.drain, device.gate, device.source, device.body) for device in devices)
+    found = []
+    for device in devices:
+        try:
+            found.append(role(device, replica))
+        except BranchError as error:
+            try:
+                name = role(device, not replica)[0]
+            except BranchError:
+                raise error from None
+            held = "holds" if replica else "lacks"
+            raise BranchError(f"{device.name} is {name} of the bias {BIAS_BRANCHES[not replica]}, but the netlist "
+                              f"{held} {REPLICA_NET}, so it mixes the two bias branches") from None
+    return replica, found
 
 
 def read_netlist(text):
@@ -142,10 +176,12 @@ def read_netlist(text):
 def split(text):
     """A flat netlist of the block with a zero-volt source in every terminal on a supply, and the branch names.
 
-    Each reference leg also gets a source between vbp and the drain of its top element, so that its top and bottom
-    currents are both seen. The capacitors on the supplies share one branch, so that the branches add up to the
+    Each reference leg also gets a source between vbp, or vbr with the replica, and the drain of its top element, so
+    that its top and bottom currents are both seen. The capacitors on the supplies share one branch, so that the branches add up to the
     supply's current."""
     devices, capacitors = read_netlist(text)
+    replica, found = roles(devices)
+    reference = REFERENCE_NETS[replica]
     lines, sources = [], {}
 
     def branch(name, net):
@@ -153,8 +189,7 @@ def split(text):
         sources.setdefault(name, (net, node))
         return node
 
-    for device in devices:
-        name, stage = role(device)
+    for device, (name, stage) in zip(devices, found):
         label = name if stage is None else f"{name}_{stage}"
         nets = []
         for terminal in TERMINALS:
@@ -162,7 +197,7 @@ def split(text):
             if net in SUPPLIES:
                 end = "channel" if terminal in ("drain", "source") else terminal
                 nets.append(branch(f"{label}_{end}", net))
-            elif net == "vbp" and terminal == "drain" and name in ("M10", "M11"):
+            elif net == reference and terminal == "drain" and name in LEGS:
                 nets.append(branch(f"{label}_top", net))
             else:
                 nets.append(net)

@@ -7,6 +7,7 @@ import re
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy
 
@@ -50,13 +51,38 @@ LEAST_SEGMENTS = 8
 LEAST_BAND_BINS = 4
 
 PATHS = {"pullup": "0", "pulldown": "{vdd}"}
-MIRROR_NODES = {"vbp": ("VDD", "vbp"), "vbn": ("vbn", "VSS")}
 PLACEMENTS = ("starving", "node")
 KINDS = ("trnoise", "trrandom", "none")
 
 
 class NoiseError(Exception):
     pass
+
+
+class MirrorNode(NamedTuple):
+    plus: str
+    minus: str
+    diode: str
+    kept: tuple | None
+
+    @property
+    def net(self):
+        return self.minus if self.plus == "VDD" else self.plus
+
+
+# The bias nodes that carry a source of the mirror, without and with the replica: the ends of the source in the
+# extracted block, the diode of the node, and the devices of the bias cell whose noise the node keeps. Without the
+# replica, vbp keeps every device of the cell.
+MIRROR_NODES = {"vbp": MirrorNode("VDD", "vbp", "xm12", None),
+                "vbn": MirrorNode("vbn", "VSS", "xm14", ("xm13", "xm14"))}
+REPLICA_NODES = {"vbr": MirrorNode("VDD", "xbias_vbr", "xm12", ("xm10", "xm11", "xm12")),
+                 "vbn": MIRROR_NODES["vbn"],
+                 "vbp": MirrorNode("VDD", "vbp", "xm16", ("xm15", "xm16"))}
+BIAS_NODES = {False: MIRROR_NODES, True: REPLICA_NODES}
+# vbr lies inside the bias cell, so the flat netlist names it xbias_vbr and the deck of the bias cell xbias.vbr
+REPLICA_NET = "xbias_vbr"
+REPLICA_DEVICES = ("xm15", "xm16")
+DECK_NETS = {REPLICA_NET: "xbias.vbr", "VSS": "0"}
 
 
 @dataclass(frozen=True)
@@ -184,8 +210,14 @@ def source_line(name, plus, minus, density, options):
     return f"{name} {plus} {minus} dc 0 {value}"
 
 
-def source_lines(pullup, pulldown, options, mirror=None):
-    """The noise sources of every stage, across its starving devices or at its ring node, and those of the mirror."""
+def listed(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def source_lines(pullup, pulldown, options, mirror=None, replica=False):
+    """The noise sources of every stage, across its starving devices or at its ring node, and those of the mirror on
+    vbp and vbn, or on vbr, vbn and vbp with the replica."""
     if options.placement not in PLACEMENTS:
         raise NoiseError(f"placement {options.placement} is not one of {', '.join(PLACEMENTS)}")
     if options.kind not in KINDS:
@@ -201,10 +233,11 @@ def source_lines(pullup, pulldown, options, mirror=None):
             lines.append(source_line(f"inoise_pullup_{stage}", f"n{stage}", "VSS", pullup.scaled(0.5), options))
             lines.append(source_line(f"inoise_pulldown_{stage}", f"n{stage}", "VSS", pulldown.scaled(0.5), options))
     if options.mirror:
+        nodes = BIAS_NODES[replica]
         if mirror is None:
-            raise NoiseError("the mirror's sources need the densities of vbp and vbn")
-        for node, (plus, minus) in MIRROR_NODES.items():
-            lines.append(source_line(f"inoise_{node}", plus, minus, mirror[node], options))
+            raise NoiseError(f"the mirror's sources need the densities of {listed(nodes)}")
+        for node, ends in nodes.items():
+            lines.append(source_line(f"inoise_{node}", ends.plus, ends.minus, mirror[node], options))
     return lines
 
 
@@ -365,26 +398,52 @@ def read_stage_noise(path, vectors):
     return data[:, 0], data[:, 1] ** 2, {vector: data[:, 2 + index] ** 2 for index, vector in enumerate(vectors)}
 
 
+def has_replica(schematic, netlist=None):
+    """True where the bias cell of the schematic netlist holds the replica M15 and the diode M16 of vbp, and False
+    where M12 is the diode of vbp, with the diode of each source node checked.
+
+    A bias cell with M16 but not M15, or an extracted block that holds xbias_vbr in the other case, mixes the two
+    bias branches and is refused."""
+    devices = subcircuit_devices(schematic, BIAS, BIAS_PORTS)
+    present = [device for device in REPLICA_DEVICES if device in devices]
+    replica = bool(present)
+    for ends in BIAS_NODES[replica].values():
+        if ends.diode not in devices:
+            raise NoiseError(f"{BIAS} has no {ends.diode[1:].upper()}")
+    if len(present) == 1:
+        raise NoiseError(f"{BIAS} holds {present[0][1:].upper()} alone, so it mixes the two bias branches")
+    if netlist is not None and (REPLICA_NET in netlist.lower().split()) != replica:
+        raise NoiseError(f"{BIAS} {'holds' if replica else 'lacks'} the replica M15 and the diode M16, but the "
+                         f"extracted block {'lacks' if replica else 'holds'} {REPLICA_NET}, so the schematic and the "
+                         "block mix the two bias branches")
+    return replica
+
+
 def mirror_noise(header, schematic, folder, node):
-    """The noise current that the bias cell drives into vbp, or that M13 and M14 drive into vbn.
+    """The noise current that the bias cell drives into vbp, or that M13 and M14 drive into vbn. With the replica,
+    that which M12 and the legs M10 and M11 drive into vbr, M13 and M14 into vbn, and M15 and M16 into vbp.
 
     A test current into the node makes ngspice refer the node's noise to a current there, which is what a source on
     that node of the extracted block must carry. vbn keeps only the parts of M13 and M14, because the transient
-    carries the noise of vbp into vbn through M13 itself."""
-    devices = subcircuit_devices(Path(schematic).read_text(), BIAS, BIAS_PORTS)
+    carries the noise of vbp, or of vbr with the replica, into vbn through M13 itself. With the replica, vbp keeps
+    only the parts of M15 and M16 for the same reason."""
+    text = Path(schematic).read_text()
+    devices = subcircuit_devices(text, BIAS, BIAS_PORTS)
     vectors = {device: f"onoise.m.xbias.{device}.m{model}" for device, model in devices.items()}
-    reference = "xm12" if node == "vbp" else "xm14"
-    if reference not in devices:
-        raise NoiseError(f"{BIAS} has no {reference[1:].upper()}")
-    plus, minus = MIRROR_NODES[node]
-    probe = f"@{vectors[reference][len('onoise.'):]}[id]"
+    nodes = BIAS_NODES[has_replica(text)]
+    if node not in nodes:
+        raise NoiseError(f"{BIAS} has no source node {node}, only {listed(nodes)}")
+    ends = nodes[node]
+    plus, minus = (DECK_NETS.get(net, net) for net in (ends.plus, ends.minus))
+    net = DECK_NETS.get(ends.net, ends.net)
+    probe = f"@{vectors[ends.diode][len('onoise.'):]}[id]"
     deck = f"""Mirror noise of the ring VCO
 .include {header}
 .include {Path(schematic).resolve()}
 
 Vsupply VDD 0 {{vdd}}
 Vcontrol VCTRL 0 {CONTROL:g}
-Itest {plus.replace("VSS", "0")} {minus.replace("VSS", "0")} dc 0 ac 1
+Itest {plus} {minus} dc 0 ac 1
 Xbias VCTRL vbp vbn VDD 0 {BIAS}
 
 .control
@@ -393,7 +452,7 @@ set wr_vecnames
 option noinit
 op
 print {probe}
-noise v({node}) Itest dec {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g} 1
+noise v({net}) Itest dec {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g} 1
 setplot noise1
 wrdata mirror_noise.txt onoise_spectrum inoise_spectrum {' '.join(vectors.values())}
 .endc
@@ -407,7 +466,7 @@ wrdata mirror_noise.txt onoise_spectrum inoise_spectrum {' '.join(vectors.values
     kept = {}
     for device, vector in vectors.items():
         group = device.split("_")[0]
-        if node == "vbp" or group in ("xm13", "xm14"):
+        if ends.kept is None or group in ends.kept:
             kept[group] = kept.get(group, 0) + parts[vector] / transfer
     density = sum(kept.values())
     return StageNoise(node, current, frequency, density, kept, fit_density(frequency, density))
@@ -585,15 +644,17 @@ def run(header, netlist, folder, schematic=SCHEMATIC, options=Options(), load=LO
     """The printed lines of the bench: the stage densities, then the figures of the noisy ring."""
     folder = Path(folder)
     vbp, vbn = operating_point(header, netlist, folder / "bias")
+    replica = has_replica(Path(schematic).read_text(), Path(netlist).read_text())
     lines = [f"VCTRL {CONTROL:g} V sets vbp to {vbp:.6g} V and vbn to {vbn:.6g} V"]
     paths = {name: stage_noise(header, schematic, vbp, vbn, folder / name, name) for name in PATHS}
-    mirror = {node: mirror_noise(header, schematic, folder / node, node) for node in MIRROR_NODES} if options.mirror else {}
+    mirror = ({node: mirror_noise(header, schematic, folder / node, node) for node in BIAS_NODES[replica]}
+              if options.mirror else {})
     for path in list(paths.values()) + list(mirror.values()):
         lines += path_lines(path)
 
     # Add the sources to a copy of the block
     sources = source_lines(paths["pullup"].fit, paths["pulldown"].fit, options,
-                           {node: path.fit for node, path in mirror.items()})
+                           {node: path.fit for node, path in mirror.items()}, replica)
     lines += [f"source {line}" for line in sources]
     noisy = folder / "noisy.spice"
     noisy.write_text(insert_sources(Path(netlist).read_text(), sources))
@@ -615,7 +676,8 @@ def main(argv=None):
     parser.add_argument("--placement", choices=PLACEMENTS, default="starving")
     parser.add_argument("--sources", choices=KINDS, default="trnoise")
     parser.add_argument("--white-only", action="store_true", help="leave the flicker part out of the sources")
-    parser.add_argument("--without-mirror", action="store_true", help="leave out the sources on vbp and vbn")
+    parser.add_argument("--without-mirror", action="store_true",
+                        help="leave out the sources on vbp and vbn, and on vbr with the replica")
     parser.add_argument("--sample-time", type=float, default=SAMPLE_TIME, help=f"NT in s, by default {SAMPLE_TIME:g}")
     parser.add_argument("--measure", metavar="RUN_FOLDER", help="measure the ring run in this folder again")
     arguments = parser.parse_args(argv)

@@ -12,6 +12,12 @@ from .sizing import ring_stages, write_whole
 
 SUBCIRCUIT = "vco"
 BIAS_NETS = ("vbp", "vbn")
+# vbr of the replica bias lies inside the bias cell, so the flat netlist of signoff extract names it xbias_vbr
+REPLICA_NET = "xbias_vbr"
+FLAT_NAMES = {"vbr": REPLICA_NET}
+# The device that only the other bias branch has, with its gate and the ends of its channel. With the replica, M13
+# takes its gate from vbr, not vbp. Without it, no replica M15 drives vbp from vbn.
+OTHER_BRANCH = {True: ("M13 on vbp", "vbp", {"vdd", "vbn"}), False: ("the replica M15", "vbn", {"vss", "vbp"})}
 OUTPUT_NET = "out"
 INNER_NETS = ("sp", "sn")
 RING_COUPLINGS = ("held", "input", "output", "ring", "pull_up", "pull_down")
@@ -26,10 +32,30 @@ class WiringError(Exception):
     pass
 
 
-def nets_of(stages):
-    """The nets that the wiring file carries, ring nodes first."""
+def nets_of(stages, replica=False):
+    """The nets that the wiring file carries, ring nodes first, and vbr before vbp where the block has the replica."""
     ring_stages(stages, "wiring", WiringError)
-    return tuple(f"n{index}" for index in range(1, stages + 1)) + BIAS_NETS + (OUTPUT_NET,)
+    bias = ("vbr",) + BIAS_NETS if replica else BIAS_NETS
+    return tuple(f"n{index}" for index in range(1, stages + 1)) + bias + (OUTPUT_NET,)
+
+
+def flat_net(net):
+    """The name of a listed net in the flat netlist."""
+    return FLAT_NAMES.get(net, net)
+
+
+def has_replica(path, nets, devices):
+    """True where the block has the replica bias, which the net xbias_vbr marks.
+
+    A device that only the other bias branch has makes the netlist a mix of the two, which is refused."""
+    replica = REPLICA_NET in nets
+    name, gate, ends = OTHER_BRANCH[replica]
+    for device, device_gate, device_ends in devices:
+        if device_gate == gate and device_ends == ends:
+            held = "holds" if replica else "lacks"
+            raise WiringError(f"{path}: {device} is {name}, but the netlist {held} {REPLICA_NET}, so it mixes the two "
+                              "bias branches")
+    return replica
 
 
 def inner_net(stage, net):
@@ -114,7 +140,7 @@ def body_of(lines, path):
 def read(path, stages=5):
     """Wiring of each listed net in fF, its split by the other end, the count of capacitors, and the netlist's SHA-256."""
     path = Path(path)
-    nets = nets_of(stages)
+    ring_stages(stages, "wiring", WiringError)
     try:
         content = path.read_bytes()
     except FileNotFoundError:
@@ -130,6 +156,7 @@ def read(path, stages=5):
     sums = defaultdict(float)
     pairs = defaultdict(float)
     connected = set()
+    devices = []
     capacitors = 0
     for number, line in body_of(logical_lines(text, path), path):
         words = line.split()
@@ -147,20 +174,24 @@ def read(path, stages=5):
         elif kind == "r" and len(words) >= 4:
             connected.update(word.lower() for word in words[1:3])
         elif kind in ("x", "m") and len(words) >= 3:
-            terminals = [word for word in words[1:] if "=" not in word][:-1]
-            connected.update(word.lower() for word in terminals)
+            terminals = [word.lower() for word in words[1:] if "=" not in word][:-1]
+            connected.update(terminals)
+            if len(terminals) == 4:
+                devices.append((words[0], terminals[1], {terminals[0], terminals[2]}))
         else:
             raise WiringError(f"{path} line {number}: cannot read '{line[:80]}', "
                               "which is no device, capacitor or resistor")
 
     # Find nets absent from the block
+    nets = nets_of(stages, has_replica(path, set(sums) | connected, devices))
     inner = [inner_net(index, net) for index in range(1, stages + 1) for net in INNER_NETS]
-    absent = [net for net in nets + tuple(inner) if net not in sums and net not in connected]
+    flat = tuple(flat_net(net) for net in nets) + tuple(inner)
+    absent = [net for net in flat if net not in sums and net not in connected]
     if absent:
         named = f"net {absent[0]} has" if len(absent) == 1 else f"nets {', '.join(absent)} have"
         raise WiringError(f"{path}: {named} no capacitor and no device terminal in .subckt {SUBCIRCUIT}, "
                           "so the netlist is incomplete")
-    wiring = {net: float(f"{sums[net]:.4g}") for net in nets}
+    wiring = {net: float(f"{sums[flat_net(net)]:.4g}") for net in nets}
     return wiring, classify(pairs, stages), capacitors, hashlib.sha256(content).hexdigest()
 
 

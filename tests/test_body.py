@@ -12,6 +12,7 @@ from test_measure import square_wave, steady_rises, write_runs
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build/extracted/vco_dtmos_merged.spice"
+REPLICA = ROOT / "tests/cases/body_replica.spice"
 
 NETLIST = """* a cell with two DTMOS nfets on vbn and the pfet that feeds it
 .subckt vco_dtmos VDD VSS VCTRL OUT
@@ -62,6 +63,28 @@ def test_bodies_on_vbn_and_the_feeding_pfet_move_onto_probe_nets():
 def test_netlist_without_what_the_probes_need_fails(damage, message):
     with pytest.raises(BenchError, match=message):
         body.instrument(damage(NETLIST), "vco_dtmos")
+
+
+def test_the_replica_m15_adds_its_body_and_m16_stays_off_the_probes():
+    text, bodies, mirrors = body.instrument(REPLICA.read_text(), "vco_dtmos")
+    print(text)
+    lines = text.splitlines()
+    assert (bodies, mirrors) == (3, 1)
+    assert "X1 vbn_mirror xbias_vbr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 mult=64 m=64" in lines
+    assert "X5 vbp vbn VSS vbn_bodies sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=1 m=1" in lines
+    assert "X6 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 mult=64 m=64" in lines
+    assert lines[-3:] == ["Vbodies vbn vbn_bodies 0", "Vmirror vbn_mirror vbn 0", ".ends"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (REPLICA.read_text().replace("X1 vbn xbias_vbr", "X1 vbn vbp"),
+     "X1 feeds vbn from vbp, not xbias_vbr, but vco_dtmos holds"),
+    (NETLIST.replace("C1 ", "X5 vbp vbn VSS vbn sky130_fd_pr__nfet_01v8 w=2 l=0.5\nC1 "),
+     "X5 is the replica M15, but vco_dtmos lacks"),
+])
+def test_a_cell_that_mixes_the_two_bias_branches_fails(text, message):
+    with pytest.raises(BenchError, match=f"{message} xbias_vbr, so it mixes the two bias branches"):
+        body.instrument(text, "vco_dtmos")
 
 
 # Measure the currents

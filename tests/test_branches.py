@@ -11,6 +11,7 @@ from furlong.branches import BranchError
 
 ROOT = Path(__file__).resolve().parents[1]
 SMALL = ROOT / "tests/cases/branches_small.spice"
+REPLICA = ROOT / "tests/cases/branches_replica.spice"
 ROLES = {"X1": ("M12", None), "X2": ("M13", None), "X3": ("M14", None), "X4": ("M10", None), "X5": ("M10", None),
          "X6": ("M11", None), "X7": ("M4", 1), "X8": ("M3", 1), "X9": ("M2", 1), "X10": ("M1", 1),
          "X11": ("MP1", None), "X12": ("MN1", None), "X13": ("MP2", None), "X14": ("MN2", None), "X15": ("MC", None)}
@@ -52,6 +53,55 @@ def test_each_branch_source_has_the_sense_of_the_current_it_carries():
     assert sources["vbranch_M11_gate"] == ["VCTRL", "branch_M11_gate", "0"]
     assert sources["vbranch_M10_top"] == ["vbp", "branch_M10_top", "0"]
     assert sources["vbranch_M1_1_channel"] == ["branch_M1_1_channel", "0", "0"]
+
+
+# The replica bias of DR-17, whose vbr the flat netlist names xbias_vbr
+
+REPLICA_ROLES = {**ROLES, "X16": ("M16", None), "X17": ("M15", None)}
+# The DTMOS bodies of M1, M14 and M15 sit on vbn, so they get no branch
+REPLICA_BRANCHES = {
+    "M12_channel": "vdd", "M12_body": "vdd", "M13_channel": "vdd", "M13_body": "vdd", "M14_channel": "vss",
+    "M10_top": "xbias_vbr", "M10_gate": "vdd", "M10_body": "vss", "M10_channel": "vss",
+    "M11_top": "xbias_vbr", "M11_gate": "vctrl", "M11_channel": "vss", "M11_body": "vss", "M4_1_channel": "vdd",
+    "M4_1_body": "vdd", "M3_1_body": "vdd", "M2_1_body": "vss", "M1_1_channel": "vss",
+    "MP1_channel": "vdd", "MP1_body": "vdd", "MN1_channel": "vss", "MN1_body": "vss", "MP2_channel": "vdd",
+    "MP2_body": "vdd", "MN2_channel": "vss", "MN2_body": "vss", "MC_channel": "vss", "MC_body": "vss",
+    "M16_channel": "vdd", "M16_body": "vdd", "M15_channel": "vss",
+    "wiring_vss": "vss", "wiring_vdd": "vdd", "wiring_vctrl": "vctrl"}
+
+
+def test_the_net_xbias_vbr_marks_the_replica_bias():
+    for path, replica in ((SMALL, False), (REPLICA, True)):
+        devices, capacitors = branches.read_netlist(path.read_text())
+        found, roles = branches.roles(devices)
+        print(f"{path.name}: replica {found}")
+        assert found is replica
+    assert {device.name: role for device, role in zip(devices, roles)} == REPLICA_ROLES
+
+
+def test_every_supply_terminal_of_the_replica_block_gets_its_branch():
+    netlist, nets = branches.split(REPLICA.read_text())
+    assert nets == REPLICA_BRANCHES
+    sources = {words[0]: words[1:] for words in (line.split() for line in netlist.splitlines())
+               if words[0].startswith("vbranch_")}
+    assert sources["vbranch_M10_top"] == ["xbias_vbr", "branch_M10_top", "0"]
+    assert sources["vbranch_M16_channel"] == ["VDD", "branch_M16_channel", "0"]
+    assert sources["vbranch_M15_channel"] == ["branch_M15_channel", "0", "0"]
+
+
+@pytest.mark.parametrize("path, line, message", [
+    (REPLICA, "X2 VDD vbp vbn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25", "X2 is M13 of the bias with M12 the diode"),
+    (REPLICA, "X4 vbp VDD xbias_m10_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5", "X4 is M10 .* holds xbias_vbr"),
+    (REPLICA, "X6 vbp VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5", "X6 is M11 .* holds xbias_vbr"),
+    (SMALL, "X15 vbp vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2", "X15 is M15 of the bias with the replica .* lacks"),
+])
+def test_a_netlist_that_mixes_the_two_bias_branches_is_refused(path, line, message):
+    print(line)
+    device = line.split()
+    text = "\n".join(existing if existing.split()[:1] != device[:1] else line
+                     for existing in path.read_text().splitlines())
+    with pytest.raises(BranchError, match=f"{message}.* mixes the two bias branches"):
+        branches.split(text)
 
 
 @pytest.mark.parametrize("change, message", [

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 FIXTURES = ROOT / "tests/fixtures"
 SMALL = CASES / "wiring_small.spice"
+REPLICA = CASES / "wiring_replica.spice"
 
 # Summed by hand from tests/cases/wiring_small.spice in fF, each coupling counted on both of its nets
 SMALL_SUMS = {
@@ -143,6 +144,36 @@ def test_three_stages_carry_three_ring_nodes(tmp_path):
     with pytest.raises(wiring.WiringError, match="odd whole number of at least 3"):
         wiring.run(SMALL, tmp_path / "even.json", stages=4, report=print)
     assert not (tmp_path / "even.json").exists()
+
+
+# The replica bias, whose vbr the flat netlist names xbias_vbr
+
+# tests/cases/wiring_replica.spice adds Cw16 on vbr alone and Cw17 between vbr and vbp
+REPLICA_SUMS = {**SMALL_SUMS, "vbr": 12 + 0.3, "vbp": 35 + 0.3}
+
+
+def test_replica_netlist_sums_vbr_under_its_flat_name(tmp_path):
+    document = wiring.run(REPLICA, tmp_path / "wiring.json", report=print)
+    assert document["wiring_ff"] == {net: hand_rounded(value) for net, value in REPLICA_SUMS.items()}
+    assert list(document["wiring_ff"]) == ["n1", "n2", "n3", "n4", "n5", "vbr", "vbp", "vbn", "out"]
+    assert document["coupling_ff"] == SMALL_SPLIT
+    document = wiring.run(REPLICA, tmp_path / "wiring.json", stages=3, report=print)
+    assert list(document["wiring_ff"]) == ["n1", "n2", "n3", "vbr", "vbp", "vbn", "out"]
+
+
+@pytest.mark.parametrize("path, change, message", [
+    (REPLICA, lambda text: text.replace("X9 vbn xbias_vbr VDD", "X9 vbn vbp VDD"),
+     "X9 is M13 on vbp, but the netlist holds"),
+    (REPLICA, lambda text: text.replace("xbias_vbr", "vbr"), "X10 is the replica M15, but the netlist lacks"),
+    (SMALL, lambda text: text.replace("X7 OUT n5 VSS VSS", "X7 vbp vbn VSS VSS"),
+     "X7 is the replica M15, but the netlist lacks"),
+])
+def test_a_netlist_that_mixes_the_two_bias_branches_fails(tmp_path, path, change, message):
+    netlist = tmp_path / "mixed.spice"
+    netlist.write_text(change(path.read_text()))
+    with pytest.raises(wiring.WiringError, match=f"{message} xbias_vbr, so it mixes the two bias branches"):
+        wiring.run(netlist, tmp_path / "wiring.json", report=print)
+    assert not (tmp_path / "wiring.json").exists()
 
 
 @pytest.mark.parametrize("text, farads", [("4.412e-16", 4.412e-16), ("0.44f", 0.44e-15), ("0.44fF", 0.44e-15),

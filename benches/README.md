@@ -122,6 +122,10 @@ inside the cell join them to vbn again, `Vbodies` from vbn to the bodies and `Vm
 that both currents read positive. The deck then runs one control point at VCTRL = 0.6 V, where vbn and so the
 body current are highest, with the probe and the fixed count of cycles of `benches/point.sp`.
 
+A variant with the replica bias of design review DR-17, which the net `xbias_vbr` of its bias cell marks, also
+hangs the body of the replica M15 on vbn, and its M13 takes its gate from vbr. The bench counts that body with the
+others, and refuses a cell that mixes the two bias branches.
+
 | Figure | Definition |
 |---|---|
 | `body_na` | mean current through `Vbodies` over the measured cycles of the tuning bench's definition |
