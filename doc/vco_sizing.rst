@@ -15,10 +15,11 @@ pfet diode M12 on vbp. M13 mirrors it into the nfet diode M14 on vbn, every M4 m
 M14. Two inverters, MP1 and MN1 into MP2 and MN2, drive OUT from the last ring node n5, and the gate of MC loads n5
 for start-up.
 
-The block departs from the plan in its bodies. Every device is conventional, with its body on its rail. The plan had
-M1 and M14 as DTMOS nfets in a deep n-well, but a DTMOS nfet on vbn loses about 10 % of its own current to its body
-at ss and 85 C however many fingers it has, so no sizing holds the summed body current of vbn under its limit of
-10 % (section "DTMOS M1 and M14" below). The layout has no deep n-well. The sizer offers M2 as conventional only, because a DTMOS M2 would need a p-well island in every
+The block departs from the plan in its bodies and its bias. Every device is conventional, with its body on its
+rail, and every M4 mirrors M12. The plan first had M1 and M14 as DTMOS nfets in a deep n-well with their summed body
+current under 10 % of the mirror current, which no sizing holds (section "DTMOS M1 and M14" below). It then dropped
+that limit and biased the pull-up from a DTMOS replica of M1, and no sizing of that bias holds the pull-up and
+pull-down currents within 20 % of each other at every corner (section "DTMOS with the replica bias"). The layout has no deep n-well. The sizer offers M2 as conventional only, because a DTMOS M2 would need a p-well island in every
 stage. The third review in the design review table read the requirements and this changed plan and tried to break
 it. Its findings are rows R3-1 to R3-10 there.
 
@@ -815,6 +816,346 @@ SKY130 at 0.6 V differs from those 45 nm figures in two ways.
   85 C. A SKY130 nfet junction forward biased by vbn at 0.25 to 0.36 V passes nanoamperes at 85 C, the same order
   as the currents of this ring.
 
+DTMOS with the replica bias
+---------------------------
+
+The plan's second answer to the body current keeps DTMOS M1 and M14, drops the 10 % limit, and biases the pull-up
+from a replica (design review DR-17). Biased from M12, the pull-up keeps the whole reference while the pull-down
+loses the body share of vbn, so the two edges part at 85 C. With the replica, M12 and M13 hold the reference on a
+node of their own, vbr. M15, a DTMOS copy of M1 on vbn in the same p-well island, carries what the bodies leave to
+the channels, and M16, a pfet diode on vbp, turns that current into the bias of every M4.
+
+.. list-table:: The bias branch with the replica
+   :header-rows: 1
+
+   * - Device
+     - Role
+     - Gate
+     - Drain
+     - Body
+   * - M12
+     - pfet diode of the reference
+     - vbr
+     - vbr
+     - VDD
+   * - M13
+     - pfet mirror into vbn
+     - vbr
+     - vbn
+     - VDD
+   * - M14
+     - nfet diode
+     - vbn
+     - vbn
+     - vbn
+   * - M15
+     - replica of M1
+     - vbn
+     - vbp
+     - vbn
+   * - M16
+     - pfet diode of the pull-up
+     - vbp
+     - vbp
+     - VDD
+   * - M10, M11
+     - reference legs
+     - VDD, VCTRL
+     - vbr
+     - VSS
+
+The model, the sizer, the emitter, the layout script and the benches take a sizing with M15 and M16 as this
+branch, and one without them as the branch of the signed-off block. ``design/vco/target_replica.toml`` asks for it.
+It offers vbn DTMOS fingers only, 0.42, 1 and 2 um wide and 0.5, 1 and 2 um long, with 1 to 8 fingers of M1, 1 to
+64 of M14 and 1 to 16 of M15. M16 shares the finger of M4, M12 and M13, from 1 to 512 of it. It asks for fmax = 8 kHz
+within 10 % at tt and 27 C into 10 fF, holds no body limit, and keeps every other constraint of the committed
+target, the balance of 20 % among them. Run it with
+
+    python3 -m furlong size design/vco/target_replica.toml --output build/sizing_replica.json
+
+which builds 252,000 choices of stage and mirror and takes about 40 minutes on one core.
+
+What the replica holds
+~~~~~~~~~~~~~~~~~~~~~~
+
+The replica does what the plan asked of it. At ss and 85 C the first cut's bodies take 66 to 70 % of M13's
+current. Biased from M12, its pull-up runs 2.3 to 2.6 times its pull-down there. With the replica the ratio is 1.07
+to 1.16, within 10 % of the same sizing with every body on its rail
+(``test_replica_carries_the_body_loss_of_vbn_to_the_pull_up``).
+
+Attempts
+~~~~~~~~
+
+Each attempt is one run of the replica target with only its energy goal changed, all five with the code of commit
+844c5b7, in whose model and sizer the replica works as it does now. The energy goal started at 800 fJ
+per cycle at fmax and was doubled after each miss. No attempt met the target. The table gives every constraint that
+the closest sizing misses, at the corner where it misses it most.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 46 36
+
+   * - Energy goal
+     - Sizings tried
+     - Misses of the closest sizing, worst first
+     - Closest sizing
+   * - 800 fJ
+     - 7,158
+     - energy 1,782 fJ at tt and 27 C; balance 1.35 at ss and -40 C; pfet diode gate 20.4 mV at tt and -40 C; tuning ratio 2.56 at ff and -40 C
+     - M4, M12, M13 and M16 at 32, 16, 32 and 32 fingers of 0.42 um by 0.35 um; M1, M14 and M15 at 1, 2 and 1 fingers of 1 um by 2 um
+   * - 1,600 fJ
+     - 7,502
+     - energy 2,268 fJ at tt and 27 C; balance 1.28 at ss and -40 C; pfet diode gate 39.2 mV at ss and -40 C; M1 V_DS 58.3 mV at fs and -40 C; tuning ratio 4.53 at ff and -40 C
+     - M4, M12, M13 and M16 at 128, 64, 128 and 96 fingers of 0.42 um by 0.35 um; M1, M14 and M15 at 4, 8 and 3 fingers of 0.42 um by 1 um
+   * - 3,200 fJ
+     - 8,925
+     - M1 V_DS 37.3 mV at fs and -40 C; balance 1.26 at ff and -40 C
+     - M4, M12, M13 and M16 at 128, 128, 256 and 192 fingers of 0.42 um by 0.35 um; M1, M14 and M15 at 4, 8 and 6 fingers of 0.42 um by 0.5 um
+   * - 6,400 fJ
+     - 7,907
+     - balance 1.25 at ff and -40 C; M1 V_DS 53.1 mV at fs and -40 C
+     - M4, M12, M13 and M16 at 256, 384, 512 and 384 fingers of 0.42 um by 0.35 um; M1, M14 and M15 at 8, 16 and 12 fingers of 0.42 um by 0.5 um
+   * - 12,800 fJ
+     - 8,543
+     - the same as at 6,400 fJ
+     - the same as at 6,400 fJ
+
+From 6,400 fJ up the energy no longer binds, and the walks end on the same sizing, whose worst miss is the balance
+at ff and -40 C. The saturation of M1 at fs and -40 C is the second miss of every attempt from 1,600 fJ.
+
+Why the balance misses
+~~~~~~~~~~~~~~~~~~~~~~
+
+The replica takes the body loss out of the balance, but it also takes out a cancellation that the bias from M12
+had. There, M4 and M13 both mirror the diode M12, so the pull-up and the pull-down carry the same error from the
+drain voltage of that diode. With the replica, M13 feeds vbn from M12 and both edges follow vbn, but the pull-up
+passes once more through a diode, M16. Its drain voltage is its gate drive, which falls by about 0.28 V from -40 to
+85 C as the threshold falls, while M4 runs at 0.09 to 0.27 V. The short pfets lower their barrier with drain
+voltage, so M4 carries about 0.6 times its share of M16's current at -40 C and about 1.1 times at 85 C. M15's drain
+sits on vbp, which rises with temperature and adds a little more. Pull-up over pull-down therefore grows about 1.7
+times from -40 to 85 C at one corner, and the sizer's balance allows 1.44 over all corners.
+
+The model and ngspice agree on that drift. ``test_replica_edges_against_an_operating_point`` runs the first cut's
+mirror, replica and one chain of each edge at tt with vbr held at the model's level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - vbp, model
+     - vbp, ngspice
+     - Pull-up over pull-down, model
+     - Pull-up over pull-down, ngspice
+   * - -40 C
+     - 0.0791 V
+     - 0.0794 V
+     - 0.691
+     - 0.638
+   * - 85 C
+     - 0.3561 V
+     - 0.3543 V
+     - 1.090
+     - 1.088
+
+A search over the finger of M4, M12, M13 and M16 (0.42 and 1 um by 0.15, 0.25 and 0.35 um), M3 (32 and 96 fingers
+of 0.15 to 0.35 um) and the vbn finger (0.42 to 2 um by 0.5 to 2 um), run by hand with the model, found no sizing
+whose pull-up over pull-down spreads less than 1.68 times over the nine corners and temperatures. An M16 of its own
+finger, shorter or longer than M4, spreads more, because the threshold then differs between the two and moves the
+ratio with temperature in the same sense.
+
+A probe with the balance left out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To see the block that the replica would give, the replica target was run once more with ``balance_pct = 100``,
+``energy_fj = 3200`` and vbn offered one finger of 2 um by 0.5 um. Every other constraint held. M1 and M15 take
+one DTMOS finger of 2 um by 0.5 um and M14 two. M4, M12, M13 and M16 take 64, 64, 96 and 48 fingers of 1 um by
+0.25 um, and M3 128 fingers of 0.42 um by 0.35 um. The sizer gave 2,065 fJ per cycle at fmax and a balance of 1.67
+at ff and 85 C. The probe was emitted, drawn and extracted in a work tree of commit 0392622 and passed DRC, LVS and
+extraction in ``signoff run signoff/vco.toml --only drc,lvs,pex`` (3,792.8 um2). ``signoff sim signoff/vco.toml
+tuning body predict --samples 0 --corner tt,ss,ff`` on it gave the figures below, with the model's error beside
+them from the sizer's wiring file, which still held the signed-off layout's wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp. (C)
+     - fmin (kHz)
+     - fmax (kHz)
+     - Ratio
+     - Power at fmax (nW)
+     - Body current (nA)
+     - Body share (%)
+     - Delay ratio, bench
+     - Delay ratio, model
+   * - tt
+     - -40
+     - 0.327
+     - 1.53
+     - 4.67
+     - 5.16
+     - 0.000431
+     - 0.0131
+     - 1.043
+     - 0.784
+   * - tt
+     - 27
+     - 1.47
+     - 7.37
+     - 5.01
+     - 16.89
+     - 0.234
+     - 2.21
+     - 0.726
+     - 0.774
+   * - tt
+     - 85
+     - 1.79
+     - 11.9
+     - 6.63
+     - 30.62
+     - 6.40
+     - 32.4
+     - 0.433
+     - 0.894
+   * - ss
+     - -40
+     - 0.174
+     - 0.812
+     - 4.68
+     - 2.61
+     - 0.000401
+     - 0.0238
+     - 1.020
+     - 0.771
+   * - ss
+     - 27
+     - 0.883
+     - 4.52
+     - 5.11
+     - 10.21
+     - 0.225
+     - 3.49
+     - 0.719
+     - 0.752
+   * - ss
+     - 85
+     - 0.990
+     - 6.88
+     - 6.95
+     - 18.81
+     - 5.42
+     - 41.9
+     - 0.426
+     - 0.864
+   * - ff
+     - -40
+     - 0.583
+     - 2.67
+     - 4.59
+     - 9.51
+     - 0.000443
+     - 0.0074
+     - 1.066
+     - 0.810
+   * - ff
+     - 27
+     - 2.38
+     - 11.6
+     - 4.89
+     - 27.10
+     - 0.237
+     - 1.41
+     - 0.731
+     - 0.807
+   * - ff
+     - 85
+     - 3.11
+     - 19.5
+     - 6.29
+     - 49.98
+     - 7.26
+     - 24.3
+     - 0.432
+     - 0.934
+
+The model's error against the extracted probe, from ``furlong predict`` over the tuning bench's control points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp. (C)
+     - fmin
+     - fmax
+     - Power at fmax
+     - Body current
+   * - tt
+     - -40
+     - +5.2 %
+     - +7.0 %
+     - -2.2 %
+     - +5.9 %
+   * - tt
+     - 27
+     - +6.0 %
+     - +8.6 %
+     - -2.2 %
+     - +22.8 %
+   * - tt
+     - 85
+     - -7.7 %
+     - -4.0 %
+     - -3.7 %
+     - +18.3 %
+   * - ss
+     - -40
+     - +6.0 %
+     - +7.1 %
+     - -2.2 %
+     - +4.5 %
+   * - ss
+     - 27
+     - +6.1 %
+     - +8.4 %
+     - -2.5 %
+     - +22.4 %
+   * - ss
+     - 85
+     - -11.6 %
+     - -7.1 %
+     - -4.0 %
+     - +16.6 %
+   * - ff
+     - -40
+     - +4.6 %
+     - +8.5 %
+     - -1.5 %
+     - +8.0 %
+   * - ff
+     - 27
+     - +5.5 %
+     - +8.8 %
+     - -2.1 %
+     - +22.8 %
+   * - ff
+     - 85
+     - -4.8 %
+     - -1.7 %
+     - -4.6 %
+     - +19.3 %
+
+Every row of the specification that these benches judge held on the extracted probe: the tuning ratio from 4.59,
+power at fmax up to 50.0 nW and the duty cycle from 49.2 to 54.3 %. The prediction errors at tt and 27 C were 5.9
+to 8.6 %, inside the goal of 10 %. The model reads the body current of vbn 17 to 19 % high at 85 C and fmin up to
+11.6 % low at ss and 85 C, so the model's body term is not yet within the 5 % that the plan asks of it.
+
+The delay ratio of ring node n2 moved the other way from the model's. The bench measures it from crossings of
+VDD/2 at the node and its input. At 85 C the node rises fast as the pull-up node inside the stage shares its charge
+with it, then creeps to the rail, so its rise delay is less than half its fall delay even though the DC currents of
+the two edges are about equal. The model takes each edge to the switching point and spreads the shared charge
+over it, so its ratio stays near 0.8 to 0.9 and does not follow the bench at either end.
+
 What stays open
 ---------------
 
@@ -830,6 +1171,10 @@ What stays open
   tool note, section "The extracted corners").
 - The block has no DTMOS device and no deep n-well, which the first release asks for. No sizing with DTMOS M1 and
   M14 holds the summed body current of vbn under 10 % at ss and 85 C within the power limit (section "DTMOS M1
-  and M14").
+  and M14"). With the replica bias, no sizing holds the pull-up and pull-down within 20 % at every corner, the best
+  being 1.25 at ff and -40 C (section "DTMOS with the replica bias").
+- The model's body current of vbn reads 17 to 19 % high against the body bench at 85 C on the extracted replica
+  probe, and its fmin up to 11.6 % low at ss and 85 C, against the 5 % that the plan asks of it. Its delay ratio of
+  a ring node does not follow the bench's.
 - The block is 2,927 um2, 45 % smaller than the first cut. M3 with 96 fingers and M4 with 64 in each stage set its
   width, and the saturation of M4 at ss and -40 C is what keeps them that large.
