@@ -548,14 +548,18 @@ def mirror_nodes(tmp_path_factory):
     return {node: noise.mirror_noise(header, SCHEMATIC, folder / node, node) for node in noise.MIRROR_NODES}
 
 
-@pytest.mark.parametrize("node, device", [("vbp", "xm12"), ("vbn", "xm13")])
-def test_the_mirror_diode_and_its_feed_give_their_shot_noise(mirror_nodes, node, device):
-    path = mirror_nodes[node]
+def check_shot_noise(path, node, device):
+    """A device's part of a node's density at 10 kHz within 10 % of the shot noise 2qI of the node's current."""
     part = numpy.interp(math.log(1e4), numpy.log(path.frequency), path.devices[device])
     shot = 2 * noise.CHARGE * path.current
     print(f"{node}: {device[1:].upper()} gives {part * 1e30:.4g} fA2/Hz at 10 kHz against 2qI {shot * 1e30:.4g} fA2/Hz "
           f"at {path.current * 1e9:.4g} nA")
     assert part == pytest.approx(shot, rel=0.1)
+
+
+@pytest.mark.parametrize("node, device", [("vbp", "xm12"), ("vbn", "xm13")])
+def test_the_mirror_diode_and_its_feed_give_their_shot_noise(mirror_nodes, node, device):
+    check_shot_noise(mirror_nodes[node], node, device)
 
 
 def test_a_bias_cell_without_its_diode_fails(tmp_path):
@@ -635,12 +639,7 @@ def replica_nodes(tmp_path_factory):
 
 @pytest.mark.parametrize("node, device", [("vbr", "xm12"), ("vbn", "xm13"), ("vbp", "xm16")])
 def test_each_replica_node_has_the_shot_noise_of_its_diode_or_feed(replica_nodes, node, device):
-    path = replica_nodes[node]
-    part = numpy.interp(math.log(1e4), numpy.log(path.frequency), path.devices[device])
-    shot = 2 * noise.CHARGE * path.current
-    print(f"{node}: {device[1:].upper()} gives {part * 1e30:.4g} fA2/Hz at 10 kHz against 2qI {shot * 1e30:.4g} fA2/Hz "
-          f"at {path.current * 1e9:.4g} nA")
-    assert part == pytest.approx(shot, rel=0.1)
+    check_shot_noise(replica_nodes[node], node, device)
 
 
 def test_each_replica_node_keeps_only_the_parts_of_its_own_devices(replica_nodes):
