@@ -562,6 +562,70 @@ it gave 0.3013 kHz at tt and -40 C and 0.1524 kHz at ss and -40 C, 15.2 and 15.9
 there, 1.2 % and 0.8 % under its extracted 0.3538 and 0.1813 kHz. With the hot-corner terms it gives the committed
 block 0.3476 and 0.1751 kHz, 3.3 % and 1.9 % under its extracted 0.3594 and 0.1785 kHz.
 
+Delay ratio of a ring node
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tuning bench prints the rise delay of ring node n2 over its fall delay at VCTRL = 0.6 V, each delay from a
+crossing of VDD/2 at n1 to the next crossing of n2, and the stretch row ``delay_ratio`` records it (design review
+DR-17). The table holds it from ``signoff run signoff/vco.toml`` on commit 0d6b031, which ended SIGNOFF PASS in
+32 min 18 s on 8 cores shared with other jobs, beside the model's figure from ``furlong predict`` of the committed
+sizing, which takes each node's share of the ring's rise and fall times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp. (C)
+     - Delay ratio, bench
+     - Delay ratio, model
+   * - tt
+     - -40
+     - 0.906
+     - 0.731
+   * - tt
+     - 85
+     - 0.506
+     - 0.953
+   * - ss
+     - -40
+     - 0.904
+     - 0.752
+   * - ss
+     - 85
+     - 0.508
+     - 0.938
+   * - ff
+     - -40
+     - 0.907
+     - 0.712
+   * - ff
+     - 85
+     - 0.504
+     - 0.979
+   * - fs
+     - -40
+     - 0.620
+     - 0.923
+   * - fs
+     - 85
+     - 0.248
+     - 1.511
+   * - ff at 0.57 V
+     - -40
+     - 0.924
+     - 0.721
+   * - ff at 0.57 V
+     - 85
+     - 0.495
+     - 1.002
+
+The two disagree, and with temperature they move apart. The bench's node rises faster than it falls, and more so
+when hot, because the node between M4 and M3 shares its charge with the output as soon as M3 turns on, so the
+output crosses VDD/2 early and then creeps to the rail. The model spreads that shared charge over the whole edge up
+to the switching point, so its ratio stays near 0.7 to 1 and rises with temperature instead. The model's frequency
+holds, since the period is the sum of both edges, but its split of the period into edges does not, and the model's
+delay ratio is no guard of the balance until it does.
+
 Crossings
 ---------
 

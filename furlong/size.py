@@ -661,14 +661,11 @@ class Space:
         pick = {name: self.options[name][index] for name, index in zip(self.variables, genome)}
         leg = pick["leg"]
         searched = {role: part(role, pick[role], pick[role + "_count"]) for role in self.buffer}
-        replica = {}
-        if self.replica:
-            replica = {"M16": part("M16", pick["mirror"], pick["M16"]), "M15": part("M15", pick["vbn"], pick["M15"])}
-        return replica | {"M4": part("M4", pick["mirror"], pick["M4"]), "M12": part("M12", pick["mirror"], pick["M12"]),
-                "M13": part("M13", pick["mirror"], pick["M13"]), "M1": part("M1", pick["vbn"], pick["M1"]),
-                "M14": part("M14", pick["vbn"], pick["M14"]), "M3": part("M3", pick["M3"], pick["M3_count"]),
-                "M2": part("M2", pick["M2"], pick["M2_count"]), "M10": leg[0], "M11": leg[1]} | self.target.fixed \
-            | searched
+        groups = {"M4": "mirror", "M12": "mirror", "M13": "mirror", "M16": "mirror", "M1": "vbn", "M14": "vbn",
+                  "M15": "vbn"}
+        core = {role: part(role, pick[group], pick[role]) for role, group in groups.items() if role in pick}
+        return core | {"M3": part("M3", pick["M3"], pick["M3_count"]), "M2": part("M2", pick["M2"], pick["M2_count"]),
+                       "M10": leg[0], "M11": leg[1]} | self.target.fixed | searched
 
     def nearest(self, name, wanted):
         """Index of the count of a variable nearest a wanted count."""
