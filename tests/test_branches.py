@@ -89,6 +89,22 @@ def test_every_supply_terminal_of_the_replica_block_gets_its_branch():
     assert sources["vbranch_M15_channel"] == ["branch_M15_channel", "0", "0"]
 
 
+@pytest.mark.parametrize("replica", [False, True])
+def test_only_a_vctrl_gated_leg_from_the_reference_net_is_m11(replica):
+    # M11 as a stack of two through xbias_m11_1 takes the role on both elements, from vbp without the replica and
+    # from xbias_vbr with it, and a VCTRL-gated device on vbn, or on the reference net of the other branch, has none
+    reference, other = branches.REFERENCE_NETS[replica], branches.REFERENCE_NETS[not replica]
+    stack = [branches.Device("X6", "n", reference, "vctrl", "xbias_m11_1", "vss", ""),
+             branches.Device("X7", "n", "xbias_m11_1", "vctrl", "vss", "vss", "")]
+    found = [branches.role(device, replica) for device in stack]
+    print(f"stack of M11 {branches.BIAS_BRANCHES[replica]}: {found}")
+    assert found == [("M11", None), ("M11", None)]
+    for drain in ("vbn", other):
+        device = branches.Device("X6", "n", drain, "vctrl", "vss", "vss", "")
+        with pytest.raises(BranchError, match=f"X6 .*drain {drain}.* has no role in the ring"):
+            branches.role(device, replica)
+
+
 @pytest.mark.parametrize("path, line, message", [
     (REPLICA, "X2 VDD vbp vbn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25", "X2 is M13 of the bias with M12 the diode"),
     (REPLICA, "X4 vbp VDD xbias_m10_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5", "X4 is M10 .* holds xbias_vbr"),
@@ -133,16 +149,19 @@ def test_the_deck_writes_every_branch_in_order():
 
 NAMES = ["M12_channel", "M4_1_channel", "M1_1_channel"]
 NETS = {"M12_channel": "vdd", "M4_1_channel": "vdd", "M1_1_channel": "vss"}
+CURRENTS = {"M12_channel": 2e-9, "M4_1_channel": 1e-9, "M1_1_channel": 3e-9}
 
 
 def write_wave(path, names=NAMES, supply=3e-9, cycles=16):
+    """The wave of the three branches above, and of no current in any other branch named."""
     time = numpy.linspace(0.0, cycles * 1e-3, cycles * 400 + 1)
     phase = (time * 1e3) % 1.0
     out = numpy.where(phase < 0.5, 0.6, 0.0)
     ripple = 0.5e-9 * numpy.sin(2 * numpy.pi * time * 1e3)
     vdd = numpy.where(time < 100e-9, 0.6 * time / 100e-9, 0.6)
-    columns = [time, out, vdd, numpy.full_like(time, -supply), numpy.zeros_like(time), numpy.zeros_like(time),
-               numpy.full_like(time, 2e-9), 1e-9 + ripple, numpy.full_like(time, 3e-9)]
+    columns = [time, out, vdd, numpy.full_like(time, -supply), numpy.zeros_like(time), numpy.zeros_like(time)]
+    columns += [numpy.full_like(time, CURRENTS.get(name, 0.0)) + (ripple if name == "M4_1_channel" else 0.0)
+                for name in names]
     header = ["time", "v(out)", "v(vdd)", "i(vsupply)", "v(vctrl)", "i(vcontrol)"] + [f"i(vbranch_{name})" for name in names]
     lines = [" ".join(header)] + [" ".join(f"{value:.9e}" for value in row) for row in numpy.column_stack(columns)]
     path.write_text("\n".join(lines) + "\n")
@@ -167,10 +186,36 @@ def test_branches_that_miss_the_supply_either_way_are_refused(tmp_path, supply):
         branches.balance(NETS, means, supplies)
 
 
-def test_branches_just_within_the_balance_pass(tmp_path):
-    write_wave(tmp_path / "branches.txt", supply=3e-9 * (1 + 0.9 * branches.BALANCE_TOLERANCE))
+@pytest.mark.parametrize("miss, refused", [(0.9e-3, False), (-0.9e-3, False), (1.1e-3, True), (-1.1e-3, True)])
+def test_the_balance_refuses_a_miss_just_past_its_tolerance_either_way(tmp_path, miss, refused):
+    # The branches add up to 3 nA and VDD gives 3 nA (1 + miss). A miss beyond 1e-3 of VDD's current is refused, so
+    # from 1.001e-3 above and 0.999e-3 below
+    write_wave(tmp_path / "branches.txt", supply=3e-9 * (1 + miss))
     point, means, supplies = branches.read_branches(tmp_path / "branches.txt", NAMES)
+    print(f"VDD {miss * 1e3:+.1f} per mille off the branches: {'refused' if refused else 'passes'}")
+    if refused:
+        with pytest.raises(BranchError, match="the branches on vdd add up to 3 nA, but the source gives"):
+            branches.balance(NETS, means, supplies)
+        return
     branches.balance(NETS, means, supplies)
+
+
+def test_run_prints_the_frequency_in_khz(tmp_path, monkeypatch):
+    # A period of 1 ms at OUT is 1 kHz, with 2 nA and 1 nA on the VDD branches of M12 and M4
+    def fake(folder, name, deck, error):
+        folder.mkdir(parents=True)
+        names = [line.split()[0].removeprefix("vbranch_") for line in deck.splitlines() if line.startswith("vbranch_")]
+        write_wave(folder / "branches.txt", names=names)
+
+    monkeypatch.setattr(spice, "run_deck", fake)
+    lines = branches.run(tmp_path / "header.spice", SMALL, tmp_path / "run", points=(0.6,))
+    print("\n".join(lines))
+    assert lines[0].startswith("VCTRL 0.6 V gives 1 kHz over 10 cycles from ")
+    figures = dict(line.split(" = ") for line in lines[1:])
+    assert float(figures["vctrl_0p6_frequency_khz"]) == pytest.approx(1.0, rel=1e-9)
+    assert float(figures["vctrl_0p6_supply_na"]) == pytest.approx(3.0, rel=1e-9)
+    assert float(figures["vctrl_0p6_M12_channel_na"]) == pytest.approx(2.0, rel=1e-9)
+    assert float(figures["vctrl_0p6_M4_1_channel_na"]) == pytest.approx(1.0, rel=1e-9)
 
 
 def test_missing_and_garbled_waves_are_refused(tmp_path):
