@@ -185,6 +185,24 @@ def test_a_stack_fit_needs_six_points_above_the_gmin_floor(kept):
     assert (fitted["body_effect"], fitted["linear"], fitted["scale"]) == pytest.approx(known, rel=1e-3)
 
 
+def test_the_rms_of_a_fit_with_known_errors():
+    # Tops raised and bottoms lowered by 0.04321 in log, which no term takes up as a stack's top and bottom currents
+    # differ by its junction leak only (under 0.2 %), so rms_pct is sqrt(mean(0.04321 ** 2)) * 100 = 4.32 to 2 places
+    vt = thermal_voltage(TEMPERATURE)
+    plan = legfit.Plan("nfet_01v8", (SIZE.w,), (SIZE.l,), (4, 16), (0.6,), (0.05, 0.2, 0.35, 0.5), (0.42, 10.0))
+    channel = {"i_s_a": 1.1491e-06, "n": 1.5229, "vth_v": 0.58825, "dibl": 0.0063475}
+    junction = {"area_a_per_um2": 2.0733e-13, "perimeter_a_per_um": 1.8267e-13, "ideality": 1.295}
+    measured = {(TEMPERATURE, 0.6, "charge"): 4e-15}
+    for depth in plan.stacks:
+        terms = legfit.element_terms(channel, junction, SIZE, numpy.full(len(plan.tops), depth), (0.29, 0.42, 1.09))
+        top, bottom = solve(terms, 0.6, numpy.array(plan.tops), vt)
+        measured[(TEMPERATURE, 0.6, depth)] = (top * math.exp(0.04321), bottom * math.exp(-0.04321))
+    fitted = legfit.fit_stack(plan, SIZE, channel, junction, measured, TEMPERATURE)
+    print(f"tops and bottoms 0.04321 off in log: rms {fitted['rms_pct']} %, worst {fitted['worst_pct']} %")
+    assert fitted["status"] == "fitted" and fitted["points"] == 8
+    assert fitted["rms_pct"] == 4.32
+
+
 # The committed fit from the committed sweeps
 
 @pytest.fixture(scope="module")
@@ -218,3 +236,12 @@ def test_the_committed_sweeps_give_the_committed_terms(refitted, part, name):
     print(f"{part} {name} of {SIZE} at {CORNER}, {TEMPERATURE:g} C: {found:.5g} against {committed:.5g} "
           f"({error:+.3f} %)")
     assert abs(error) <= TERMS_PCT
+
+
+def test_the_channel_charge_is_the_sum_of_the_drain_and_source_charges(refitted):
+    # The first row of legs_85.txt holds qd = qs = -0.57744, -1.17655 and -2.03012 fC at the gates 0.3, 0.45 and
+    # 0.6 V, so the channel charge -(qd + qs) is 1.1549, 2.3531 and 4.0602 fC
+    charges = refitted["stack"]["channel_charge_fc"]
+    print(f"channel charge of {SIZE} at {CORNER}, {TEMPERATURE:g} C: {charges} fC")
+    assert refitted["stack"]["gates"] == [0.3, 0.45, 0.6]
+    assert charges == pytest.approx([1.1549, 2.3531, 4.0602], rel=1e-6)
