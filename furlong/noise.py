@@ -130,6 +130,7 @@ class Options:
     white_only: bool = False
     sample_time: float = SAMPLE_TIME
     mirror: bool = True
+    cycles: int = RUN_CYCLES
 
 
 def decibels(value):
@@ -604,12 +605,12 @@ def measure_ring(wave, cycles=RUN_CYCLES, segment=SEGMENT_CYCLES):
                 float(edges[0]), float(edges[-1]))
 
 
-def measure_folder(folder):
+def measure_folder(folder, cycles=RUN_CYCLES):
     """The ring's figures from the waveform that a run left in its folder."""
     waves = measure.read_runs(folder, "noise_points.txt")
     if len(waves) != 1:
         raise NoiseError(f"noise_points.txt lists {len(waves)} runs, not one")
-    return measure_ring(waves[0])
+    return measure_ring(waves[0], cycles)
 
 
 def ring_lines(ring):
@@ -660,8 +661,8 @@ def run(header, netlist, folder, schematic=SCHEMATIC, options=Options(), load=LO
     noisy.write_text(insert_sources(Path(netlist).read_text(), sources))
 
     # Run the ring and measure it
-    simulate(folder / "ring", "ring", transient_deck(header, noisy.resolve(), options.sample_time, RUN_CYCLES, load))
-    return lines + ring_lines(measure_folder(folder / "ring"))
+    simulate(folder / "ring", "ring", transient_deck(header, noisy.resolve(), options.sample_time, options.cycles, load))
+    return lines + ring_lines(measure_folder(folder / "ring", options.cycles))
 
 
 def main(argv=None):
@@ -679,11 +680,13 @@ def main(argv=None):
     parser.add_argument("--without-mirror", action="store_true",
                         help="leave out the sources on vbp and vbn, and on vbr with the replica")
     parser.add_argument("--sample-time", type=float, default=SAMPLE_TIME, help=f"NT in s, by default {SAMPLE_TIME:g}")
+    parser.add_argument("--cycles", type=int, default=RUN_CYCLES,
+                        help=f"the measured cycles of the ring, by default {RUN_CYCLES}")
     parser.add_argument("--measure", metavar="RUN_FOLDER", help="measure the ring run in this folder again")
     arguments = parser.parse_args(argv)
     try:
         if arguments.measure:
-            print("\n".join(ring_lines(measure_folder(Path(arguments.measure)))))
+            print("\n".join(ring_lines(measure_folder(Path(arguments.measure), arguments.cycles))))
             return 0
         if arguments.kit and arguments.folder:
             Path(arguments.folder).mkdir(parents=True, exist_ok=True)
@@ -696,7 +699,7 @@ def main(argv=None):
         if not arguments.sample_time > 0:
             raise NoiseError(f"the sample time {arguments.sample_time:g} s is not positive")
         options = Options(arguments.placement, arguments.sources, arguments.white_only, arguments.sample_time,
-                          not arguments.without_mirror)
+                          not arguments.without_mirror, arguments.cycles)
         load = measure.environment_number(os.environ, "SIGNOFF_CLOAD")
         lines = run(Path(arguments.header).resolve(), Path(arguments.netlist).resolve(), arguments.folder,
                     arguments.schematic, options, LOAD if load is None else load)
