@@ -156,7 +156,7 @@ def test_least_count_of_bins_in_the_band(step, passes):
     levels = 1e-8 * (offsets / noise.OFFSET) ** -2
     if passes:
         level, bins = noise.spectral_phase_noise(offsets, levels)
-        assert bins == noise.LEAST_BAND_BINS and level == pytest.approx(1e-8, rel=1e-9)
+        assert bins == noise.LEAST_BAND_BINS and level == pytest.approx(1e-8, rel=1e-9, abs=0)
     else:
         with pytest.raises(NoiseError, match="3 bins"):
             noise.spectral_phase_noise(offsets, levels)
@@ -263,14 +263,15 @@ def test_fit_gives_back_white_and_flicker(exponent):
     density = Density(3e-27, 4e-24, exponent)
     fit = noise.fit_density(sweep(), density.at(sweep()))
     print(fit)
-    assert fit.white == pytest.approx(density.white, rel=1e-3)
-    assert fit.flicker == pytest.approx(density.flicker, rel=1e-2)
+    # approx adds an absolute tolerance of 1e-12 unless abs=0, and that passes any density in A2/Hz
+    assert fit.white == pytest.approx(density.white, rel=1e-3, abs=0)
+    assert fit.flicker == pytest.approx(density.flicker, rel=1e-2, abs=0)
     assert fit.exponent == pytest.approx(exponent, abs=1e-3)
 
 
 def test_fit_of_a_white_density_has_no_flicker():
     fit = noise.fit_density(sweep(), numpy.full(len(sweep()), 2e-27))
-    assert fit.white == pytest.approx(2e-27, rel=1e-9) and fit.flicker == 0
+    assert fit.white == pytest.approx(2e-27, rel=1e-9, abs=0) and fit.flicker == 0
 
 
 def test_fit_of_a_flicker_density_without_a_white_level_fails():
@@ -282,7 +283,8 @@ def test_fit_of_a_flicker_density_without_a_white_level_fails():
 def test_least_count_of_points_in_the_fit(points, passes):
     frequency = numpy.geomspace(10, 1e4, points)
     if passes:
-        assert noise.fit_density(frequency, DENSITY.at(frequency)).white == pytest.approx(DENSITY.white, rel=1e-3)
+        white = noise.fit_density(frequency, DENSITY.at(frequency)).white
+        assert white == pytest.approx(DENSITY.white, rel=1e-3, abs=0)
     else:
         with pytest.raises(NoiseError, match=f"{points} points"):
             noise.fit_density(frequency, DENSITY.at(frequency))
@@ -323,7 +325,8 @@ def test_density_with_a_zero_fails():
 def test_source_values_give_back_the_density():
     frequency = numpy.array([10.0, 1e3, 1e5])
     values = noise.source_values(DENSITY, noise.SAMPLE_TIME)
-    assert noise.source_density(*values, noise.SAMPLE_TIME, frequency) == pytest.approx(DENSITY.at(frequency), rel=1e-12)
+    density = noise.source_density(*values, noise.SAMPLE_TIME, frequency)
+    assert density == pytest.approx(DENSITY.at(frequency), rel=1e-12, abs=0)
 
 
 def test_sources_go_across_the_starving_devices_of_every_stage():
@@ -527,7 +530,7 @@ def test_white_density_of_a_path_is_its_shot_noise(stage_paths, name):
     white = noise.source_values(path.fit, noise.SAMPLE_TIME)[0]
     print(f"{name}: {path.current * 1e9:.4g} nA, white {path.fit.white:.4g} A2/Hz against 2qI {shot:.4g} A2/Hz, "
           f"NA {white:.4g} A against {math.sqrt(shot / (2 * noise.SAMPLE_TIME)):.4g} A")
-    assert 2 * white ** 2 * noise.SAMPLE_TIME == pytest.approx(path.fit.white, rel=1e-12)
+    assert 2 * white ** 2 * noise.SAMPLE_TIME == pytest.approx(path.fit.white, rel=1e-12, abs=0)
     assert 1 / math.sqrt(2) < path.fit.white / shot < math.sqrt(2)
 
 
@@ -554,7 +557,7 @@ def check_shot_noise(path, node, device):
     shot = 2 * noise.CHARGE * path.current
     print(f"{node}: {device[1:].upper()} gives {part * 1e30:.4g} fA2/Hz at 10 kHz against 2qI {shot * 1e30:.4g} fA2/Hz "
           f"at {path.current * 1e9:.4g} nA")
-    assert part == pytest.approx(shot, rel=0.1)
+    assert part == pytest.approx(shot, rel=0.1, abs=0)
 
 
 @pytest.mark.parametrize("node, device", [("vbp", "xm12"), ("vbn", "xm13")])
