@@ -94,8 +94,10 @@ a header of tt at 27 C and 0.6 V from the kit under ``PDK_ROOT``::
      - leaves out the sources on vbp and vbn
    * - ``--sample-time``
      - NT of the sources, by default 2 us
+   * - ``--cycles``
+     - the measured cycles of the ring, by default 4,000
    * - ``--measure FOLDER``
-     - measures a finished ring run again
+     - measures a finished ring run again, over ``--cycles``
 
 A run takes about 11 minutes on one core. ngspice draws ``trnoise`` afresh on every run whatever seed it is given,
 so two runs of the bench differ a little. ``trrandom`` repeats.
@@ -235,6 +237,12 @@ zero-amplitude sources the ring still shows 9.7 ns of period jitter from the num
 floor 24 dB under the bench's figure. Halving NT and moving the stage sources to the ring nodes each move the figure by less than the spread of
 the five runs.
 
+``python3 design/vco/noise_runs.py --short`` writes ``design/vco/noise_short.toml``, a short record for the tests.
+It runs the ``trrandom`` run over 300 cycles, the fewest that give the spectrum its eight segments of 64 cycles, and
+names the commit and the arguments of the run. Over so few cycles its figure lies 1.5 dB from that of the
+4,000-cycle run, so it holds the code to its own output and says nothing new about the block. It ran on commit
+e29438e in 122 s on one core.
+
 Checks of the method
 --------------------
 
@@ -258,7 +266,13 @@ Checks of the method
        kit's nfet model gives M1 more thermal noise than shot noise in weak inversion.
    * - Second simulation
      - the ``trrandom`` run lies 0.07 dB from the mean of the five white-only ``trnoise`` runs, against a bound of
-       2 dB, and a test runs it again and holds it to the record
+       2 dB
+   * - Short repeat
+     - the ``trrandom`` run over 300 cycles, run again, prints every figure of ``design/vco/noise_short.toml`` to the
+       last digit, on the extracted block that the record names
+   * - Hand values
+     - the density of a source with a white and a flicker part at one frequency, the deck's run length for 4,000
+       and 300 measured cycles, and the printed current, density and ratio to 2qI of a path
    * - Hand estimate
      - the estimate below lies within 1.5 dB of the bench, the white-only runs and the ring without the mirror
    * - Record
