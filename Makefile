@@ -59,8 +59,11 @@ wiring: extract
 signoff: all
 	signoff run signoff/vco.toml
 
+# One worker for each core, unless JOBS says otherwise. Tests that share a module's fixture stay on one worker.
+JOBS ?= auto
+
 test:
-	$(PYTHON) -m pytest
+	$(PYTHON) -m pytest -n $(JOBS) --dist loadgroup --no-loadscope-reorder
 
 # Time one sizing against one extracted tuning run, which is not a test
 benchmark: extract

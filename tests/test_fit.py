@@ -587,6 +587,7 @@ def close(new, old, where):
                 assert numpy.allclose(new[part][key], value, rtol=RELATIVE, atol=floor), f"{where} {part} {key}"
 
 
+@pytest.mark.long
 def test_ci_slice_matches_the_committed_fit(tmp_path):
     done, output = run_fit(tmp_path, "--slice", "ci")
     assert done.returncode == 0, done.stderr

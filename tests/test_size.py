@@ -290,6 +290,7 @@ def test_predict_repeats_the_committed_predictions():
 
 # Regeneration of the committed sizing
 
+@pytest.mark.long
 def test_sizer_gives_the_committed_sizing(tmp_path):
     output = tmp_path / "sizing.json"
     document = json.loads(COMMITTED.read_text())
