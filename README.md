@@ -24,7 +24,7 @@ You need two commands.
 | Command | What it does |
 |---|---|
 | `make` | builds every netlist and layout from source, and the extracted netlist, into `build/` |
-| `make test` | runs the project's tests with pytest |
+| `make test` | runs the project's tests with pytest on every core |
 
 `make` writes the schematic netlist with xschem, draws the layout with Magic, takes Magic's extracted netlist from
 `signoff extract`, and merges the parallel fingers of each device into one instance with a multiplier, so that
@@ -50,6 +50,34 @@ that the sizer gave. The noise bench of every sign-off run gives the phase noise
 `python3 design/vco/noise_runs.py` repeats it and its variants on 7 cores and rewrites `design/vco/noise_runs.toml`,
 the record that `make test` reads. The phase noise note in `doc/` describes both.
 
+## Testing
+
+`make test` runs the tests with pytest-xdist, one worker for each core. `make test JOBS=2` runs two workers. Tests
+that share a fixture of module scope, such as the ngspice runs of the stacks in `tests/test_leg.py`, stay on one
+worker, so the fixture runs once. Tests marked `long` start first. Every test that runs ngspice, Magic or the sizer
+works in a folder of its own under pytest's temporary folder, so no two workers share one.
+
+To run one file or one test, call pytest yourself. It then runs on one core.
+
+    python3 -m pytest tests/test_noise.py
+    python3 -m pytest tests/test_size.py::test_sizer_gives_the_committed_sizing
+    python3 -m pytest tests/test_size.py -k predict -n 4
+
+The longest test sizes `design/vco/target.toml` again and compares the result with `design/vco/sizing.json`. It runs
+on one core and sets the length of `make test`, because the other tests have all ended on the other workers before it.
+
+### Where CI spends its time
+
+| Step | Time | Run |
+|---|---|---|
+| install | not measured here | |
+| build (`make`) | 23 s | an empty `build/` in a work tree of commit d0f5227, on 8 cores shared with other jobs |
+| `make test` | 10 min 35 s | commit 7d059f3 in a work tree, 8 workers on 8 cores shared with other jobs, without `test_trrandom_run_repeats` |
+| `signoff run signoff/vco.toml` | not measured here | |
+| whole run | not measured here | |
+
+In that `make test`, the sizer's regeneration took 10 min 32 s and the ci slice of the fit 1 min 27 s.
+
 ## What you need
 
 | Tool | Used for |
@@ -59,7 +87,7 @@ the record that `make test` reads. The phase noise note in `doc/` describes both
 | ngspice | the benches |
 | Magic | the layout generator |
 | netgen, KLayout | used by `signoff` |
-| Python 3.11 with NumPy and pytest | the tool and its tests (`pip install -e ".[test]"`) |
+| Python 3.11 with NumPy, pytest and pytest-xdist | the tool and its tests (`pip install -e ".[test]"`) |
 | SKY130A under `$PDK_ROOT` | device models, xschem symbols and the Magic technology |
 
 Sign-off also holds the extracted block to the frequency that the committed sizing file predicted, with the
