@@ -257,7 +257,9 @@ need only the edges, so they leave out the supply current and the duty cycle. Th
 tt and 27 C are judged at every corner, and the best 24 start walks. Each step of a walk tries every other finger, each
 count one, four and sixteen places along its list, and the whole pfet mirror with M16 at twice and half its size, each scaled
 again, and moves to the one with the least summed violation, or once a walk meets the target, the least area. The
-walks stop when none moves. Each step prints a progress line.
+walks stop when none moves. Each step prints a progress line. The sizer judges its batches of 4,000 designs at the
+corners on as many processes as ``--jobs`` gives, every core by default. Each batch is worked whole by one process,
+so the sizing is the same for any count of jobs.
 
 When no walk meets the target, the sizer judges the closest design again at every corner and crossing. It prints
 one line for each constraint that the design misses, at the corner where it misses it most, with the figure and the

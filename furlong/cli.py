@@ -34,7 +34,9 @@ def _npn(arguments):
 
 
 def _size(arguments):
-    size.run(arguments.target, arguments.output)
+    if arguments.jobs < 1:
+        raise sizing.SizingError(f"--jobs {arguments.jobs} is not a count of processes")
+    size.run(arguments.target, arguments.output, jobs=arguments.jobs)
 
 
 def _predict(arguments):
@@ -95,6 +97,8 @@ def main(argv=None):
     sizer = commands.add_parser("size", help="size the block for a target")
     sizer.add_argument("target", nargs="?", default="design/vco/target.toml", type=Path)
     sizer.add_argument("--output", default="design/vco/sizing.json", type=Path)
+    sizer.add_argument("--jobs", default=os.cpu_count() or 1, type=int,
+                       help="processes that judge the batches of designs, every core by default")
     sizer.set_defaults(run=_size)
     predictor = commands.add_parser("predict", help="frequency and power of a sizing at a corner")
     predictor.add_argument("--sizing", default="design/vco/sizing.json", type=Path)

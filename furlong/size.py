@@ -1,8 +1,10 @@
 """Sizer of the ring VCO"""
 
+import functools
 import itertools
 import json
 import math
+import multiprocessing
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -342,29 +344,58 @@ def design_area(design, stages):
     return stages * ring + sum(design[role].area() for role in model.BIAS_ROLES + model.BUFFER_ROLES if role in design)
 
 
-class Evaluator:
-    """The model of many designs at every corner, in batches."""
+# What a forked worker of Evaluator.map reads: the evaluator and the designs of the call
+_FORKED = {}
 
-    def __init__(self, library, specification, target, wiring, collectors=None):
+
+def _forked(task):
+    function, corner, start = task
+    return function(_FORKED["evaluator"], _FORKED["designs"][start:start + BATCH], corner)
+
+
+class Evaluator:
+    """The model of many designs at every corner, in batches, on up to jobs processes."""
+
+    def __init__(self, library, specification, target, wiring, collectors=None, jobs=1):
         self.library = library
         self.specification = specification
         self.target = target
         self.wiring = wiring
         self.collectors = collectors
+        self.jobs = jobs
         self.corners = [(process, temperature) for process in specification.processes
                         for temperature in specification.temperatures]
         self.corners += [corner for corner in target.crossings if corner not in self.corners]
 
-    def batches(self, designs, corner):
-        """The banks and the ring model of each batch of designs at one corner."""
-        for start in range(0, len(designs), BATCH):
-            banks = model.banks(self.library, designs[start:start + BATCH], *corner)
-            yield banks, model.Ring(banks, self.specification.vdd, corner[1], self.target.stages,
-                                    self.specification.load, self.wiring, self.collectors, corner[0])
+    def ring(self, designs, corner):
+        """The banks and the ring model of one batch of designs at one corner."""
+        banks = model.banks(self.library, designs, *corner)
+        return banks, model.Ring(banks, self.specification.vdd, corner[1], self.target.stages, self.specification.load,
+                                 self.wiring, self.collectors, corner[0])
+
+    def map(self, function, designs, corners):
+        """function(evaluator, batch, corner) of every batch of the designs at each corner, a list of batches for each
+        corner. Each batch is worked whole by one process, so the figures do not depend on the count of jobs."""
+        tasks = [(function, corner, start) for corner in corners for start in range(0, len(designs), BATCH)]
+        if self.jobs > 1 and len(tasks) > 1:
+            _FORKED.update(evaluator=self, designs=designs)
+            try:
+                with multiprocessing.get_context("fork").Pool(min(self.jobs, len(tasks))) as pool:
+                    results = pool.map(_forked, tasks, chunksize=1)
+            finally:
+                _FORKED.clear()
+        else:
+            results = [function(self, designs[start:start + BATCH], corner) for function, corner, start in tasks]
+        count = len(tasks) // len(corners)
+        return [results[index * count:(index + 1) * count] for index in range(len(corners))]
 
     def run(self, designs, corner, vctrl, supply=True):
-        results = [ring.evaluate(vctrl, supply) for _, ring in self.batches(designs, corner)]
+        results = self.map(functools.partial(_evaluate_batch, vctrl=vctrl, supply=supply), designs, [corner])[0]
         return {key: _join([result[key] for result in results]) for key in results[0]}
+
+
+def _evaluate_batch(evaluator, designs, corner, vctrl, supply):
+    return evaluator.ring(designs, corner)[1].evaluate(vctrl, supply)
 
 
 def _join(values):
@@ -526,14 +557,20 @@ def _limits(specification, target):
             "start_asymmetry": f"at least {goals['start_asymmetry_pct']:g} %"}
 
 
+def _judge_batch(evaluator, designs, corner):
+    specification = evaluator.specification
+    banks, ring = evaluator.ring(designs, corner)
+    low, high = ring.evaluate(specification.control[0]), ring.evaluate(specification.control[1])
+    return judge(specification, evaluator.target, corner, low, high, banks)
+
+
+def _joined(parts):
+    return tuple({key: _join([part[side][key] for part in parts]) for key in parts[0][side]} for side in (0, 1))
+
+
 def judge_corner(evaluator, designs, corner):
     """Violations and figures of some designs at one corner, at both ends of the control range."""
-    specification, target = evaluator.specification, evaluator.target
-    parts = []
-    for banks, ring in evaluator.batches(designs, corner):
-        low, high = ring.evaluate(specification.control[0]), ring.evaluate(specification.control[1])
-        parts.append(judge(specification, target, corner, low, high, banks))
-    return tuple({key: _join([part[side][key] for part in parts]) for key in parts[0][side]} for side in (0, 1))
+    return _joined(evaluator.map(_judge_batch, designs, [corner])[0])
 
 
 def worst_of(violation, corner, worst, where, indices):
@@ -811,8 +848,9 @@ def score(evaluator, designs):
     worst = numpy.full(len(designs), -numpy.inf)
     where = [None] * len(designs)
     tables = {}
-    for corner in evaluator.corners:
-        violation, figures = judge_corner(evaluator, designs, corner)
+    judged = evaluator.map(_judge_batch, designs, evaluator.corners)
+    for corner, parts in zip(evaluator.corners, judged):
+        violation, figures = _joined(parts)
         tables[corner] = figures
         for values in violation.values():
             total += numpy.maximum(numpy.nan_to_num(values, nan=1e9), 0)
@@ -820,12 +858,12 @@ def score(evaluator, designs):
     return total, worst, where, tables
 
 
-def search(target, report):
+def search(target, report, jobs=1):
     specification = read_specification(target.specification)
     library = model.Library(target.fit)
     wiring = read_wiring(target.wiring, target.stages)
     collectors = npn.read_table(target.npn) if target.npn else None
-    evaluator = Evaluator(library, specification, target, wiring, collectors)
+    evaluator = Evaluator(library, specification, target, wiring, collectors, jobs)
     if ("tt", 27.0) not in evaluator.corners:
         raise SizingError(f"{specification.path}: the specification has no tt corner at 27 C for the fmax target")
     for _, temperature in evaluator.corners:
@@ -1061,11 +1099,11 @@ def document(target, design, statistics, evaluator):
     return json.dumps(table, indent=1) + "\n"
 
 
-def run(target_path, output, report=None):
+def run(target_path, output, report=None, jobs=1):
     report = report or (lambda line: print(line, file=sys.stderr, flush=True))
     target = read_target(target_path)
     try:
-        design, statistics, evaluator = search(target, report)
+        design, statistics, evaluator = search(target, report, jobs)
         text = document(target, design, statistics, evaluator)
     except ModelError as error:
         raise SizingError(str(error)) from None

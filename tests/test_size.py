@@ -599,3 +599,26 @@ def test_replica_adds_two_devices_to_the_signoff_count():
     banks = {"M10": SimpleNamespace(stack=48), "M11": SimpleNamespace(stack=8)}
     assert size.signoff_devices(banks, 5) == 84
     assert size.signoff_devices(banks | {"M15": None, "M16": None}, 5) == 86
+
+
+# Judging on several processes
+
+def test_score_on_three_processes_equals_one(library):
+    with chdir(ROOT):
+        target = size.read_target(CASES / "target_reachable.toml")
+        specification = size.read_specification(ROOT / target.specification)
+        space = space_of(target, library)
+    designs = [space.design(genome) for genome in space.cores()]
+    wiring = model.Wiring.none(target.stages)
+    serial = size.score(size.Evaluator(library, specification, target, wiring, jobs=1), designs)
+    parallel = size.score(size.Evaluator(library, specification, target, wiring, jobs=3), designs)
+    print(f"{len(designs)} designs, summed violations {serial[0]} on one process and {parallel[0]} on three")
+    assert numpy.array_equal(serial[0], parallel[0]) and numpy.array_equal(serial[1], parallel[1])
+    assert serial[2] == parallel[2]
+
+
+def test_a_count_of_jobs_under_one_is_refused(tmp_path):
+    result = furlong("size", "tests/cases/target_reachable.toml", "--output", tmp_path / "sizing.json", "--jobs", "0")
+    print(result.stderr)
+    assert result.returncode == 1 and "--jobs 0 is not a count of processes" in result.stderr
+    assert not (tmp_path / "sizing.json").exists()

@@ -63,8 +63,8 @@ To run one file or one test, call pytest yourself. It then runs on one core.
     python3 -m pytest tests/test_size.py::test_sizer_gives_the_committed_sizing
     python3 -m pytest tests/test_size.py -k predict -n 4
 
-The longest test sizes `design/vco/target.toml` again and compares the result with `design/vco/sizing.json`. It runs
-on one core and sets the length of `make test`, because the other tests have all ended on the other workers before it.
+The longest test sizes `design/vco/target.toml` again and compares the result with `design/vco/sizing.json`. It starts
+first, and the sizer judges its batches of designs on every core, so it ends soon after the other tests.
 
 ### Where CI spends its time
 
