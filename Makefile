@@ -63,7 +63,7 @@ signoff: all
 JOBS ?= auto
 
 test:
-	$(PYTHON) -m pytest -n $(JOBS) --dist loadgroup --no-loadscope-reorder
+	$(PYTHON) -m pytest -n $(JOBS) --dist loadgroup --no-loadscope-reorder --durations=5
 
 # Time one sizing against one extracted tuning run, which is not a test
 benchmark: extract

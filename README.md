@@ -68,15 +68,19 @@ first, and the sizer judges its batches of designs on every core, so it ends soo
 
 ### Where CI spends its time
 
-| Step | Time | Run |
-|---|---|---|
-| install | not measured here | |
-| build (`make`) | 23 s | an empty `build/` in a work tree of commit d0f5227, on 8 cores shared with other jobs |
-| `make test` | 10 min 35 s | commit 7d059f3 in a work tree, 8 workers on 8 cores shared with other jobs, without `test_trrandom_run_repeats` |
-| `signoff run signoff/vco.toml` | not measured here | |
-| whole run | not measured here | |
+The figures come from `.ci/run` on a clean clone of commit b002fc9 with an empty HOME, on 8 cores, read from the
+times of its run folders.
 
-In that `make test`, the sizer's regeneration took 10 min 32 s and the ci slice of the fit 1 min 27 s.
+| Step | Time |
+|---|---|
+| install | 6 s |
+| build (`make`) | 30 s |
+| `make test` | 4 min 7 s, 722 passed and 11 expected failures |
+| `signoff run signoff/vco.toml` | 32 min, 21 min of it the noise bench alone |
+| whole run | 36 min 53 s |
+
+`signoff` starts the runs in the order of the specification's rows, so the noise bench, whose row is the ninth of
+the locked limits file, starts about 11 minutes in and ends the sign-off.
 
 ## What you need
 
