@@ -649,7 +649,7 @@ class Space:
     """The search space of a target: a design is one index into each list of choices."""
 
     VARIABLES = ("mirror", "M4", "M12", "M13", "vbn", "M1", "M14", "M3", "M3_count", "M2", "M2_count", "leg")
-    # The replica's counts follow the counts that they copy
+    # Place the counts of the replica's devices after those of M13 and M14
     REPLICA_VARIABLES = {"M16": "M13", "M15": "M14"}
 
     def __init__(self, library, target, corners, legs, report):
