@@ -1021,9 +1021,10 @@ mirror, replica and one chain of each edge at tt with vbr held at the model's le
      - 1.090
      - 1.088
 
-A search over the finger of M4, M12, M13 and M16 (0.42 and 1 um by 0.15, 0.25 and 0.35 um), M3 (32 and 96 fingers
-of 0.15 to 0.35 um) and the vbn finger (0.42 to 2 um by 0.5 to 2 um), run by hand with the model, found no sizing
-whose pull-up over pull-down spreads less than 1.68 times over the nine corners and temperatures. An M16 of its own
+A script outside the tool, which is not committed, evaluated the model over the finger of M4, M12, M13 and M16 (0.42
+and 1 um by 0.15, 0.25 and 0.35 um), M3 (32 and 96 fingers of 0.15 to 0.35 um) and the vbn finger (0.42 to 2 um by
+0.5 to 2 um), and found no sizing whose pull-up over pull-down spreads less than 1.68 times over the nine corners
+and temperatures. An M16 of its own
 finger, shorter or longer than M4, spreads more, because the threshold then differs between the two and moves the
 ratio with temperature in the same sense.
 
