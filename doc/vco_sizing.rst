@@ -515,11 +515,14 @@ Sign-off figures
 
 ``signoff run signoff/vco.toml`` in the working tree of this change ran on the committed block, with the corners
 ``fs`` and ``ff_low_supply`` of the next section and gmin = 1e-14 S. It ended SIGNOFF PASS, with lock, DRC, LVS,
-extraction, the specification, the goal and the fault passed. Its spec check took 376 s, and the whole run 6 min 30 s
-on 8 cores, 49.6 core-minutes of user and system time, against the 50.8 that the sizer's budget law gives its 84
-devices and the 80 of the budget. The ``brief:`` rows of ``signoff/pending`` are parts of the plan that are not
-built yet, which ``signoff`` does not judge, so the first release is not done. The table gives the worst figure of
-each binding row from that run, over every corner, temperature and mismatch sample.
+extraction, the specification, the goal and the fault passed. The rows hold at a supply of 0.6 V, and at ff also at
+0.57 V. M10's gate is on VDD, so fmin rises much faster with the supply than fmax, and with the supply 5 % high
+(0.63 V) the tuning ratio fails, below 4 at tt and 27 C (section "A supply 5 % high"), so the block needs its supply
+held at 0.6 V. Its spec check took 376 s, and the whole run 6 min 30 s on 8 cores, 49.6 core-minutes of user and
+system time, against the 50.8 that the sizer's budget law gives its 84 devices and the 80 of the budget. The
+``brief:`` rows of ``signoff/pending`` are parts of the plan that are not built yet, which ``signoff`` does not judge,
+so the first release is not done. The table gives the worst figure of each binding row from that run, over every
+corner, temperature and mismatch sample.
 
 .. list-table::
    :header-rows: 1
@@ -561,6 +564,29 @@ it gave 0.3013 kHz at tt and -40 C and 0.1524 kHz at ss and -40 C, 15.2 and 15.9
 0.1812 kHz at gmin = 1e-14 S. With the leg model ``furlong predict`` gave the round 9 block 0.3495 and 0.1799 kHz
 there, 1.2 % and 0.8 % under its extracted 0.3538 and 0.1813 kHz. With the hot-corner terms it gives the committed
 block 0.3476 and 0.1751 kHz, 3.3 % and 1.9 % under its extracted 0.3594 and 0.1785 kHz.
+
+A supply 5 % high
+~~~~~~~~~~~~~~~~~
+
+The figures at 0.63 V come from ``signoff sim signoff/vco.toml tuning --corner tt --at vdd=0.6,0.63 --at temp=27
+--samples 0`` on the extracted block of commit 2cfb24b (57 s with ``-j 2``). At VCTRL = 0, M11 is off and M10, with
+its gate on VDD, carries the whole reference, so the 30 mV rise of the supply raises fmin by 49 % and fmax by 10 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - fmin
+     - fmax
+     - Tuning ratio
+   * - 0.6 V
+     - 1.578 kHz
+     - 8.047 kHz
+     - 5.099
+   * - 0.63 V
+     - 2.351 kHz
+     - 8.845 kHz
+     - 3.763
 
 Delay ratio of a ring node
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

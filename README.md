@@ -1,13 +1,14 @@
 # furlong-tune
 
 furlong-tune is a sizing tool for nanowatt current-starved ring VCOs on SKY130, together with the blocks that
-prove it. The first block is a 0.6 V five-stage current-starved ring VCO. The plan gives it DTMOS nfets on vbn,
-and the block that the tool sized and that is signed off has conventional ones, with every starving pfet biased
-from the diode M12. A DTMOS nfet on vbn loses a third to over half of the mirror current to its body at 85 C. The
-plan's replica bias, a DTMOS copy M15 of M1 into a pfet diode M16 that drives the starving pfets, carries that loss
-to the pull-up as well. The drain voltage of that diode moves with temperature, though, and no sizing holds the
-pull-up and pull-down currents within the sizer's 20 % at every corner. A first-order VCO-quantised delta-sigma
-modulator built around the VCO follows in the next release.
+prove it. The first block is a 0.6 V five-stage current-starved ring VCO, and its rows hold only at that supply
+(VCO sizing note, section "Sign-off figures"). The plan gives it DTMOS nfets on vbn, and the block that the tool
+sized and that is signed off has conventional ones, with every starving pfet biased from the diode M12. A DTMOS
+nfet on vbn loses a third to over half of the mirror current to its body at 85 C. The plan's replica bias, a DTMOS
+copy M15 of M1 into a pfet diode M16 that drives the starving pfets, carries that loss to the pull-up as well. The
+drain voltage of that diode moves with temperature, though, and no sizing holds the pull-up and pull-down currents
+within the sizer's 20 % at every corner. A first-order VCO-quantised delta-sigma modulator built around the VCO
+follows in the next release.
 
 The Python package `furlong` holds the tool. It fits a subthreshold model to ngspice sweeps of the kit's
 `nfet_01v8` and `pfet_01v8`, with the terms that a stacked reference leg needs, sizes the ring for a target at
