@@ -568,25 +568,10 @@ block 0.3476 and 0.1751 kHz, 3.3 % and 1.9 % under its extracted 0.3594 and 0.17
 A supply 5 % high
 ~~~~~~~~~~~~~~~~~
 
-The figures at 0.63 V come from ``signoff sim signoff/vco.toml tuning --corner tt --at vdd=0.6,0.63 --at temp=27
---samples 0`` on the extracted block of commit 2cfb24b (57 s with ``-j 2``). At VCTRL = 0, M11 is off and M10, with
-its gate on VDD, carries the whole reference, so the 30 mV rise of the supply raises fmin by 49 % and fmax by 10 %.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Supply
-     - fmin
-     - fmax
-     - Tuning ratio
-   * - 0.6 V
-     - 1.578 kHz
-     - 8.047 kHz
-     - 5.099
-   * - 0.63 V
-     - 2.351 kHz
-     - 8.845 kHz
-     - 3.763
+``signoff sim signoff/vco.toml tuning --corner tt --at vdd=0.6,0.63 --at temp=27 --samples 0`` on the extracted
+block of commit 2cfb24b (57 s with ``-j 2``) gave fmin 2.351 kHz, fmax 8.845 kHz and a tuning ratio of 3.763 at
+0.63 V, tt and 27 C. At 0.6 V it gave the fmin and fmax of the section "Predicted and extracted at tt and 27 C"
+within 0.01 %.
 
 Delay ratio of a ring node
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
